@@ -1,0 +1,148 @@
+dac_dc: simrel_dac bit currents at idac = 0.3 V, code steps 110 to 254, bias legs, compliance
+* One run is one mismatch sample: every bit is measured alone in the same run (alterparam and reset
+* keep the sample's draws), the current of each code is built from the bit currents, and the steps
+* are given in units of the DAC's own average step over 110..254, (I(254) - I(110)) / 144.
+.options method=gear reltol=1e-4 abstol=1e-15
+.param c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 vo=0.3
+
+vdd vdd 0 {vdd}
+* reference current: 1 uA from vdd, 2 G (a cascoded reference) and 1 pF at the pin
+iref vdd iref 1u
+rref vdd iref 2G
+cref iref 0 1p
+* code pins: 0 or vdd through 1 k
+vb7 b7s 0 {c7*vdd}
+rb7 b7s b7 1k
+vb6 b6s 0 {c6*vdd}
+rb6 b6s b6 1k
+vb5 b5s 0 {c5*vdd}
+rb5 b5s b5 1k
+vb4 b4s 0 {c4*vdd}
+rb4 b4s b4 1k
+vb3 b3s 0 {c3*vdd}
+rb3 b3s b3 1k
+vb2 b2s 0 {c2*vdd}
+rb2 b2s b2 1k
+vb1 b1s 0 {c1*vdd}
+rb1 b1s b1 1k
+vb0 b0s 0 {c0*vdd}
+rb0 b0s b0 1k
+* output held by a source (the timing caps' voltage), bias legs held near 0.5 V (the diodes they feed)
+vout idac 0 {vo}
+vbc ibc 0 0.5
+vbo ibo 0 0.5
+vbl ibl 0 0.5
+
+xdut vdd 0 iref b7 b6 b5 b4 b3 b2 b1 b0 idac ibc ibo ibl simrel_dac
+
+.control
+* --- results live in the constants plot, each preset to -1e30: every operating point starts from an
+* empty plot list, so a failed op leaves no vector and its result keeps the preset, which voids the
+* figures below (no figure is printed from an older value) ---
+destroy all
+setplot const
+let ioff = -1e30
+let ib0 = -1e30
+let ib1 = -1e30
+let ib2 = -1e30
+let ib3 = -1e30
+let ib4 = -1e30
+let ib5 = -1e30
+let ib6 = -1e30
+let ib7 = -1e30
+let i254d = -1e30
+let i254h = -1e30
+let idd = -1e30
+let ibc = -1e30
+let ibo = -1e30
+let ibl = -1e30
+* code 0: the off-state current (leakage) common to every single-bit point, nA
+op
+let const.ioff = i(vout)*1e9
+* one bit at a time, nA
+foreach k 0 1 2 3 4 5 6 7
+  alterparam c$k=1
+  reset
+  destroy all
+  op
+  let const.ib$k = i(vout)*1e9
+  alterparam c$k=0
+end
+* code 254 at 0.3 V: direct current (nA), supply current, bias legs (uA)
+alterparam c7=1
+alterparam c6=1
+alterparam c5=1
+alterparam c4=1
+alterparam c3=1
+alterparam c2=1
+alterparam c1=1
+reset
+destroy all
+op
+let const.i254d = i(vout)*1e9
+let const.idd = -i(vdd)*1e6
+let const.ibc = i(vbc)*1e6
+let const.ibo = i(vbo)*1e6
+let const.ibl = i(vbl)*1e6
+* code 254 at 0.7 V: compliance, nA
+alterparam vo=0.7
+reset
+destroy all
+op
+let const.i254h = i(vout)*1e9
+
+* --- arithmetic (nA) ---
+setplot const
+let nbad = (ioff lt -1e29) + (ib0 lt -1e29) + (ib1 lt -1e29) + (ib2 lt -1e29) + (ib3 lt -1e29)
+let nbad = nbad + (ib4 lt -1e29) + (ib5 lt -1e29) + (ib6 lt -1e29) + (ib7 lt -1e29)
+let nbad = nbad + (i254d lt -1e29) + (i254h lt -1e29) + (idd lt -1e29)
+let nbad = nbad + (ibc lt -1e29) + (ibo lt -1e29) + (ibl lt -1e29)
+if nbad > 0
+  echo "dac_dc: an operating point failed; no figure printed"
+else
+  let i0 = ib0 - ioff
+  let i1 = ib1 - ioff
+  let i2 = ib2 - ioff
+  let i3 = ib3 - ioff
+  let i4 = ib4 - ioff
+  let i5 = ib5 - ioff
+  let i6 = ib6 - ioff
+  let i7 = ib7 - ioff
+  let n = vector(145) + 110
+  let icode = ioff + i0*(n - 2*floor(n/2))
+  let icode = icode + i1*(floor(n/2) - 2*floor(n/4)) + i2*(floor(n/4) - 2*floor(n/8))
+  let icode = icode + i3*(floor(n/8) - 2*floor(n/16)) + i4*(floor(n/16) - 2*floor(n/32))
+  let icode = icode + i5*(floor(n/32) - 2*floor(n/64)) + i6*(floor(n/64) - 2*floor(n/128))
+  let icode = icode + i7*floor(n/128)
+  let lsb = (icode[144] - icode[0])/144
+  let st = (icode[1,144] - icode[0,143])/lsb
+  let step_min = vecmin(st)
+  let step_max = vecmax(st)
+  let i_lsb_na = i0
+* bit 0 against the DAC's mean unit I(254)/254: its spread is the unit mismatch without the common gain
+  let i_lsb_dev_pct = 100*(i0/(icode[144]/254) - 1)
+  let i254_ua = icode[144]/1000
+  let i254_direct_ua = i254d/1000
+  let sum_err_pct = 100*(icode[144] - i254d)/i254d
+  let compl_pct = 100*(i254h - i254d)/i254d
+  let ibc_ua = ibc
+  let ibo_ua = ibo
+  let ibl_ua = ibl
+  let idd_ua = idd
+  let ioff_pa = ioff*1000
+  echo "step_min = $&step_min"
+  echo "step_max = $&step_max"
+  echo "i_lsb_na = $&i_lsb_na"
+  echo "i_lsb_dev_pct = $&i_lsb_dev_pct"
+  echo "i254_ua = $&i254_ua"
+  echo "i254_direct_ua = $&i254_direct_ua"
+  echo "sum_err_pct = $&sum_err_pct"
+  echo "compl_pct = $&compl_pct"
+  echo "ibc_ua = $&ibc_ua"
+  echo "ibo_ua = $&ibo_ua"
+  echo "ibl_ua = $&ibl_ua"
+  echo "idd_ua = $&idd_ua"
+  echo "ioff_pa = $&ioff_pa"
+end
+.endc
+.end

@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+"""Measurements of SIMREL's whole-circuit transients (osc, startup, psens, drift benches).
+
+Each bench writes its waveforms with ngspice's wrdata (wr_singlescale, wr_vecnames) into the run
+folder; this script reads them and prints figures as `name = value`, which signoff judges.
+
+    python3 benches/oscmeas.py MODE [RUN_DIR]       MODE: osc, startup, psens, drift
+
+RUN_DIR defaults to $SIGNOFF_DIR. Any missing file, column or edge, or a line that does not parse,
+ends the script with a message and exit status 1: a figure that can't be measured is never printed.
+
+Definitions (all edges at half of the supply, linear interpolation between the simulator's points):
+- period: from one rising edge of phi2 to the next (a whole period: CA and CB each charge once).
+- freq_khz: 10 whole periods, from the 41st rising edge of phi2 after en to the 51st.
+- freq_err_pct: freq against N x 0.52 kHz.
+- nonoverlap_ns: dead time at the switch gates, the smaller of phi1 falling below 10% of vdd to phi2
+  rising above 10%, and phi2 falling below 10% to phi1 rising above 10%, over the measured periods.
+- idd_ua: mean supply current over the same whole periods.
+- pulse_min_ns: shortest high pulse of phi1 or phi2 after en (one flip per ramp, R2).
+- first_edge_periods: en rising to the first rising edge of phi2, in nominal periods 1/(N 0.52 kHz).
+- settle_periods: from en to the end of the last period more than 1% from the final period (the mean
+  of the last 10), in nominal periods; 0 when none is.
+"""
+import math
+import os
+import sys
+
+F_LSB_HZ = 520.0          # f = N x 0.52 kHz
+SETTLE_EDGES = 40         # periods allowed to settle before the measured ones
+MEASURED = 10             # whole periods measured
+
+
+class MeasureError(Exception):
+    """A figure that can't be measured from the data."""
+
+
+def read_table(path):
+    """Read a wrdata file (one time column, a header line of vector names) into {name: [floats]}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no data file {path}")
+    with open(path) as handle:
+        lines = handle.read().split("\n")
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: fewer than two data lines")
+    names = [name.lower() for name in rows[0]]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names {names}")
+    columns = {name: [] for name in names}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError as err:
+            raise MeasureError(f"{path}:{number}: {err}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def column(table, name):
+    """A column by its vector name, as wrdata writes it (v(phi1), i(vsup))."""
+    key = name.lower()
+    if key not in table:
+        raise MeasureError(f"no column {name}; have {sorted(table)}")
+    return table[key]
+
+
+def time_of(table):
+    return next(iter(table.values()))
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level upward (rising) or downward, linearly interpolated."""
+    found = []
+    for i in range(1, len(values)):
+        a, b = values[i - 1], values[i]
+        if rising and a < level <= b or not rising and a > level >= b:
+            found.append(time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a))
+    return found
+
+
+def supply_level(table):
+    vdd = column(table, "v(vdd)")
+    return sum(vdd) / len(vdd)
+
+
+def code_of(table):
+    values = column(table, "v(ncode)")
+    code = values[0]
+    if abs(code - round(code)) > 1e-6 or not 1 <= code <= 255 or max(values) - min(values) > 1e-6:
+        raise MeasureError(f"code column is not one whole code 1..255: {code}")
+    return int(round(code))
+
+
+def enable_time(table, vdd):
+    edges = crossings(time_of(table), column(table, "v(en)"), vdd / 2, True)
+    if not edges:
+        raise MeasureError("en never rises")
+    return edges[0]
+
+
+def phase_edges(table, name, vdd, rising, after):
+    return [t for t in crossings(time_of(table), column(table, name), vdd / 2, rising) if t > after]
+
+
+def mean_between(time, values, start, stop):
+    """Time average of a piecewise-linear waveform from start to stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"average window {start}..{stop} outside the data")
+    area = 0.0
+    for i in range(1, len(time)):
+        t0, t1 = max(time[i - 1], start), min(time[i], stop)
+        if t1 <= t0:
+            continue
+        slope = (values[i] - values[i - 1]) / (time[i] - time[i - 1])
+        v0 = values[i - 1] + slope * (t0 - time[i - 1])
+        v1 = values[i - 1] + slope * (t1 - time[i - 1])
+        area += 0.5 * (v0 + v1) * (t1 - t0)
+    return area / (stop - start)
+
+
+def dead_times(table, vdd, start, stop):
+    """Dead times at 10% of vdd: phi1 falling to phi2 rising and phi2 falling to phi1 rising."""
+    time = time_of(table)
+    low = 0.1 * vdd
+    gaps = []
+    for first, second in (("v(phi1)", "v(phi2)"), ("v(phi2)", "v(phi1)")):
+        falls = [t for t in crossings(time, column(table, first), low, False) if start <= t <= stop]
+        rises = crossings(time, column(table, second), low, True)
+        for fall in falls:
+            later = [t for t in rises if t >= fall]
+            if later:
+                gaps.append(later[0] - fall)
+        if not falls:
+            raise MeasureError(f"{first} never falls in {start}..{stop}")
+    if not gaps:
+        raise MeasureError("no dead time measured")
+    return gaps
+
+
+def overlap_check(table, vdd, start, stop):
+    """Fail if both phases are above 10% of vdd at any point between start and stop."""
+    time = time_of(table)
+    p1, p2 = column(table, "v(phi1)"), column(table, "v(phi2)")
+    low = 0.1 * vdd
+    for t, a, b in zip(time, p1, p2):
+        if start <= t <= stop and a > low and b > low:
+            return t
+    return None
+
+
+def pulses(table, name, vdd, after):
+    """High pulse widths of a phase after `after` (complete pulses only)."""
+    rises = phase_edges(table, name, vdd, True, after)
+    falls = phase_edges(table, name, vdd, False, after)
+    widths = []
+    for rise in rises:
+        later = [t for t in falls if t > rise]
+        if later:
+            widths.append(later[0] - rise)
+    return widths
+
+
+def settled_frequency(edges, first_edge_index=SETTLE_EDGES, count=MEASURED):
+    """Frequency over `count` whole periods starting at rising edge number first_edge_index + 1."""
+    if len(edges) < first_edge_index + count + 1:
+        raise MeasureError(
+            f"{len(edges)} rising edges of phi2; {first_edge_index + count + 1} needed "
+            f"({first_edge_index} to settle, {count} measured)")
+    start, stop = edges[first_edge_index], edges[first_edge_index + count]
+    return count / (stop - start), start, stop
+
+
+def measure_osc(table):
+    vdd = supply_level(table)
+    code = code_of(table)
+    t_en = enable_time(table, vdd)
+    edges = phase_edges(table, "v(phi2)", vdd, True, t_en)
+    freq, start, stop = settled_frequency(edges)
+    nominal = code * F_LSB_HZ
+    both = overlap_check(table, vdd, t_en, stop)
+    if both is not None:
+        raise MeasureError(f"phi1 and phi2 both high at {both:.9g} s")
+    gaps = dead_times(table, vdd, start, stop)
+    supply = column(table, "i(vsup)")
+    idd = -mean_between(time_of(table), supply, start, stop)
+    widths = pulses(table, "v(phi1)", vdd, t_en) + pulses(table, "v(phi2)", vdd, t_en)
+    if not widths:
+        raise MeasureError("no complete phase pulse")
+    return {
+        "freq_khz": freq / 1e3,
+        "freq_err_pct": (freq / nominal - 1) * 100,
+        "nonoverlap_ns": min(gaps) * 1e9,
+        "idd_ua": idd * 1e6,
+        "pulse_min_ns": min(widths) * 1e9,
+    }
+
+
+def measure_startup(table, window_periods=80):
+    vdd = supply_level(table)
+    code = code_of(table)
+    t_en = enable_time(table, vdd)
+    tnom = 1 / (code * F_LSB_HZ)
+    edges = phase_edges(table, "v(phi2)", vdd, True, t_en)
+    if not edges:
+        raise MeasureError("phi2 never rises after en")
+    if (edges[-1] - t_en) / tnom < window_periods or len(edges) < MEASURED + 2:
+        raise MeasureError(
+            f"the run covers {(edges[-1] - t_en) / tnom:.1f} nominal periods after en; "
+            f"{window_periods} needed")
+    periods = [b - a for a, b in zip(edges, edges[1:])]
+    final = sum(periods[-MEASURED:]) / MEASURED
+    settle = 0.0
+    for index, period in enumerate(periods):
+        if abs(period / final - 1) > 0.01:
+            settle = (edges[index + 1] - t_en) / tnom
+    result = {
+        "first_edge_periods": (edges[0] - t_en) / tnom,
+        "settle_periods": settle,
+        "final_freq_khz": 1 / final / 1e3,
+    }
+    vth_name = "v(xdut.xcore.vth)"
+    if vth_name in table:
+        time = time_of(table)
+        trace = [v for t, v in zip(time, table[vth_name]) if t >= t_en]
+        result["vth_min_v"] = min(trace)
+        result["vth_max_v"] = max(trace)
+    return result
+
+
+def measure_psens(table, settle=SETTLE_EDGES, count=20):
+    """Supply sensitivity from one run whose supply steps from a low to a high value.
+
+    Window A: the `count` whole periods that end at the last phi2 edge before the step, after at least
+    `settle` periods at the low supply; window B: the same at the end of the run. The resolution is the
+    difference between the two halves of window A at one supply, expressed as the same %/V.
+    """
+    time = time_of(table)
+    vdd_trace = column(table, "v(vdd)")
+    lo, hi = vdd_trace[0], vdd_trace[-1]
+    if hi - lo < 0.01:
+        raise MeasureError(f"the supply does not step up ({lo} V to {hi} V)")
+    step = crossings(time, vdd_trace, 0.5 * (lo + hi), True)
+    if len(step) != 1:
+        raise MeasureError("the supply must step once")
+    t_step = step[0]
+    t_en = enable_time(table, lo)
+    # edges at half of the supply of each window
+    edges_a = [t for t in crossings(time, column(table, "v(phi2)"), lo / 2, True) if t_en < t < t_step]
+    edges_b = [t for t in crossings(time, column(table, "v(phi2)"), hi / 2, True) if t > t_step]
+    for name, edges in (("low", edges_a), ("high", edges_b)):
+        if len(edges) < settle + count + 1:
+            raise MeasureError(f"{len(edges)} phi2 edges at the {name} supply; {settle + count + 1} needed")
+    fa = count / (edges_a[-1] - edges_a[-1 - count])
+    fb = count / (edges_b[-1] - edges_b[-1 - count])
+    half = count // 2
+    fa1 = half / (edges_a[-1 - half] - edges_a[-1 - count])
+    fa2 = half / (edges_a[-1] - edges_a[-1 - half])
+    va = mean_between(time, vdd_trace, edges_a[-1 - count], edges_a[-1])
+    vb = mean_between(time, vdd_trace, edges_b[-1 - count], edges_b[-1])
+    result = {
+        "psens_pct_per_v": (fb / fa - 1) * 100 / (vb - va),
+        "psens_res_pct_per_v": abs(fa2 / fa1 - 1) * 100 / (vb - va),
+        "f_lo_khz": fa / 1e3,
+        "f_hi_khz": fb / 1e3,
+        "v_lo": va,
+        "v_hi": vb,
+    }
+    vth_name = "v(xdut.xcore.vth)"
+    if vth_name in table:
+        vth = table[vth_name]
+        result["vth_lo_mv"] = mean_between(time, vth, edges_a[-1 - count], edges_a[-1]) * 1e3
+        result["vth_hi_mv"] = mean_between(time, vth, edges_b[-1 - count], edges_b[-1]) * 1e3
+    return result
+
+
+def measure_drift(tables):
+    """Box-method drift from runs at several temperatures: {temp_c: table}."""
+    if len(tables) < 2:
+        raise MeasureError("drift needs runs at two temperatures at least")
+    freqs = {}
+    for temp, table in sorted(tables.items()):
+        vdd = supply_level(table)
+        t_en = enable_time(table, vdd)
+        edges = phase_edges(table, "v(phi2)", vdd, True, t_en)
+        freqs[temp] = settled_frequency(edges)[0]
+    temps = sorted(freqs)
+    if 27 not in freqs:
+        raise MeasureError("drift needs a run at 27 C")
+    span = temps[-1] - temps[0]
+    result = {"drift_ppm_per_c": (max(freqs.values()) - min(freqs.values())) / freqs[27] / span * 1e6}
+    for temp in temps:
+        result[f"f_{temp}c_khz"] = freqs[temp] / 1e3
+    return result
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("osc", "startup", "psens", "drift"):
+        print("usage: oscmeas.py osc|startup|psens|drift [RUN_DIR]", file=sys.stderr)
+        return 2
+    mode = argv[1]
+    run_dir = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "")
+    if not run_dir:
+        print("oscmeas: no run folder (argument or $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        if mode == "drift":
+            tables = {temp: read_table(os.path.join(run_dir, f"drift_{temp}.dat")) for temp in (0, 27, 70)}
+            figures = measure_drift(tables)
+        else:
+            table = read_table(os.path.join(run_dir, f"{mode}.dat"))
+            figures = {"osc": measure_osc, "startup": measure_startup, "psens": measure_psens}[mode](table)
+    except MeasureError as err:
+        print(f"oscmeas {mode}: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

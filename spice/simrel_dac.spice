@@ -1,0 +1,157 @@
+* simrel_dac: cascoded PMOS binary-weighted current DAC with bias legs (IHP SG13G2, 1.2 V devices)
+*
+* I_LSB = 6.24 nA (I_DAC(254) = 1.585 uA), output idac 0 to 0.70 V.
+* Chain: iref (1 uA) -> stacked NMOS diodes -> 1:10 cascoded NMOS mirror -> PMOS reference
+* diode of 16 units (0.1 uA), low-voltage cascoded -> bit k = one PMOS of 2^k unit fingers,
+* cascoded per bit, steered to idac or to vss (dump) so every source stays on.
+* Unit PMOS: w = 0.8 um, l = 40 um (32 um2). At 6.24 nA it is in moderate inversion
+* (gm/Id about 18 /V); sigma(Vt) = 2.2 mV / sqrt(32) = 0.39 mV -> 0.7 %; beta 0.33 % / sqrt(32) = 0.06 %;
+* w draw 4 nm / 0.8 um = 0.5 %; l draw 2 nm / 40 um = 0.005 %: sigma(I)/I about 0.86 % per unit.
+* A shorter unit (20 um2) reaches about 1.1 %, over the 1 % unit budget.
+* Bit k is one device with ng = 2^k fingers of the unit width: per-finger geometry is the unit's,
+* the Vt/beta sigma falls as 1/sqrt(2^k) and the w draw as 1/2^k; the l draw is common to the bit
+* but 128 x 2 nm / 40 um = 0.006 LSB at the MSB.
+* Cascode gate vcp = vdd - Vsg(MPB) tracks vdd, so each unit's Vsd (0.18 to 0.20 V at the corners)
+* stays put; at 1.08 V and 0.70 V out the cascode keeps about 0.18 V.
+* Bias legs (PMOS, sourced from vdd, cascoded): ibc 0.5 uA, ibo 0.25 uA, ibl 0.1 uA. All bias comes
+* from iref: no loop, nothing self-biased, no start-up circuit needed.
+* Gate area about 10,000 um2 (units 8,160), so the block is over the 0.01 mm2 DAC area budget.
+.subckt simrel_dac vdd vss iref b7 b6 b5 b4 b3 b2 b1 b0 idac ibc ibo ibl
+
+* --- iref input: stacked NMOS diodes (cascode mirror); the pin sits at Vgs(MN1) + Vgs(MN1C),
+* 0.4 to 0.65 V over the corners, referred to vss, and does not follow vdd ---
+* MN1: 10 fingers of 1/40 um at 1 uA (0.1 uA a finger): W/L = 1/40 puts it in moderate inversion
+* (gm/Id about 12 /V), so the 1:10 mirror's sigma is about 0.7 % (MN2, 40 um2); diode at nx1
+XMN1  nx1 nx1 vss vss sg13_lv_nmos w=10u l=40u ng=10
+* MN1C: 4/1 um a finger, 160x the W/L of MN1 (weak inversion, low Vgs keeps the pin low)
+XMN1C iref iref nx1 vss sg13_lv_nmos w=40u l=1u ng=10
+* MN2/MN2C: one finger -> 0.1 uA into the PMOS reference diode; MN2's Vds = Vgs(MN1), far in
+* saturation, and MN2C's gain holds it while vbp follows vdd. w = 1.02 um (+2 %): the gate leakage
+* of the PMOS gates on vbp (about 10,000 um2, about 2 nA at tt) is fed from this leg
+XMN2  nx2 nx1 vss vss sg13_lv_nmos w=1.02u l=40u ng=1
+XMN2C vbp iref nx2 vss sg13_lv_nmos w=4u l=1u ng=1
+* MN3/MN3C: a quarter of a finger's W/L (l = 4x) -> 25 nA into the cascode-bias diode MPB
+XMN3  nx3 nx1 vss vss sg13_lv_nmos w=1u l=160u ng=1
+XMN3C vcp iref nx3 vss sg13_lv_nmos w=4u l=1u ng=1
+
+* --- cascode bias: vcp = vdd - Vsg(MPB); long narrow diode so Vsg(MPB) - Vsg(cascode) = unit Vsd ---
+XMPB  vcp vcp vdd vdd sg13_lv_pmos w=0.6u l=20u ng=1
+
+* --- PMOS reference: 16 units (0.1 uA), low-voltage cascoded diode (gate vbp at the cascode drain)
+* so its units see the same Vsd as the DAC units ---
+XMPR  npr vbp vdd vdd sg13_lv_pmos w=12.8u l=40u ng=16
+XMPRC vbp vcp npr vdd sg13_lv_pmos w=16u l=1u ng=16
+
+* --- bias legs: l = 10 um for area (their matching does not matter); cascoded on vcp, twice the
+* DAC cascodes' current density (pins at 0.4 to 0.6 V leave room) ---
+* ibc 0.5 uA (80 units of current; W set by simulation at tt: the l = 10 um device gives less per W/L)
+XMBC  nbc vbp vdd vdd sg13_lv_pmos w=19u l=10u ng=4
+XMBCC ibc vcp nbc vdd sg13_lv_pmos w=40u l=1u ng=10
+* ibo 0.25 uA: half of ibc
+XMBO  nbo vbp vdd vdd sg13_lv_pmos w=9.5u l=10u ng=2
+XMBOC ibo vcp nbo vdd sg13_lv_pmos w=20u l=1u ng=5
+* ibl 0.1 uA: a fifth of ibc
+XMBL  nbl vbp vdd vdd sg13_lv_pmos w=3.8u l=10u ng=1
+XMBLC ibl vcp nbl vdd sg13_lv_pmos w=8u l=1u ng=2
+
+* --- DAC bits: source (unit fingers); cascode 1/1 um a unit (weak inversion, Vsd(sat) about 0.1 V;
+* kept narrow: its drain junction leaks at 70 C and that leakage moves with the output voltage);
+* steering pair (to idac when b = 1, to vss when b = 0; gates at 0 V when on, vdd when off), and a
+* minimum inverter for the complement ---
+* bit 7: 128 units
+XMS7 ns7 vbp vdd vdd sg13_lv_pmos w=102.4u l=40u ng=128
+XMC7 nd7 vcp ns7 vdd sg13_lv_pmos w=128u l=1u ng=128
+XMO7 idac bn7 nd7 vdd sg13_lv_pmos w=1u l=0.3u
+XMD7 vss b7 nd7 vdd sg13_lv_pmos w=1u l=0.3u
+XMIP7 bn7 b7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMIN7 bn7 b7 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* bit 6: 64 units
+XMS6 ns6 vbp vdd vdd sg13_lv_pmos w=51.2u l=40u ng=64
+XMC6 nd6 vcp ns6 vdd sg13_lv_pmos w=64u l=1u ng=64
+XMO6 idac bn6 nd6 vdd sg13_lv_pmos w=1u l=0.3u
+XMD6 vss b6 nd6 vdd sg13_lv_pmos w=1u l=0.3u
+XMIP6 bn6 b6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMIN6 bn6 b6 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* bit 5: 32 units
+XMS5 ns5 vbp vdd vdd sg13_lv_pmos w=25.6u l=40u ng=32
+XMC5 nd5 vcp ns5 vdd sg13_lv_pmos w=32u l=1u ng=32
+XMO5 idac bn5 nd5 vdd sg13_lv_pmos w=1u l=0.3u
+XMD5 vss b5 nd5 vdd sg13_lv_pmos w=1u l=0.3u
+XMIP5 bn5 b5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMIN5 bn5 b5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* bit 4: 16 units
+XMS4 ns4 vbp vdd vdd sg13_lv_pmos w=12.8u l=40u ng=16
+XMC4 nd4 vcp ns4 vdd sg13_lv_pmos w=16u l=1u ng=16
+XMO4 idac bn4 nd4 vdd sg13_lv_pmos w=1u l=0.3u
+XMD4 vss b4 nd4 vdd sg13_lv_pmos w=1u l=0.3u
+XMIP4 bn4 b4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMIN4 bn4 b4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* bit 3: 8 units
+XMS3 ns3 vbp vdd vdd sg13_lv_pmos w=6.4u l=40u ng=8
+XMC3 nd3 vcp ns3 vdd sg13_lv_pmos w=8u l=1u ng=8
+XMO3 idac bn3 nd3 vdd sg13_lv_pmos w=1u l=0.3u
+XMD3 vss b3 nd3 vdd sg13_lv_pmos w=1u l=0.3u
+XMIP3 bn3 b3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMIN3 bn3 b3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* bit 2: 4 units
+XMS2 ns2 vbp vdd vdd sg13_lv_pmos w=3.2u l=40u ng=4
+XMC2 nd2 vcp ns2 vdd sg13_lv_pmos w=4u l=1u ng=4
+XMO2 idac bn2 nd2 vdd sg13_lv_pmos w=1u l=0.3u
+XMD2 vss b2 nd2 vdd sg13_lv_pmos w=1u l=0.3u
+XMIP2 bn2 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMIN2 bn2 b2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* bit 1: 2 units
+XMS1 ns1 vbp vdd vdd sg13_lv_pmos w=1.6u l=40u ng=2
+XMC1 nd1 vcp ns1 vdd sg13_lv_pmos w=2u l=1u ng=2
+XMO1 idac bn1 nd1 vdd sg13_lv_pmos w=1u l=0.3u
+XMD1 vss b1 nd1 vdd sg13_lv_pmos w=1u l=0.3u
+XMIP1 bn1 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMIN1 bn1 b1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* bit 0: 1 unit
+XMS0 ns0 vbp vdd vdd sg13_lv_pmos w=0.8u l=40u ng=1
+XMC0 nd0 vcp ns0 vdd sg13_lv_pmos w=1u l=1u ng=1
+XMO0 idac bn0 nd0 vdd sg13_lv_pmos w=1u l=0.3u
+XMD0 vss b0 nd0 vdd sg13_lv_pmos w=1u l=0.3u
+XMIP0 bn0 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMIN0 bn0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* --- estimated wire loads: 5 fF on local nets, 20 fF on the pins to other blocks ---
+XW_nx1 nx1 vss cparasitic c=5f
+XW_nx2 nx2 vss cparasitic c=5f
+XW_nx3 nx3 vss cparasitic c=5f
+XW_vbp vbp vss cparasitic c=5f
+XW_vcp vcp vss cparasitic c=5f
+XW_npr npr vss cparasitic c=5f
+XW_nbc nbc vss cparasitic c=5f
+XW_nbo nbo vss cparasitic c=5f
+XW_nbl nbl vss cparasitic c=5f
+XW_ns0 ns0 vss cparasitic c=5f
+XW_nd0 nd0 vss cparasitic c=5f
+XW_bn0 bn0 vss cparasitic c=5f
+XW_ns1 ns1 vss cparasitic c=5f
+XW_nd1 nd1 vss cparasitic c=5f
+XW_bn1 bn1 vss cparasitic c=5f
+XW_ns2 ns2 vss cparasitic c=5f
+XW_nd2 nd2 vss cparasitic c=5f
+XW_bn2 bn2 vss cparasitic c=5f
+XW_ns3 ns3 vss cparasitic c=5f
+XW_nd3 nd3 vss cparasitic c=5f
+XW_bn3 bn3 vss cparasitic c=5f
+XW_ns4 ns4 vss cparasitic c=5f
+XW_nd4 nd4 vss cparasitic c=5f
+XW_bn4 bn4 vss cparasitic c=5f
+XW_ns5 ns5 vss cparasitic c=5f
+XW_nd5 nd5 vss cparasitic c=5f
+XW_bn5 bn5 vss cparasitic c=5f
+XW_ns6 ns6 vss cparasitic c=5f
+XW_nd6 nd6 vss cparasitic c=5f
+XW_bn6 bn6 vss cparasitic c=5f
+XW_ns7 ns7 vss cparasitic c=5f
+XW_nd7 nd7 vss cparasitic c=5f
+XW_bn7 bn7 vss cparasitic c=5f
+XW_iref iref vss cparasitic c=20f
+XW_idac idac vss cparasitic c=20f
+XW_ibc ibc vss cparasitic c=20f
+XW_ibo ibo vss cparasitic c=20f
+XW_ibl ibl vss cparasitic c=20f
+.ends simrel_dac

@@ -1,0 +1,224 @@
+"""Tests of benches/oscmeas.py on two-phase clocks whose answers are known by construction."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import oscmeas  # noqa: E402
+
+VDD = 1.2
+TR = 1e-9          # edge time of the synthetic phases
+
+
+def clock(periods, t_en, code=254, dead12=20e-9, dead21=30e-9, idd=-5e-6, vdd=VDD, vth=None,
+          supply=None):
+    """Rows of a wrdata table: phi1 high from each period's start, phi2 high in its second half.
+
+    periods: whole-period lengths; each starts with a rising edge of phi2 at half-supply. dead12 is the
+    time from phi1 falling below 10% to phi2 rising above 10% (dead21 the other way).
+    supply(t) -> vdd may replace the constant supply.
+    """
+    points = {}   # time -> [phi1, phi2]
+
+    def ramp(name, start, up):
+        index = 0 if name == "phi1" else 1
+        return [(start, index, 0.0 if up else 1.0), (start + TR, index, 1.0 if up else 0.0)]
+
+    events = []
+    t = t_en + 2e-6
+    # phi2 rising at half-supply at t: its ramp starts TR/2 earlier
+    edges = []
+    for period in periods:
+        edges.append(t)
+        t += period
+    edges.append(t)
+    for k, start in enumerate(edges[:-1]):
+        period = edges[k + 1] - start
+        r2 = start - TR / 2                       # phi2 ramp start
+        f1 = r2 + 0.1 * TR - dead12 - 0.9 * TR    # phi1 fall start: 10% points dead12 apart
+        f2 = r2 + period / 2                      # phi2 fall start
+        r1 = f2 + 0.9 * TR + dead21 - 0.1 * TR    # phi1 rise start
+        events += ramp("phi1", f1, False) + ramp("phi2", r2, True) + ramp("phi2", f2, False)
+        events += ramp("phi1", r1, True)
+    state = [1.0, 0.0]
+    rows = []
+    times = sorted({e[0] for e in events})
+    by_time = {}
+    for time, index, level in events:
+        by_time.setdefault(time, []).append((index, level))
+    rows.append((0.0, 1.0, 0.0))
+    for time in times:
+        for index, level in by_time[time]:
+            state[index] = level
+        rows.append((time, state[0], state[1]))
+    end = times[-1] + 1e-6
+    rows.append((end, state[0], state[1]))
+    table = {"time": [], "v(phi1)": [], "v(phi2)": [], "v(en)": [], "v(vdd)": [], "v(ncode)": [],
+             "i(vsup)": []}
+    if vth is not None:
+        table["v(xdut.xcore.vth)"] = []
+    # en: low, then a 5 ns edge at t_en; add its corner points
+    all_times = sorted({r[0] for r in rows} | {t_en - 2.5e-9, t_en + 2.5e-9})
+    last = rows[0]
+    lookup = {r[0]: r for r in rows}
+    for time in all_times:
+        if time in lookup:
+            last = lookup[time]
+        v = supply(time) if supply else vdd
+        en = 0.0 if time <= t_en - 2.5e-9 else (1.0 if time >= t_en + 2.5e-9 else 0.5)
+        table["time"].append(time)
+        table["v(phi1)"].append(last[1] * v)
+        table["v(phi2)"].append(last[2] * v)
+        table["v(en)"].append(en * v)
+        table["v(vdd)"].append(v)
+        table["v(ncode)"].append(float(code))
+        table["i(vsup)"].append(idd)
+        if vth is not None:
+            table["v(xdut.xcore.vth)"].append(vth(time))
+    return table, edges
+
+
+def write(table, path):
+    names = list(table)
+    with open(path, "w") as out:
+        out.write(" ".join(names) + "\n")
+        for i in range(len(table["time"])):
+            out.write(" ".join(f"{table[n][i]:.15e}" for n in names) + "\n")
+
+
+def lower(table):
+    return {k.lower(): v for k, v in table.items()}
+
+
+def test_osc_known_frequency_dead_time_and_current():
+    nominal = 1 / (254 * 520.0)
+    table, _ = clock([nominal / 1.01] * 55, t_en=2e-6, dead12=20e-9, dead21=30e-9, idd=-5e-6)
+    figures = oscmeas.measure_osc(lower(table))
+    assert figures["freq_khz"] == pytest.approx(254 * 0.52 * 1.01, rel=1e-6)
+    assert figures["freq_err_pct"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["nonoverlap_ns"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["idd_ua"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["pulse_min_ns"] < nominal / 2 * 1e9
+
+
+def test_osc_dead_time_other_order_and_current_sign():
+    nominal = 1 / (110 * 520.0)
+    table, _ = clock([nominal] * 55, t_en=2e-6, code=110, dead12=45e-9, dead21=12e-9, idd=+3e-6)
+    figures = oscmeas.measure_osc(lower(table))
+    assert figures["nonoverlap_ns"] == pytest.approx(12.0, abs=1e-3)
+    assert figures["freq_err_pct"] == pytest.approx(0.0, abs=1e-4)
+    # a supply that sinks current reads as negative: the sign is not folded away
+    assert figures["idd_ua"] == pytest.approx(-3.0, rel=1e-9)
+
+
+def test_osc_measures_periods_41_to_51_not_the_start():
+    nominal = 1 / (254 * 520.0)
+    periods = [nominal * 1.5] * 40 + [nominal] * 15
+    table, _ = clock(periods, t_en=2e-6)
+    assert oscmeas.measure_osc(lower(table))["freq_err_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_osc_fails_with_too_few_periods_and_on_overlap():
+    nominal = 1 / (254 * 520.0)
+    table, _ = clock([nominal] * 45, t_en=2e-6)
+    with pytest.raises(oscmeas.MeasureError):
+        oscmeas.measure_osc(lower(table))
+    table, _ = clock([nominal] * 55, t_en=2e-6, dead12=-10e-9)
+    with pytest.raises(oscmeas.MeasureError, match="both high"):
+        oscmeas.measure_osc(lower(table))
+
+
+def test_startup_first_edge_and_settle():
+    code = 110
+    nominal = 1 / (code * 520.0)
+    periods = [nominal * (1 + 0.05 * 0.8 ** k) for k in range(90)]
+    table, edges = clock(periods, t_en=2e-6, code=code, vth=lambda t: 0.6 - 0.01 * (t > 3e-6))
+    figures = oscmeas.measure_startup(lower(table))
+    # the first edge comes 2 us after en, as built
+    assert figures["first_edge_periods"] == pytest.approx(2e-6 / nominal, rel=1e-6)
+    # periods 0..7 are more than 1% off the final one; period 7 ends at edges[8]
+    final = sum(periods[-10:]) / 10
+    last = max(k for k, p in enumerate(periods) if abs(p / final - 1) > 0.01)
+    assert last == 7
+    assert figures["settle_periods"] == pytest.approx((edges[last + 1] - 2e-6) / nominal, rel=1e-6)
+    assert figures["vth_min_v"] == pytest.approx(0.59)
+    assert figures["vth_max_v"] == pytest.approx(0.6)
+
+
+def test_startup_settled_from_the_start_and_short_window():
+    nominal = 1 / (254 * 520.0)
+    table, _ = clock([nominal] * 90, t_en=2e-6)
+    assert oscmeas.measure_startup(lower(table))["settle_periods"] == 0.0
+    table, _ = clock([nominal] * 60, t_en=2e-6)
+    with pytest.raises(oscmeas.MeasureError, match="80 needed"):
+        oscmeas.measure_startup(lower(table))
+
+
+def psens_table(rise):
+    nominal = 1 / (254 * 520.0)
+    t_step = 2e-6 + 2e-6 + 65 * nominal
+    periods = [nominal] * 65 + [nominal / (1 + rise)] * 66
+
+    def supply(t):
+        if t <= t_step:
+            return 1.14
+        if t >= t_step + 5e-6:
+            return 1.26
+        return 1.14 + 0.12 * (t - t_step) / 5e-6
+    table, _ = clock(periods, t_en=2e-6, supply=supply)
+    # add the supply's corner points so the step is in the data
+    return lower(table)
+
+
+def test_psens_sign_and_size():
+    up = oscmeas.measure_psens(psens_table(+0.003))
+    assert up["psens_pct_per_v"] == pytest.approx(0.3 / 0.12, rel=1e-3)
+    down = oscmeas.measure_psens(psens_table(-0.003))
+    assert down["psens_pct_per_v"] == pytest.approx(-0.3 / 0.12, rel=1e-3)
+    assert up["psens_res_pct_per_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_drift_box_method_both_orders():
+    nominal = 1 / (182 * 520.0)
+    def table(f_rel):
+        return lower(clock([nominal / f_rel] * 55, t_en=2e-6, code=182)[0])
+    hot_high = oscmeas.measure_drift({0: table(1.0), 27: table(1.001), 70: table(1.007)})
+    cold_high = oscmeas.measure_drift({0: table(1.007), 27: table(1.001), 70: table(1.0)})
+    expected = 0.007 / 1.001 / 70 * 1e6
+    assert hot_high["drift_ppm_per_c"] == pytest.approx(expected, rel=1e-4)
+    assert cold_high["drift_ppm_per_c"] == pytest.approx(expected, rel=1e-4)
+
+
+def run_script(mode, folder):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "oscmeas.py"), mode, folder],
+                          capture_output=True, text=True)
+
+
+def test_script_prints_figures(tmp_path):
+    nominal = 1 / (254 * 520.0)
+    table, _ = clock([nominal] * 55, t_en=2e-6)
+    write(table, tmp_path / "osc.dat")
+    done = run_script("osc", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert "freq_khz = 132.08" in done.stdout
+
+
+def test_script_fails_on_missing_file_garbled_line_and_missing_column(tmp_path):
+    assert run_script("osc", str(tmp_path)).returncode == 1
+    nominal = 1 / (254 * 520.0)
+    table, _ = clock([nominal] * 55, t_en=2e-6)
+    write(table, tmp_path / "osc.dat")
+    text = (tmp_path / "osc.dat").read_text().split("\n")
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "osc.dat").write_text("\n".join(text))
+    assert run_script("osc", str(tmp_path)).returncode == 1
+    del table["i(vsup)"]
+    write(table, tmp_path / "osc.dat")
+    done = run_script("osc", str(tmp_path))
+    assert done.returncode == 1 and "i(vsup)" in done.stderr
+    assert run_script("nomode", str(tmp_path)).returncode == 2
+    assert run_script("drift", str(tmp_path)).returncode == 1
