@@ -2,10 +2,11 @@ SIMREL osc: the whole circuit at one code, 40 periods to settle, then 10 measure
 * Rows: f254, f254_mismatch, func_typ, nonoverlap, idd254. The run writes phi1, phi2, en, vdd and the
 * supply current to osc.dat; benches/oscmeas.py osc measures the last 10 whole periods (after 40),
 * the dead times there, the supply current over those periods and the shortest phase pulse (R2).
+* The run lasts 58 nominal periods, so that 51 edges come even 12% below nominal (a slow corner).
 .param code = 254
 .param ten = 2u
 .param tnom = {1/(code*520)}
-.param tstop = {ten + 52*tnom}
+.param tstop = {ten + 58*tnom}
 .include benches/frame.inc
 Vsup vdd 0 {vdd}
 Ven ens 0 pwl(0 0 {ten} 0 {ten+5n} {vdd})

@@ -11,7 +11,8 @@ ends the script with a message and exit status 1: a figure that can't be measure
 
 Definitions (all edges at half of the supply, linear interpolation between the simulator's points):
 - period: from one rising edge of phi2 to the next (a whole period: CA and CB each charge once).
-- freq_khz: 10 whole periods, from the 41st rising edge of phi2 after en to the 51st.
+- freq_khz: 10 whole periods, from the 41st rising edge of phi2 after en to the 51st (drift: the
+  31st to the 41st at each temperature).
 - freq_err_pct: freq against N x 0.52 kHz.
 - nonoverlap_ns: dead time at the switch gates, the smaller of phi1 falling below 10% of vdd to phi2
   rising above 10%, and phi2 falling below 10% to phi1 rising above 10%, over the measured periods.
@@ -235,12 +236,14 @@ def measure_startup(table, window_periods=80):
     return result
 
 
-def measure_psens(table, settle=SETTLE_EDGES, count=20):
+def measure_psens(table, settle=30, resettle=20, count=20):
     """Supply sensitivity from one run whose supply steps from a low to a high value.
 
     Window A: the `count` whole periods that end at the last phi2 edge before the step, after at least
-    `settle` periods at the low supply; window B: the same at the end of the run. The resolution is the
-    difference between the two halves of window A at one supply, expressed as the same %/V.
+    `settle` periods from en at the low supply; window B: the `count` periods that end the run, after
+    at least `resettle` periods at the high supply (the loop only re-settles from the step's small
+    disturbance). The resolution is the difference between the two halves of window A at one supply,
+    expressed as the same %/V.
     """
     time = time_of(table)
     vdd_trace = column(table, "v(vdd)")
@@ -255,9 +258,9 @@ def measure_psens(table, settle=SETTLE_EDGES, count=20):
     # edges at half of the supply of each window
     edges_a = [t for t in crossings(time, column(table, "v(phi2)"), lo / 2, True) if t_en < t < t_step]
     edges_b = [t for t in crossings(time, column(table, "v(phi2)"), hi / 2, True) if t > t_step]
-    for name, edges in (("low", edges_a), ("high", edges_b)):
-        if len(edges) < settle + count + 1:
-            raise MeasureError(f"{len(edges)} phi2 edges at the {name} supply; {settle + count + 1} needed")
+    for name, edges, wait in (("low", edges_a, settle), ("high", edges_b, resettle)):
+        if len(edges) < wait + count + 1:
+            raise MeasureError(f"{len(edges)} phi2 edges at the {name} supply; {wait + count + 1} needed")
     fa = count / (edges_a[-1] - edges_a[-1 - count])
     fb = count / (edges_b[-1] - edges_b[-1 - count])
     half = count // 2
@@ -281,8 +284,9 @@ def measure_psens(table, settle=SETTLE_EDGES, count=20):
     return result
 
 
-def measure_drift(tables):
-    """Box-method drift from runs at several temperatures: {temp_c: table}."""
+def measure_drift(tables, settle=30):
+    """Box-method drift from runs at several temperatures: {temp_c: table}, each measured over the
+    10 whole periods after `settle`."""
     if len(tables) < 2:
         raise MeasureError("drift needs runs at two temperatures at least")
     freqs = {}
@@ -290,7 +294,7 @@ def measure_drift(tables):
         vdd = supply_level(table)
         t_en = enable_time(table, vdd)
         edges = phase_edges(table, "v(phi2)", vdd, True, t_en)
-        freqs[temp] = settled_frequency(edges)[0]
+        freqs[temp] = settled_frequency(edges, settle)[0]
     temps = sorted(freqs)
     if 27 not in freqs:
         raise MeasureError("drift needs a run at 27 C")

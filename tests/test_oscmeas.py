@@ -222,3 +222,19 @@ def test_script_fails_on_missing_file_garbled_line_and_missing_column(tmp_path):
     assert done.returncode == 1 and "i(vsup)" in done.stderr
     assert run_script("nomode", str(tmp_path)).returncode == 2
     assert run_script("drift", str(tmp_path)).returncode == 1
+
+
+def test_psens_fails_without_enough_periods_after_the_step():
+    nominal = 1 / (254 * 520.0)
+    t_step = 2e-6 + 2e-6 + 65 * nominal
+    periods = [nominal] * 65 + [nominal] * 30
+
+    def supply(t):
+        if t <= t_step:
+            return 1.14
+        if t >= t_step + 5e-6:
+            return 1.26
+        return 1.14 + 0.12 * (t - t_step) / 5e-6
+    table, _ = clock(periods, t_en=2e-6, supply=supply)
+    with pytest.raises(oscmeas.MeasureError, match="high supply"):
+        oscmeas.measure_psens(lower(table))
