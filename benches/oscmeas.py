@@ -4,7 +4,7 @@
 Each bench writes its waveforms with ngspice's wrdata (wr_singlescale, wr_vecnames) into the run
 folder; this script reads them and prints figures as `name = value`, which signoff judges.
 
-    python3 benches/oscmeas.py MODE [RUN_DIR]       MODE: osc, startup, psens, drift
+    python3 benches/oscmeas.py MODE [RUN_DIR]       MODE: osc, startup, psens, drift, powerup
 
 RUN_DIR defaults to $SIGNOFF_DIR. Any missing file, column or edge, or a line that does not parse,
 ends the script with a message and exit status 1: a figure that can't be measured is never printed.
@@ -305,9 +305,31 @@ def measure_drift(tables, settle=30):
     return result
 
 
+def measure_powerup(table, tail_periods=10):
+    """Start-up with en tied to a rising supply: supply at 90% to the first rising edge of phi2, and
+    the rising edges of phi2 in the last `tail_periods` nominal periods (about that many when it runs)."""
+    time = time_of(table)
+    vdd = column(table, "v(vdd)")
+    final = vdd[-1]
+    ready = crossings(time, vdd, 0.9 * final, True)
+    if not ready:
+        raise MeasureError("the supply never reaches 90% of its final value")
+    tnom = 1 / (code_of(table) * F_LSB_HZ)
+    edges = [t for t in crossings(time, column(table, "v(phi2)"), final / 2, True) if t > ready[0]]
+    if not edges:
+        raise MeasureError("phi2 never rises after the supply is up")
+    if time[-1] - ready[0] < 2 * tail_periods * tnom:
+        raise MeasureError("the run is too short after the supply is up")
+    tail = [t for t in edges if t >= time[-1] - tail_periods * tnom]
+    return {
+        "first_edge_periods": (edges[0] - ready[0]) / tnom,
+        "tail_edges": float(len(tail)),
+    }
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("osc", "startup", "psens", "drift"):
-        print("usage: oscmeas.py osc|startup|psens|drift [RUN_DIR]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in ("osc", "startup", "psens", "drift", "powerup"):
+        print("usage: oscmeas.py osc|startup|psens|drift|powerup [RUN_DIR]", file=sys.stderr)
         return 2
     mode = argv[1]
     run_dir = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "")
@@ -320,7 +342,8 @@ def main(argv):
             figures = measure_drift(tables)
         else:
             table = read_table(os.path.join(run_dir, f"{mode}.dat"))
-            figures = {"osc": measure_osc, "startup": measure_startup, "psens": measure_psens}[mode](table)
+            figures = {"osc": measure_osc, "startup": measure_startup, "psens": measure_psens,
+                       "powerup": measure_powerup}[mode](table)
     except MeasureError as err:
         print(f"oscmeas {mode}: {err}", file=sys.stderr)
         return 1

@@ -1,345 +1,230 @@
 * simrel_latch: state latch, sequencing delays and non-overlapping two-phase driver
 *
-* State Q (Q = 1: CA charges). Q toggles in a master-slave flip-flop (D = /Q)
-* clocked by ck = cmp . en . closed . gk2 (timer preset), so one cmp pulse toggles it once: the
-* flip opens the window (Q != Qd), ck falls at once, and a cmp still high after
-* the flip can't toggle it back. A cmp that is high when the window closes (or
-* when en rises) toggles it then, so the clock can't lock up.
-*   Qd = Q, T_s after each flip: a one-shot window timer (0.1 uA starved ramp on
-*   a cmim from ib, preset while the window is closed) and a latch that takes Q
-*   when the ramp trips. Every window starts from a full preset: a window that
-*   starts at once, because cmp is still high, is a full T_s too.
-*   Dead time: the turn-on edge of cha and chb comes through a starved delay
-*   (0.4 uA from ib into a small cmim), the turn-off edge at once:
-*   cha = Q.qa, chb = /Q.qb, the same as cha = Q.Qe, chb = /Q./Qe with Qe = Q
-*   delayed by the dead time (break-before-make).
-*   rsta = /Q./Qd + /en, rstb = Q.Qd + /en: the reset releases at the flip,
-*   the steering follows a dead time later.
-*   s1 = open.(cha+chb)./first.en, s2 = /s1 with a non-overlap gap both ways.
-*   pre = /en, phi1 = cha.en, phi2 = chb.en (buffered for the pump's gates).
-*   first: set while en is low, cleared by the second flip (Q rising with en
-*   high). s1 sees the same as a flag cleared when the first window closes (s1
-*   is low between the windows), and the clearing edge can't race the window's
-*   own closing edge: it comes a dead time before s1 may rise.
-* en low: Q = 1 and Qd = 1 at once (NAND gates in both latches), the window
-* closed and its timer preset, both caps reset, cha high (the DAC has a path
-* into the reset CA), phi1 = phi2 = 0, pre high, first set. en rising: CA's
-* reset releases and phi1 rises within about 1 ns; CA ramps at once.
-* ib: 0.1 uA sourced into the local NMOS diode, the only static current; the
-* starved stages draw only while they switch.
+* State Q (Q = 1: CA charges) and Qd (Q delayed by the window T_s) are two level
+* latches in a ring, each a cross-coupled pair written through an NMOS stack:
+*   Q latch:  Q := /Qd while cmp . en . rdy (rdy: the window timer is preset)
+*   Qd latch: Qd := Q while the timer has tripped (tr high)
+* The window is open while Q != Qd. A flip makes Q = /Qd; a cmp still high after
+* it writes the same value again (D = /Qd does not move until the window closes),
+* so one cmp pulse flips Q once. When the window closes, Qd = Q and D = /Q: a cmp
+* that is still high (or high when en rises) flips Q again as soon as the timer
+* is preset, so the state can't lock up, and every window is a full T_s.
+* rdy is low from before the timer's trip until after its preset, so the two
+* latches are never open at once (no ring oscillation).
+*   T_s: a one-shot ramp, 0.1 uA from ib into about 140 fF, preset to vdd while
+*   the window is closed; a long-L detector (rd), buffered to tr, writes the Qd latch.
+*   Dead time: sel = Q delayed both ways by one starved inverter (0.4 uA each
+*   way, from ib and a 25 nA PMOS diode) into about 17 fF and a long-L detector.
+*   cmp enters through a starved inverter and a detector (cmpi), so the latch
+*   never sees a fast edge from the comparator's high-gain output.
+*   rsta = /Q./Qd + /en, rstb = Q.Qd (Q = Qd = 1 while en is low): the reset
+*   releases at the flip, the steering follows a dead time later.
+*   phi1 = Q.sel.en, phi2 = /Q./sel: non-overlapping by the dead time.
+*   s1 = open.(phi1 + phi2)./first (the update once sel = Q); s2 = /s1; each
+*   rises only a gap after the other has fallen (one long-L inverter delay).
+*   first: set while en is low, cleared when the first window closes (Qd falls);
+*   the first window (after Q falls) skips s1, the second (Q rises) updates.
+*   pre = /en.
+* en low: Q = 1 and Qd = 1 at once (NMOS forces on both pairs), so both caps
+* reset, the window is closed and its timer preset, sel = 1 (the DAC has a path
+* into the reset CA), phi1 = phi2 = 0, pre high, first set: en low at t = 0
+* defines every state. en rising: CA's reset releases and phi1 rises at once.
+* ib: 0.1 uA sourced into the local NMOS diode; with the 25 nA PMOS mirror leg
+* 0.125 uA static; the starved stages draw only while they switch.
+* Slow nodes: r (T_s ramp), x (dead time), cmpb (input, some ns), ud (s1/s2 gap).
 *
 * Logic devices: nmos 0.3/0.13, pmos 0.45/0.13 unless noted (speed is no issue:
-* the shortest event is the few-ns non-overlap gap).
+* the shortest event is the few-ns s1/s2 gap).
 .subckt simrel_latch vdd vss en cmp ib sel selb rsta rstb s1 s2 pre phi1 phi2
 
 * ---------------- bias for the delay elements ----------------
-XNB ib ib vss vss sg13_lv_nmos w=0.5u l=4u ; 0.1 uA diode, the unit of every starved pull-down; L=4 for low DIBL error
-XCIB ib vss cap_cmim w=5u l=5u ; 37.5 fF: holds the bias against the kick of the starved stages' drains
+XNB  ib ib vss vss sg13_lv_nmos w=0.5u l=4u ; 0.1 uA diode, the unit of every starved stage; L=4 for low DIBL error
+XCIB ib vss cap_cmim w=5u l=5u              ; 37.5 fF: holds the bias against the kick of the starved stages
+XNPB pb ib vss vss sg13_lv_nmos w=0.5u l=16u ; 25 nA (L x 4) into the PMOS diode: little static current
+XPB  pb pb vdd vdd sg13_lv_pmos w=0.5u l=16u ; PMOS diode for the dead time's starved pull-up
+XCPB vdd pb cap_cmim w=8u l=8u              ; 96 fF: holds pb (about 1.5 MOhm) against the kick of the starved pull-up
 
-* ---------------- input buffers ----------------
-XI1p cmpb cmp vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XI1n cmpb cmp vss vss sg13_lv_nmos w=0.3u l=0.13u
-XI2p cmpi cmpb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XI2n cmpi cmpb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XI3p enb en vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XI3n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
-XI4p eni enb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XI4n eni enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* ---------------- pre = /en; also the en-low force of both latches ----------------
+XE1p pre en vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; drives the preset switches, the forces and 20 fF
+XE1n pre en vss vss sg13_lv_nmos w=0.45u l=0.13u
+* pres: /en for phi1, falling a few ns after pre (weak pull-down, high trip), so a
+* flip at en rising (cmp already high) is done before phi1 may rise: no runt on phi1
+XE2p pres en vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; fast rise: phi1 off at once when en falls
+XE2n pres en vss vss sg13_lv_nmos w=0.15u l=2u
 
-* ---------------- clock: ckx = /(cmp . en . closed . gk2) ----------------
-* gk2: the window timer has been preset again, so a cmp still high when the
-* window closes starts the next window with a full T_s (no chatter)
-XC1p ckx cmpi vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XC2p ckx eni vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XC3p ckx closed vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XC6p ckx gk2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XC1n ckx cmpi c1 vss sg13_lv_nmos w=0.6u l=0.13u ; 4-stack, wider
-XC2n c1 eni c2 vss sg13_lv_nmos w=0.6u l=0.13u
-XC3n c2 closed c3 vss sg13_lv_nmos w=0.6u l=0.13u
-XC6n c3 gk2 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XC4p ck ckx vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XC4n ck ckx vss vss sg13_lv_nmos w=0.3u l=0.13u
-XC5p ckb ck vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XC5n ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u
+* ---------------- cmp input: a starved inverter (0.4 uA each way) and a detector ----------------
+* cmpi follows cmp some 10 ns later with edges of some ns: the state latch is
+* never hit by a fast edge from the comparator's high-gain output (whole-circuit
+* transients take large steps there), and a cmp runt shorter than about 5 ns
+* can't reach it. The comparator's delay is trimmed out by the loop.
+XC1p c1 pb vdd vdd sg13_lv_pmos w=0.5u l=4u m=3 ; about 0.4 uA (as XXP1)
+XC2p cmpb cmp c1 vdd sg13_lv_pmos w=0.3u l=0.13u
+XC2n cmpb cmp c2 vss sg13_lv_nmos w=0.3u l=0.13u
+XC1n c2 ib vss vss sg13_lv_nmos w=0.5u l=4u m=4 ; 0.4 uA (as XXN1)
+XC3p cmpi cmpb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; detector: medium L for limited shoot-through
+XC3n cmpi cmpb vss vss sg13_lv_nmos w=0.15u l=0.5u
 
-* ---------------- master latch (transparent while ck = 0), D = /Q = sfb ----------------
-XM1n sfb ckb m vss sg13_lv_nmos w=0.3u l=0.13u ; input gate
-XM1p sfb ck m vdd sg13_lv_pmos w=0.3u l=0.13u
-XM2p mb m vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XM2n mb m vss vss sg13_lv_nmos w=0.3u l=0.13u
-XM3p mfb mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; feedback inverter
-XM3n mfb mb vss vss sg13_lv_nmos w=0.15u l=0.13u
-XM4n mfb ck m vss sg13_lv_nmos w=0.3u l=0.13u ; feedback gate (holds while ck = 1)
-XM4p mfb ckb m vdd sg13_lv_pmos w=0.3u l=0.13u
+* ---------------- Q latch: Q := /Qd while cmp . en . rdy ----------------
+* weak keepers (pmos l=0.2) so that the 4-high write stack wins by about 3:1
+XQ1p q  qb vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XQ1n q  qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XQ2p qb q  vdd vdd sg13_lv_pmos w=0.3u l=0.2u
+XQ2n qb q  vss vss sg13_lv_nmos w=0.3u l=0.13u
+XQ3n qb qdb wq  vss sg13_lv_nmos w=1u l=0.13u ; Qd = 0: write Q = 1
+XQ4n q  qd  wq  vss sg13_lv_nmos w=1u l=0.13u ; Qd = 1: write Q = 0
+XQ5n wq  cmpi wq1 vss sg13_lv_nmos w=1u l=0.13u ; clock stack: cmp . en . rdy
+XQ6n wq1 en  wq2 vss sg13_lv_nmos w=1u l=0.13u
+XQ7n wq2 rdy vss vss sg13_lv_nmos w=1u l=0.13u
+XQ8n qb pre vss vss sg13_lv_nmos w=0.6u l=0.13u ; en low: Q = 1 at once
 
-* ---------------- slave latch (transparent while ck = 1); Q = /(s . en) sets Q while en is low ----------------
-XS1n mb ck s vss sg13_lv_nmos w=0.3u l=0.13u ; input gate
-XS1p mb ckb s vdd sg13_lv_pmos w=0.3u l=0.13u
-XS2p q s vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; NAND2(s, eni) -> q
-XS3p q eni vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XS2n q s s3 vss sg13_lv_nmos w=0.45u l=0.13u
-XS3n s3 eni vss vss sg13_lv_nmos w=0.45u l=0.13u
-XS4p sfb q vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; sfb = /Q
-XS4n sfb q vss vss sg13_lv_nmos w=0.3u l=0.13u
-XS5n sfb ckb s vss sg13_lv_nmos w=0.3u l=0.13u ; feedback gate (holds while ck = 0)
-XS5p sfb ck s vdd sg13_lv_pmos w=0.3u l=0.13u
+* ---------------- Qd latch: Qd := Q while the timer has tripped (rd high) ----------------
+* weaker keepers (l=0.5); tr rises after rdy has fallen (rd crosses rdy's low trip
+* first) and falls before rdy rises again, so the two latches are never open at once
+XD1p qd  qdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XD1n qd  qdb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XD2p qdb qd  vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XD2n qdb qd  vss vss sg13_lv_nmos w=0.3u l=0.13u
+XD3n qdb q  wd  vss sg13_lv_nmos w=1u l=0.13u ; Q = 1: write Qd = 1
+XD4n qd  qb wd  vss sg13_lv_nmos w=1u l=0.13u ; Q = 0: write Qd = 0
+XD5n wd  tr vss vss sg13_lv_nmos w=1u l=0.13u ; write enable from the timer's detector
+XD6n qdb pre vss vss sg13_lv_nmos w=0.6u l=0.13u ; en low: Qd = 1 at once
 
-* ---------------- T_s window timer: Qd follows Q T_s after each flip ----------------
-* A one-shot: while the window is closed, r is preset to vdd; the flip opens the
-* window and a 0.1 uA starved pull-down ramps r down; when r passes the
-* detector's trip (near vdd/2) tr rises, the Qd latch takes Q, the window closes
-* and r is preset again. T_s = C (vdd - Vtrip) / I = C vdd / (2 I), about 0.8 us.
-* Each window starts from a full preset, also a window that starts at once
-* because cmp is still high when the last one closed.
-XTP r open vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; preset: 160 fF back to vdd in about 2 ns
+* ---------------- T_s window timer: a one-shot ramp, preset while the window is closed ----------------
+* The flip opens the window and a 0.1 uA starved pull-down ramps r down from vdd;
+* when r passes the detector's trip (near vdd/2) rd rises, tr rises, the Qd latch
+* takes Q, the window closes and r is preset again. T_s = C vdd / (2 I), about 0.85 us.
+XTP  r open vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; preset: 140 fF back to vdd in about 2 ns
 XTN2 r open t1 vss sg13_lv_nmos w=0.3u l=0.13u
-XTN1 t1 ib vss vss sg13_lv_nmos w=0.5u l=4u ; 0.1 uA ramp current (mirror of XNB)
-XCT r vss cap_cmim w=8.5u l=8.5u ; 108 fF at 1.5 fF/um2; with the detector's gates about 140 fF
-* slow node (0.7 V/us) into a long-L detector: trip 0.59..0.61 V at 1.2 V over ss/tt/ff,
-* shoot-through 0.2..0.4 uA peak, once per window (the preset is fast)
+XTN1 t1 ib vss vss sg13_lv_nmos w=0.5u l=4u    ; 0.1 uA ramp current (mirror of XNB)
+XCT  r vss cap_cmim w=8.5u l=8.5u              ; 108 fF at 1.5 fF/um2; with the detector's gates about 140 fF
+* slow node (0.7 V/us) into a long-L detector: shoot-through 0.2..0.4 uA peak, once per window;
+* its slow pull-down (l=16) lets rd fall some ns after the preset, the ordering rdy needs
 XTD1p rd r vdd vdd sg13_lv_pmos w=0.3u l=4u
 XTD1n rd r vss vss sg13_lv_nmos w=0.15u l=16u
 XTD2p trb rd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; medium L: rd is still some ns slow
 XTD2n trb rd vss vss sg13_lv_nmos w=0.15u l=0.5u
-XTD3p tr trb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XTD3p tr trb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; tr: a clean, fast write enable for the Qd latch
 XTD3n tr trb vss vss sg13_lv_nmos w=0.3u l=0.13u
-* ck gate: rd through a low-trip inverter (about 0.3 V against tr's 0.6 V on the
-* same slow rd edge), so ck is barred before the Qd latch opens and allowed only
-* after it has closed again: no runt ck while closed rises
-XTG1p gk rd vdd vdd sg13_lv_pmos w=0.15u l=2u ; weak pull-up: trip near 0.3 V, shoot-through a few uA for some ns
-XTG1n gk rd vss vss sg13_lv_nmos w=0.6u l=0.13u
-XTG2p gkb gk vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XTG2n gkb gk vss vss sg13_lv_nmos w=0.3u l=0.13u
-XTG3p gk2 gkb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; gk2 = 1: timer preset, a flip may come
-XTG3n gk2 gkb vss vss sg13_lv_nmos w=0.3u l=0.13u
-* Qd latch: transparent while tr = 1 (takes D = /Q), holds while tr = 0;
-* qd = /(dl . en) sets Qd = 1 at once while en is low
-XQ1n sfb tr dl vss sg13_lv_nmos w=0.3u l=0.13u ; input gate
-XQ1p sfb trb dl vdd sg13_lv_pmos w=0.3u l=0.13u
-XQ2p qd dl vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XQ3p qd eni vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XQ2n qd dl q1 vss sg13_lv_nmos w=0.45u l=0.13u
-XQ3n q1 eni vss vss sg13_lv_nmos w=0.45u l=0.13u
-XQ4p qdb qd vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XQ4n qdb qd vss vss sg13_lv_nmos w=0.3u l=0.13u
-XQ5n qdb trb dl vss sg13_lv_nmos w=0.3u l=0.13u ; feedback gate (holds while tr = 0)
-XQ5p qdb tr dl vdd sg13_lv_pmos w=0.3u l=0.13u
+* rdy: rd through a low-trip inverter (about 0.3 V, against tr's trip near 0.6 V on
+* the same rd edge): the Q latch is barred before the Qd latch opens and allowed
+* only after rd is low again, when r is back at vdd (full preset)
+XTG1p rdy rd vdd vdd sg13_lv_pmos w=0.15u l=2u  ; weak pull-up: trip near 0.3 V
+XTG1n rdy rd vss vss sg13_lv_nmos w=0.6u l=0.13u
 
-* ---------------- dead time: the steering edge that turns a cap on is delayed ----------------
-* cha = Q . qa, qa = Q delayed on its rising edge only; chb = /Q . qb, qb = /Q
-* delayed on its rising edge only (the same as cha = Q.Qe, chb = /Q./Qe with Qe
-* = Q delayed both ways). Each: an inverter whose pull-down is starved to 0.4 uA
-* (4 units) into 9.4 fF cmim + about 15 fF: (vdd/2) C / I, about 25 ns; its
-* pull-up is fast, so the turn-off edge is not delayed.
-XAP xa q vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XAN2 xa q a1 vss sg13_lv_nmos w=0.3u l=0.13u
-XAN1 a1 ib vss vss sg13_lv_nmos w=0.5u l=4u m=4 ; 0.4 uA, only while switching
-XCA xa vss cap_cmim w=2.5u l=2.5u ; 9.4 fF
-XAD1p xa1 xa vdd vdd sg13_lv_pmos w=0.3u l=1u ; trip near vdd/2; long L holds the
-XAD1n xa1 xa vss vss sg13_lv_nmos w=0.15u l=4u ; shoot-through to about 1 uA for some 20 ns
-XAD2p xa2 xa1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XAD2n xa2 xa1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XAD3p qa xa2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; qa = Q delayed on the rise
-XAD3n qa xa2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XBP xb sfb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XBN2 xb sfb b1 vss sg13_lv_nmos w=0.3u l=0.13u
-XBN1 b1 ib vss vss sg13_lv_nmos w=0.5u l=4u m=4
-XCB xb vss cap_cmim w=2.5u l=2.5u
-XBD1p xb1 xb vdd vdd sg13_lv_pmos w=0.3u l=1u
-XBD1n xb1 xb vss vss sg13_lv_nmos w=0.15u l=4u
-XBD2p xb2 xb1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XBD2n xb2 xb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XBD3p qb xb2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; qb = /Q delayed on the rise
-XBD3n qb xb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* ---------------- dead time: sel = Q delayed both ways ----------------
+* x follows Q through an inverter starved to 0.4 uA each way (4 units) into
+* 9.4 fF cmim + about 8 fF: (vdd/2) C / I, about 25 ns; a long-L detector
+* (shoot-through about 1 uA for some 20 ns) and two drivers give sel and selb.
+XXP1 xp pb vdd vdd sg13_lv_pmos w=0.5u l=4u m=3 ; about 0.4 uA pull-up (12 x XPB's W/L; the L=16/L=4 ratios and pb's kick add about 1/3)
+XXP2 x qb xp vdd sg13_lv_pmos w=0.3u l=0.13u
+XXN2 x qb xn vss sg13_lv_nmos w=0.3u l=0.13u
+XXN1 xn ib vss vss sg13_lv_nmos w=0.5u l=4u m=4 ; 0.4 uA pull-down (4 x XNB)
+XCX  x vss cap_cmim w=2.5u l=2.5u               ; 9.4 fF
+XXD1p xd x vdd vdd sg13_lv_pmos w=0.3u l=1.5u    ; detector: trip near vdd/2, long L limits
+XXD1n xd x vss vss sg13_lv_nmos w=0.15u l=4u    ; the shoot-through on x's slow edge
+XXS1p sel xd vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; sel drives the steering and select switch gates and 20 fF
+XXS1n sel xd vss vss sg13_lv_nmos w=0.45u l=0.13u
+XXS2p selb sel vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; selb = /sel, one gate later (complementary)
+XXS2n selb sel vss vss sg13_lv_nmos w=0.45u l=0.13u
 
-* ---------------- window: ya = /(/Q./Qd), yb = /(Q.Qd), closed = /(ya.yb), open = /closed ----------------
-XW1p ya sfb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XW2p ya qdb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XW1n ya sfb w1 vss sg13_lv_nmos w=0.45u l=0.13u
-XW2n w1 qdb vss vss sg13_lv_nmos w=0.45u l=0.13u
-XW3p yb q vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XW4p yb qd vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XW3n yb q w2 vss sg13_lv_nmos w=0.45u l=0.13u
-XW4n w2 qd vss vss sg13_lv_nmos w=0.45u l=0.13u
-XW5p closed ya vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XW6p closed yb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XW5n closed ya w3 vss sg13_lv_nmos w=0.45u l=0.13u
-XW6n w3 yb vss vss sg13_lv_nmos w=0.45u l=0.13u
-XW7p open closed vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XW7n open closed vss vss sg13_lv_nmos w=0.3u l=0.13u
+* ---------------- resets: rsta = /((Q + Qd) . en), rstb = /(/Q + /Qd) ----------------
+XRA1p rsa q  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; series pair sized for the 20 fF pin
+XRA2p rsta qd rsa vdd sg13_lv_pmos w=1.2u l=0.13u
+XRA3p rsta en vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+XRA1n rsta q  ra1 vss sg13_lv_nmos w=0.6u l=0.13u
+XRA2n rsta qd ra1 vss sg13_lv_nmos w=0.6u l=0.13u
+XRA3n ra1 en vss vss sg13_lv_nmos w=0.6u l=0.13u
+XRB1p rsb qb  vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XRB2p rstb qdb rsb vdd sg13_lv_pmos w=1.2u l=0.13u
+XRB1n rstb qb  vss vss sg13_lv_nmos w=0.45u l=0.13u
+XRB2n rstb qdb vss vss sg13_lv_nmos w=0.45u l=0.13u
 
-* ---------------- resets: rsta = /(ya.en), rstb = /(yb.en), buffered ----------------
-XR1p rax ya vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XR2p rax eni vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XR1n rax ya r1 vss sg13_lv_nmos w=0.45u l=0.13u
-XR2n r1 eni vss vss sg13_lv_nmos w=0.45u l=0.13u
-XR3p ray rax vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XR3n ray rax vss vss sg13_lv_nmos w=0.3u l=0.13u
-XR4p rsta ray vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; drives the reset switch gates and 20 fF
-XR4n rsta ray vss vss sg13_lv_nmos w=0.45u l=0.13u
-XR5p rbx yb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XR6p rbx eni vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XR5n rbx yb r2 vss sg13_lv_nmos w=0.45u l=0.13u
-XR6n r2 eni vss vss sg13_lv_nmos w=0.45u l=0.13u
-XR7p rby rbx vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XR7n rby rbx vss vss sg13_lv_nmos w=0.3u l=0.13u
-XR8p rstb rby vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-XR8n rstb rby vss vss sg13_lv_nmos w=0.45u l=0.13u
+* ---------------- window: open = /(rsta + rstb) (Q != Qd, en high) ----------------
+XW1p wo  rsta vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XW2p open rstb wo vdd sg13_lv_pmos w=0.45u l=0.13u
+XW1n open rsta vss vss sg13_lv_nmos w=0.3u l=0.13u
+XW2n open rstb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* ---------------- steering: ha = /(Q.qa), hb = /(/Q.qb), cha = /ha, chb = /hb ----------------
-XH1p ha q vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XH2p ha qa vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XH1n ha q h1 vss sg13_lv_nmos w=0.45u l=0.13u
-XH2n h1 qa vss vss sg13_lv_nmos w=0.45u l=0.13u
-XH3p hb sfb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XH4p hb qb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XH3n hb sfb h2 vss sg13_lv_nmos w=0.45u l=0.13u
-XH4n h2 qb vss vss sg13_lv_nmos w=0.45u l=0.13u
-XH5p chai ha vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; drives the steering switch gates and 20 fF
-XH5n chai ha vss vss sg13_lv_nmos w=0.45u l=0.13u
-XH6p chbi hb vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-XH6n chbi hb vss vss sg13_lv_nmos w=0.45u l=0.13u
-XH7p steer ha vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; steer = cha + chb = /(ha.hb)
-XH8p steer hb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XH7n steer ha h3 vss sg13_lv_nmos w=0.45u l=0.13u
-XH8n h3 hb vss vss sg13_lv_nmos w=0.45u l=0.13u
+* ---------------- phase drivers: phi1 = /(/Q + selb + pres), phi2 = /(Q + sel) ----------------
+* load per phase about 5 pump switch gates and 20 fF of route: about 30 fF, edges about 1 ns
+XG1p g11 qb   vdd vdd sg13_lv_pmos w=1.8u l=0.13u
+XG2p g12 selb g11 vdd sg13_lv_pmos w=1.8u l=0.13u
+XG3p phi1 pres g12 vdd sg13_lv_pmos w=1.8u l=0.13u
+XG1n phi1 qb   vss vss sg13_lv_nmos w=0.6u l=0.13u
+XG2n phi1 selb vss vss sg13_lv_nmos w=0.6u l=0.13u
+XG3n phi1 pres vss vss sg13_lv_nmos w=0.6u l=0.13u
+XG4p g21 q   vdd vdd sg13_lv_pmos w=1.8u l=0.13u
+XG5p phi2 sel g21 vdd sg13_lv_pmos w=1.8u l=0.13u
+XG4n phi2 q   vss vss sg13_lv_nmos w=0.6u l=0.13u
+XG5n phi2 sel vss vss sg13_lv_nmos w=0.6u l=0.13u
 
-* ---------------- sel: Q delayed by the dead time both ways, steers the DAC and the ramp ----------------
-* sel = qa + /(Q + qb): it rises when chai does (a dead time after Q rises) and falls when chbi
-* does (a dead time after Q falls), so the DAC keeps charging the cap that just stopped through
-* the dead time and its output never floats; selb = /sel.
-XL1p  nl1  q    vdd vdd sg13_lv_pmos w=0.45u l=0.13u  ; nsel = /(Q + qb)
-XL2p  nsel qb   nl1 vdd sg13_lv_pmos w=0.45u l=0.13u
-XL1n  nsel q    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XL2n  nsel qb   vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XL3p  nl2  qa   vdd vdd sg13_lv_pmos w=0.45u l=0.13u  ; selb = /(qa + nsel)
-XL4p  selb nsel nl2 vdd sg13_lv_pmos w=0.45u l=0.13u
-XL3n  selb qa   vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XL4n  selb nsel vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XL5p  sel  selb vdd vdd sg13_lv_pmos w=0.9u  l=0.13u  ; drives the steering and select switch gates
-XL5n  sel  selb vss vss sg13_lv_nmos w=0.45u l=0.13u
+* ---------------- first flag: first = /(t . en), t = /(first . Qd) ----------------
+* set while en is low; Qd falling (end of the first window) clears it. t is the
+* update enable: in every window with Qd = 1 it is /first, with Qd = 0 it is 1
+* (first is already clear then).
+XF1p t first vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XF2p t qd    vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XF1n t first f1 vss sg13_lv_nmos w=0.45u l=0.13u
+XF2n f1 qd   vss vss sg13_lv_nmos w=0.45u l=0.13u
+XF3p first t  vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XF4p first en vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XF3n first t  f2 vss sg13_lv_nmos w=0.45u l=0.13u
+XF4n f2 en    vss vss sg13_lv_nmos w=0.45u l=0.13u
 
-* ---------------- first flag: NAND SR latch, set by /en, reset by en.Q./Qd (second flip) ----------------
-XF1p resb eni vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; resb = /(en.Q./Qd)
-XF2p resb q vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XF3p resb qdb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XF1n resb eni f1 vss sg13_lv_nmos w=0.45u l=0.13u
-XF2n f1 q f2 vss sg13_lv_nmos w=0.45u l=0.13u
-XF3n f2 qdb vss vss sg13_lv_nmos w=0.45u l=0.13u
-XF4p first eni vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; first = /(en.firstb): set while en is low
-XF5p first firstb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XF4n first eni f3 vss sg13_lv_nmos w=0.45u l=0.13u
-XF5n f3 firstb vss vss sg13_lv_nmos w=0.45u l=0.13u
-XF6p firstb resb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; firstb = /(resb.first)
-XF7p firstb first vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XF6n firstb resb f4 vss sg13_lv_nmos w=0.45u l=0.13u
-XF7n f4 first vss vss sg13_lv_nmos w=0.45u l=0.13u
-
-* ---------------- update request: ua = /(open.steer.firstb.en), ub = /ua ----------------
+* ---------------- update request: ua = /(open . t . (phi1 + phi2)) ----------------
 XU1p ua open vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XU2p ua steer vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XU3p ua firstb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XU4p ua eni vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XU1n ua open u1 vss sg13_lv_nmos w=0.6u l=0.13u ; 4-stack
-XU2n u1 steer u2 vss sg13_lv_nmos w=0.6u l=0.13u
-XU3n u2 firstb u3 vss sg13_lv_nmos w=0.6u l=0.13u
-XU4n u3 eni vss vss sg13_lv_nmos w=0.6u l=0.13u
-XU5p ub ua vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XU5n ub ua vss vss sg13_lv_nmos w=0.3u l=0.13u
+XU2p ua t    vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XU3p u3 phi1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XU4p ua phi2 u3  vdd sg13_lv_pmos w=0.45u l=0.13u
+XU1n ua open u1 vss sg13_lv_nmos w=0.45u l=0.13u
+XU2n u1 t    u2 vss sg13_lv_nmos w=0.45u l=0.13u
+XU3n u2 phi1 vss vss sg13_lv_nmos w=0.45u l=0.13u
+XU4n u2 phi2 vss vss sg13_lv_nmos w=0.45u l=0.13u
 
-* ---------------- s1/s2 non-overlap: s1i = /(ua + s2d), s2i = /(ub + s1d) ----------------
-* each phase rises only after the other has fallen at its pin and passed two
-* long-L inverters (a few ns both ways)
-XN1p n1 ua vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XN2p s1i s2d n1 vdd sg13_lv_pmos w=0.6u l=0.13u
-XN1n s1i ua vss vss sg13_lv_nmos w=0.3u l=0.13u
-XN2n s1i s2d vss vss sg13_lv_nmos w=0.3u l=0.13u
-XN3p n2 ub vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XN4p s2i s1d n2 vdd sg13_lv_pmos w=0.6u l=0.13u
-XN3n s2i ub vss vss sg13_lv_nmos w=0.3u l=0.13u
-XN4n s2i s1d vss vss sg13_lv_nmos w=0.3u l=0.13u
-XN5p s1x s1i vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XN5n s1x s1i vss vss sg13_lv_nmos w=0.3u l=0.13u
-XN6p s1 s1x vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; drives the integrator's switch gates and 20 fF
-XN6n s1 s1x vss vss sg13_lv_nmos w=0.45u l=0.13u
-XN7p s2x s2i vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XN7n s2x s2i vss vss sg13_lv_nmos w=0.3u l=0.13u
-XN8p s2 s2x vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-XN8n s2 s2x vss vss sg13_lv_nmos w=0.45u l=0.13u
-XN9p s1e s1 vdd vdd sg13_lv_pmos w=0.3u l=2u ; gap delay from the s1 pin
-XN9n s1e s1 vss vss sg13_lv_nmos w=0.15u l=2u
-XNAp s1d s1e vdd vdd sg13_lv_pmos w=0.3u l=2u
-XNAn s1d s1e vss vss sg13_lv_nmos w=0.15u l=2u
-XNBp s2e s2 vdd vdd sg13_lv_pmos w=0.3u l=2u ; gap delay from the s2 pin
-XNBn s2e s2 vss vss sg13_lv_nmos w=0.15u l=2u
-XNCp s2d s2e vdd vdd sg13_lv_pmos w=0.3u l=2u
-XNCn s2d s2e vss vss sg13_lv_nmos w=0.15u l=2u
-
-* ---------------- pre = /en ----------------
-XP1p pre eni vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; drives the integrator's preset switches and 20 fF
-XP1n pre eni vss vss sg13_lv_nmos w=0.45u l=0.13u
-
-* ---------------- phase drivers: phi1 = cha.en, phi2 = chb.en ----------------
-* load per phase about 5 pump switch gates (0.5 um2 of gate) and 20 fF of route: about 30 fF
-XG1p g1 chai vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XG2p g1 eni vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XG1n g1 chai g1s vss sg13_lv_nmos w=0.45u l=0.13u
-XG2n g1s eni vss vss sg13_lv_nmos w=0.45u l=0.13u
-XG3p phi1 g1 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=2 ; edges of a few ns into 30 fF
-XG3n phi1 g1 vss vss sg13_lv_nmos w=0.9u l=0.13u
-XG4p g2 chbi vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XG5p g2 eni vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XG4n g2 chbi g2s vss sg13_lv_nmos w=0.45u l=0.13u
-XG5n g2s eni vss vss sg13_lv_nmos w=0.45u l=0.13u
-XG6p phi2 g2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=2
-XG6n phi2 g2 vss vss sg13_lv_nmos w=0.9u l=0.13u
+* ---------------- s1/s2 non-overlap: s1 = u . ud, s2 = /u . /ud, ud = u delayed ----------------
+* s1 rises a gap after s2 has fallen and falls a gap before s2 rises
+XV1p u  ua vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XV1n u  ua vss vss sg13_lv_nmos w=0.3u l=0.13u
+XV2p ud ua vdd vdd sg13_lv_pmos w=0.3u l=6u     ; gap delay: a few ns into about 8 fF
+XV2n ud ua vss vss sg13_lv_nmos w=0.15u l=6u
+XV3p uad ud vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XV3n uad ud vss vss sg13_lv_nmos w=0.3u l=0.13u
+XS1p s1a ua  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; s1 = /(ua + uad): drives the integrator's switch gates and 20 fF
+XS2p s1  uad s1a vdd sg13_lv_pmos w=1.2u l=0.13u
+XS1n s1  ua  vss vss sg13_lv_nmos w=0.45u l=0.13u
+XS2n s1  uad vss vss sg13_lv_nmos w=0.45u l=0.13u
+XS3p s2a u   vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; s2 = /(u + ud)
+XS4p s2  ud  s2a vdd sg13_lv_pmos w=1.2u l=0.13u
+XS3n s2  u   vss vss sg13_lv_nmos w=0.45u l=0.13u
+XS4n s2  ud  vss vss sg13_lv_nmos w=0.45u l=0.13u
 
 * ---------------- estimated wire loads: 5 fF local, 20 fF on the outputs to the core ----------------
-Xw00a gk2 vss cparasitic c=5f
-Xw00b gk vss cparasitic c=5f
-Xw01 ib vss cparasitic c=5f
-Xw02 cmpi vss cparasitic c=5f
-Xw03 eni vss cparasitic c=5f
-Xw04 ck vss cparasitic c=5f
-Xw05 ckb vss cparasitic c=5f
-Xw06 m vss cparasitic c=5f
-Xw07 mb vss cparasitic c=5f
-Xw08 s vss cparasitic c=5f
-Xw09 q vss cparasitic c=5f
-Xw10 sfb vss cparasitic c=5f
-Xw11 r vss cparasitic c=5f
-Xw12 rd vss cparasitic c=5f
-Xw13 tr vss cparasitic c=5f
-Xw14 trb vss cparasitic c=5f
-Xw15 dl vss cparasitic c=5f
-Xw16 qd vss cparasitic c=5f
-Xw17 qdb vss cparasitic c=5f
-Xw18 xa vss cparasitic c=5f
-Xw19 qa vss cparasitic c=5f
-Xw20 xb vss cparasitic c=5f
-Xw21 qb vss cparasitic c=5f
-Xw22 ya vss cparasitic c=5f
-Xw23 yb vss cparasitic c=5f
-Xw24 closed vss cparasitic c=5f
-Xw25 open vss cparasitic c=5f
-Xw26 ha vss cparasitic c=5f
-Xw27 hb vss cparasitic c=5f
-Xw28 steer vss cparasitic c=5f
-Xw29 first vss cparasitic c=5f
-Xw30 firstb vss cparasitic c=5f
-Xw31 ua vss cparasitic c=5f
-Xw32 s1i vss cparasitic c=5f
-Xw33 s2i vss cparasitic c=5f
-Xw34 g1 vss cparasitic c=5f
-Xw35 g2 vss cparasitic c=5f
-Xw36 chai vss cparasitic c=5f
-Xw37 chbi vss cparasitic c=5f
-Xw43 nsel vss cparasitic c=5f
-Xw44 sel vss cparasitic c=20f
-Xw45 selb vss cparasitic c=20f
-Xw38 rsta vss cparasitic c=20f
-Xw39 rstb vss cparasitic c=20f
-Xw40 s1 vss cparasitic c=20f
-Xw41 s2 vss cparasitic c=20f
-Xw42 pre vss cparasitic c=20f
+Xw01 ib    vss cparasitic c=5f
+Xw27 cmpb  vss cparasitic c=5f
+Xw28 cmpi  vss cparasitic c=5f
+Xw02 pb    vss cparasitic c=5f
+Xw03 q     vss cparasitic c=5f
+Xw04 qb    vss cparasitic c=5f
+Xw05 qd    vss cparasitic c=5f
+Xw06 qdb   vss cparasitic c=5f
+Xw07 r     vss cparasitic c=5f
+Xw08 rd    vss cparasitic c=5f
+Xw09 rdy   vss cparasitic c=5f
+Xw10 x     vss cparasitic c=5f
+Xw11 xd    vss cparasitic c=5f
+Xw12 open  vss cparasitic c=5f
+Xw13 first vss cparasitic c=5f
+Xw14 t     vss cparasitic c=5f
+Xw15 ua    vss cparasitic c=5f
+Xw16 u     vss cparasitic c=5f
+Xw17 ud    vss cparasitic c=5f
+Xw18 uad   vss cparasitic c=5f
+Xw19 pres  vss cparasitic c=5f
+Xw20 sel   vss cparasitic c=20f
+Xw21 selb  vss cparasitic c=20f
+Xw22 rsta  vss cparasitic c=20f
+Xw23 rstb  vss cparasitic c=20f
+Xw24 s1    vss cparasitic c=20f
+Xw25 s2    vss cparasitic c=20f
+Xw26 pre   vss cparasitic c=20f
 .ends simrel_latch

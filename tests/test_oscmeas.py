@@ -238,3 +238,29 @@ def test_psens_fails_without_enough_periods_after_the_step():
     table, _ = clock(periods, t_en=2e-6, supply=supply)
     with pytest.raises(oscmeas.MeasureError, match="high supply"):
         oscmeas.measure_psens(lower(table))
+
+
+def test_powerup_first_edge_and_running_tail():
+    nominal = 1 / (254 * 520.0)
+
+    def supply(t):
+        return VDD * min(1.0, t / 20e-6)
+    # clock edges start 2 us after "en" (placed at 1 us); the supply is at 90% at 18 us
+    table, edges = clock([nominal] * 40, t_en=1e-6 + 18e-6, supply=supply)
+    figures = oscmeas.measure_powerup(lower(table))
+    first = [e for e in edges if e > 18e-6][0]
+    assert figures["first_edge_periods"] == pytest.approx((first - 18e-6) / nominal, rel=1e-6)
+    assert 9 <= figures["tail_edges"] <= 11
+
+
+def test_powerup_fails_when_the_clock_never_starts():
+    nominal = 1 / (254 * 520.0)
+    table, _ = clock([nominal] * 40, t_en=1e-6 + 18e-6, supply=lambda t: VDD * min(1.0, t / 20e-6))
+    flat = lower(table)
+    flat["v(phi2)"] = [0.0] * len(flat["v(phi2)"])
+    with pytest.raises(oscmeas.MeasureError, match="never rises"):
+        oscmeas.measure_powerup(flat)
+    # a supply that never comes up fails too
+    table, _ = clock([nominal] * 40, t_en=1e-6 + 18e-6)
+    with pytest.raises(oscmeas.MeasureError, match="90%"):
+        oscmeas.measure_powerup(lower(table))

@@ -48,3 +48,18 @@ run that made them; all are from the schematic (nothing is drawn yet) unless a l
 - Fix: T_s is a one-shot: a node preset to vdd while the window is closed and ramped down by a 0.1 uA
   starved pull-down after each flip, into a long-L detector. A second, low-trip tap blocks the clock
   until the window timer is preset again (a runt clock in one mismatch sample otherwise).
+
+### F6. Whole-circuit transients stop with "timestep too small"
+- Seen: the osc bench at tt, code 254, stopped at a flip (comparator edge, steering, end of the update
+  window) with "Timestep too small ... trouble with node iref" (or vref, en: the first node of the
+  list), at 6 to 40 us, with `.options method=gear reltol=1e-4`. Block benches ran.
+- Tried (each a full 58-period run at tt, code 254): reltol 1e-3 and 5e-3, vntol, abstol, gmin,
+  rshunt, KLU, pivot tolerances, itl4 = 100, trapezoidal integration, smaller maximum steps, a larger
+  capacitance on iref, no charge-injection dummies, no pump-gate load, long-L output drivers, no
+  m-multiplied devices, capping L at 10 um: each still stopped somewhere. Runs that completed:
+  `trtol=1` (20 min), `chgtol=1e-16` (25 min), both giving 132.31 kHz (+0.17%) at code 254.
+- Cause, as far as seen: a Newton failure at a fast edge, after which the step is cut until the matrix
+  is too ill-conditioned to converge (every node then fails, which is why the first node is named).
+  Tightening the truncation-error control (trtol, chgtol) keeps the step small through the edges, so
+  the first failure does not happen.
+- Fix: the configuration's [spice] options carry the tighter truncation-error control; CI time grows.
