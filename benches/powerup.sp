@@ -7,7 +7,7 @@ SIMREL powerup: en tied to vdd, the supply rising from 0 V; the clock must start
 .param code = 254
 .param tramp = 20u
 .param tnom = {1/(code*520)}
-.param tstop = {tramp + 16*tnom}
+.param tstop = {tramp + 24*tnom}
 .include benches/frame.inc
 Vsup vdd 0 pwl(0 0 {tramp} {vdd})
 Ven ens 0 pwl(0 0 {tramp} {vdd})

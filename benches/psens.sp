@@ -7,8 +7,9 @@ SIMREL psens: supply sensitivity at code 254, one run whose supply steps up once
 .param code = 254
 .param ten = 2u
 .param tnom = {1/(code*520)}
-.param vlo = {max(1.08, vdd - 0.06)}
-.param vhi = {min(1.32, vdd + 0.06)}
+.param vcorner = {vdd}
+.param vlo = {max(1.08, vcorner - 0.06)}
+.param vhi = {min(1.32, vcorner + 0.06)}
 .param tstep = {ten + 60*tnom}
 .param tstop = {tstep + 5u + 48*tnom}
 .include benches/frame.inc

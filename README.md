@@ -38,7 +38,9 @@ findings and what shows each closed: `docs/review.md`.
 
 ## Results
 
-RESULTS-TABLE
+<!-- results: written by docs/results.py; do not edit by hand -->
+Not run yet.
+<!-- end of results -->
 
 ## Tools this project needs
 

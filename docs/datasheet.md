@@ -26,11 +26,11 @@ code pins through 1 k; en edge 5 ns through 1 k; load per phase the pump's switc
 
 ## Source impedance of iref
 
-The pin sits at an NMOS Vgs referred to vss, so a reference's finite output impedance R_s to vss adds
-V_iref / R_s to the 1 uA, which scales every frequency but does not move with vdd. With 2 G (the bench)
-that is 0.26 nA, 0.03% of f. A reference of 20 Meg output impedance adds 26 nA (2.6% of f): keep R_s
-above 200 Meg for a 0.26% error. (Arithmetic from the pin voltage in dac_dc at tt, schematic; the
-whole-circuit run with a 20 Meg shunt is not made yet.)
+The pin sits at an NMOS Vgs referred to vss (0.52 V at tt), so a reference's finite output impedance
+R_s to vss takes V_iref / R_s from the 1 uA; that scales every frequency but does not move with vdd.
+With the bench's 2 G it is 0.26 nA (0.03% of f). Integration limit, from a run: with R_s = 20 Meg the
+frequency at code 254 falls from 132.28 kHz to 128.88 kHz (-2.6%; osc, tt, code 254, schematic,
+2026-12-21, the bench's 2 G changed to 20 Meg in a scratch copy). Keep R_s above 200 Meg for 0.3%.
 
 ## Figures
 

@@ -30,9 +30,11 @@ run that made them; all are from the schematic (nothing is drawn yet) unless a l
 - Seen: a plain five-transistor OTA gave about 33 dB (simrel_ota block runs, ota_loop, tt).
 - Cause: the lv NMOS intrinsic gain is only 40 to 80 even at L = 10 to 30 um.
 - Fix: each device of the five-transistor topology is a self-cascode (a long lower device under a wide
-  upper one on the same gate), with no extra bias line or current. Still below 60 dB at vth = 0.55 V
-  (58.7 dB tt, 43.8 dB ff_hot); what R4 needs, the OTA's input shift per volt of vdd, is 0.4 to 0.5 mV/V
-  at all three corners, under the 1.2 mV/V budget. Listed in signoff/pending as a budget miss.
+  upper one on the same gate), with no extra bias line or current. Still below 60 dB: 59.5 dB tt,
+  58.7 dB ss_cold, 54.9 dB ff_hot at vth = vref (ota_loop through the core); in the OTA's own block
+  runs the gain collapses below vth = 0.5 V. What R4 needs, the OTA's input shift per volt of vdd, was
+  0.4 to 0.5 mV/V at all three corners in the block runs, under the 1.2 mV/V budget; psens shows the
+  whole circuit. A budget miss, not a row: recorded here and in docs/review.md.
 
 ### F4. The integrator's transfer is slow
 - Seen: sci_update, settling to 0.1% takes 12 to 14.6 us against a T_s/2 budget of 0.25 to 0.6 us; a
@@ -52,14 +54,45 @@ run that made them; all are from the schematic (nothing is drawn yet) unless a l
 ### F6. Whole-circuit transients stop with "timestep too small"
 - Seen: the osc bench at tt, code 254, stopped at a flip (comparator edge, steering, end of the update
   window) with "Timestep too small ... trouble with node iref" (or vref, en: the first node of the
-  list), at 6 to 40 us, with `.options method=gear reltol=1e-4`. Block benches ran.
-- Tried (each a full 58-period run at tt, code 254): reltol 1e-3 and 5e-3, vntol, abstol, gmin,
-  rshunt, KLU, pivot tolerances, itl4 = 100, trapezoidal integration, smaller maximum steps, a larger
-  capacitance on iref, no charge-injection dummies, no pump-gate load, long-L output drivers, no
-  m-multiplied devices, capping L at 10 um: each still stopped somewhere. Runs that completed:
-  `trtol=1` (20 min), `chgtol=1e-16` (25 min), both giving 132.31 kHz (+0.17%) at code 254.
-- Cause, as far as seen: a Newton failure at a fast edge, after which the step is cut until the matrix
-  is too ill-conditioned to converge (every node then fails, which is why the first node is named).
-  Tightening the truncation-error control (trtol, chgtol) keeps the step small through the edges, so
-  the first failure does not happen.
-- Fix: the configuration's [spice] options carry the tighter truncation-error control; CI time grows.
+  list, so every node had failed), at 6 to 40 us, with `.options method=gear reltol=1e-4`. Block
+  benches ran.
+- Tried, each on a full 58-period osc run (tt or ff_hot, code 254): reltol 1e-3 and 5e-3, vntol,
+  abstol, gmin, rshunt, KLU, pivot tolerances, itl4 = 50 and 100, trapezoidal integration, smaller
+  maximum steps, a larger capacitance on iref, no charge-injection dummies, no pump-gate load,
+  long-L output drivers, no m-multiplied devices, L capped at 10 um, the kit's gate-current, impact
+  ionisation and GIDL switched off (in a scratch copy of the models), a slower comparator output:
+  each still stopped somewhere. `trtol=1` completed osc at tt (7 min with the lean latch) but in a
+  first whole sign-off run (2026-12-21, 45 min) 7 of 30 whole-circuit runs still stopped (osc and
+  startup at ff_hot 110 and 254 and ss_cold 110, one mismatch sample). `trtol=0.5` completed those
+  three cases (osc at ff_hot 254 and 110, ss_cold 110).
+- Cause, as far as seen: the step is rejected at a fast edge again and again, down to 5e-20 s, at the
+  same instant whatever the Newton iteration limit; tighter truncation-error control keeps the steps
+  small through the edges so that it does not start. The root cause in the device models or the
+  simulator is not found.
+- Fix: the configuration's [spice] options carry trtol=0.5; CI time grows (about 30% more timepoints
+  than trtol=1).
+
+## Budget as built
+
+Against the architecture's budget table. Schematic figures; the run of each is named (all on
+2026-12-21; `signoff sim signoff/simrel.toml BENCH --corner C`, or the sign-off run of the README).
+
+| quantity | budget | as built | run | met |
+|---|---|---|---|---|
+| supply current, tt, 1.2 V, code 254 | 7.6 uA (limit 12) | 6.1 uA in all: DAC block 2.6 (DAC 1.59, bias legs 0.85, reference 0.10, cascode bias 0.03), iref leg 1.0, comparator and OTA 1.85 beyond their bias legs, latch 0.37 | osc tt (whole circuit); dac_dc, cmp_step, latch_seq for the split | yes |
+| C_T (each of CA, CB) | about 10 pF with parasitics | 8 x 1.244 pF cap_cmim + switch junctions and 10 fF of estimated wire | simrel_tcap sizes | yes (f254 at tt +0.16%) |
+| DAC unit mismatch | 1% | 0.82% (bit 0 against the mean unit, 40 samples) | dac_dc --samples 40, tt | yes |
+| DAC compliance at 1.08 V, ss, 0 C | output up to 0.70 V within 0.05% | -0.0008% from 0.3 to 0.7 V | dac_dc ss_cold | yes |
+| headroom at ss_cold | input pairs at a 0.6 V common mode | comparator works for vth 0.35 to 0.75 V at ss_cold and ff_hot at both supplies (delay 43 to 86 ns); OTA gain 58.7 dB there | cmp_step, ota_loop | yes |
+| comparator delay at code 254 | <= 300 ns | 54 to 58 ns (55 ns at tt) | cmp_step, three corners | yes |
+| comparator input noise | <= 0.25 mV rms | 0.164 to 0.182 mV with the OTA's noise on vth (.noise estimate) | jitter | yes |
+| OTA DC gain | >= 60 dB at every corner | 59.5 dB tt, 58.7 ss_cold, 54.9 ff_hot | ota_loop | no (listed) |
+| OTA phase margin | >= 60 deg | 87 to 89 deg with unity feedback (a lower bound) | ota_loop | yes |
+| integrator settling | T_s/2 to 0.1% | 11 to 15 us to 0.1%; a 1 us window transfers 0.62 to 0.66 of the update, so G_eff = 0.23 to 0.24 (loop still converges, factor 0.76 a half-period) | sci_update | no (design note F4) |
+| integrator noise per update (C2) | w <= 0.19 mV with v_cmp = 0.18 mV and G_eff = 0.24 (from v_cmp^2 + w^2/G <= 0.42^2 mV^2) | w = 0.107 mV (w_s1 0.104, G v_cs 0.027) | jitter tt | yes |
+| update window T_s | 0.5 to 1.2 us | 779 to 942 ns | latch_seq | yes |
+| dead time | 10 to 50 ns, >= 5 ns | 24 to 36 ns at the latch; 26 ns at the pump gates (osc tt) | latch_seq, osc | yes |
+| DAC area | <= 0.01 mm2 | about 10,000 um2 of gate alone (not drawn): over | simrel_dac sizes | no (estimate) |
+
+The jitter bench takes G from the sizes (0.364). With the transfer's measured share, G_eff = 0.24, the
+update term 2 w^2 / G grows by 1.5 and the estimate at tt by about 12%, still under the 0.05% row.

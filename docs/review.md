@@ -9,7 +9,7 @@ is from the schematic, from the run named in the README's results table unless a
 |---|---|---|---|
 | R1 integrator sign | s1 puts Cs between the held cap and the summing node; s2 returns both plates to vref (simrel_sci) | `r1_update_sign`, `r1_update_sign_low`: sci_update prints the update against -G x (V_pk - vref) for a held peak 10 mV above and below vref: ratio near +1 at all three corners (dvth about -3 mV for +8.5 mV, +3.7 mV for -10 mV; G = 0.364) | closed |
 | R2 chatter at the flip | the state toggles in a master-slave flip-flop gated by the closed update window; a cmp that stays high cannot toggle it back within T_s | `r2_cmp_recovery` (cmp_step: 6 to 7 ns against 500); `r2_one_flip` (osc: shortest phase pulse after en at least 100 ns, codes 110 and 254); latch_seq prints flips_short and flips_held | see the results table |
-| R3 iref follows vdd | iref enters an NMOS diode (pin at 0.39 to 0.63 V, referred to vss); the bench feeds 1 uA with 2 G and 1 pF | psens and drift benches; dac_dc prints the DAC current (i254_ua) per corner | psens/drift: see the results table; the 20 Meg integration-limit run is not made yet |
+| R3 iref follows vdd | iref enters an NMOS diode (pin at 0.39 to 0.63 V, referred to vss); the bench feeds 1 uA with 2 G and 1 pF | psens and drift benches; dac_dc prints the DAC current (i254_ua) per corner | psens/drift: see the results table; the 20 Meg run (f at code 254 falls 2.6%, 132.28 to 128.88 kHz, tt) is in the datasheet as the integration limit |
 | R4 OTA gain puts vdd into the peak | self-cascoded five-transistor OTA (no extra bias line) | `ota_pm`: ota_loop prints dc_gain_db beside pm_deg (55 to 59.5 dB, under the 60 dB budget; listed); psens prints vth at both supplies | gain budget open (listed in signoff/pending) |
 | R5 timing capacitance; reset before steering | the capacitance reset each half-period is each cap's own node (cap_cmim, its switch junctions and wire); reset falls with the flip, steering (sel) a dead time later; the DAC keeps charging the old cap through the dead time, never floats | design notes F1; latch_seq prints rel_steer_ns (reset release to steering) | closed for the circuit; the model, which uses it, is not built |
 | R6 first update after enable | en low presets vth = vref and sets a flag that skips the first flip's update | `first_edge`, `settle` at codes 110 and 254, every corner; startup writes vth and prints its range after en; latch_seq prints first_skip | see the results table |
