@@ -11,15 +11,15 @@ all: test
 
 # The main job: the whole circuit at typical, codes 110, 182 and 254, printing each frequency.
 typ:
-	$(SIGNOFF) sim $(CFG) osc --corner tt --at code=110,182,254 -j $(JOBS) --out build/typ
+	$(SIGNOFF) sim $(CFG) osc --corner tt --at code=110,182,254 --samples 0 -j $(JOBS) --out build/typ
 
-# Frequency against code at typical, from 16 to 255 (whole circuit, schematic).
+# Frequency against code at typical, 64 to 255 (whole circuit, schematic; 58 periods a code).
 sweep:
-	$(SIGNOFF) sim $(CFG) osc --corner tt --at code=16,32,64,110,146,182,218,254,255 -j $(JOBS) --out build/sweep
+	$(SIGNOFF) sim $(CFG) osc --corner tt --at code=64,110,146,182,218,254,255 --samples 0 -j $(JOBS) --out build/sweep
 
 # Every whole-circuit bench at the three corners of the specification.
 corners:
-	$(SIGNOFF) sim $(CFG) osc startup psens ota_loop jitter --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/corners
+	$(SIGNOFF) sim $(CFG) osc startup psens powerup ota_loop jitter --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/corners
 
 # Mismatch: the DAC's steps over 40 samples and the frequency at code 254 over 10, at typical.
 mc:

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Draws the datasheet's plots from the waveforms of a sign-off run (generator of docs/*.png).
 
-    python3 docs/plots.py RUN_FOLDER      e.g. build/signoff/simrel/spec
+    python3 docs/plots.py RUN_FOLDER [LABEL]     e.g. build/signoff/simrel/spec "commit abc1234"
 
 It reads the startup bench's waveforms (startup.dat in each startup run folder) and writes
 docs/startup.png: the length of each period after en against the final one, per code and corner.
-The figures are from the schematic; the plot's title names the run folder it came from.
+The figures are from the schematic; the plot's title names the run (LABEL, or the run folder).
 """
 import os
 import sys
@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import oscmeas  # noqa: E402
 
 
-def startup_plot(run_folder, out):
+def startup_plot(run_folder, out, label):
     bench = os.path.join(run_folder, "startup")
     if not os.path.isdir(bench):
         raise SystemExit(f"no startup runs in {run_folder}")
@@ -42,18 +42,19 @@ def startup_plot(run_folder, out):
     ax.axvline(40, color="0.5", linestyle="--", linewidth=0.8)
     ax.set_xlabel("period after en")
     ax.set_ylabel("period against the final one (%)")
-    ax.set_title("SIMREL start-up, schematic (" + os.path.relpath(run_folder) + ")", fontsize=9)
+    ax.set_title(f"SIMREL start-up from en, schematic ({label})", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
         return 2
     here = os.path.dirname(os.path.abspath(__file__))
-    startup_plot(argv[1], os.path.join(here, "startup.png"))
+    label = argv[2] if len(argv) == 3 else argv[1]
+    startup_plot(argv[1], os.path.join(here, "startup.png"), label)
     return 0
 
 

@@ -158,10 +158,12 @@ def test_startup_settled_from_the_start_and_short_window():
         oscmeas.measure_startup(lower(table))
 
 
-def psens_table(rise):
+def psens_table(rise, after=66):
+    """65 periods at 1.14 V, then the supply steps to 1.26 V over 5 us and `after` periods follow,
+    faster by `rise`."""
     nominal = 1 / (254 * 520.0)
     t_step = 2e-6 + 2e-6 + 65 * nominal
-    periods = [nominal] * 65 + [nominal / (1 + rise)] * 66
+    periods = [nominal] * 65 + [nominal / (1 + rise)] * after
 
     def supply(t):
         if t <= t_step:
@@ -170,7 +172,6 @@ def psens_table(rise):
             return 1.26
         return 1.14 + 0.12 * (t - t_step) / 5e-6
     table, _ = clock(periods, t_en=2e-6, supply=supply)
-    # add the supply's corner points so the step is in the data
     return lower(table)
 
 
@@ -225,19 +226,8 @@ def test_script_fails_on_missing_file_garbled_line_and_missing_column(tmp_path):
 
 
 def test_psens_fails_without_enough_periods_after_the_step():
-    nominal = 1 / (254 * 520.0)
-    t_step = 2e-6 + 2e-6 + 65 * nominal
-    periods = [nominal] * 65 + [nominal] * 30
-
-    def supply(t):
-        if t <= t_step:
-            return 1.14
-        if t >= t_step + 5e-6:
-            return 1.26
-        return 1.14 + 0.12 * (t - t_step) / 5e-6
-    table, _ = clock(periods, t_en=2e-6, supply=supply)
     with pytest.raises(oscmeas.MeasureError, match="high supply"):
-        oscmeas.measure_psens(lower(table))
+        oscmeas.measure_psens(psens_table(0.0, after=30))
 
 
 def test_powerup_first_edge_and_running_tail():

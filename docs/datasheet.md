@@ -34,7 +34,34 @@ frequency at code 254 falls from 132.28 kHz to 128.88 kHz (-2.6%; osc, tt, code 
 
 ## Figures
 
-See the README's results table for every row at every corner. Block figures (schematic, 2026-12-21):
+See the README's results table for every row at every corner. Whole circuit (schematic; osc runs of the
+sign-off run of commit 17c9a10, 2026-12-21, `signoff run signoff/simrel.toml`, measured by
+benches/oscmeas.py from each run's waveforms):
+
+| code | corner | f | error against N x 0.52 kHz | dead time | supply current |
+|---|---|---|---|---|---|
+| 110 | tt | 57.33 kHz | +0.22% | 26.0 ns | 5.99 uA |
+| 182 | tt | 94.82 kHz | +0.19% | 26.0 ns | 6.05 uA |
+| 254 | tt | 132.29 kHz | +0.16% | 26.0 ns | 6.11 uA |
+| 110 | ss_cold | 52.65 kHz | -7.9% | 23.6 ns | 5.91 uA |
+| 254 | ss_cold | 121.52 kHz | -8.0% | 23.6 ns | 5.98 uA |
+| 254 | ff_hot | 143.55 kHz | +8.7% | 33.2 ns | 6.39 uA |
+| 254 | tt, 10 mismatch samples | 129.03 to 134.23 kHz | -2.3 to +1.6% | 24.9 to 28.6 ns | 5.93 to 6.38 uA |
+
+The corner spread is the timing capacitors' (cap_cmim wcs and bcs, +-10%) and the DAC reference's
+(+1.2% at ss_cold, -2.1% at ff_hot): untrimmed, as the specification states. Under mismatch the spread
+is mostly the integrator OTA's offset (sigma 2.3 mV in its block runs, 0.4% of f a sigma) and the DAC.
+
+Start-up from en (startup bench, codes 110 and 254, every corner; schematic, the same sign-off run):
+the first phi2 edge comes 0.47 to 0.57 nominal periods after en, and every period after the ninth is
+within 1% of the final one (settle 1.4 to 2.8 periods, against 40).
+
+![start-up](startup.png)
+
+Supply sensitivity at code 254 (psens): 0.253 %/V tt, 0.260 ff_hot, 0.519 ss_cold (over the 0.5 limit,
+listed); drift at code 182, 0 to 70 C: 20.6 ppm/C (tt). Both from the same sign-off run, schematic.
+
+Block figures (schematic, 2026-12-21):
 
 | block | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|

@@ -96,3 +96,28 @@ Against the architecture's budget table. Schematic figures; the run of each is n
 
 The jitter bench takes G from the sizes (0.364). With the transfer's measured share, G_eff = 0.24, the
 update term 2 w^2 / G grows by 1.5 and the estimate at tt by about 12%, still under the 0.05% row.
+
+## Rows not met yet, with their attempts
+
+### psens at ss_cold (attempt 1 of 3)
+- Figure: 0.519 %/V at ss_cold between 1.08 and 1.14 V, against 0.5 (0.253 tt, 0.260 ff_hot), from
+  the sign-off run of commit 17c9a10 (schematic). The bench's own resolution there is 0.0002 %/V.
+- Analysis: the DAC path gives 0.06 %/V (dac_dc at 1.08 and 1.32 V); the rest comes from where the
+  loop settles the held peak, vref + Vos + (V0 - vth)/A + injection, with A = 58.7 dB at ss_cold (under
+  the 60 dB budget, design note F3). At ss_cold the window is only 60 mV, so the figure is the
+  difference of two close frequencies (121.516 and 121.554 kHz).
+- Next: more OTA gain at ss_cold (longer upper devices in the self-cascodes, or the tail current), or
+  a dummy arrangement that cancels the summing node's injection; measure the held peak at both
+  supplies in a block run (R4).
+
+### c1_powerup (attempt 1 of 3)
+- Figure: with en tied to vdd and the supply rising from 0 in 20 us, the first phi2 edge comes 5.1
+  nominal periods after the supply's 90% point at tt, 8.1 at ss_cold and 2.8 at ff_hot, against the
+  project's own limit of 3 (the specification's first_edge for an en edge). The clock starts and keeps
+  running at every corner (c1_powerup_running: 8 to 10 edges in the last 10 periods): the lock-up the
+  second review describes does not happen.
+- Analysis: with en tied high there is no en-low interval to reset the caps and preset the integrator;
+  the first flips wait for the DAC reference (a 0.1 uA leg into the large PMOS gate line) and the
+  bias legs to settle behind the rising supply.
+- Next: a power-on reset from the supply (a slow RC against an NMOS threshold) that acts as en low for
+  the first microseconds, or a faster reference start-up.
