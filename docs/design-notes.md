@@ -121,3 +121,13 @@ update term 2 w^2 / G grows by 1.5 and the estimate at tt by about 12%, still un
   bias legs to settle behind the rising supply.
 - Next: a power-on reset from the supply (a slow RC against an NMOS threshold) that acts as en low for
   the first microseconds, or a faster reference start-up.
+
+### The planted fault cs_ci_swap is not caught (attempt 1 of 3)
+- Seen: the faults check of the sign-off run of 17c9a10: with Cs (5 units) and Ci (2 units) swapped,
+  start-up still settles within 2 periods at every corner that completed (1.5 at tt, code 254).
+- Cause: G = Cs/Ci = 2.5, 2.0 with the held cap's charge sharing, sits at the stability edge only if
+  the whole charge moves in each update; the slow integrator (design note F4) moves about two thirds
+  within the 0.8 us window, so the effective factor 1 - G_eff stays inside the unit circle.
+- Next: once the OTA settles within the window (its budget), G_eff rises to G and the swap fails
+  settle as planned; until then the fault stays listed as a miss, unchanged (a design is never made
+  weaker so that a fault gets caught).
