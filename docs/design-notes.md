@@ -69,8 +69,9 @@ run that made them; all are from the schematic (nothing is drawn yet) unless a l
   same instant whatever the Newton iteration limit; tighter truncation-error control keeps the steps
   small through the edges so that it does not start. The root cause in the device models or the
   simulator is not found.
-- Fix: the configuration's [spice] options carry trtol=0.5; CI time grows (about 30% more timepoints
-  than trtol=1).
+- Fix: the configuration's [spice] options carry trtol=0.5. With it every whole-circuit transient of
+  the sign-off run of 17c9a10 completed (only one in the faulted copy of cs_ci_swap stopped). CI time
+  grew to 70 min on 8 cores (spec 45 min, faults 25 min), over the 30 min aim.
 
 ## Budget as built
 
