@@ -23,8 +23,9 @@ run that made them; all are from the schematic (nothing is drawn yet) unless a l
   point failed (gmin and source stepping failed, NaN on every node).
 - Cause: a second bistable whose state the first (the state latch) only sets through a pulse; at DC
   both stable states and the metastable one are solutions.
-- Fix: `sel` is made combinationally in simrel_latch, sel = qa + not(Q + qb), from the two one-sided
-  dead-time delays it already has; simrel_tcap has no state.
+- Fix: `sel` comes from simrel_latch: the state delayed both ways by one starved inverter into a
+  small cap and a long-L detector (the dead time); simrel_tcap has no state. (A first version made it
+  as qa + not(Q + qb) from two one-sided delays; the lean latch replaced that, F7.)
 
 ### F3. Five-transistor OTA gain with this kit's 1.2 V devices
 - Seen: a plain five-transistor OTA gave about 33 dB (simrel_ota block runs, ota_loop, tt).
@@ -72,6 +73,14 @@ run that made them; all are from the schematic (nothing is drawn yet) unless a l
 - Fix: the configuration's [spice] options carry trtol=0.5. With it every whole-circuit transient of
   the sign-off run of 17c9a10 completed (only one in the faulted copy of cs_ci_swap stopped). CI time
   grew to 70 min on 8 cores (spec 45 min, faults 25 min), over the 30 min aim.
+
+### F7. The first latch was too heavy to simulate
+- Seen: about 200 transistors and many slow analog nodes; latch_seq took 114 s at tt and the latch
+  was about 60% of every whole-circuit transient's devices.
+- Fix: a lean rewrite (106 transistors): Q and Qd as two level latches in a ring, each a
+  cross-coupled pair written through an NMOS stack; one one-shot ramp for T_s, one starved delay for
+  the dead time, a slow input stage on cmp. latch_seq gives the same figures (T_s 779 to 942 ns, dead
+  time 24 to 36 ns, first-flip skip, no lock-up on re-enable) in about a third of the time.
 
 ## Budget as built
 
