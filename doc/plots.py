@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots from the waveforms of a sign-off run (generator of docs/*.png).
+"""Draws the datasheet's plots from the waveforms of a sign-off run (generator of doc/*.png).
 
-    python3 docs/plots.py RUN_FOLDER [LABEL]     e.g. build/signoff/simrel/spec "commit abc1234"
+    python3 doc/plots.py RUN_FOLDER [LABEL]     e.g. build/signoff/simrel/spec "commit abc1234"
 
 It reads the startup bench's waveforms (startup.dat in each startup run folder) and writes
-docs/startup.png: the length of each period after en against the final one, per code and corner.
+doc/startup.png: the length of each period after en against the final one, per code and corner.
 The figures are from the schematic; the plot's title names the run (LABEL, or the run folder).
 """
 import os

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the README's results table (generator of the part of README.md between the markers).
 
-    python3 docs/results.py RUN_FOLDER "RUN DESCRIPTION"
+    python3 doc/results.py RUN_FOLDER "RUN DESCRIPTION"
 
 RUN_FOLDER is the folder of a `signoff run` (build/signoff/simrel); its spec/table.md, which signoff
 writes for datasheets, is copied into README.md as it is, under a line naming the run. Nothing is
@@ -10,7 +10,7 @@ computed here: every figure is signoff's.
 import os
 import sys
 
-BEGIN = "<!-- results: written by docs/results.py; do not edit by hand -->"
+BEGIN = "<!-- results: written by doc/results.py; do not edit by hand -->"
 END = "<!-- end of results -->"
 
 

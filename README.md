@@ -33,12 +33,12 @@ One half-period: the DAC charges one cap (the ramp) while the other holds the pe
 comparator fires when the ramp crosses vth; the latch flips, and for the update window T_s the
 integrator moves G (V_pk - vref) from the held cap onto its integration cap, lowering vth when the peak
 was high; then the held cap is reset until the next flip. Blocks, ports and budgets:
-`docs/datasheet.md`; design failures and their fixes: `docs/design-notes.md`; the plan review's
-findings and what shows each closed: `docs/review.md`.
+`doc/datasheet.md`; design failures and their fixes: `doc/design-notes.md`; the plan review's
+findings and what shows each closed: `doc/review.md`.
 
 ## Results
 
-<!-- results: written by docs/results.py; do not edit by hand -->
+<!-- results: written by doc/results.py; do not edit by hand -->
 Sign-off run of commit 17c9a10, 2026-12-21: `bash .ci/run` on a fresh clone (`signoff run signoff/simrel.toml`), every figure from the schematic (no layout is drawn yet; no figure comes from the model, which is not built). Worst values over the corners tt, ss_cold and ff_hot and the mismatch samples the rows name.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -101,4 +101,4 @@ each configuration in `signoff/`.
 - `signoff/`: `simrel.toml` (kind models), `simrel.limits.toml` (an unchanged copy of the locked
   limits), `pending` (every figure not yet met and every part not yet built).
 - `tests/`: tests of the measurement code; `tests/faults/` holds the planted faults (patches).
-- `docs/`: datasheet, design notes, review table, plots.
+- `doc/`: datasheet, design notes, review table, plots.

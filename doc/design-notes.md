@@ -35,7 +35,7 @@ run that made them; all are from the schematic (nothing is drawn yet) unless a l
   58.7 dB ss_cold, 54.9 dB ff_hot at vth = vref (ota_loop through the core); in the OTA's own block
   runs the gain collapses below vth = 0.5 V. What R4 needs, the OTA's input shift per volt of vdd, was
   0.4 to 0.5 mV/V at all three corners in the block runs, under the 1.2 mV/V budget; psens shows the
-  whole circuit. A budget miss, not a row: recorded here and in docs/review.md.
+  whole circuit. A budget miss, not a row: recorded here and in doc/review.md.
 
 ### F4. The integrator's transfer is slow
 - Seen: sci_update, settling to 0.1% takes 12 to 14.6 us against a T_s/2 budget of 0.25 to 0.6 us; a
