@@ -225,6 +225,7 @@ def measure_startup(table, window_periods=80):
     result = {
         "first_edge_periods": (edges[0] - t_en) / tnom,
         "settle_periods": settle,
+        "settle_half_periods": settle_half(table, vdd, t_en, tnom),
         "final_freq_khz": 1 / final / 1e3,
     }
     vth_name = "v(xdut.xcore.vth)"
@@ -233,7 +234,31 @@ def measure_startup(table, window_periods=80):
         trace = [v for t, v in zip(time, table[vth_name]) if t >= t_en]
         result["vth_min_v"] = min(trace)
         result["vth_max_v"] = max(trace)
+        last = [v for t, v in zip(time, table[vth_name]) if edges[-2] <= t <= edges[-1]]
+        result["vth_span_mv"] = (max(last) - min(last)) * 1e3
     return result
+
+
+def settle_half(table, vdd, t_en, tnom):
+    """Settling on half-periods, in nominal periods from en: the end of the last half-period more than
+    1% from the mean of the last 2 x MEASURED. A half-period runs from a rising edge of one phase to the
+    next rising edge of the other, so a loop factor near -1, whose error alternates in sign from one
+    half-period to the next, shows here although whole periods look settled."""
+    merged = sorted([(t, 1) for t in phase_edges(table, "v(phi1)", vdd, True, t_en)]
+                    + [(t, 2) for t in phase_edges(table, "v(phi2)", vdd, True, t_en)])
+    for (_, a), (t, b) in zip(merged, merged[1:]):
+        if a == b:
+            raise MeasureError(f"the phases do not alternate at {t:.9g} s")
+    times = [t for t, _ in merged]
+    halves = [b - a for a, b in zip(times, times[1:])]
+    if len(halves) < 2 * MEASURED + 1:
+        raise MeasureError(f"{len(halves)} half-periods; {2 * MEASURED + 1} needed")
+    final = sum(halves[-2 * MEASURED:]) / (2 * MEASURED)
+    settle = 0.0
+    for index, half in enumerate(halves):
+        if abs(half / final - 1) > 0.01:
+            settle = (times[index + 1] - t_en) / tnom
+    return settle
 
 
 def measure_psens(table, settle=30, resettle=20, count=20):

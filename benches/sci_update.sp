@@ -69,7 +69,7 @@ Rsel  sels sel 1k
 Vselb selbs 0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0 24u 0 24.005u {vdd} 29u {vdd} 29.005u 0
 + 47u 0 47.005u {vdd} 52u {vdd} 52.005u 0)
 Rselb selbs selb 1k
-Vrsta rstas 0 0
+Vrsta rstas 0 pwl(0 {vdd} 0.4u {vdd} 0.405u 0)
 Rrsta rstas rsta 1k
 Vrstb rstbs 0 0
 Rrstb rstbs rstb 1k

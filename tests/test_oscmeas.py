@@ -254,3 +254,70 @@ def test_powerup_fails_when_the_clock_never_starts():
     table, _ = clock([nominal] * 40, t_en=1e-6 + 18e-6)
     with pytest.raises(oscmeas.MeasureError, match="90%"):
         oscmeas.measure_powerup(lower(table))
+
+
+def halves_clock(halves, t_en=2e-6, code=254, dead=20e-9, vth=None):
+    """Two phases from a list of half-periods: phi1 high in the even ones, phi2 in the odd ones, each
+    rising `dead` after its half-period starts and falling `dead` before it ends."""
+    starts = [t_en]
+    for half in halves:
+        starts.append(starts[-1] + half)
+    points = [(0.0, 0.0, 0.0), (t_en - 2.5e-9, 0.0, 0.0), (t_en + 2.5e-9, 0.0, 0.0)]
+    for k, (a, b) in enumerate(zip(starts, starts[1:])):
+        up = (1.0, 0.0) if k % 2 == 0 else (0.0, 1.0)
+        points += [(a + dead - TR / 2, 0.0, 0.0), (a + dead + TR / 2, *up),
+                   (b - dead - TR / 2, *up), (b - dead + TR / 2, 0.0, 0.0)]
+    points.append((starts[-1] + 1e-6, 0.0, 0.0))
+    table = {"time": [], "v(phi1)": [], "v(phi2)": [], "v(en)": [], "v(vdd)": [], "v(ncode)": []}
+    if vth is not None:
+        table["v(xdut.xcore.vth)"] = []
+    for time, p1, p2 in points:
+        table["time"].append(time)
+        table["v(phi1)"].append(p1 * VDD)
+        table["v(phi2)"].append(p2 * VDD)
+        table["v(en)"].append(0.0 if time < t_en else VDD)  # en crosses vdd/2 at t_en
+        table["v(vdd)"].append(VDD)
+        table["v(ncode)"].append(float(code))
+        if vth is not None:
+            table["v(xdut.xcore.vth)"].append(vth(time))
+    return table, starts
+
+
+def test_settle_half_sees_an_alternation_that_whole_periods_hide():
+    nominal = 1 / (254 * 520.0)
+    for sign in (+1, -1):
+        halves = [nominal / 2 * (1 + sign * 0.02 * (-1) ** k) for k in range(180)]
+        table, starts = halves_clock(halves)
+        figures = oscmeas.measure_startup(lower(table))
+        assert figures["settle_periods"] == 0.0
+        # the last measured half-period ends at the last rising edge, `dead` after starts[-2]
+        assert figures["settle_half_periods"] == pytest.approx((starts[-2] + 20e-9 - 2e-6) / nominal,
+                                                               rel=1e-6)
+
+
+def test_settle_half_of_a_decaying_alternation_both_signs():
+    nominal = 1 / (254 * 520.0)
+    for sign in (+1, -1):
+        halves = [nominal / 2 * (1 + sign * 0.05 * (-0.8) ** k) for k in range(180)]
+        table, starts = halves_clock(halves)
+        figures = oscmeas.measure_startup(lower(table))
+        # 0.05 x 0.8^k > 0.01 up to k = 7; half-period 7 ends at the edge `dead` after starts[8]
+        assert figures["settle_half_periods"] == pytest.approx((starts[8] + 20e-9 - 2e-6) / nominal,
+                                                               rel=1e-6)
+
+
+def test_settle_half_fails_when_the_phases_do_not_alternate():
+    nominal = 1 / (254 * 520.0)
+    table, _ = halves_clock([nominal / 2] * 180)
+    twice = lower(table)
+    twice["v(phi1)"] = [max(a, b) for a, b in zip(twice["v(phi1)"], twice["v(phi2)"])]
+    with pytest.raises(oscmeas.MeasureError, match="alternate"):
+        oscmeas.settle_half(twice, VDD, 2e-6, nominal)
+
+
+def test_vth_span_over_the_last_period():
+    nominal = 1 / (254 * 520.0)
+    halves = [nominal / 2] * 180
+    end = 2e-6 + 90 * nominal
+    table, _ = halves_clock(halves, vth=lambda t: 0.6 - 0.004 * (t > end - nominal))
+    assert oscmeas.measure_startup(lower(table))["vth_span_mv"] == pytest.approx(4.0, rel=1e-6)
