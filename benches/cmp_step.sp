@@ -1,24 +1,6 @@
-simrel cmp_step: comparator delay at code 254's slope, and recovery from the flip's step to 0 V (R2)
-* The comparator inside simrel_core (Xc), driven through the core's ports. sel high, selb low: the
-* DAC port charges CA and CA is the comparator's inp (xc.ramp). pre and s2 high: the integrator's
-* OTA is in unity feedback, so its output, the comparator's inn (xc.vth), sits at vref plus the OTA's
-* offset. rstb high keeps CB (the held net) at 0 V; s1 low.
-* Ramp: idac is code 254's DAC current, 1.585 uA, from an ideal source at vdd; CA (10 pF) is held in
-* reset by rsta until t0 = 1 us, then ramps at 158 V/ms through vth near 0.6 V about 3.8 us later.
-* Flip: rsta rises at tflip and CA's reset switch pulls it to 0 V within tens of ns, so the
-* comparator's inp steps down from the peak (0.66 to 0.8 V) to 0 V. tflip is 0.8 us after the
-* nominal crossing: with CA 10% larger (ss_cold) the crossing comes 0.4 us later and the step still
-* comes 0.4 us after it, long after cmp rose; with CA 10% smaller (ff_hot), 1.1 us after it.
-* vref: 0.6 V through 2 k with 2 pF at the pin (a reference buffer's output). Bias: ibc 0.5 uA and
-* ibo 0.25 uA sourced from vdd into their pins. Controls: 0 / vdd from sources through 1 k, 5 ns
-* edges. cmp loaded with 20 fF (the route to the latch's input).
-* Prints:
-*   delay_ns     xc.ramp crossing xc.vth (rising) to cmp rising through vdd/2
-*   recovery_ns  xc.ramp falling through 0.3 V (the step) to cmp falling back through vdd/2
-*   idd_ua       supply current of the core's comparator and OTA with their bias pins (ibc, ibo),
-*                averaged from 0.5 us to the step; Idac's 1.585 uA (the DAC's budget) is taken
-*                out. The OTA (0.5 uA budget) shares the core's vdd pin and cannot be
-*                separated from the comparator (3.0 uA budget) through the ports.
+simrel cmp_step: comparator delay at code 254's slope, and recovery from the flip's step to 0 V
+* CA ramps from reset at code 254's current and is reset again 0.8 us after the nominal crossing, so the
+* comparator's input steps from the peak to 0 V long after cmp rose, at every corner.
 .param idac254=1.585u ct=10p slope={idac254/ct} t0=1u
 .param tflip={t0 + 0.6/slope + 0.8u} tend={tflip + 2u}
 Vdd   vdd 0 {vdd}

@@ -93,7 +93,7 @@ let tmp = onoise_total
 set v_hold = $&tmp
 
 * Cs in s2: the noise left on it when s2 opens
-noise v(xc.xsci.p, xc.xsci.q) Vin dec 20 10 1G
+noise v(xc.p, xc.q) Vin dec 20 10 1G
 let tmp = onoise_total
 set v_cs = $&tmp
 

@@ -1,14 +1,6 @@
 SIMREL ota_loop: loop gain of the integrator OTA inside simrel_core
-* Row: ota_pm (pm_deg >= 60). Also prints ugf_khz and dc_gain_db (the OTA's own DC gain, R4).
-*
-* The OTA's loop is inside the drawn core (sum and vth are inner nets), so it is measured through the
-* core's ports, in the only state whose DC operating point is defined for .ac: the preset (pre high,
-* which closes a switch from vth to the summing node) with s1 also high, so Cs hangs between the
-* summing node and the held cap as during a transfer. The feedback factor is then 1, against
-* Ci / (Ci + Cs + Cp), about 0.7, during a real transfer: the loop crosses over higher here, and the
-* phase margin found is a lower bound on the transfer's. The loop gain comes from the closed loop:
-* H = vth / vref (vref driven by a pure source), T = H / (1 - H), exact for a unity-feedback loop.
-* dc_gain_db is |T| at 1 Hz, the OTA's own DC gain at vth = vref plus its offset.
+* Measured in the preset with s1 closed, the only state with a DC operating point for .ac. The feedback
+* factor is 1 here against about 0.7 in a transfer, so the phase margin is a lower bound.
 
 Vsup vdd 0 {vdd}
 Vr vref 0 dc 0.6 ac 1

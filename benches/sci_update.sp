@@ -1,45 +1,7 @@
-simrel sci_update: integrator updates inside simrel_core, sign and size (R1), with settling
-* simrel_core (Xc) driven through its ports. The held cap is the core's own CB (10 pF), which is the
-* core's held net (xc.held) while sel is high. CB is loaded while sel is low (idac then reaches CB)
-* from a voltage source through 10 k into the idac port: vref + 10 mV, later vref - 10 mV. Then sel
-* rises, idac goes to CA, and CB holds (rstb low throughout). CA is not reset (rsta low): it follows
-* the same source whenever sel is high, so the ramp net (the comparator's input) and the held net
-* change by only a few mV at each edge of sel. A cap in reset would step the comparator's input by
-* 0.6 V at each edge, which kicks vth by 4 to 9 mV through the comparator's input pair; the OTA takes
-* about 5 us to restore it, and that recovery would mix into the update. The held level is measured
-* just before each update, so whatever sel's edges leave on CB is counted.
-* Controls 0 / vdd from sources through 1 k with 5 ns edges; vref 0.6 V through 2 k with 2 pF (a
-* reference buffer's output); ibc 0.5 uA and ibo 0.25 uA sourced from vdd (the comparator stays
-* biased, so vth carries its real input load); cmp loaded with 20 fF.
-* Sequence: preset (pre and s2 high) to 5 us. sel low at 0, so CB starts at vref + 10 mV; sel high
-* from 0.5 us, and CA charges to the source's level while the preset holds vth (its ramp-net step is
-* the one large kick, absorbed by the preset). s2 high to 8 us; s1 from 8.05 us for 15 us (longer
-* than the latch's T_s of 0.5 to 1.2 us, so that full settling is seen), s2 again from 23.1 us.
-* Second update, CB at vref - 10 mV: reloaded with sel low 24 to 29 us (5 us: the steering gate's
-* time constant on CB is up to 1.5 us, at ss_cold), s1 from 31.05 us for 15 us. Third update, CB at
-* vref + 10 mV (reloaded 47 to 52 us), s1 from 54.05 us for 1 us; its result is read 13 us later.
-* Prints, update 1 (held = vref + 10 mV): dvth_mv (vth after minus before), g_expected
-* (Cs/Ci x C_hold/(C_hold + Cs) from the drawn areas: Cs 2 and Ci 5 units of 18.25 x 18.25 um in
-* spice/simrel_sci.spice, C_hold = CB, 8 units of 28.8 x 28.8 um in spice/simrel_tcap.spice; one
-* dielectric, perimeters and wiring left out), dheld_mv (held minus vref before the update: about
-* 8.5 mV, what is left of 10 mV once the held net, at 0 V before, shares its charge with CB at sel's
-* first rise, as at a flip), ratio = dvth / (-g_expected x dheld) (+1: right sign and size),
-* settle_ns (s1 rising to vth within 0.1% of its step, for good), frac_1us and frac_500ns (the share
-* of the step reached 1 us and 0.5 us after s1 rises: the transfer in a T_s window; below 0 while
-* vth is still above its start, since the summing node steps up when s1 closes and Ci carries that
-* step to vth before the OTA pulls it back).
-* Update 2 (held = vref - 10 mV): dvth2_mv, ratio2 (vth must rise: ratio2 near +1 too);
-* vpk_offset_mv: the held level (less vref) that makes no update, from updates 1 and 2 (linear), i.e.
-* the settled peak's offset from OTA offset and switch injection (run at two supplies for R4).
-* Update 3 (held = vref + 10 mV, s1 for 1 us, the latch's T_s): dvth_ts1u_mv and share_ts1u, the
-* update reached in a 1 us window against g_expected (the loop's effective G is g_expected x share).
-* vth follows the held level while s1 is on, so in the 15 us windows the held cap's leakage through
-* its off switches takes part (about 0.1 mV/us at ff_hot: it lowers ratio and raises ratio2 and
-* vpk_offset_mv there); the 1 us window of update 3 is the latch's case.
-* Options: the update moves about 10 fC, the default chgtol, and settle_ns needs vth to a few uV,
-* below reltol 1e-4 of 0.6 V. With the tolerances below the figures move by under 0.1% (tt) when all
-* are made ten times tighter; with the configuration's reltol alone, by up to 2% (0.16 mV on
-* vpk_offset_mv).
+simrel sci_update: integrator updates inside simrel_core, sign and size, with settling
+* CB is loaded through the idac port while sel is low, then held; CA follows the same source whenever sel
+* is high, so the comparator's input never steps by 0.6 V here. doc/design-notes.md lists the sequence
+* and the figures. The tight tolerances below move no figure by more than 0.1% when made ten times tighter.
 
 Vdd   vdd 0 {vdd}
 Vss   vss 0 0

@@ -1,8 +1,4 @@
 SIMREL startup: the whole circuit from en, at least 80 periods
-* Rows: first_edge (en to the first rising edge of phi2, in nominal periods) and settle (last period
-* more than 1% from the final frequency; shows the error loop stable), at codes 110 and 254. en is low
-* at t = 0 (caps reset, integrator preset, first-flip flag set) and rises with a 5 ns edge; vth is
-* written with the phases (R6). benches/oscmeas.py startup measures.
 .param code = 254
 .param ten = 2u
 .param tnom = {1/(code*520)}

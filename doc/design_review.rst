@@ -1,0 +1,136 @@
+SIMREL design review
+====================
+
+Three reviews found these faults: the plan review (R1 to R9, with the cases C1 and C2 found later), the
+review of the first circuit (D1 to D6) and the review of the revised plan (E1 to E5). Each row gives the
+failing case, how bad it is, what we did, and the row or run that shows it. Rows named in the last
+column are rows of ``signoff/simrel.toml`` (the specification's and our own) or of
+``signoff/simrel_core.toml``; their figures are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - The integrator as first written raised vth for a high peak: the loop ran away to the rail.
+     - fatal
+     - s1 puts Cs between the held cap and the summing node, s2 returns both plates to vref.
+     - r1_update_sign, r1_update_sign_low (sci_update); fault cs_ci_swap_update
+   * - R2
+     - A comparator output still high after the flip toggled the latch back (chatter, runt phases).
+     - fatal
+     - The state latch flips once per window; the comparator recovers from the 0.6 V step in ns.
+     - r2_cmp_recovery (cmp_step), r2_one_flip (osc), latch_seq
+   * - R3
+     - A PMOS iref input put vdd across the reference's shunt: 5 %/V.
+     - major
+     - iref enters an NMOS diode, so the pin is referred to vss.
+     - psens, drift182; the datasheet's source-impedance note
+   * - R4
+     - Finite OTA gain moves the settled peak with vdd.
+     - major
+     - Self-cascoded OTA. Its gain is 56 to 58 dB, under the 60 dB budget, but its input shift per
+       volt of vdd is inside the 1.2 mV/V budget.
+     - ota_loop (dc_gain_db), psens (vth at both supplies)
+   * - R5
+     - The model's timing capacitance counted nets that only hand their charge over.
+     - minor
+     - C_T is the capacitance reset each half-period; reset releases before the DAC is steered in.
+     - latch_seq (rel_steer_ns); model_match once the model exists
+   * - R6
+     - The first update after enable read a freshly reset cap and pushed vth out of range.
+     - fatal
+     - en low presets vth = vref and the first flip skips the update.
+     - r6_first_skip (latch_seq), first_edge, settle
+   * - R7
+     - A DAC bit drawn as one wide device keeps the full sigma_L/L.
+     - major
+     - Each bit is one device of 2^k unit fingers with L = 40 um.
+     - step_min, step_max (40 samples); fault dac_bit_units
+   * - R8
+     - The planted faults as first listed were not caught.
+     - major
+     - DAC unit count on the DC bench; Cs/Ci swap on sci_update; a layout slip in the drawn core.
+     - the faults check of both configurations; cs_ci_swap on settle stays a listed miss (E2)
+   * - R9
+     - psens at ss_cold needs a bench that resolves 0.005 %.
+     - minor
+     - psens measures 20 periods at each supply and prints its own resolution.
+     - r9_psens_resolution
+   * - C1
+     - en tied to vdd at power-up: the first phase came 5.1 to 8.1 periods after the supply.
+     - major
+     - Power-on hold in the latch with a start-up aid on the DAC reference.
+     - c1_powerup, c1_powerup_running (powerup)
+   * - C2
+     - The jitter estimate ignored the build-up of integrator noise.
+     - minor
+     - The estimate sums the loop's impulse response: 2 v_cmp^2 + 2 w^2 / G_eff.
+     - jitter254, jitter254_core
+   * - D1
+     - The DAC reference's mirror cascode passed vdd into I_DAC: 0.57 %/V at ss_cold.
+     - major
+     - A cascode with more gain on the reference leg.
+     - dac_psens (dac_dc), psens
+   * - D2
+     - The bench returned the reference's 2 G to vss, hiding 0.05 %/V.
+     - minor
+     - The 2 G goes to vdd in benches/frame.inc, as in dac_dc.
+     - psens
+   * - D3
+     - Leakage at 70 C bends f at low codes and nothing measured it.
+     - minor
+     - The leak bench gives both nodes' leakage at each corner; the datasheet states the usable code
+       range from a long run at code 8.
+     - leak; the code-8 run in doc/design-notes.md
+   * - D4
+     - A DAC bit drawn as one strip cannot be common-centroid.
+     - minor
+     - None yet: the DAC is not drawn. The gradient the step rows tolerate is in the design notes.
+     - none (the DAC has no layout)
+   * - D5
+     - Route coupling onto Cs's plate and the held net's own capacitance are invisible in the
+       schematic.
+     - major
+     - P, Q and the summing node are short and shielded in the drawn core, with no switch clock beside
+       them.
+     - psens and osc on the extracted core
+   * - D6
+     - vth swung about 7 mV in every settled period, and updates sampled an unsettled OTA.
+     - major
+     - A faster OTA (1 uA tail) settles each transfer within T_s and holds vth flat between updates.
+       The kick at each update remains (see the design notes).
+     - jitter (g_share), sci_update (share_ts1u), startup (vth_span_mv)
+   * - E1
+     - The CI budget did not close: about 350 core-minutes against 200.
+     - fatal (CI)
+     - Cheaper flips in the latch, settle windows sized from the settle row, the DAC fault on a short
+       bench.
+     - the CPU sum that .ci/run prints
+   * - E2
+     - The settle row cannot catch Cs and Ci swapped: whole periods hide an alternating error.
+     - minor
+     - cs_ci_swap stays a listed miss; the same slip also fails r1_update_sign on sci_update; a row
+       times settling on half-periods.
+     - settle_half (startup); fault cs_ci_swap_update
+   * - E3
+     - C_T from the extracted netlist misses the corner of cap_cmim.
+     - major (model)
+     - C_T and the peak offset come from short runs of the extracted core at each corner.
+     - model_match once the model exists
+   * - E4
+     - A power-on hold alone only adds time while the DAC reference charges.
+     - major
+     - The start-up aid charges vbp and vcp while the hold is on.
+     - c1_powerup
+   * - E5
+     - Once the core is drawn a schematic patch reaches no simulated netlist.
+     - major
+     - Faults inside the core patch the layout script and the schematic together, with build =
+       "make layout"; vth, held and sum are labelled in the top cell.
+     - the faults check

@@ -32,9 +32,9 @@ devices, cap_cmim and rppd, supply 1.08 to 1.32 V, 0 to 70 C.
 One half-period: the DAC charges one cap (the ramp) while the other holds the peak it reached; the
 comparator fires when the ramp crosses vth; the latch flips, and for the update window T_s the
 integrator moves G (V_pk - vref) from the held cap onto its integration cap, lowering vth when the peak
-was high; then the held cap is reset until the next flip. Blocks, ports and budgets:
-`doc/datasheet.md`; design failures and their fixes: `doc/design-notes.md`; the plan review's
-findings and what shows each closed: `doc/review.md`.
+was high; then the held cap is reset until the next flip. The datasheet (`doc/datasheet.md`) gives pins,
+conditions and curves; `doc/design-notes.md` explains the design and records each failure with its fix;
+`doc/design_review.rst` lists the review findings and what covers each.
 
 ## Results
 
@@ -95,10 +95,13 @@ each configuration in `signoff/`.
 ## Files
 
 - `spice/`: one block a file (simrel_dac, simrel_tcap, simrel_cmp, simrel_ota, simrel_sci, simrel_latch),
-  simrel_core (the error-feedback core) and simrel (the top level, included by the benches).
-- `benches/`: plain ngspice decks, one a bench; `frame.inc` is the whole-circuit bench frame (sources,
-  code pins, pump-gate load); `oscmeas.py` measures the whole-circuit transients.
-- `signoff/`: `simrel.toml` (kind models), `simrel.limits.toml` (an unchanged copy of the locked
-  limits), `pending` (every figure not yet met and every part not yet built).
+  simrel_core (the error-feedback core, one drawn cell) and simrel (the top level, included by the benches).
+- `benches/`: plain ngspice decks, one a bench; `frame.inc` is the whole-circuit frame (sources, code pins,
+  pump-gate load); `oscmeas.py` measures the whole-circuit transients; `crossings.toml` adds the crossing
+  corners for `make crossings`.
+- `layout/`: `simrel_core.py`, the klayout.db script that draws the core (`make layout`).
+- `signoff/`: `simrel.toml` (kind models, every whole-circuit row), `simrel_core.toml` (kind analog, the
+  drawn core: DRC, LVS, extraction and its own row), the unchanged copies of the locked limits, and
+  `pending` (every figure not yet met and every part not yet built).
 - `tests/`: tests of the measurement code; `tests/faults/` holds the planted faults (patches).
-- `doc/`: datasheet, design notes, review table, plots.
+- `doc/`: datasheet, design notes, review table, crossings, plots and the scripts that make them.

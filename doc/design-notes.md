@@ -1,7 +1,83 @@
 # SIMREL design notes
 
-Each design failure met on the way, with its cause and fix, then the budget as built. Figures name the
-run that made them; all are from the schematic (nothing is drawn yet) unless a line says otherwise.
+These notes explain how SIMREL works and why its blocks are sized as they are, then record each design
+failure we met with its cause and fix. Figures name the run that made them and say whether they come
+from the schematic or the extracted core.
+
+## How it works
+
+SIMREL charges one of two 10 pF caps (CA, CB) from a current DAC while the other holds the peak it
+reached. A comparator fires when the charging cap crosses the threshold vth, and the latch flips the
+roles after the comparator's delay and a dead time. Left alone, the period would be
+T = 2 C_T (vth + slope x t_d) / I_DAC, so the comparator's delay t_d and offset would sit in every period.
+We remove them by integrated error feedback. At each flip the held peak is compared with vref by a
+switched-capacitor integrator, which moves vth by -G (V_pk - vref). The loop settles with the held peak
+at vref, so T = 2 C_T vref / I_DAC(N) whatever t_d is. The OTA's own offset stays in V_pk, untrimmed.
+
+One half-period with CA charging goes like this. The flip raises the state Q; the reset of CA releases
+at once and, a dead time later, `sel` steers the DAC into CA and puts CA on the comparator. CB stops
+charging and holds its peak. For the update window T_s (0.78 to 0.94 us, a one-shot in the latch) s1
+puts Cs between the held cap and the summing node, so Ci takes Cs (V_pk - vref) and vth falls by G
+(V_pk - vref) with G = Cs/Ci x C_hold/(C_hold + Cs) = 0.364. s2 then returns both plates of Cs to vref,
+and CB is reset until the next flip. The first flip after en skips the update, because the held cap then
+holds only its reset level.
+
+Each update multiplies the error by (1 - G_eff), where G_eff is G times the share of the charge that the
+OTA moves within T_s. The loop is stable for 0 < G_eff < 2. With G_eff near 0.33 the error after en
+(up to 8% at code 254) falls below 1% within a few periods.
+
+### Blocks and sizes
+
+- **DAC (simrel_dac).** iref (1 uA) enters stacked NMOS diodes, so the pin sits near 0.5 V and does not
+  follow vdd. A 1:10 cascoded mirror feeds 0.1 uA into the PMOS reference, 16 units of 0.8/40 um.
+  Bit k is one device of 2^k unit fingers with the unit's W and L, cascoded and steered to idac or to a
+  dump node, so every source stays on. The unit's L of 40 um keeps its sigma near 0.86% (Vt 0.7%,
+  W draw 0.5%), inside the 1% budget, and the L draw of the MSB at 0.006 LSB. Bias legs for the
+  comparator (0.5 uA), the OTA (0.25 uA) and the latch (0.1 uA) are mirrored from the same reference.
+- **Timing caps (simrel_tcap).** f = N I_LSB / (2 C_T vref) with I_LSB = 6.24 nA gives C_T = 10.0 pF,
+  counting what is reset each half-period. Each cap is 8 units of 28.8 um square cap_cmim (9.95 pF)
+  plus its switch junctions and wire. Nodes that only carry V_pk from one cap to the next (idac, the
+  ramp net) hand their charge over and drop out of the period. The held net joins each new held cap
+  from 0 V and lowers the sampled peak by about 0.01% per fF, so its switches are small.
+- **Comparator (simrel_cmp).** NMOS input pair (a PMOS pair has no headroom for 0.6 V at 1.08 V, ss,
+  0 C), PMOS mirror, PMOS common-source second stage and an output inverter: 2.5 uA. Its delay (55 ns at
+  tt) and offset are trimmed out by the loop; its noise is not.
+- **Integrator (simrel_sci, simrel_ota).** Cs = 2 and Ci = 5 units of 0.5 pF, Cn = 2 units on vth to
+  set the OTA's noise bandwidth. Transmission-gate switches of 1/0.13 um; half-size dummies on sum and Q
+  where the injected charge stays. The OTA is a five-transistor OTA in which every device is a
+  self-cascode (a long lower device under a wide upper one on the same gate), because this kit's lv
+  devices give a plain five-transistor OTA only about 33 dB. The 1 uA tail lets each transfer settle
+  within T_s (G_eff at least 0.8 G at every corner).
+- **Latch (simrel_latch).** Two level latches in a ring (Q and Qd, Qd following Q once T_s has
+  elapsed) make one flip per comparator pulse. A starved inverter into a small cap makes the dead time
+  for `sel`, and the phases are phi1 = Q.sel.en and phi2 = /Q./sel, so they never overlap.
+
+### The integrator's transfer and the threshold
+
+sci_update loads the held cap to vref + 10 mV, vref - 10 mV and vref + 10 mV in turn and makes one
+update each time: two long ones (15 us, the full transfer) and one of 1 us (the latch's window). It
+prints the update against -G (V_pk - vref) for both signs (ratio, ratio2: +1 is right), the share moved
+in 1 us (share_ts1u) and the settled peak's offset (the held level that makes no update). The held cap
+leaks about 0.1 mV/us at ff_hot, which lowers ratio there over the 15 us windows.
+
+The threshold moves at each update in a settled loop. Most of this is the comparator's input step at the
+flip: the ramp net drops from the peak to 0 V, the pair's common source follows it down and pulls vth
+through the gate-source capacitance of the vth side. The OTA then restores vth. With the 1 uA OTA vth is
+back within about 0.5 mV of its level 1 us after the flip, so each update samples a settled OTA.
+
+### Jitter estimate
+
+ngspice has no periodic noise analysis, so the jitter bench runs .noise at the blocks' operating points.
+Each crossing happens at vth + n, where n is the comparator's input noise plus the OTA's noise on vth
+(v_cmp, white from one crossing to the next). Each update adds w to vth, which then decays by
+(1 - G_eff) per half-period, and a period spans two crossings. The period's variance in volts is then
+2 v_cmp^2 + 2 w^2 / G_eff, with w^2 = w_s1^2 + G_eff^2 v_cs^2: w_s1 is the vth noise frozen when s1
+opens and v_cs the kT/C left on Cs when s2 opens. The comparator's term does not depend on G because the
+loop high-passes it and the period sums two crossings. With a slope of I/C_T the period jitter is
+100 sqrt(variance) / (2 vref) percent. G_eff comes from a one-update transient in the same deck (0.74 us,
+the shortest s1 window). The DAC's current noise is printed beside it: the charge noise over one
+period, the integral of S_i(f) sin^2(pi f T)/(pi f)^2, over I T. So is the reset noise of the timing
+caps, kT/C_T at each ramp's start.
 
 ## Failures, causes and fixes
 
