@@ -3,23 +3,23 @@
 
 * bias diode and tail
 XM6  ib   ib   vss  vss sg13_lv_nmos w=0.4u l=10u ng=1    ; 0.25 uA from ibo, pin near 0.4 V
-XM5  tail ib   vss  vss sg13_lv_nmos w=1.6u l=10u ng=4    ; 1.0 uA: four diode units, settles the transfer within T_s
+XM5  tail ib   vss  vss sg13_lv_nmos w=1.6u l=10u ng=1    ; 1.0 uA, four times the diode: settles the transfer within T_s
 
 * input pair, lower devices
-XM1  m1   inp  tail vss sg13_lv_nmos w=2.8u l=5u ng=4     ; 14 um2 a side for offset, weak inversion for gm
-XM2  m2   inn  tail vss sg13_lv_nmos w=2.8u l=5u ng=4
+XM1  m1   inp  tail vss sg13_lv_nmos w=2.8u l=5u ng=1     ; 14 um2 a side for offset, weak inversion for gm
+XM2  m2   inn  tail vss sg13_lv_nmos w=2.8u l=5u ng=1
 
 * input pair, upper devices of the self-cascode
-XM1c x    inp  m1   vss sg13_lv_nmos w=40u l=2u ng=4      ; W/L 20 against the lower device's 0.56
-XM2c out  inn  m2   vss sg13_lv_nmos w=40u l=2u ng=4
+XM1c x    inp  m1   vss sg13_lv_nmos w=40u l=2u ng=1      ; W/L 20 against the lower device's 0.56
+XM2c out  inn  m2   vss sg13_lv_nmos w=40u l=2u ng=1
 
 * PMOS mirror, lower devices
-XM3  m3   x    vdd  vdd sg13_lv_pmos w=4u l=5u ng=4       ; strong inversion: little offset and noise from the mirror
-XM4  m4   x    vdd  vdd sg13_lv_pmos w=4u l=5u ng=4
+XM3  m3   x    vdd  vdd sg13_lv_pmos w=4u l=5u ng=1       ; strong inversion: little offset and noise from the mirror
+XM4  m4   x    vdd  vdd sg13_lv_pmos w=4u l=5u ng=1
 
 * PMOS mirror, upper devices
-XM3c x    x    m3   vdd sg13_lv_pmos w=16u l=1u ng=4      ; weak inversion: output up to 0.75 V at 1.08 V
-XM4c out  x    m4   vdd sg13_lv_pmos w=16u l=1u ng=4
+XM3c x    x    m3   vdd sg13_lv_pmos w=16u l=1u ng=1      ; weak inversion: output up to 0.75 V at 1.08 V
+XM4c out  x    m4   vdd sg13_lv_pmos w=16u l=1u ng=1
 
 * wire loads
 Xw1 x    vss cparasitic c=5f
