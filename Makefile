@@ -5,6 +5,8 @@ CFG     := signoff/simrel.toml
 PYTHON  ?= python3
 JOBS    ?= 8
 
+PYTHON_EXE ?= /opt/eda/bin/python3
+
 .PHONY: all typ sweep corners mc test signoff layout pex model-check clean
 
 all: test
@@ -34,8 +36,17 @@ test:
 signoff:
 	$(SIGNOFF) run $(CFG)
 
-# Parts not built yet: each fails, as listed in signoff/pending.
-layout pex model-check:
+# The core's layout: GDS for the sign-off (never committed) and the picture in doc/.
+layout:
+	$(PYTHON_EXE) layout/simrel_core.py build/gds/simrel_core.gds
+	$(PYTHON_EXE) layout/picture.py build/gds/simrel_core.gds doc/layout.png
+
+# The core's extracted netlist (build/extracted/simrel_core.spice).
+pex: layout
+	$(SIGNOFF) extract signoff/simrel_core.toml simrel_core
+
+# Not built yet, as listed in signoff/pending.
+model-check:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

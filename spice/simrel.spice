@@ -13,5 +13,7 @@
 Xdac   vdd vss iref b7 b6 b5 b4 b3 b2 b1 b0 idac ibc ibo ibl simrel_dac
 Xcore  vdd vss idac vref ibc ibo sel selb rsta rstb s1 s2 pre cmp simrel_core
 Xlatch vdd vss en cmp ibl sel selb rsta rstb s1 s2 pre phi1 phi2 simrel_latch
-* The nets between blocks carry their estimated wire loads (20 fF) in the block that drives them.
+* The nets between blocks carry their estimated wire loads (20 fF) in the block that drives them; the
+* drawn core's netlist is extracted, so its output route to the latch is estimated here.
+XWcmp cmp vss cparasitic c=20f
 .ends simrel

@@ -19,11 +19,4 @@ XM6   o2   ib   vss vss sg13_lv_nmos w=1u l=2u m=2    ; 1.0 uA sink: 1 uA into a
 * --- output inverter: full-swing logic edge, out rises when inp > inn
 XM7   out  o2   vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; drives 20 fF of route and the latch input
 XM8   out  o2   vss vss sg13_lv_nmos w=0.3u l=0.13u
-* --- estimated wire loads (5 fF local; out's 20 fF is on the net between blocks)
-Xw1 tail vss cparasitic c=5f
-Xw2 d1   vss cparasitic c=5f
-Xw3 o1   vss cparasitic c=5f
-Xw4 o2   vss cparasitic c=5f
-Xw5 ib   vss cparasitic c=5f
-Xw6 out  vss cparasitic c=20f    ; route to the latch (net between blocks)
 .ends simrel_cmp

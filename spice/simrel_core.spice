@@ -13,7 +13,4 @@ Xtcap vdd vss idac ramp held sel selb rsta rstb simrel_tcap
 Xcmp  vdd vss ramp vth ibc cmp simrel_cmp
 Xsci  vdd vss held vref sum vth s1 s2 pre simrel_sci
 Xota  vdd vss vref sum ibo vth simrel_ota
-* estimated wire load on the ramp net (tcap select switches to the comparator input); vth's 50 fF is
-* in simrel_sci, held's in simrel_sci too.
-XWramp ramp vss cparasitic c=50f
 .ends simrel_core

@@ -34,12 +34,4 @@ XM4  m4   x    vdd  vdd sg13_lv_pmos w=1u l=10u ng=1
 * PMOS mirror, cascode devices: W/L = 4, weak inversion, keep the output up to 0.75 V at 1.08 V
 XM3c x    x    m3   vdd sg13_lv_pmos w=4u l=1u ng=1
 XM4c out  x    m4   vdd sg13_lv_pmos w=4u l=1u ng=1
-* estimated wire loads on local nets
-Xw1 x    vss cparasitic c=5f
-Xw2 tail vss cparasitic c=5f
-Xw3 ib   vss cparasitic c=5f
-Xw4 m1   vss cparasitic c=5f
-Xw5 m2   vss cparasitic c=5f
-Xw6 m3   vss cparasitic c=5f
-Xw7 m4   vss cparasitic c=5f
 .ends simrel_ota

@@ -65,16 +65,4 @@ XD1p  sum  s1   sum  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * S2b opening leaves half its channel charge on Q (carried into Ci at the next s1): dummies on Q
 XD2n  q    s2b  q    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XD2p  q    s2   q    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-* --- estimated wire loads: local nets 5 fF, held 20 fF, vth 50 fF; cap_cmim bottom-plate
-* parasitic estimated at 1% of the unit (5 fF a unit) on P and vth
-Xw1 p    vss cparasitic c=5f
-Xw2 q    vss cparasitic c=5f
-Xw3 sum  vss cparasitic c=5f
-Xw4 s1b  vss cparasitic c=5f
-Xw5 s2b  vss cparasitic c=5f
-Xw6 preb vss cparasitic c=5f
-Xw7 held vss cparasitic c=20f
-Xw8 vth  vss cparasitic c=50f
-Xbp1 p   vss cparasitic c=10f
-Xbp2 vth vss cparasitic c=25f
 .ends simrel_sci

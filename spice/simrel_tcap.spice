@@ -67,9 +67,4 @@ XHAn ca selb held vss sg13_lv_nmos w=0.3u l=0.13u
 XHAp ca sel  held vdd sg13_lv_pmos w=0.3u l=0.13u
 XHBn cb sel  held vss sg13_lv_nmos w=0.3u l=0.13u
 XHBp cb selb held vdd sg13_lv_pmos w=0.3u l=0.13u
-
-* --- estimated wire loads (schematic only; a drawn core loses them): local nets 5 fF; the cap nodes
-* carry the array's routing, 10 fF each ---
-XWca ca vss cparasitic c=10f
-XWcb cb vss cparasitic c=10f
 .ends simrel_tcap

@@ -1,0 +1,525 @@
+#!/usr/bin/env python3
+# Layout generator of simrel_core (run by `make layout`): the kit's PCells, placed and wired by coordinates.
+import math
+import os
+import sys
+
+KIT_PYTHON = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [KIT_PYTHON, KIT_PYTHON + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+
+# unit capacitors (um) and unit counts
+TCAP_UNIT = 28.8
+TCAP_UNITS = 8
+SCI_UNIT = 18.25
+CS_UNITS = 2
+CI_UNITS = 5
+CN_UNITS = 2
+
+# device sizes (w, l in um), as in spice/
+TCAP_STEER = (1.0, 0.2)
+TCAP_RESET = (1.0, 0.13)
+TCAP_SELECT = (0.3, 0.13)
+CMP_BIAS = (1.0, 2.0)
+CMP_PAIR = (4.0, 0.5)
+CMP_MIRROR = (1.0, 1.0)
+CMP_STAGE2 = (1.0, 1.0)
+CMP_INV_P = (0.6, 0.13)
+CMP_INV_N = (0.3, 0.13)
+SCI_INV_P = (0.6, 0.13)
+SCI_INV_N = (0.3, 0.13)
+SCI_SWITCH = (1.0, 0.13)
+SCI_SWITCH_DUMMY = (0.5, 0.13)
+OTA_BIAS = (0.4, 10.0)
+OTA_PAIR = (0.7, 20.0)
+OTA_PAIR_CASCODE = (10.0, 2.0)
+OTA_MIRROR = (1.0, 10.0)
+OTA_MIRROR_CASCODE = (4.0, 1.0)
+
+# end dummies of the matched groups are this long at most
+DUMMY_L_MAX = 2.0
+# narrowest half device when a matched device is split in two
+SPLIT_W_MIN = 0.3
+
+# layers (GDS layer, datatype)
+ACTIV, GATPOLY, CONT, NWELL, NBULAY, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (32, 0), (14, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = \
+    (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA2, TOPMETAL1, TOPMETAL2 = (133, 0), (126, 0), (134, 0)
+TEXT = {METAL3: (30, 25), METAL4: (50, 25)}
+PIN = {METAL3: (30, 2), METAL4: (50, 2)}
+
+PORTS = ["vdd", "vss", "idac", "vref", "ibc", "ibo", "sel", "selb", "rsta", "rstb", "s1", "s2", "pre", "cmp"]
+PROBED = ["vth", "held", "sum", "ramp"]
+
+# channel tracks, from the top (next to the upper device row) down; "vss*" and "vdd*" are shield
+# tracks. The quiet analog nets sit next to the upper row, each between shields, and the switch
+# clocks at the bottom, so a clock stub only crosses them.
+TRACKS = ["vref", "sci_q", "vss*", "sci_p", "vss*", "sum", "vss*", "held", "vss*", "ramp", "vss*",
+          "ca", "vss*", "cb", "vss*", "vth", "vss*", "idac", "vss*", "ibc", "ibo", "vss",
+          "cmp_tail", "cmp_d1", "cmp_o1", "vss*", "ota_tail", "ota_m1", "ota_m2", "ota_x", "ota_m3",
+          "ota_m4", "vdd", "cmp_o2", "cmp", "sel", "selb", "rsta", "rstb", "s1", "sci_s1b", "s2",
+          "sci_s2b", "pre", "sci_preb"]
+SHIELD_RISER_X = {"vss": 0.25, "vdd": 0.95}
+TRACK_PITCH = 0.6
+TRACK_W = 0.3
+STUB_W = 0.26
+RISER_W = 0.3
+
+# floorplan (um)
+TCAP_PITCH = TCAP_UNIT + 0.6          # MIM space 0.6, bottom plates merged into one vss plate
+SCI_PITCH = SCI_UNIT + 1.8            # bottom plates apart: MIM enclosure 0.6 twice, wide Metal5 space 0.6
+X_TCAP = 4.0
+Y_TCAP = 9.0
+ROW1_BASE = 2.6
+GROUP_GAP = 2.0
+
+
+class Device:
+    def __init__(self, name, kind, size, d, g, s):
+        self.name, self.kind, self.d, self.g, self.s = name, kind, d, g, s
+        self.w, self.l = size
+
+
+def supply(kind):
+    return "vss" if kind == "n" else "vdd"
+
+
+def dummy(name, kind, size):
+    w, l = size
+    return Device(name, kind, (w, min(l, DUMMY_L_MAX)), supply(kind), supply(kind), supply(kind))
+
+
+def matched(kind, size, a, b, names):
+    # two devices as ABBA halves when they can be split, else AB; an end dummy on each side
+    w, l = size
+    if w / 2 >= SPLIT_W_MIN:
+        half = (w / 2, l)
+        body = [Device(names[0] + "a", kind, half, *a), Device(names[1] + "a", kind, half, *b),
+                Device(names[1] + "b", kind, half, *b), Device(names[0] + "b", kind, half, *a)]
+        dummy_size = half
+    else:
+        body = [Device(names[0], kind, size, *a), Device(names[1], kind, size, *b)]
+        dummy_size = size
+    return [dummy(names[0] + "_dl", kind, dummy_size)] + body + [dummy(names[0] + "_dr", kind, dummy_size)]
+
+
+# --- netlist as drawn (nets of the children prefixed by the child's name) ---
+
+def ota_devices():
+    nmos = (matched("n", OTA_BIAS, ("ibo", "ibo", "vss"), ("ota_tail", "ibo", "vss"), ("ota_m6", "ota_m5"))
+            + matched("n", OTA_PAIR, ("ota_m1", "vref", "ota_tail"), ("ota_m2", "sum", "ota_tail"),
+                      ("ota_m1", "ota_m2"))
+            + matched("n", OTA_PAIR_CASCODE, ("ota_x", "vref", "ota_m1"), ("vth", "sum", "ota_m2"),
+                      ("ota_m1c", "ota_m2c")))
+    pmos = (matched("p", OTA_MIRROR, ("ota_m3", "ota_x", "vdd"), ("ota_m4", "ota_x", "vdd"), ("ota_m3", "ota_m4"))
+            + matched("p", OTA_MIRROR_CASCODE, ("ota_x", "ota_x", "ota_m3"), ("vth", "ota_x", "ota_m4"),
+                      ("ota_m3c", "ota_m4c")))
+    return nmos, pmos
+
+
+def cmp_devices():
+    bias = [dummy("cmp_bias_dl", "n", CMP_BIAS),
+            Device("cmp_m6a", "n", CMP_BIAS, "cmp_o2", "ibc", "vss"),
+            Device("cmp_mta", "n", CMP_BIAS, "cmp_tail", "ibc", "vss"),
+            Device("cmp_mb", "n", CMP_BIAS, "ibc", "ibc", "vss"),
+            Device("cmp_mtb", "n", CMP_BIAS, "cmp_tail", "ibc", "vss"),
+            Device("cmp_m6b", "n", CMP_BIAS, "cmp_o2", "ibc", "vss"),
+            dummy("cmp_bias_dr", "n", CMP_BIAS)]
+    nmos = (bias + matched("n", CMP_PAIR, ("cmp_d1", "ramp", "cmp_tail"), ("cmp_o1", "vth", "cmp_tail"),
+                           ("cmp_m1", "cmp_m2"))
+            + [Device("cmp_m8", "n", CMP_INV_N, "cmp", "cmp_o2", "vss")])
+    pmos = (matched("p", CMP_MIRROR, ("cmp_d1", "cmp_d1", "vdd"), ("cmp_o1", "cmp_d1", "vdd"), ("cmp_m3", "cmp_m4"))
+            + [Device("cmp_m5a", "p", CMP_STAGE2, "cmp_o2", "cmp_o1", "vdd"),
+               Device("cmp_m5b", "p", CMP_STAGE2, "cmp_o2", "cmp_o1", "vdd"),
+               Device("cmp_m7", "p", CMP_INV_P, "cmp", "cmp_o2", "vdd")])
+    return nmos, pmos
+
+
+def tcap_devices():
+    nmos = [Device("tcap_ra", "n", TCAP_RESET, "ca", "rsta", "vss"),
+            Device("tcap_san", "n", TCAP_STEER, "idac", "sel", "ca"),
+            Device("tcap_man", "n", TCAP_SELECT, "ca", "sel", "ramp"),
+            Device("tcap_han", "n", TCAP_SELECT, "ca", "selb", "held"),
+            Device("tcap_hbn", "n", TCAP_SELECT, "cb", "sel", "held"),
+            Device("tcap_mbn", "n", TCAP_SELECT, "cb", "selb", "ramp"),
+            Device("tcap_sbn", "n", TCAP_STEER, "idac", "selb", "cb"),
+            Device("tcap_rb", "n", TCAP_RESET, "cb", "rstb", "vss")]
+    pmos = [Device("tcap_sap", "p", TCAP_STEER, "idac", "selb", "ca"),
+            Device("tcap_map", "p", TCAP_SELECT, "ca", "selb", "ramp"),
+            Device("tcap_hap", "p", TCAP_SELECT, "ca", "sel", "held"),
+            Device("tcap_hbp", "p", TCAP_SELECT, "cb", "selb", "held"),
+            Device("tcap_mbp", "p", TCAP_SELECT, "cb", "sel", "ramp"),
+            Device("tcap_sbp", "p", TCAP_STEER, "idac", "sel", "cb")]
+    return nmos, pmos
+
+
+def sci_devices():
+    nmos = [Device("sci_i1n", "n", SCI_INV_N, "sci_s1b", "s1", "vss"),
+            Device("sci_i2n", "n", SCI_INV_N, "sci_s2b", "s2", "vss"),
+            Device("sci_i3n", "n", SCI_INV_N, "sci_preb", "pre", "vss"),
+            Device("sci_s1an", "n", SCI_SWITCH, "sci_p", "s1", "held"),
+            Device("sci_s2an", "n", SCI_SWITCH, "sci_p", "s2", "vref"),
+            Device("sci_s2bn", "n", SCI_SWITCH, "sci_q", "s2", "vref"),
+            Device("sci_d2n", "n", SCI_SWITCH_DUMMY, "sci_q", "sci_s2b", "sci_q"),
+            Device("sci_s1bn", "n", SCI_SWITCH, "sci_q", "s1", "sum"),
+            Device("sci_d1n", "n", SCI_SWITCH_DUMMY, "sum", "sci_s1b", "sum"),
+            Device("sci_spn", "n", SCI_SWITCH, "sum", "pre", "vth")]
+    pmos = [Device("sci_spp", "p", SCI_SWITCH, "sum", "sci_preb", "vth"),
+            Device("sci_d1p", "p", SCI_SWITCH_DUMMY, "sum", "s1", "sum"),
+            Device("sci_s1bp", "p", SCI_SWITCH, "sci_q", "sci_s1b", "sum"),
+            Device("sci_d2p", "p", SCI_SWITCH_DUMMY, "sci_q", "s2", "sci_q"),
+            Device("sci_s2bp", "p", SCI_SWITCH, "sci_q", "sci_s2b", "vref"),
+            Device("sci_s2ap", "p", SCI_SWITCH, "sci_p", "sci_s2b", "vref"),
+            Device("sci_s1ap", "p", SCI_SWITCH, "sci_p", "sci_s1b", "held"),
+            Device("sci_i3p", "p", SCI_INV_P, "sci_preb", "pre", "vdd"),
+            Device("sci_i2p", "p", SCI_INV_P, "sci_s2b", "s2", "vdd"),
+            Device("sci_i1p", "p", SCI_INV_P, "sci_s1b", "s1", "vdd")]
+    return nmos, pmos
+
+
+# --- drawing ---
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("simrel_core")
+        self.cache = {}
+        self.stubs = []     # (layer, x, y_from, y_to, net)
+        self.risers = []    # M4 stubs: (x, y_from, y_to, net)
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, x1, y1, x2, y2):
+        self.top.shapes(self.layer(spec)).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, spec, x, y, size):
+        self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, spec, x, y, text):
+        self.top.shapes(self.layer(TEXT[spec])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        self.square(PIN[spec], x, y, 0.2)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            self.cache[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cache[key]
+
+    def place(self, cell, x, y, mirror=False):
+        rot = db.DTrans.M0 if mirror else db.DTrans.R0
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rot, db.DVector(x, y))))
+
+    def shapes_of(self, cell, spec):
+        region = db.Region(cell.begin_shapes_rec(self.layer(spec)))
+        return sorted((b.to_dtype(self.layout.dbu) for b in region.merged().each()), key=lambda b: b.bbox().left)
+
+    # vias with their metal pads
+    def via1(self, x, y):
+        self.square(METAL1, x, y, 0.31)
+        self.square(VIA1, x, y, 0.19)
+        self.square(METAL2, x, y, 0.29)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.19)
+        self.square(METAL2, x, y, 0.29)
+        self.square(METAL3, x, y, 0.29)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.19)
+        self.square(METAL3, x, y, 0.29)
+        self.square(METAL4, x, y, 0.29)
+
+    def stack(self, x, y, bottom, top):
+        self.place(self.pcell("via_stack", {"b_layer": bottom, "t_layer": top}), x, y)
+
+
+class Row:
+    """A row of devices; mirrored rows face the channel below them."""
+
+    def __init__(self, drawing, base, mirror):
+        self.dw, self.base, self.mirror = drawing, base, mirror
+        self.x = 0.0
+        self.terminals = []   # (x, y, net)
+
+    def y(self, local):
+        return self.base - local if self.mirror else self.base + local
+
+    def box(self, spec, x1, y1, x2, y2):
+        self.dw.box(spec, x1, self.y(y1), x2, self.y(y2))
+
+    def terminal(self, x, local_y, net):
+        self.dw.via1(x, self.y(local_y))
+        self.terminals.append((x, self.y(local_y), net))
+
+    def device(self, dev, x):
+        dw = self.dw
+        cell = dw.pcell("nmos" if dev.kind == "n" else "pmos",
+                        {"w": "%gu" % dev.w, "l": "%gu" % dev.l, "ng": 1})
+        dw.place(cell, x, self.base, self.mirror)
+        activ = dw.shapes_of(cell, ACTIV)[0].bbox()
+        strips = dw.shapes_of(cell, METAL1)
+        gate = dw.shapes_of(cell, GATPOLY)[0].bbox()
+        width = activ.right
+        pad_y = dev.w + 0.45
+        terminal_y = max(dev.w - 0.15, 0.15)
+        left = (strips[0].bbox().left + strips[0].bbox().right) / 2
+        right = (strips[-1].bbox().left + strips[-1].bbox().right) / 2
+        self.terminal(x + left, terminal_y, dev.s)
+        self.terminal(x + right, terminal_y, dev.d)
+        if dev.l >= 1.0:
+            gate_x = (gate.left + gate.right) / 2
+            self.box(GATPOLY, x + gate.left, dev.w, x + gate.right, pad_y + 0.15)
+            extra = 0.4
+        else:
+            # short gate: the contact sits beside the drain, reached by a poly bar above the active area
+            gate_x = width + 0.36
+            self.box(GATPOLY, x + gate.left, dev.w, x + gate.right, pad_y + 0.15)
+            self.box(GATPOLY, x + gate.left, pad_y - 0.15, x + gate_x + 0.15, pad_y + 0.15)
+            extra = 0.8
+        cy = self.y(pad_y)
+        dw.square(CONT, x + gate_x, cy, 0.16)
+        dw.square(METAL1, x + gate_x, cy, 0.36)
+        dw.via1(x + gate_x, cy)
+        self.terminals.append((x + gate_x, cy, dev.g))
+        return width + extra, dev.w + 0.6
+
+    def tap_column(self, x, net):
+        # tie from the tap rail up into the row, where its stub starts
+        x = self.legal(x, [(0.0, net)])
+        self.box(METAL1, x - 0.15, -1.2, x + 0.15, 0.3)
+        self.terminal(x, 0.15, net)
+        return x + 0.65
+
+    def legal(self, x, offsets):
+        return x
+
+    def group(self, devices, kind):
+        dw = self.dw
+        start = self.x
+        self.x = self.tap_column(self.x + 0.15, supply(kind))
+        height = 0.0
+        for dev in devices:
+            x = self.legal(self.x, terminal_offsets(dev))
+            step, top = self.device(dev, x)
+            height = max(height, top)
+            self.x = x + step
+        self.x = self.tap_column(self.x + 0.15, supply(kind))
+        end = self.x
+        # taps under the devices, on one rail
+        if kind == "n":
+            tap, size, y0 = dw.pcell("ptap1", {}), 0.78, -1.5
+        else:
+            tap, size, y0 = dw.pcell("ntap1", {"w": "1u", "l": "1u"}), 1.0, -1.7
+        pos = start + 0.5
+        while pos + size <= end - 1.0:
+            ty = self.y(y0 + size) if self.mirror else self.y(y0)
+            dw.place(tap, pos, ty)
+            pos += 3.0
+        self.box(METAL1, start, -1.2, end, -0.9)
+        if kind == "p":
+            self.box(NWELL, start - 0.5, y0 - 0.5, end + 0.5, height + 0.4)
+            # the rule deck grows a buried layer inside every well: one rectangle keeps it from
+            # forming slivers against the taps' own
+            self.box(NBULAY, start - 0.24, y0 - 0.24, end + 0.24, height + 0.1)
+            self.box(PSD, start + 0.4, -0.3, end - 0.4, height + 0.4)
+        self.x = end + GROUP_GAP
+        return start, end
+
+
+
+def terminal_offsets(dev):
+    width = dev.l + 0.68
+    gate = 0.34 + dev.l / 2 if dev.l >= 1.0 else width + 0.36
+    return [(0.15, dev.s), (width - 0.15, dev.d), (gate, dev.g)]
+
+
+def draw():
+    dw = Drawing()
+    # rows and the channel between them
+    ota_n, ota_p = ota_devices()
+    cmp_n, cmp_p = cmp_devices()
+    tcap_n, tcap_p = tcap_devices()
+    sci_n, sci_p = sci_devices()
+
+    row1 = Row(dw, ROW1_BASE, False)
+    row1.x = 0.5
+    row1.group(ota_n, "n")
+    row1.group(ota_p, "p")
+    row1_top = ROW1_BASE + max(d.w for d in ota_n + ota_p) + 1.0
+
+    channel_bottom = row1_top + 0.6
+    track_y, shields = {}, []
+    for i, net in enumerate(reversed(TRACKS)):
+        if net.endswith("*"):
+            shields.append((net[:-1], channel_bottom + i * TRACK_PITCH))
+        else:
+            track_y[net] = channel_bottom + i * TRACK_PITCH
+    channel_top = channel_bottom + len(TRACKS) * TRACK_PITCH
+
+    row2_devices = tcap_n + sci_n + cmp_n, cmp_p + sci_p + tcap_p
+    row2_base = channel_top + 0.6 + max(d.w for d in row2_devices[0] + row2_devices[1]) + 0.7
+    row2 = Row(dw, row2_base, True)
+    row2.x = 0.5
+    blocked = [(x, y, track_y[n]) for (x, y, n) in row1.terminals]
+
+    def legal(x, offsets):
+        # keep this row's stubs off the lower row's stubs that reach higher tracks
+        while True:
+            clash = False
+            for ox, net in offsets:
+                for bx, _, by in blocked:
+                    if abs(x + ox - bx) < 0.52 and by >= track_y[net] - 0.4:
+                        clash = True
+            if not clash:
+                return x
+            x += 0.1
+
+    row2.legal = legal
+    row2.group(row2_devices[0], "n")
+    row2.group(row2_devices[1], "p")
+
+    # timing capacitor array: 4 x 4 common centroid (rows ABBA, BAAB) in a ring of dummies
+    side = int(round(math.sqrt(TCAP_UNITS * 2)))
+    assert side * side == 2 * TCAP_UNITS and side % 2 == 0
+    n = side + 2
+    tcell = dw.pcell("cmim", {"w": "%gu" % TCAP_UNIT, "l": "%gu" % TCAP_UNIT})
+    pattern = {}
+    for r in range(side):
+        for c in range(side):
+            first = "ca" if (c in (0, side - 1)) == (r % 2 == 0) else "cb"
+            pattern[(c + 1, r + 1)] = first
+    for r in range(n):
+        for c in range(n):
+            dw.place(tcell, X_TCAP + c * TCAP_PITCH, Y_TCAP + r * TCAP_PITCH)
+    tcap_right = X_TCAP + (n - 1) * TCAP_PITCH + TCAP_UNIT
+    tcap_top = Y_TCAP + (n - 1) * TCAP_PITCH + TCAP_UNIT
+    # the ring's top plates joined on TopMetal1, down to the vss bottom plate beside the corners
+    ring = [(c, r) for r in range(n) for c in range(n) if (c, r) not in pattern]
+    for c, r in ring:
+        x0, y0 = X_TCAP + c * TCAP_PITCH, Y_TCAP + r * TCAP_PITCH
+        if (c + 1, r) in ring:
+            dw.box(TOPMETAL1, x0 + TCAP_UNIT - 1, y0 + 9, x0 + TCAP_PITCH + 1, y0 + TCAP_UNIT - 9)
+        if (c, r + 1) in ring:
+            dw.box(TOPMETAL1, x0 + 9, y0 + TCAP_UNIT - 1, x0 + TCAP_UNIT - 9, y0 + TCAP_PITCH + 1)
+    for r in (0, n - 1):
+        y0 = Y_TCAP + r * TCAP_PITCH
+        dw.box(METAL5, X_TCAP, y0 - 0.6, X_TCAP - 3.6, y0 + TCAP_UNIT + 0.6)
+        dw.box(TOPMETAL1, X_TCAP + 1, y0 + 9, X_TCAP - 3.4, y0 + 19)
+        for k in range(3):
+            dw.stack(X_TCAP - 2.4, y0 + 11 + 3 * k, "Metal5", "TopMetal1")
+    # CA and CB top plates: TopMetal2 lines in the gaps between columns, CA and CB gaps alternating, so
+    # that no line crosses a plate of the other cap; each unit reaches its gap by a short tab
+    descent_y = Y_TCAP - 4.0
+    for k in range(n - 1):
+        net = "ca" if k % 2 == 0 else "cb"
+        x = X_TCAP + k * TCAP_PITCH + TCAP_UNIT + (TCAP_PITCH - TCAP_UNIT) / 2
+        served = [(c, r) for (c, r), name in pattern.items() if name == net and c in (k, k + 1)]
+        top_y = Y_TCAP + max(r for _, r in served) * TCAP_PITCH + TCAP_UNIT / 2 + 1.0
+        dw.box(TOPMETAL2, x - 1.0, descent_y - 1.0, x + 1.0, top_y)
+        for c, r in served:
+            unit_x = X_TCAP + c * TCAP_PITCH
+            via_x = unit_x + 2.2 if c == k + 1 else unit_x + TCAP_UNIT - 2.2
+            y = Y_TCAP + r * TCAP_PITCH + TCAP_UNIT / 2
+            dw.box(TOPMETAL2, x, y - 1.0, via_x + (0.95 if via_x > x else -0.95), y + 1.0)
+            dw.square(TOPVIA2, via_x, y, 0.9)
+        dw.stack(x, descent_y, "Metal4", "TopMetal2")
+        dw.risers.append((x, descent_y, track_y[net], net))
+    # vss bottom plate to the vss track
+    for c in (1, n - 2):
+        x = X_TCAP + c * TCAP_PITCH + 14.0
+        dw.risers.append((x, track_y["vss"], row2_base + 4.0, "vss"))
+        dw.stack(x, row2_base + 4.0, "Metal4", "Metal5")
+
+    # integrator array: Cs at the centre, then Ci, then Cn, rest dummies; a dummy row at each end
+    active = CS_UNITS + CI_UNITS + CN_UNITS
+    cols = 2
+    rows_in = int(math.ceil(active / cols))
+    slots = [(c, r) for r in range(rows_in) for c in range(cols)]
+    cx, cy = (cols - 1) / 2, (rows_in - 1) / 2
+    slots.sort(key=lambda s: (round((s[0] - cx) ** 2 + (s[1] - cy) ** 2, 6), (s[0] + s[1]) % 2, s[1]))
+    kinds = ["cs"] * CS_UNITS + ["ci"] * CI_UNITS + ["cn"] * CN_UNITS
+    plates = {"cs": ("sci_q", "sci_p"), "ci": ("sum", "vth"), "cn": ("vth", "vss"), "dummy": ("vss", "vss")}
+    unit = {}
+    for i, s in enumerate(slots):
+        unit[(s[0], s[1] + 1)] = kinds[i] if i < len(kinds) else "dummy"
+    for c in range(cols):
+        unit[(c, 0)] = "dummy"
+        unit[(c, rows_in + 1)] = "dummy"
+    x_sci = tcap_right + 0.6 + 0.6 + 0.6
+    y_sci = channel_top + 5.0
+    scell = dw.pcell("cmim", {"w": "%gu" % SCI_UNIT, "l": "%gu" % SCI_UNIT})
+    top_lines = {"sci_q": 2.0, "vss": 6.2, "sum": 10.4, "vth": 14.6}
+    bottom_lines = {"sci_p": 4.1, "vth": 8.3, "vss": 12.5}
+    for c in range(cols):
+        x0 = x_sci + c * SCI_PITCH
+        for r in range(rows_in + 2):
+            dw.place(scell, x0, y_sci + r * SCI_PITCH)
+        for net, offset in top_lines.items():
+            rows = [r for r in range(rows_in + 2) if plates[unit[(c, r)]][0] == net]
+            if not rows:
+                continue
+            x = x0 + offset
+            dw.box(TOPMETAL2, x - 1.0, y_sci - 4.0, x + 1.0, y_sci + max(rows) * SCI_PITCH + SCI_UNIT / 2 + 1.5)
+            for r in rows:
+                dw.square(TOPVIA2, x, y_sci + r * SCI_PITCH + SCI_UNIT / 2, 0.9)
+            dw.stack(x, y_sci - 3.0, "Metal4", "TopMetal2")
+            dw.risers.append((x, track_y[net], y_sci - 3.0, net))
+        for net, offset in bottom_lines.items():
+            rows = [r for r in range(rows_in + 2) if plates[unit[(c, r)]][1] == net]
+            if not rows:
+                continue
+            x = x0 + offset
+            top_y = y_sci + max(rows) * SCI_PITCH + SCI_UNIT / 2 + 2.0
+            dw.risers.append((x, track_y[net], top_y, net))
+            for r in rows:
+                for dy in (-1.5, 1.5):
+                    dw.square(VIA4, x, y_sci + r * SCI_PITCH + SCI_UNIT / 2 + dy, 0.19)
+
+    # stubs down/up to the tracks, the tracks, and the risers on Metal4
+    extent = {}
+    for row, sign in ((row1, 1), (row2, -1)):
+        for x, y, net in row.terminals:
+            ty = track_y[net]
+            dw.box(METAL2, x - STUB_W / 2, y - sign * 0.145, x + STUB_W / 2, ty + sign * 0.15)
+            dw.via2(x, ty)
+            extent.setdefault(net, []).append(x)
+    for x, y1, y2, net in dw.risers:
+        ty = track_y[net]
+        dw.box(METAL4, x - RISER_W / 2, min(y1, y2) - 0.15, x + RISER_W / 2, max(y1, y2) + 0.15)
+        dw.via3(x, ty)
+        extent.setdefault(net, []).append(x)
+    for net, y in shields:
+        x = SHIELD_RISER_X[net]
+        dw.box(METAL4, x - RISER_W / 2, min(y, track_y[net]) - 0.15, x + RISER_W / 2, max(y, track_y[net]) + 0.15)
+        dw.via3(x, y)
+        dw.via3(x, track_y[net])
+        extent[net].append(x)
+    left = min(min(xs) for xs in extent.values())
+    right = max(max(xs) for xs in extent.values())
+    for net, y in shields:
+        dw.box(METAL3, left - 0.3, y - TRACK_W / 2, right + 0.3, y + TRACK_W / 2)
+    for net, xs in extent.items():
+        ty = track_y[net]
+        dw.box(METAL3, min(xs) - 0.3, ty - TRACK_W / 2, max(xs) + 0.3, ty + TRACK_W / 2)
+    for net in PORTS + PROBED:
+        dw.label(METAL3, min(extent[net]) - 0.15, track_y[net], net)
+    return dw
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/simrel_core.gds"
+    dw = draw()
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    dw.layout.write(out)
+    box = dw.top.dbbox()
+    print("simrel_core: %.1f x %.1f um, %.0f um2 -> %s" % (box.width(), box.height(), box.width() * box.height(), out))
+
+
+if __name__ == "__main__":
+    main()
