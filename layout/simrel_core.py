@@ -294,7 +294,7 @@ class Row:
         x = self.legal(x, [(0.0, net)])
         self.box(METAL1, x - 0.15, -1.2, x + 0.15, 0.3)
         self.terminal(x, 0.15, net)
-        return x + 0.65
+        return x
 
     def legal(self, x, offsets):
         return x
@@ -302,15 +302,16 @@ class Row:
     def group(self, devices, kind):
         dw = self.dw
         start = self.x
-        self.x = self.tap_column(self.x + 0.15, supply(kind))
+        columns = [self.tap_column(self.x + 0.15, supply(kind))]
+        self.x = columns[-1] + 0.65
         height = 0.0
         for dev in devices:
             x = self.legal(self.x, terminal_offsets(dev))
             step, top = self.device(dev, x)
             height = max(height, top)
             self.x = x + step
-        self.x = self.tap_column(self.x + 0.15, supply(kind))
-        end = self.x
+        columns.append(self.tap_column(self.x + 0.15, supply(kind)))
+        self.x = end = columns[-1] + 0.65
         # taps under the devices, on one rail
         if kind == "n":
             tap, size, y0 = dw.pcell("ptap1", {}), 0.78, -1.5
@@ -319,7 +320,8 @@ class Row:
         pos = start + 0.5
         while pos + size <= end - 1.0:
             ty = self.y(y0 + size) if self.mirror else self.y(y0)
-            dw.place(tap, pos, ty)
+            if all(pos + size + 0.3 < c - 0.15 or pos - 0.3 > c + 0.15 for c in columns):
+                dw.place(tap, pos, ty)
             pos += 3.0
         self.box(METAL1, start, -1.2, end, -0.9)
         if kind == "p":
@@ -362,8 +364,10 @@ def draw():
             track_y[net] = channel_bottom + i * TRACK_PITCH
     channel_top = channel_bottom + len(TRACKS) * TRACK_PITCH
 
-    row2_devices = tcap_n + sci_n + cmp_n, cmp_p + sci_p + tcap_p
-    row2_base = channel_top + 0.6 + max(d.w for d in row2_devices[0] + row2_devices[1]) + 0.7
+    # comparator, timing-cap switches, integrator switches: ramp and held each link two neighbours,
+    # and the integrator's switches sit next to its array
+    row2_groups = [(cmp_n, "n"), (cmp_p + tcap_p, "p"), (tcap_n + sci_n, "n"), (sci_p, "p")]
+    row2_base = channel_top + 0.6 + max(d.w for group, _ in row2_groups for d in group) + 0.7
     row2 = Row(dw, row2_base, True)
     row2.x = 0.5
     blocked = [(x, y, track_y[n]) for (x, y, n) in row1.terminals]
@@ -381,8 +385,8 @@ def draw():
             x += 0.1
 
     row2.legal = legal
-    row2.group(row2_devices[0], "n")
-    row2.group(row2_devices[1], "p")
+    for group, kind in row2_groups:
+        row2.group(group, kind)
 
     # timing capacitor array: 4 x 4 common centroid (rows ABBA, BAAB) in a ring of dummies
     side = int(round(math.sqrt(TCAP_UNITS * 2)))

@@ -88,9 +88,10 @@ make sweep    # frequency against code at typical
 make signoff  # signoff run signoff/simrel.toml, as CI runs it
 ```
 
-`make layout`, `make pex` and `make model-check` belong to parts not built yet and fail, as listed in
-`signoff/pending`. CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` whole on
-each configuration in `signoff/`.
+`make layout` draws the core (`layout/simrel_core.py`) into build/gds/simrel_core.gds and renews
+doc/layout.png; `make pex` extracts it (build/extracted/simrel_core.spice). `make model-check` belongs
+to a part not built yet and fails, as listed in `signoff/pending`. CI (`.ci/run`) installs what it
+uses, runs `make test` and `make layout`, then `signoff run` whole on each configuration in `signoff/`.
 
 ## Files
 
@@ -98,7 +99,9 @@ each configuration in `signoff/`.
   simrel_core (the error-feedback core) and simrel (the top level, included by the benches).
 - `benches/`: plain ngspice decks, one a bench; `frame.inc` is the whole-circuit bench frame (sources,
   code pins, pump-gate load); `oscmeas.py` measures the whole-circuit transients.
-- `signoff/`: `simrel.toml` (kind models), `simrel.limits.toml` (an unchanged copy of the locked
-  limits), `pending` (every figure not yet met and every part not yet built).
+- `layout/`: `simrel_core.py` draws the core from the kit's PCells; `picture.py` makes doc/layout.png.
+- `signoff/`: `simrel.toml` (kind models), `simrel_core.toml` (kind analog: the drawn core's DRC, LVS,
+  extraction, its jitter row and the layout fault), the `*.limits.toml` files (unchanged copies of the
+  locked limits), `pending` (every figure not yet met and every part not yet built).
 - `tests/`: tests of the measurement code; `tests/faults/` holds the planted faults (patches).
 - `doc/`: datasheet, design notes, review table, plots.

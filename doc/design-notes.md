@@ -1,7 +1,8 @@
 # SIMREL design notes
 
-Each design failure met on the way, with its cause and fix, then the budget as built. Figures name the
-run that made them; all are from the schematic (nothing is drawn yet) unless a line says otherwise.
+Each design failure met on the way, with its cause and fix, then the layout of the core and the budget
+as built. Figures name the run that made them; all are from the schematic unless a line says extracted
+(the core is drawn since 2026-12-22, section "Layout of the core").
 
 ## Failures, causes and fixes
 
@@ -81,6 +82,70 @@ run that made them; all are from the schematic (nothing is drawn yet) unless a l
   cross-coupled pair written through an NMOS stack; one one-shot ramp for T_s, one starved delay for
   the dead time, a slow input stage on cmp. latch_seq gives the same figures (T_s 779 to 942 ns, dead
   time 24 to 36 ns, first-flip skip, no lock-up on re-enable) in about a third of the time.
+
+### F8. First layout: DRC slivers, stub spacing and cap coupling
+- Seen: the first GDS of `layout/simrel_core.py` failed the kit's deck (`signoff run
+  signoff/simrel_core.toml --only drc`, 2026-12-22) on NBL.a (4), M1.d (24) and M2.b (92); the first
+  clean one extracted 92 fF between CA and CB and 15.7 fF between held and ramp.
+- Causes: the deck grows a buried layer inside every NWell (shrunk by 1.5 um, grown by 0.5 um) and
+  ntap1 draws its own, so the two left slivers under 1 um at the well ends. The gate stub of a short
+  device sat 0.48 um from its drain stub, so the via pads came 0.205 um apart. A via pad of 0.29 um on
+  a 0.3 um wide device was under the minimum Metal1 area. A tap beside a tap column that had been
+  shifted off a lower-row stub left a 0.04 um notch. The CA and CB lines first ran over the middle of
+  each column, across the plates of the other cap, and held and ramp had neighbouring tracks.
+- Fixes: one nBuLay rectangle over each PMOS group; the gate stub 0.51 um from the drain; 0.31 um via
+  pads; taps kept clear of the tap columns. The CA and CB lines now run in the gaps between columns
+  (CA and CB gaps alternate) with a short tab into each unit, which left 60 fF between CA and CB, most
+  of it the facing plate edges of the interleaved array. Every quiet analog track has a vss shield
+  track on each side.
+
+## Layout of the core
+
+`layout/simrel_core.py` draws simrel_core from the kit's PCells (`make layout`). The core is 220.6 um
+x 185.0 um, 0.041 mm2 (budget 0.05 mm2).
+
+Floorplan. The timing caps fill a 6 x 6 grid of 28.8 um cap_cmim units at a 29.4 um pitch: the inner
+4 x 4 holds CA and CB in rows ABBA, BAAB, ABBA, BAAB, and the outer ring holds 20 dummies with both
+plates on vss. All bottom plates are one Metal5 plate on vss. The top plates reach TopMetal2 lines in
+the five gaps between columns (CA, CB, CA, CB, CA), each unit by a short tab, so no line crosses a
+plate of the other cap. The transistors sit in two rows under the lower part of that vss plate, with
+one channel of Metal3 tracks between the rows (one track a net, stubs on Metal2, risers on Metal4).
+The integrator's units (18.25 um, 20.05 um pitch) form two columns of seven to the right: Cs in the
+middle row, then Ci, Cn and one dummy around it by distance from the centre, and a dummy row at each
+end. Their top plates reach TopMetal2 lines over the column (q, vss, sum, vth), their bottom plates
+Metal4 lines under it (p, vth, vss), and all of them come down to the channel under the lower dummy
+row. The unit counts and every device size are constants at the top of the script, and the
+integrator array follows its counts.
+
+Matching. The comparator pair (4/0.5) and its mirror (1/1), and every pair of the OTA (input pair
+0.7/20 and its cascodes 10/2, mirror 1/10 and its cascodes 4/1), are split into halves placed ABBA
+with an end dummy on each side. The comparator's bias devices (MB, MT twice, M6 twice, all 1/2) sit in
+one line M6 MT MB MT M6 between dummies. The OTA's bias pair (0.4/10) is placed side by side with end
+dummies, since a half would be under 0.3 um wide. End dummies have at most L = 2 um and all their
+terminals on their supply, so LVS drops them; the halves are parallel devices, which LVS merges, so
+the schematic is unchanged. Substrate taps (ptap1) lie every 3 um under the NMOS groups and well taps
+(ntap1, 1 x 1 um) under the PMOS groups, on rails tied to the channel.
+
+Integrator nodes. The tracks of q, p and sum lie next to the upper row, each between vss shields,
+with vref above q; the switch clocks have their tracks at the bottom of the channel, so a clock stub
+only crosses them. Clock coupling as extracted: q to s2 2.0 fF and to s2b 1.5 fF, q to s1 0.7 fF and
+to s1b 0.8 fF; sum to s1 4.8 fF and to preb 4.5 fF (these come back within each cycle, since sum
+returns to vref). The lines of Cs run three rows (about 60 um) to the channel under Ci, Cn and the
+lower dummy row.
+
+Labels. The ports in the schematic's order (vdd vss idac vref ibc ibo sel selb rsta rstb s1 s2 pre
+cmp) and the nets that benches probe (vth, held, sum, ramp) are labelled on their Metal3 tracks in the
+top cell.
+
+Checks, on 2026-12-22 with `signoff run signoff/simrel_core.toml --only drc,lvs,pex,faults`: the
+kit's KLayout deck finds no violation; Magic and netgen match 79 devices and 14 ports; the extraction
+gives 1,394 fF of wiring capacitance (no resistance); the layout fault layout_ota_gate (the second
+device of the OTA's input pair gated from vref) is caught by lvs.
+
+Extracted loads (`signoff extract`, 2026-12-22): held 38 fF, ramp 38 fF, idac 27 fF, CA 205 fF and
+CB 171 fF (60 fF of it between them), q 69 fF, p 86 fF, sum 154 fF, vth 204 fF. The CA to CB coupling
+loads the ramping cap while the other one is reset (0.6% of C_T, taken from extraction) and lifts the
+held peak by about 0.6% of the ramp's rise during the update window.
 
 ## Budget as built
 
