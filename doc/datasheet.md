@@ -2,9 +2,9 @@
 
 Digitally controlled relaxation oscillator with integrated error feedback, IHP SG13G2, 1.2 V devices.
 f = N x 0.52 kHz for an 8-bit code N. Every figure names its source: **schematic** (the blocks as
-transistors, with estimated wire loads), **extracted** (a drawn and extracted layout; none yet) or
-**model** (the real-number model; not built yet). The run that made each figure is named beside it;
-the sign-off figures are in the README's results table.
+transistors, with estimated wire loads), **extracted** (the drawn core extracted, the other blocks as
+schematic; no figure below is one yet) or **model** (the real-number model; not built yet). The run
+that made each figure is named beside it; the sign-off figures are in the README's results table.
 
 ## Pins
 

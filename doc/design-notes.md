@@ -147,6 +147,23 @@ CB 171 fF (60 fF of it between them), q 69 fF, p 86 fF, sum 154 fF, vth 204 fF. 
 loads the ramping cap while the other one is reset (0.6% of C_T, taken from extraction) and lifts the
 held peak by about 0.6% of the ramp's rise during the update window.
 
+Whole circuit on the extracted core (`signoff sim signoff/simrel.toml osc --corner tt --at code=254
+--samples 0 -j 1`, 2026-12-22, DAC and latch as schematic): 128.24 kHz at code 254 (-2.91% from
+nominal, func_typ limit 5%), where the schematic with estimated wire loads gave 132.3 kHz. The drop
+is the extracted capacitance reset each half-period: about 0.2 pF of wiring on each timing cap (2%)
+and the held net (0.4%). Shrinking the timing-cap unit by about 1% in each side (TCAP_UNIT and the
+schematic's w and l) would bring it back. The run took 628 CPU-s for 58 periods and 113,594
+timepoints: 10.8 CPU-s and 1,960 timepoints a period. The extraction adds no node (capacitance
+only) but adds devices to every whole-circuit run: 16 shorted dummy transistors, 25 dummy cap_cmim
+units with both plates on vss, 15 transistors where the schematic has one (the 12 ABBA halves and the
+three m = 2 devices drawn twice), and 324 coupling capacitors, 84 of them under 0.1 fF.
+
+Sci_update on the extracted core at tt (`signoff sim signoff/simrel.toml sci_update --corner tt`,
+2026-12-22): ratio 0.996 and 1.047 (r1 rows met); a 1 us window now moves 0.40 of the update
+(share_ts1u), where the schematic moved 0.62 to 0.66, since vth and sum carry 204 fF and 154 fF of
+wiring. The jitter row on the core alone (`signoff sim signoff/simrel_core.toml jitter --corner
+tt,ss_cold,ff_hot`): 0.0233 to 0.0253 % rms (limit 0.05; the stretch goal 0.025 is missed at ff_hot).
+
 ## Budget as built
 
 Against the architecture's budget table. Schematic figures; the run of each is named (all on
