@@ -40,8 +40,6 @@ OTA_MIRROR_CASCODE = (4.0, 1.0)
 
 # end dummies of the matched groups are this long at most
 DUMMY_L_MAX = 2.0
-# narrowest half device when a matched device is split in two
-SPLIT_W_MIN = 0.3
 
 # layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT, NWELL, NBULAY, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (32, 0), (14, 0)
@@ -59,8 +57,8 @@ PROBED = ["vth", "held", "sum", "ramp"]
 # clocks at the bottom, so a clock stub only crosses them.
 TRACKS = ["vref", "sci_q", "vss*", "sci_p", "vss*", "sum", "vss*", "held", "vss*", "ramp", "vss*",
           "ca", "vss*", "cb", "vss*", "vth", "vss*", "idac", "vss*", "ibc", "ibo", "vss",
-          "cmp_tail", "cmp_d1", "cmp_o1", "vss*", "ota_tail", "ota_m1", "ota_m2", "ota_x", "ota_m3",
-          "ota_m4", "vdd", "cmp_o2", "cmp", "sel", "selb", "rsta", "rstb", "s1", "sci_s1b", "s2",
+          "cmp_tail", "cmp_d1", "cmp_o1", "vss*", "ota_tail", "vss*", "ota_m1", "vss*", "ota_m2",
+          "vss*", "ota_x", "vdd*", "ota_m3", "vdd*", "ota_m4", "vdd", "cmp_o2", "cmp", "sel", "selb", "rsta", "rstb", "s1", "sci_s1b", "s2",
           "sci_s2b", "pre", "sci_preb"]
 SHIELD_RISER_X = {"vss": 0.25, "vdd": 0.95}
 TRACK_PITCH = 0.6
@@ -93,27 +91,21 @@ def dummy(name, kind, size):
 
 
 def matched(kind, size, a, b, names):
-    # two devices as ABBA halves when they can be split, else AB; an end dummy on each side
-    w, l = size
-    if w / 2 >= SPLIT_W_MIN:
-        half = (w / 2, l)
-        body = [Device(names[0] + "a", kind, half, *a), Device(names[1] + "a", kind, half, *b),
-                Device(names[1] + "b", kind, half, *b), Device(names[0] + "b", kind, half, *a)]
-        dummy_size = half
-    else:
-        body = [Device(names[0], kind, size, *a), Device(names[1], kind, size, *b)]
-        dummy_size = size
-    return [dummy(names[0] + "_dl", kind, dummy_size)] + body + [dummy(names[0] + "_dr", kind, dummy_size)]
+    # a pair side by side between end dummies. Not split into ABBA halves: in the kit's model two
+    # halves differ from the whole device (a 10/2 um cascode as two 5/2 um halves costs the OTA 2 dB)
+    return [dummy(names[0] + "_dl", kind, size), Device(names[0], kind, size, *a),
+            Device(names[1], kind, size, *b), dummy(names[0] + "_dr", kind, size)]
 
 
 # --- netlist as drawn (nets of the children prefixed by the child's name) ---
 
 def ota_devices():
+    # the input pair next to its cascodes and the mirror
     nmos = (matched("n", OTA_BIAS, ("ibo", "ibo", "vss"), ("ota_tail", "ibo", "vss"), ("ota_m6", "ota_m5"))
-            + matched("n", OTA_PAIR, ("ota_m1", "vref", "ota_tail"), ("ota_m2", "sum", "ota_tail"),
-                      ("ota_m1", "ota_m2"))
             + matched("n", OTA_PAIR_CASCODE, ("ota_x", "vref", "ota_m1"), ("vth", "sum", "ota_m2"),
-                      ("ota_m1c", "ota_m2c")))
+                      ("ota_m1c", "ota_m2c"))
+            + matched("n", OTA_PAIR, ("ota_m1", "vref", "ota_tail"), ("ota_m2", "sum", "ota_tail"),
+                      ("ota_m1", "ota_m2")))
     pmos = (matched("p", OTA_MIRROR, ("ota_m3", "ota_x", "vdd"), ("ota_m4", "ota_x", "vdd"), ("ota_m3", "ota_m4"))
             + matched("p", OTA_MIRROR_CASCODE, ("ota_x", "ota_x", "ota_m3"), ("vth", "ota_x", "ota_m4"),
                       ("ota_m3c", "ota_m4c")))
@@ -139,21 +131,21 @@ def cmp_devices():
 
 
 def tcap_devices():
-    nmos = [Device("tcap_ra", "n", TCAP_RESET, "ca", "rsta", "vss"),
-            Device("tcap_san", "n", TCAP_STEER, "idac", "sel", "ca"),
+    nmos = [Device("tcap_san", "n", TCAP_STEER, "idac", "sel", "ca"),
             Device("tcap_man", "n", TCAP_SELECT, "ca", "sel", "ramp"),
             Device("tcap_han", "n", TCAP_SELECT, "ca", "selb", "held"),
             Device("tcap_hbn", "n", TCAP_SELECT, "cb", "sel", "held"),
             Device("tcap_mbn", "n", TCAP_SELECT, "cb", "selb", "ramp"),
-            Device("tcap_sbn", "n", TCAP_STEER, "idac", "selb", "cb"),
-            Device("tcap_rb", "n", TCAP_RESET, "cb", "rstb", "vss")]
+            Device("tcap_sbn", "n", TCAP_STEER, "idac", "selb", "cb")]
+    resets = [Device("tcap_ra", "n", TCAP_RESET, "ca", "rsta", "vss"),
+              Device("tcap_rb", "n", TCAP_RESET, "cb", "rstb", "vss")]
     pmos = [Device("tcap_sap", "p", TCAP_STEER, "idac", "selb", "ca"),
             Device("tcap_map", "p", TCAP_SELECT, "ca", "selb", "ramp"),
             Device("tcap_hap", "p", TCAP_SELECT, "ca", "sel", "held"),
             Device("tcap_hbp", "p", TCAP_SELECT, "cb", "selb", "held"),
             Device("tcap_mbp", "p", TCAP_SELECT, "cb", "sel", "ramp"),
             Device("tcap_sbp", "p", TCAP_STEER, "idac", "sel", "cb")]
-    return nmos, pmos
+    return nmos, pmos, resets
 
 
 def sci_devices():
@@ -346,7 +338,7 @@ def draw():
     # rows and the channel between them
     ota_n, ota_p = ota_devices()
     cmp_n, cmp_p = cmp_devices()
-    tcap_n, tcap_p = tcap_devices()
+    tcap_n, tcap_p, (reset_a, reset_b) = tcap_devices()
     sci_n, sci_p = sci_devices()
 
     row1 = Row(dw, ROW1_BASE, False)
@@ -365,20 +357,25 @@ def draw():
     channel_top = channel_bottom + len(TRACKS) * TRACK_PITCH
 
     # comparator, timing-cap switches, integrator switches: ramp and held each link two neighbours,
-    # and the integrator's switches sit next to its array
-    row2_groups = [(cmp_n, "n"), (cmp_p + tcap_p, "p"), (tcap_n + sci_n, "n"), (sci_p, "p")]
+    # the integrator's switches sit next to its array, and each reset switch next to a feed of its cap
+    row2_groups = [(cmp_p, "p"), (cmp_n + [reset_b] + tcap_n + [reset_a], "n"),
+                   (tcap_p + sci_p, "p"), (sci_n, "n")]
     row2_base = channel_top + 0.6 + max(d.w for group, _ in row2_groups for d in group) + 0.7
     row2 = Row(dw, row2_base, True)
     row2.x = 0.5
-    blocked = [(x, y, track_y[n]) for (x, y, n) in row1.terminals]
+    blocked = [(x, n, track_y[n]) for (x, y, n) in row1.terminals]
 
     def legal(x, offsets):
-        # keep this row's stubs off the lower row's stubs that reach higher tracks
+        # keep this row's stubs off the lower row's stubs that reach higher tracks, and apart from
+        # those that run beside them for a while: a comparator output beside a vth stub made the
+        # integrator's threshold ring in .noise
         while True:
             clash = False
             for ox, net in offsets:
-                for bx, _, by in blocked:
-                    if abs(x + ox - bx) < 0.52 and by >= track_y[net] - 0.4:
+                for bx, bnet, by in blocked:
+                    gap = abs(x + ox - bx)
+                    if (gap < 0.52 and by >= track_y[net] - 0.4) or \
+                            (gap < 2.0 and by > track_y[net] + 1.0 and bnet != net):
                         clash = True
             if not clash:
                 return x
