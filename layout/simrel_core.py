@@ -40,6 +40,9 @@ OTA_MIRROR_CASCODE = (4.0, 1.0)
 
 # end dummies of the matched groups are this long at most
 DUMMY_L_MAX = 2.0
+# a short device's gate contact sits this far beyond its drain edge; the wider gap keeps the switch
+# clocks' stubs off the integrator's nodes
+GATE_SIDE = 0.8
 
 # layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT, NWELL, NBULAY, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (32, 0), (14, 0)
@@ -73,6 +76,9 @@ X_TCAP = 4.0
 Y_TCAP = 9.0
 ROW1_BASE = 2.6
 GROUP_GAP = 2.0
+
+
+SHIELD = "shield"
 
 
 class Device:
@@ -169,7 +175,16 @@ def sci_devices():
             Device("sci_i3p", "p", SCI_INV_P, "sci_preb", "pre", "vdd"),
             Device("sci_i2p", "p", SCI_INV_P, "sci_s2b", "s2", "vdd"),
             Device("sci_i1p", "p", SCI_INV_P, "sci_s1b", "s1", "vdd")]
-    return nmos, pmos
+    # a tap column between switches: its supply stub shields each clock stub from the next switch's
+    # plate or summing-node stub
+    return shielded(nmos), shielded(pmos[:7]) + pmos[7:]
+
+
+def shielded(devices):
+    out = []
+    for dev in devices:
+        out += [SHIELD, dev]
+    return out + [SHIELD]
 
 
 # --- drawing ---
@@ -234,8 +249,8 @@ class Drawing:
 class Row:
     """A row of devices; mirrored rows face the channel below them."""
 
-    def __init__(self, drawing, base, mirror):
-        self.dw, self.base, self.mirror = drawing, base, mirror
+    def __init__(self, drawing, base, mirror, height):
+        self.dw, self.base, self.mirror, self.height = drawing, base, mirror, height
         self.x = 0.0
         self.terminals = []   # (x, y, net)
 
@@ -250,6 +265,14 @@ class Row:
         self.terminals.append((x, self.y(local_y), net))
 
     def device(self, dev, x):
+        # every device ends at the row's channel side, so that the stubs of short devices are short too
+        base = self.base
+        self.base += -(self.height - dev.w) if self.mirror else self.height - dev.w
+        result = self.drawn_device(dev, x)
+        self.base = base
+        return result
+
+    def drawn_device(self, dev, x):
         dw = self.dw
         cell = dw.pcell("nmos" if dev.kind == "n" else "pmos",
                         {"w": "%gu" % dev.w, "l": "%gu" % dev.l, "ng": 1})
@@ -270,16 +293,16 @@ class Row:
             extra = 0.4
         else:
             # short gate: the contact sits beside the drain, reached by a poly bar above the active area
-            gate_x = width + 0.36
+            gate_x = width + GATE_SIDE
             self.box(GATPOLY, x + gate.left, dev.w, x + gate.right, pad_y + 0.15)
             self.box(GATPOLY, x + gate.left, pad_y - 0.15, x + gate_x + 0.15, pad_y + 0.15)
-            extra = 0.8
+            extra = GATE_SIDE + 0.45
         cy = self.y(pad_y)
         dw.square(CONT, x + gate_x, cy, 0.16)
         dw.square(METAL1, x + gate_x, cy, 0.36)
         dw.via1(x + gate_x, cy)
         self.terminals.append((x + gate_x, cy, dev.g))
-        return width + extra, dev.w + 0.6
+        return width + extra, self.height + 0.6
 
     def tap_column(self, x, net):
         # tie from the tap rail up into the row, where its stub starts
@@ -298,6 +321,10 @@ class Row:
         self.x = columns[-1] + 0.65
         height = 0.0
         for dev in devices:
+            if dev == SHIELD:
+                columns.append(self.tap_column(self.x + 0.15, supply(kind)))
+                self.x = columns[-1] + 0.65
+                continue
             x = self.legal(self.x, terminal_offsets(dev))
             step, top = self.device(dev, x)
             height = max(height, top)
@@ -329,7 +356,7 @@ class Row:
 
 def terminal_offsets(dev):
     width = dev.l + 0.68
-    gate = 0.34 + dev.l / 2 if dev.l >= 1.0 else width + 0.36
+    gate = 0.34 + dev.l / 2 if dev.l >= 1.0 else width + GATE_SIDE
     return [(0.15, dev.s), (width - 0.15, dev.d), (gate, dev.g)]
 
 
@@ -341,7 +368,7 @@ def draw():
     tcap_n, tcap_p, (reset_a, reset_b) = tcap_devices()
     sci_n, sci_p = sci_devices()
 
-    row1 = Row(dw, ROW1_BASE, False)
+    row1 = Row(dw, ROW1_BASE, False, max(d.w for d in ota_n + ota_p))
     row1.x = 0.5
     row1.group(ota_n, "n")
     row1.group(ota_p, "p")
@@ -360,8 +387,9 @@ def draw():
     # the integrator's switches sit next to its array, and each reset switch next to a feed of its cap
     row2_groups = [(cmp_p, "p"), (cmp_n + [reset_b] + tcap_n + [reset_a], "n"),
                    (tcap_p + sci_p, "p"), (sci_n, "n")]
-    row2_base = channel_top + 0.6 + max(d.w for group, _ in row2_groups for d in group) + 0.7
-    row2 = Row(dw, row2_base, True)
+    row2_height = max(d.w for group, _ in row2_groups for d in group if d != SHIELD)
+    row2_base = channel_top + 0.6 + row2_height + 0.7
+    row2 = Row(dw, row2_base, True, row2_height)
     row2.x = 0.5
     blocked = [(x, n, track_y[n]) for (x, y, n) in row1.terminals]
 
