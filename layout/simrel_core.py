@@ -61,8 +61,8 @@ PROBED = ["vth", "held", "sum", "ramp"]
 TRACKS = ["vref", "sci_q", "vss*", "sci_p", "vss*", "sum", "vss*", "held", "vss*", "ramp", "vss*",
           "ca", "vss*", "cb", "vss*", "vth", "vss*", "idac", "vss*", "ibc", "ibo", "vss",
           "cmp_tail", "cmp_d1", "cmp_o1", "vss*", "ota_tail", "vss*", "ota_m1", "vss*", "ota_m2",
-          "vss*", "ota_x", "vdd*", "ota_m3", "vdd*", "ota_m4", "vdd", "cmp_o2", "cmp", "sel", "selb", "rsta", "rstb", "s1", "sci_s1b", "s2",
-          "sci_s2b", "pre", "sci_preb"]
+          "vss*", "ota_x", "vdd*", "ota_m3", "vdd*", "ota_m4", "vdd",
+          "cmp_o2", "cmp", "sel", "selb", "rsta", "rstb", "s1", "sci_s1b", "s2", "sci_s2b", "pre", "sci_preb"]
 SHIELD_RISER_X = {"vss": 0.25, "vdd": 0.95}
 TRACK_PITCH = 0.6
 TRACK_W = 0.3

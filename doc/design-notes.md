@@ -93,16 +93,42 @@ as built. Figures name the run that made them; all are from the schematic unless
   a 0.3 um wide device was under the minimum Metal1 area. A tap beside a tap column that had been
   shifted off a lower-row stub left a 0.04 um notch. The CA and CB lines first ran over the middle of
   each column, across the plates of the other cap, and held and ramp had neighbouring tracks.
-- Fixes: one nBuLay rectangle over each PMOS group; the gate stub 0.51 um from the drain; 0.31 um via
-  pads; taps kept clear of the tap columns. The CA and CB lines now run in the gaps between columns
-  (CA and CB gaps alternate) with a short tab into each unit, which left 60 fF between CA and CB, most
-  of it the facing plate edges of the interleaved array. Every quiet analog track has a vss shield
-  track on each side.
+- Fixes: one nBuLay rectangle over each PMOS group; the gate contact further from the drain; 0.31 um
+  via pads; taps kept clear of the tap columns. The CA and CB lines now run in the gaps between
+  columns (CA and CB gaps alternate) with a short tab into each unit, which left 60 fF between CA and
+  CB, most of it the facing plate edges of the interleaved array. Every quiet analog track has a vss
+  shield track on each side.
+
+### F9. ABBA halves lowered the OTA's gain
+- Seen: with the pairs split into ABBA halves, ota_loop on the extracted core gave 56.7 dB at tt
+  against 59.5 dB on the schematic (`signoff sim signoff/simrel.toml ota_loop --corner tt`,
+  2026-12-22), and a scratch copy of the schematic with only the 10/2 um cascodes split into two
+  5/2 um halves gave 57.5 dB.
+- Cause: in the kit's model a device drawn as two halves is not the same as the whole one (the width
+  enters more than linearly), so the split changed the simulated circuit, not only its layout.
+- Fix: every pair is drawn whole, side by side between end dummies, as the schematic has it; the
+  OTA's gain is back to 59.5 dB (tt), 58.7 (ss_cold) and 55.0 (ff_hot). A common-centroid pair would
+  need the halves in the schematic too, with their figures rerun.
+
+### F10. Stubs side by side made vth ring in the jitter bench
+- Seen: two orderings of the device rows gave v_hold = 345 uV and 513 uV (tt, ff_hot) in the jitter
+  bench, against 107 to 128 uV in others, with a sharp peak near 100 kHz in vth's noise spectrum;
+  jitter254_core then read 0.046 to 0.061 %. The sci_update ratios were 0.81 and 1.16, an update
+  offset of about 0.7 mV.
+- Cause, as far as seen: a stub of the comparator's second stage (o2) ran 0.3 um beside a stub of vth for about 10 um
+  (1.5 to 1.9 fF from o2 to vth), a positive feedback around the comparator, which the bench holds
+  at its trip point. The switch clocks' stubs ran beside the stubs of q and sum in the same way,
+  unevenly: sum to s1 1.8 fF against 0.5 fF to s1b.
+- Fix: a stub of the upper row is kept 2 um from any lower-row stub of another net that runs beside it,
+  every device ends at the channel side of its row (short stubs for short devices), and a supply
+  column stands between the integrator's switches. Now o2 to vth is under 0.3 fF, q sees 0.45 fF from
+  s2 and from s2b, sum 0.53 fF from s1 and 0.52 fF from s1b; the ratios are 0.967 and 1.019 and
+  v_hold is 154 uV at tt.
 
 ## Layout of the core
 
-`layout/simrel_core.py` draws simrel_core from the kit's PCells (`make layout`). The core is 220.6 um
-x 185.0 um, 0.041 mm2 (budget 0.05 mm2).
+`layout/simrel_core.py` draws simrel_core from the kit's PCells (`make layout`). The core is 224.7 um
+x 187.9 um, 0.042 mm2 (budget 0.05 mm2).
 
 Floorplan. The timing caps fill a 6 x 6 grid of 28.8 um cap_cmim units at a 29.4 um pitch: the inner
 4 x 4 holds CA and CB in rows ABBA, BAAB, ABBA, BAAB, and the outer ring holds 20 dummies with both
@@ -110,59 +136,51 @@ plates on vss. All bottom plates are one Metal5 plate on vss. The top plates rea
 the five gaps between columns (CA, CB, CA, CB, CA), each unit by a short tab, so no line crosses a
 plate of the other cap. The transistors sit in two rows under the lower part of that vss plate, with
 one channel of Metal3 tracks between the rows (one track a net, stubs on Metal2, risers on Metal4).
-The integrator's units (18.25 um, 20.05 um pitch) form two columns of seven to the right: Cs in the
-middle row, then Ci, Cn and one dummy around it by distance from the centre, and a dummy row at each
-end. Their top plates reach TopMetal2 lines over the column (q, vss, sum, vth), their bottom plates
-Metal4 lines under it (p, vth, vss), and all of them come down to the channel under the lower dummy
-row. The unit counts and every device size are constants at the top of the script, and the
-integrator array follows its counts.
+The lower row holds the OTA, the upper row the comparator, the timing-cap switches and the
+integrator's switches, in that order, so that ramp and held each join neighbours; the reset switches
+sit 5 um (CA) and 10 um (CB) from a feed of their cap. The integrator's units (18.25 um, 20.05 um
+pitch) form two columns of seven to the right: Cs in the middle row, then Ci, Cn and one dummy around
+it by distance from the centre, and a dummy row at each end. Their top plates reach TopMetal2 lines
+over the column (q, vss, sum, vth), their bottom plates Metal4 lines under it (p, vth, vss), and all
+of them come down to the channel under the lower dummy row. The unit counts and every device size are
+constants at the top of the script, and the integrator array follows its counts. The lower row ends
+at 131 um, so the OTA can grow by about 90 um of row before the outline does.
 
-Matching. The comparator pair (4/0.5) and its mirror (1/1), and every pair of the OTA (input pair
-0.7/20 and its cascodes 10/2, mirror 1/10 and its cascodes 4/1), are split into halves placed ABBA
-with an end dummy on each side. The comparator's bias devices (MB, MT twice, M6 twice, all 1/2) sit in
-one line M6 MT MB MT M6 between dummies. The OTA's bias pair (0.4/10) is placed side by side with end
-dummies, since a half would be under 0.3 um wide. End dummies have at most L = 2 um and all their
-terminals on their supply, so LVS drops them; the halves are parallel devices, which LVS merges, so
-the schematic is unchanged. Substrate taps (ptap1) lie every 3 um under the NMOS groups and well taps
+Matching. Every pair (comparator input pair 4/0.5 and mirror 1/1; OTA input pair 0.7/20, its cascodes
+10/2, mirror 1/10 and its cascodes 4/1, bias 0.4/10) is placed side by side between two end dummies,
+so each device has the same neighbours mirrored. The comparator's bias devices (MB, MT twice, M6
+twice, all 1/2) sit in one common-centroid line M6 MT MB MT M6 between dummies. End dummies have the
+pair's width, at most L = 2 um, and all their terminals on their supply, so LVS drops them and the
+schematic is unchanged. Substrate taps (ptap1) lie every 3 um under the NMOS groups and well taps
 (ntap1, 1 x 1 um) under the PMOS groups, on rails tied to the channel.
 
 Integrator nodes. The tracks of q, p and sum lie next to the upper row, each between vss shields,
 with vref above q; the switch clocks have their tracks at the bottom of the channel, so a clock stub
-only crosses them. Clock coupling as extracted: q to s2 2.0 fF and to s2b 1.5 fF, q to s1 0.7 fF and
-to s1b 0.8 fF; sum to s1 4.8 fF and to preb 4.5 fF (these come back within each cycle, since sum
-returns to vref). The lines of Cs run three rows (about 60 um) to the channel under Ci, Cn and the
-lower dummy row.
+only crosses them, and a supply column separates each switch from the next. The lines of Cs run three
+rows (about 60 um) to the channel under Ci, Cn and the lower dummy row.
 
 Labels. The ports in the schematic's order (vdd vss idac vref ibc ibo sel selb rsta rstb s1 s2 pre
 cmp) and the nets that benches probe (vth, held, sum, ramp) are labelled on their Metal3 tracks in the
 top cell.
 
-Checks, on 2026-12-22 with `signoff run signoff/simrel_core.toml --only drc,lvs,pex,faults`: the
-kit's KLayout deck finds no violation; Magic and netgen match 79 devices and 14 ports; the extraction
-gives 1,394 fF of wiring capacitance (no resistance); the layout fault layout_ota_gate (the second
-device of the OTA's input pair gated from vref) is caught by lvs.
+Checks, on 2026-12-22 with `signoff run signoff/simrel_core.toml --only
+lock,drc,lvs,pex,spec,faults`: the kit's KLayout deck finds no violation; Magic and netgen match 79
+devices and 14 ports; the extraction gives 1,348 fF of wiring capacitance (no resistance);
+jitter254_core is 0.0294 to 0.0322 % rms over tt, ss_cold and ff_hot (limit 0.05; the stretch goal
+0.025 is missed); the layout fault layout_ota_gate (the OTA's M2 gated from vref) is caught by lvs.
 
-Extracted loads (`signoff extract`, 2026-12-22): held 38 fF, ramp 38 fF, idac 27 fF, CA 205 fF and
-CB 171 fF (60 fF of it between them), q 69 fF, p 86 fF, sum 154 fF, vth 204 fF. The CA to CB coupling
+Extracted loads (`signoff extract`, 2026-12-22): held 35 fF, ramp 31 fF, idac 22 fF, CA 201 fF and
+CB 177 fF (60 fF of it between them), q 56 fF, p 61 fF, sum 145 fF, vth 195 fF. The CA to CB coupling
 loads the ramping cap while the other one is reset (0.6% of C_T, taken from extraction) and lifts the
-held peak by about 0.6% of the ramp's rise during the update window.
+held peak by about 0.6% of the ramp's rise during the update window. CA carries three gap lines and
+CB two, so CA has 24 fF more; the two half-periods differ by about 0.2%, which the period sums out.
 
-Whole circuit on the extracted core (`signoff sim signoff/simrel.toml osc --corner tt --at code=254
---samples 0 -j 1`, 2026-12-22, DAC and latch as schematic): 128.24 kHz at code 254 (-2.91% from
-nominal, func_typ limit 5%), where the schematic with estimated wire loads gave 132.3 kHz. The drop
-is the extracted capacitance reset each half-period: about 0.2 pF of wiring on each timing cap (2%)
-and the held net (0.4%). Shrinking the timing-cap unit by about 1% in each side (TCAP_UNIT and the
-schematic's w and l) would bring it back. The run took 628 CPU-s for 58 periods and 113,594
-timepoints: 10.8 CPU-s and 1,960 timepoints a period. The extraction adds no node (capacitance
-only) but adds devices to every whole-circuit run: 16 shorted dummy transistors, 25 dummy cap_cmim
-units with both plates on vss, 15 transistors where the schematic has one (the 12 ABBA halves and the
-three m = 2 devices drawn twice), and 324 coupling capacitors, 84 of them under 0.1 fF.
+Block runs on the extracted core at tt, 2026-12-22: sci_update ratios 0.967 and 1.019, settled-peak
+offset 0.28 mV, a 1 us window moves 0.65 of the update (schematic 0.62 to 0.66); ota_loop 59.5 dB
+and 87 deg at tt (58.7 dB ss_cold, 55.0 dB ff_hot, as on the schematic), unity gain at 97 kHz where
+the schematic has 112 kHz, since vth carries 195 fF more.
 
-Sci_update on the extracted core at tt (`signoff sim signoff/simrel.toml sci_update --corner tt`,
-2026-12-22): ratio 0.996 and 1.047 (r1 rows met); a 1 us window now moves 0.40 of the update
-(share_ts1u), where the schematic moved 0.62 to 0.66, since vth and sum carry 204 fF and 154 fF of
-wiring. The jitter row on the core alone (`signoff sim signoff/simrel_core.toml jitter --corner
-tt,ss_cold,ff_hot`): 0.0233 to 0.0253 % rms (limit 0.05; the stretch goal 0.025 is missed at ff_hot).
+OSC_PARAGRAPH
 
 ## Budget as built
 
