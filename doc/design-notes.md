@@ -180,7 +180,18 @@ offset 0.28 mV, a 1 us window moves 0.65 of the update (schematic 0.62 to 0.66);
 and 87 deg at tt (58.7 dB ss_cold, 55.0 dB ff_hot, as on the schematic), unity gain at 97 kHz where
 the schematic has 112 kHz, since vth carries 195 fF more.
 
-OSC_PARAGRAPH
+Whole circuit on the extracted core (`signoff sim signoff/simrel.toml osc --corner tt --at code=254
+--samples 0 -j 1`, 2026-12-22, DAC and latch as schematic): 129.05 kHz at code 254 (-2.30% from
+nominal; func_typ limit 5%). The same run on the schematic (`--schematic`, the core without wire
+loads) gives 132.66 kHz. The 2.7% between them is the extracted capacitance reset each half-period:
+about 0.2 pF of wiring on each timing cap and the held net's 35 fF. A timing-cap unit of about
+28.4 um in place of 28.8 um (TCAP_UNIT and simrel_tcap's w and l) would bring f back; that is a
+sizing decision left open here. Cost: 640.7 CPU-s and 115,822 timepoints for the 58-period run, 11.0
+CPU-s and 2,000 timepoints a period, against 554 CPU-s and 112,269 timepoints on the schematic run
+(9.6 CPU-s a period) on the same machine that day: the extraction adds 3% of timepoints and 12% of
+cost per timepoint. It adds no node (capacitance only) but adds elements to every whole-circuit run:
+16 shorted dummy transistors, 25 dummy cap_cmim units with both plates on vss, the comparator's three
+m = 2 devices as six, and 287 coupling capacitors, 76 of them under 0.1 fF.
 
 ## Budget as built
 
