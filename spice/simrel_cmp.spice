@@ -18,12 +18,4 @@ XM6   o2   ib   vss vss sg13_lv_nmos w=1u l=2u m=2    ; 1.0 uA sink, about 65 V/
 * output inverter
 XM7   out  o2   vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; drives 20 fF of route and the latch input
 XM8   out  o2   vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* wire loads
-Xw1 tail vss cparasitic c=5f
-Xw2 d1   vss cparasitic c=5f
-Xw3 o1   vss cparasitic c=5f
-Xw4 o2   vss cparasitic c=5f
-Xw5 ib   vss cparasitic c=5f
-Xw6 out  vss cparasitic c=20f
 .ends simrel_cmp
