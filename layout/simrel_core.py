@@ -70,7 +70,7 @@ STUB_W = 0.26
 RISER_W = 0.3
 
 # floorplan (um)
-TCAP_PITCH = TCAP_UNIT + 0.6          # MIM space 0.6, bottom plates merged into one vss plate
+TCAP_PITCH = TCAP_UNIT + 3.9          # a vss TopMetal1 shield between top plates; one Metal5 plate
 SCI_PITCH = SCI_UNIT + 1.8            # bottom plates apart: MIM enclosure 0.6 twice, wide Metal5 space 0.6
 X_TCAP = 4.0
 Y_TCAP = 9.0
@@ -428,6 +428,14 @@ def draw():
             dw.place(tcell, X_TCAP + c * TCAP_PITCH, Y_TCAP + r * TCAP_PITCH)
     tcap_right = X_TCAP + (n - 1) * TCAP_PITCH + TCAP_UNIT
     tcap_top = Y_TCAP + (n - 1) * TCAP_PITCH + TCAP_UNIT
+    dw.box(METAL5, X_TCAP - 0.6, Y_TCAP - 0.6, tcap_right + 0.6, tcap_top + 0.6)
+    # vss shields on TopMetal1 in every gap, joined to the ring's top plates
+    gap = TCAP_PITCH - TCAP_UNIT
+    for k in range(n - 1):
+        x = X_TCAP + k * TCAP_PITCH + TCAP_UNIT + gap / 2
+        dw.box(TOPMETAL1, x - 0.85, Y_TCAP + 0.54, x + 0.85, tcap_top - 0.54)
+        y = Y_TCAP + k * TCAP_PITCH + TCAP_UNIT + gap / 2
+        dw.box(TOPMETAL1, X_TCAP + 0.54, y - 0.85, tcap_right - 0.54, y + 0.85)
     # the ring's top plates joined on TopMetal1, down to the vss bottom plate beside the corners
     ring = [(c, r) for r in range(n) for c in range(n) if (c, r) not in pattern]
     for c, r in ring:
