@@ -96,8 +96,8 @@ as built. Figures name the run that made them; all are from the schematic unless
 - Fixes: one nBuLay rectangle over each PMOS group; the gate contact further from the drain; 0.31 um
   via pads; taps kept clear of the tap columns. The CA and CB lines now run in the gaps between
   columns (CA and CB gaps alternate) with a short tab into each unit, which left 60 fF between CA and
-  CB, most of it the facing plate edges of the interleaved array. Every quiet analog track has a vss
-  shield track on each side.
+  CB, most of it the facing plate edges of the interleaved array; vss shields between the plates
+  (F11) brought that to 8 fF. Every quiet analog track has a vss shield track on each side.
 
 ### F9. ABBA halves lowered the OTA's gain
 - Seen: with the pairs split into ABBA halves, ota_loop on the extracted core gave 56.7 dB at tt
@@ -115,9 +115,9 @@ as built. Figures name the run that made them; all are from the schematic unless
   bench, against 107 to 128 uV in others, with a sharp peak near 100 kHz in vth's noise spectrum;
   jitter254_core then read 0.046 to 0.061 %. The sci_update ratios were 0.81 and 1.16, an update
   offset of about 0.7 mV.
-- Cause, as far as seen: a stub of the comparator's second stage (o2) ran 0.3 um beside a stub of vth for about 10 um
-  (1.5 to 1.9 fF from o2 to vth), a positive feedback around the comparator, which the bench holds
-  at its trip point. The switch clocks' stubs ran beside the stubs of q and sum in the same way,
+- Cause, as far as seen: a stub of the comparator's second stage (o2) ran 0.3 um beside a stub of
+  vth for about 10 um (1.5 to 1.9 fF from o2 to vth), a positive feedback around the comparator,
+  which the bench holds at its trip point. The switch clocks' stubs ran beside the stubs of q and sum in the same way,
   unevenly: sum to s1 1.8 fF against 0.5 fF to s1b.
 - Fix: a stub of the upper row is kept 2 um from any lower-row stub of another net that runs beside it,
   every device ends at the channel side of its row (short stubs for short devices), and a supply
@@ -125,16 +125,31 @@ as built. Figures name the run that made them; all are from the schematic unless
   s2 and from s2b, sum 0.53 fF from s1 and 0.52 fF from s1b; the ratios are 0.967 and 1.019 and
   v_hold is 154 uV at tt.
 
+### F11. The supply sensitivity is higher on the extracted core (attempt 1 of 3)
+- Seen: psens at ss_cold (`signoff sim signoff/simrel.toml psens --corner ss_cold --samples 0`,
+  2026-12-22): 0.729 %/V on the extracted core with 60 fF between CA and CB, 0.682 %/V with the
+  shields of the final layout (8 fF), against 0.438 %/V for the schematic without wire loads in the
+  same bench that day (`--schematic`; its resolution there 0.023 %/V) and 0.519 %/V in the sign-off run
+  of 17c9a10 (schematic with estimated loads). The settled vth moves 5 mV/V on the extracted core and
+  1 mV/V on the schematic.
+- Cause: not found. The CA to CB coupling, which lifts the held peak by a share of the ramp's rise
+  through the supply-dependent update window, explains 0.05 %/V. The switch clocks' coupling onto q
+  and sum is balanced to 0.05 fF (F10).
+- Next: a sci_update run at 1.08 and 1.14 V on the extracted core to see whether the held peak's
+  update or the ramp moves with the supply, then the extracted clock couplings onto held, CA and CB
+  (sel, selb, rsta and rstb give 0.6 to 2.9 fF each).
+
 ## Layout of the core
 
-`layout/simrel_core.py` draws simrel_core from the kit's PCells (`make layout`). The core is 224.7 um
-x 187.9 um, 0.042 mm2 (budget 0.05 mm2).
+`layout/simrel_core.py` draws simrel_core from the kit's PCells (`make layout`). The core is 237.1 um
+x 201.5 um, 0.048 mm2 (budget 0.05 mm2).
 
-Floorplan. The timing caps fill a 6 x 6 grid of 28.8 um cap_cmim units at a 29.4 um pitch: the inner
+Floorplan. The timing caps fill a 6 x 6 grid of 28.8 um cap_cmim units at a 32.7 um pitch: the inner
 4 x 4 holds CA and CB in rows ABBA, BAAB, ABBA, BAAB, and the outer ring holds 20 dummies with both
-plates on vss. All bottom plates are one Metal5 plate on vss. The top plates reach TopMetal2 lines in
-the five gaps between columns (CA, CB, CA, CB, CA), each unit by a short tab, so no line crosses a
-plate of the other cap. The transistors sit in two rows under the lower part of that vss plate, with
+plates on vss. All bottom plates are one Metal5 plate on vss, and a grid of vss TopMetal1 shields runs
+between the top plates, joined to the ring's plates. The top plates reach TopMetal2 lines in the five
+gaps between columns (CA, CB, CA, CB, CA), each unit by a short tab, so no line crosses a plate of the
+other cap. The transistors sit in two rows under the lower part of that vss plate, with
 one channel of Metal3 tracks between the rows (one track a net, stubs on Metal2, risers on Metal4).
 The lower row holds the OTA, the upper row the comparator, the timing-cap switches and the
 integrator's switches, in that order, so that ramp and held each join neighbours; the reset switches
@@ -144,7 +159,8 @@ it by distance from the centre, and a dummy row at each end. Their top plates re
 over the column (q, vss, sum, vth), their bottom plates Metal4 lines under it (p, vth, vss), and all
 of them come down to the channel under the lower dummy row. The unit counts and every device size are
 constants at the top of the script, and the integrator array follows its counts. The lower row ends
-at 131 um, so the OTA can grow by about 90 um of row before the outline does.
+at 131 um, so the OTA can grow by about 100 um of row before the outline does; the outline itself
+can grow by 11 um in width before the core reaches 0.05 mm2.
 
 Matching. Every pair (comparator input pair 4/0.5 and mirror 1/1; OTA input pair 0.7/20, its cascodes
 10/2, mirror 1/10 and its cascodes 4/1, bias 0.4/10) is placed side by side between two end dummies,
@@ -165,33 +181,35 @@ top cell.
 
 Checks, on 2026-12-22 with `signoff run signoff/simrel_core.toml --only
 lock,drc,lvs,pex,spec,faults`: the kit's KLayout deck finds no violation; Magic and netgen match 79
-devices and 14 ports; the extraction gives 1,348 fF of wiring capacitance (no resistance);
-jitter254_core is 0.0294 to 0.0322 % rms over tt, ss_cold and ff_hot (limit 0.05; the stretch goal
+devices and 14 ports; the extraction gives 1,454 fF of wiring capacitance (no resistance);
+jitter254_core is 0.0293 to 0.0322 % rms over tt, ss_cold and ff_hot (limit 0.05; the stretch goal
 0.025 is missed); the layout fault layout_ota_gate (the OTA's M2 gated from vref) is caught by lvs.
+The Cs/Ci swap of the faults cs_ci_swap and cs_ci_swap_update, drawn and extracted, gives sci_update
+ratios of 5.1 and 5.3 at tt (r1 rows missed, as the fault needs).
 
-Extracted loads (`signoff extract`, 2026-12-22): held 35 fF, ramp 31 fF, idac 22 fF, CA 201 fF and
-CB 177 fF (60 fF of it between them), q 56 fF, p 61 fF, sum 145 fF, vth 195 fF. The CA to CB coupling
-loads the ramping cap while the other one is reset (0.6% of C_T, taken from extraction) and lifts the
-held peak by about 0.6% of the ramp's rise during the update window. CA carries three gap lines and
-CB two, so CA has 24 fF more; the two half-periods differ by about 0.2%, which the period sums out.
+Extracted loads (`make pex`, 2026-12-22): held 35 fF, ramp 31 fF, idac 22 fF, CA 221 fF and CB
+194 fF (8 fF of it between them), q 57 fF, p 65 fF, sum 147 fF, vth 198 fF. CA carries three gap
+lines and CB two, so CA has 28 fF more; the two half-periods differ by about 0.3%, which the period
+sums out. Clock coupling onto the integrator's nodes: q 0.47 fF from s2 and 0.46 fF from s2b, 0.27 fF
+from s1 and 0.30 fF from s1b; sum 0.52 fF from s1 and from s1b; o2 to vth 0.14 fF.
 
-Block runs on the extracted core at tt, 2026-12-22: sci_update ratios 0.967 and 1.019, settled-peak
-offset 0.28 mV, a 1 us window moves 0.65 of the update (schematic 0.62 to 0.66); ota_loop 59.5 dB
+Block runs on the extracted core at tt, 2026-12-22: sci_update ratios 0.958 and 1.020, settled-peak
+offset 0.29 mV, a 1 us window moves 0.65 of the update (schematic 0.62 to 0.66); ota_loop 59.5 dB
 and 87 deg at tt (58.7 dB ss_cold, 55.0 dB ff_hot, as on the schematic), unity gain at 97 kHz where
-the schematic has 112 kHz, since vth carries 195 fF more.
+the schematic has 112 kHz, since vth carries 198 fF more.
 
 Whole circuit on the extracted core (`signoff sim signoff/simrel.toml osc --corner tt --at code=254
---samples 0 -j 1`, 2026-12-22, DAC and latch as schematic): 129.05 kHz at code 254 (-2.30% from
+--samples 0 -j 1`, 2026-12-22, DAC and latch as schematic): 129.33 kHz at code 254 (-2.08% from
 nominal; func_typ limit 5%). The same run on the schematic (`--schematic`, the core without wire
-loads) gives 132.66 kHz. The 2.7% between them is the extracted capacitance reset each half-period:
+loads) gives 132.66 kHz. The 2.5% between them is the extracted capacitance reset each half-period:
 about 0.2 pF of wiring on each timing cap and the held net's 35 fF. A timing-cap unit of about
-28.4 um in place of 28.8 um (TCAP_UNIT and simrel_tcap's w and l) would bring f back; that is a
-sizing decision left open here. Cost: 640.7 CPU-s and 115,822 timepoints for the 58-period run, 11.0
+28.45 um in place of 28.8 um (TCAP_UNIT and simrel_tcap's w and l) would bring f back; that is a
+sizing decision left open here. Cost: 653 CPU-s and 116,226 timepoints for the 58-period run, 11.3
 CPU-s and 2,000 timepoints a period, against 554 CPU-s and 112,269 timepoints on the schematic run
-(9.6 CPU-s a period) on the same machine that day: the extraction adds 3% of timepoints and 12% of
+(9.6 CPU-s a period) on the same machine that day: the extraction adds 3.5% of timepoints and 14% of
 cost per timepoint. It adds no node (capacitance only) but adds elements to every whole-circuit run:
 16 shorted dummy transistors, 25 dummy cap_cmim units with both plates on vss, the comparator's three
-m = 2 devices as six, and 287 coupling capacitors, 76 of them under 0.1 fF.
+m = 2 devices as six, and 289 coupling capacitors, 80 of them under 0.1 fF.
 
 ## Budget as built
 
