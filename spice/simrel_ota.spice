@@ -20,13 +20,4 @@ XM4  m4   x    vdd  vdd sg13_lv_pmos w=4u l=5u ng=1
 * PMOS mirror, upper devices
 XM3c x    x    m3   vdd sg13_lv_pmos w=16u l=1u ng=1      ; weak inversion: output up to 0.75 V at 1.08 V
 XM4c out  x    m4   vdd sg13_lv_pmos w=16u l=1u ng=1
-
-* wire loads
-Xw1 x    vss cparasitic c=5f
-Xw2 tail vss cparasitic c=5f
-Xw3 ib   vss cparasitic c=5f
-Xw4 m1   vss cparasitic c=5f
-Xw5 m2   vss cparasitic c=5f
-Xw6 m3   vss cparasitic c=5f
-Xw7 m4   vss cparasitic c=5f
 .ends simrel_ota

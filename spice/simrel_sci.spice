@@ -46,16 +46,4 @@ XD1n  sum  s1b  sum  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XD1p  sum  s1   sum  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XD2n  q    s2b  q    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XD2p  q    s2   q    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-
-* wire loads and bottom-plate parasitics (5 fF a unit)
-Xw1 p    vss cparasitic c=5f
-Xw2 q    vss cparasitic c=5f
-Xw3 sum  vss cparasitic c=5f
-Xw4 s1b  vss cparasitic c=5f
-Xw5 s2b  vss cparasitic c=5f
-Xw6 preb vss cparasitic c=5f
-Xw7 held vss cparasitic c=20f
-Xw8 vth  vss cparasitic c=50f
-Xbp1 p   vss cparasitic c=10f
-Xbp2 vth vss cparasitic c=25f
 .ends simrel_sci

@@ -42,8 +42,4 @@ XHAn ca selb held vss sg13_lv_nmos w=0.3u l=0.13u   ; small: the held net joins 
 XHAp ca sel  held vdd sg13_lv_pmos w=0.3u l=0.13u
 XHBn cb sel  held vss sg13_lv_nmos w=0.3u l=0.13u
 XHBp cb selb held vdd sg13_lv_pmos w=0.3u l=0.13u
-
-* wire loads
-XWca ca vss cparasitic c=10f
-XWcb cb vss cparasitic c=10f
 .ends simrel_tcap
