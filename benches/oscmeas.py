@@ -11,8 +11,8 @@ ends the script with a message and exit status 1: a figure that can't be measure
 
 Definitions (all edges at half of the supply, linear interpolation between the simulator's points):
 - period: from one rising edge of phi2 to the next (a whole period: CA and CB each charge once).
-- freq_khz: 10 whole periods, from the 41st rising edge of phi2 after en to the 51st (drift: the
-  31st to the 41st at each temperature).
+- freq_khz: 10 whole periods, from the 17th rising edge of phi2 after en to the 27th (drift: the
+  same edges at each temperature).
 - freq_err_pct: freq against N x 0.52 kHz.
 - nonoverlap_ns: dead time at the switch gates, the smaller of phi1 falling below 10% of vdd to phi2
   rising above 10%, and phi2 falling below 10% to phi1 rising above 10%, over the measured periods.
@@ -27,7 +27,10 @@ import os
 import sys
 
 F_LSB_HZ = 520.0          # f = N x 0.52 kHz
-SETTLE_EDGES = 40         # periods allowed to settle before the measured ones
+# The settle row's worst figure is 2.8 periods (ss_cold, code 254), but the last 1e-5 of the
+# frequency takes longer: 12 periods still read 8 ppm low at tt, code 254, and 16 read within 1 ppm of
+# 40, so 16 it is.
+SETTLE_EDGES = 16         # periods allowed to settle before the measured ones
 MEASURED = 10             # whole periods measured
 
 
@@ -236,7 +239,7 @@ def measure_startup(table, window_periods=80):
     return result
 
 
-def measure_psens(table, settle=30, resettle=20, count=20):
+def measure_psens(table, settle=20, resettle=12, count=20):
     """Supply sensitivity from one run whose supply steps from a low to a high value.
 
     Window A: the `count` whole periods that end at the last phi2 edge before the step, after at least
@@ -284,7 +287,7 @@ def measure_psens(table, settle=30, resettle=20, count=20):
     return result
 
 
-def measure_drift(tables, settle=30):
+def measure_drift(tables, settle=SETTLE_EDGES):
     """Box-method drift from runs at several temperatures: {temp_c: table}, each measured over the
     10 whole periods after `settle`."""
     if len(tables) < 2:

@@ -115,16 +115,16 @@ def test_osc_dead_time_other_order_and_current_sign():
     assert figures["idd_ua"] == pytest.approx(-3.0, rel=1e-9)
 
 
-def test_osc_measures_periods_41_to_51_not_the_start():
+def test_osc_measures_periods_17_to_27_not_the_start():
     nominal = 1 / (254 * 520.0)
-    periods = [nominal * 1.5] * 40 + [nominal] * 15
+    periods = [nominal * 1.5] * 16 + [nominal] * 15
     table, _ = clock(periods, t_en=2e-6)
     assert oscmeas.measure_osc(lower(table))["freq_err_pct"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_osc_fails_with_too_few_periods_and_on_overlap():
     nominal = 1 / (254 * 520.0)
-    table, _ = clock([nominal] * 45, t_en=2e-6)
+    table, _ = clock([nominal] * 25, t_en=2e-6)
     with pytest.raises(oscmeas.MeasureError):
         oscmeas.measure_osc(lower(table))
     table, _ = clock([nominal] * 55, t_en=2e-6, dead12=-10e-9)
@@ -227,7 +227,7 @@ def test_script_fails_on_missing_file_garbled_line_and_missing_column(tmp_path):
 
 def test_psens_fails_without_enough_periods_after_the_step():
     with pytest.raises(oscmeas.MeasureError, match="high supply"):
-        oscmeas.measure_psens(psens_table(0.0, after=30))
+        oscmeas.measure_psens(psens_table(0.0, after=31))
 
 
 def test_powerup_first_edge_and_running_tail():
