@@ -20,10 +20,10 @@
 *   rsta = /Q./Qd + /en, rstb = Q.Qd (Q = Qd = 1 while en is low): the reset
 *   releases at the flip, the steering follows a dead time later.
 *   phi1 = Q.sel.en, phi2 = /Q./sel: non-overlapping by the dead time.
-*   s1 = open.rdy.t.(phi1 + phi2): it rises with the phase, a dead time after the
-*   flip, and falls when rdy falls, before the Qd latch closes the window.
-*   s2 = /(open + rd): it falls at the flip and rises only once the timer is
-*   preset and rd is low again, so s1 and s2 never overlap (gaps of a dead time
+*   s1 = open.t.(phi1 + phi2): it rises with the phase, a dead time after the flip,
+*   and falls with open, a gate after the reset of the held cap has started.
+*   s2 = /(open + /rdy): it falls at the flip and rises only once the timer is
+*   preset and rdy is high again, so s1 and s2 never overlap (gaps of a dead time
 *   and of the preset) and no delay element of its own is needed.
 *   first: set while en is low, cleared when the first window closes (Qd falls);
 *   the first window (after Q falls) skips s1, the second (Q rises) updates.
@@ -161,25 +161,27 @@ XF4p first en vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XF3n first t  f2 vss sg13_lv_nmos w=0.45u l=0.13u
 XF4n f2 en    vss vss sg13_lv_nmos w=0.45u l=0.13u
 
-* ---------------- s1 = open . rdy . t . (phi1 + phi2) ----------------
+* ---------------- s1 = open . t . (phi1 + phi2) ----------------
 XU1p ua open vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XU2p ua t    vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XU5p ua rdy  vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XU3p u3 phi1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XU4p ua phi2 u3  vdd sg13_lv_pmos w=0.45u l=0.13u
-XU1n ua open u1 vss sg13_lv_nmos w=0.6u l=0.13u
-XU2n u1 t    u2 vss sg13_lv_nmos w=0.6u l=0.13u
-XU5n u2 rdy  u4 vss sg13_lv_nmos w=0.6u l=0.13u
-XU3n u4 phi1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XU4n u4 phi2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XU1n ua open u1 vss sg13_lv_nmos w=0.45u l=0.13u
+XU2n u1 t    u2 vss sg13_lv_nmos w=0.45u l=0.13u
+XU3n u2 phi1 vss vss sg13_lv_nmos w=0.45u l=0.13u
+XU4n u2 phi2 vss vss sg13_lv_nmos w=0.45u l=0.13u
 XS1p s1 ua vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; drives the integrator's switch gates and 20 fF
 XS1n s1 ua vss vss sg13_lv_nmos w=0.45u l=0.13u
 
-* ---------------- s2 = /(open + rd) ----------------
+* ---------------- s2 = /(open + /rdy) ----------------
+* rdy, not rd: rd may still sit near the gate's trip when the Qd latch flips (at
+* ff_hot it does), and s2 would then rise together with s1's fall
+XR1p rdb rdy vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XR1n rdb rdy vss vss sg13_lv_nmos w=0.3u l=0.13u
 XS3p s2a open vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XS4p s2  rd   s2a vdd sg13_lv_pmos w=1.2u l=0.13u
+XS4p s2  rdb  s2a vdd sg13_lv_pmos w=1.2u l=0.13u
 XS3n s2  open vss vss sg13_lv_nmos w=0.45u l=0.13u
-XS4n s2  rd   vss vss sg13_lv_nmos w=0.45u l=0.13u
+XS4n s2  rdb  vss vss sg13_lv_nmos w=0.45u l=0.13u
 
 * ---------------- estimated wire loads: 5 fF local, 20 fF on the outputs to the core ----------------
 Xw01 ib    vss cparasitic c=5f
@@ -197,6 +199,7 @@ Xw12 open  vss cparasitic c=5f
 Xw13 first vss cparasitic c=5f
 Xw14 t     vss cparasitic c=5f
 Xw15 ua    vss cparasitic c=5f
+Xw16 rdb   vss cparasitic c=5f
 Xw19 pres  vss cparasitic c=5f
 Xw20 sel   vss cparasitic c=20f
 Xw21 selb  vss cparasitic c=20f
