@@ -3,7 +3,7 @@
 * State Q (Q = 1: CA charges) and Qd (Q delayed by the window T_s) are two level
 * latches in a ring, each a cross-coupled pair written through an NMOS stack:
 *   Q latch:  Q := /Qd while cmp . en . rdy (rdy: the window timer is preset)
-*   Qd latch: Qd := Q while the timer has tripped (rd high)
+*   Qd latch: Qd := Q while the timer has tripped (tr high)
 * The window is open while Q != Qd. A flip makes Q = /Qd; a cmp still high after
 * it writes the same value again (D = /Qd does not move until the window closes),
 * so one cmp pulse flips Q once. When the window closes, Qd = Q and D = /Q: a cmp
@@ -12,19 +12,16 @@
 * rdy is low from before the timer's trip until after its preset, so the two
 * latches are never open at once (no ring oscillation).
 *   T_s: a one-shot ramp, 0.1 uA from ib into about 140 fF, preset to vdd while
-*   the window is closed; a long-L detector (rd) writes the Qd latch directly.
+*   the window is closed; a long-L detector (rd), buffered to tr, writes the Qd latch.
 *   Dead time: sel = Q delayed both ways by one starved inverter (0.4 uA each
 *   way, from ib and a 25 nA PMOS diode) into about 17 fF and a long-L detector.
-*   cmp drives the Q latch's clock stack directly (no input stage: every extra
-*   stage is one more edge at each flip for the whole-circuit transients).
+*   cmp enters through a starved inverter and a detector (cmpi), so the latch
+*   never sees a fast edge from the comparator's high-gain output.
 *   rsta = /Q./Qd + /en, rstb = Q.Qd (Q = Qd = 1 while en is low): the reset
 *   releases at the flip, the steering follows a dead time later.
 *   phi1 = Q.sel.en, phi2 = /Q./sel: non-overlapping by the dead time.
-*   s1 = open.t.(phi1 + phi2): it rises with the phase, a dead time after the flip,
-*   and falls with open, a gate after the reset of the held cap has started.
-*   s2 = /(open + /rdy): it falls at the flip and rises only once the timer is
-*   preset and rdy is high again, so s1 and s2 never overlap (gaps of a dead time
-*   and of the preset) and no delay element of its own is needed.
+*   s1 = open.(phi1 + phi2)./first (the update once sel = Q); s2 = /s1; each
+*   rises only a gap after the other has fallen (one long-L inverter delay).
 *   first: set while en is low, cleared when the first window closes (Qd falls);
 *   the first window (after Q falls) skips s1, the second (Q rises) updates.
 *   pre = /en.
@@ -34,10 +31,10 @@
 * defines every state. en rising: CA's reset releases and phi1 rises at once.
 * ib: 0.1 uA sourced into the local NMOS diode; with the 25 nA PMOS mirror leg
 * 0.125 uA static; the starved stages draw only while they switch.
-* Slow nodes: r (T_s ramp) and x (dead time).
+* Slow nodes: r (T_s ramp), x (dead time), cmpb (input, some ns), ud (s1/s2 gap).
 *
 * Logic devices: nmos 0.3/0.13, pmos 0.45/0.13 unless noted (speed is no issue:
-* the shortest event is the dead time).
+* the shortest event is the few-ns s1/s2 gap).
 .subckt simrel_latch vdd vss en cmp ib sel selb rsta rstb s1 s2 pre phi1 phi2
 
 * ---------------- bias for the delay elements ----------------
@@ -55,6 +52,18 @@ XE1n pre en vss vss sg13_lv_nmos w=0.45u l=0.13u
 XE2p pres en vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; fast rise: phi1 off at once when en falls
 XE2n pres en vss vss sg13_lv_nmos w=0.15u l=2u
 
+* ---------------- cmp input: a starved inverter (0.4 uA each way) and a detector ----------------
+* cmpi follows cmp some 10 ns later with edges of some ns: the state latch is
+* never hit by a fast edge from the comparator's high-gain output (whole-circuit
+* transients take large steps there), and a cmp runt shorter than about 5 ns
+* can't reach it. The comparator's delay is trimmed out by the loop.
+XC1p c1 pb vdd vdd sg13_lv_pmos w=0.5u l=4u m=3 ; about 0.4 uA (as XXP1)
+XC2p cmpb cmp c1 vdd sg13_lv_pmos w=0.3u l=0.13u
+XC2n cmpb cmp c2 vss sg13_lv_nmos w=0.3u l=0.13u
+XC1n c2 ib vss vss sg13_lv_nmos w=0.5u l=4u m=4 ; 0.4 uA (as XXN1)
+XC3p cmpi cmpb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; detector: medium L for limited shoot-through
+XC3n cmpi cmpb vss vss sg13_lv_nmos w=0.15u l=0.5u
+
 * ---------------- Q latch: Q := /Qd while cmp . en . rdy ----------------
 * weak keepers (pmos l=0.2) so that the 4-high write stack wins by about 3:1
 XQ1p q  qb vdd vdd sg13_lv_pmos w=0.3u l=0.2u
@@ -63,30 +72,27 @@ XQ2p qb q  vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 XQ2n qb q  vss vss sg13_lv_nmos w=0.3u l=0.13u
 XQ3n qb qdb wq  vss sg13_lv_nmos w=1u l=0.13u ; Qd = 0: write Q = 1
 XQ4n q  qd  wq  vss sg13_lv_nmos w=1u l=0.13u ; Qd = 1: write Q = 0
-XQ5n wq  cmp wq1 vss sg13_lv_nmos w=1u l=0.13u  ; clock stack: cmp . en . rdy
+XQ5n wq  cmpi wq1 vss sg13_lv_nmos w=1u l=0.13u ; clock stack: cmp . en . rdy
 XQ6n wq1 en  wq2 vss sg13_lv_nmos w=1u l=0.13u
 XQ7n wq2 rdy vss vss sg13_lv_nmos w=1u l=0.13u
 XQ8n qb pre vss vss sg13_lv_nmos w=0.6u l=0.13u ; en low: Q = 1 at once
 
 * ---------------- Qd latch: Qd := Q while the timer has tripped (rd high) ----------------
-* weaker keepers (l=0.5). The write stack needs rd near 0.5 V to flip the pair, and rdy
-* falls at about 0.3 V on the same rd edge: the Q latch is closed before the Qd latch
-* is written, and opens again only once rd is below rdy's trip after the preset.
-* rd drives the write stack without a buffer: each extra gain stage between the slow
-* ramp and a regenerative pair made a place where the whole-circuit transient stopped.
+* weaker keepers (l=0.5); tr rises after rdy has fallen (rd crosses rdy's low trip
+* first) and falls before rdy rises again, so the two latches are never open at once
 XD1p qd  qdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 XD1n qd  qdb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XD2p qdb qd  vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 XD2n qdb qd  vss vss sg13_lv_nmos w=0.3u l=0.13u
 XD3n qdb q  wd  vss sg13_lv_nmos w=1u l=0.13u ; Q = 1: write Qd = 1
 XD4n qd  qb wd  vss sg13_lv_nmos w=1u l=0.13u ; Q = 0: write Qd = 0
-XD5n wd  rd vss vss sg13_lv_nmos w=1u l=0.13u ; write enable from the timer's detector
+XD5n wd  tr vss vss sg13_lv_nmos w=1u l=0.13u ; write enable from the timer's detector
 XD6n qdb pre vss vss sg13_lv_nmos w=0.6u l=0.13u ; en low: Qd = 1 at once
 
 * ---------------- T_s window timer: a one-shot ramp, preset while the window is closed ----------------
 * The flip opens the window and a 0.1 uA starved pull-down ramps r down from vdd;
-* when r passes the detector's trip (near vdd/2) rd rises, the Qd latch takes Q,
-* the window closes and r is preset again. T_s = C vdd / (2 I), about 0.85 us.
+* when r passes the detector's trip (near vdd/2) rd rises, tr rises, the Qd latch
+* takes Q, the window closes and r is preset again. T_s = C vdd / (2 I), about 0.85 us.
 XTP  r open vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; preset: 140 fF back to vdd in about 2 ns
 XTN2 r open t1 vss sg13_lv_nmos w=0.3u l=0.13u
 XTN1 t1 ib vss vss sg13_lv_nmos w=0.5u l=4u    ; 0.1 uA ramp current (mirror of XNB)
@@ -95,9 +101,13 @@ XCT  r vss cap_cmim w=8.5u l=8.5u              ; 108 fF at 1.5 fF/um2; with the 
 * its slow pull-down (l=16) lets rd fall some ns after the preset, the ordering rdy needs
 XTD1p rd r vdd vdd sg13_lv_pmos w=0.3u l=4u
 XTD1n rd r vss vss sg13_lv_nmos w=0.15u l=16u
-* rdy: rd through a low-trip inverter (about 0.3 V): the Q latch is barred before the
-* Qd latch is written and allowed only after rd is low again, when r is back at vdd
-* (full preset)
+XTD2p trb rd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; medium L: rd is still some ns slow
+XTD2n trb rd vss vss sg13_lv_nmos w=0.15u l=0.5u
+XTD3p tr trb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; tr: a clean, fast write enable for the Qd latch
+XTD3n tr trb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* rdy: rd through a low-trip inverter (about 0.3 V, against tr's trip near 0.6 V on
+* the same rd edge): the Q latch is barred before the Qd latch opens and allowed
+* only after rd is low again, when r is back at vdd (full preset)
 XTG1p rdy rd vdd vdd sg13_lv_pmos w=0.15u l=2u  ; weak pull-up: trip near 0.3 V
 XTG1n rdy rd vss vss sg13_lv_nmos w=0.6u l=0.13u
 
@@ -161,7 +171,7 @@ XF4p first en vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XF3n first t  f2 vss sg13_lv_nmos w=0.45u l=0.13u
 XF4n f2 en    vss vss sg13_lv_nmos w=0.45u l=0.13u
 
-* ---------------- s1 = open . t . (phi1 + phi2) ----------------
+* ---------------- update request: ua = /(open . t . (phi1 + phi2)) ----------------
 XU1p ua open vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XU2p ua t    vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XU3p u3 phi1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
@@ -170,21 +180,28 @@ XU1n ua open u1 vss sg13_lv_nmos w=0.45u l=0.13u
 XU2n u1 t    u2 vss sg13_lv_nmos w=0.45u l=0.13u
 XU3n u2 phi1 vss vss sg13_lv_nmos w=0.45u l=0.13u
 XU4n u2 phi2 vss vss sg13_lv_nmos w=0.45u l=0.13u
-XS1p s1 ua vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; drives the integrator's switch gates and 20 fF
-XS1n s1 ua vss vss sg13_lv_nmos w=0.45u l=0.13u
 
-* ---------------- s2 = /(open + /rdy) ----------------
-* rdy, not rd: rd may still sit near the gate's trip when the Qd latch flips (at
-* ff_hot it does), and s2 would then rise together with s1's fall
-XR1p rdb rdy vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XR1n rdb rdy vss vss sg13_lv_nmos w=0.3u l=0.13u
-XS3p s2a open vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XS4p s2  rdb  s2a vdd sg13_lv_pmos w=1.2u l=0.13u
-XS3n s2  open vss vss sg13_lv_nmos w=0.45u l=0.13u
-XS4n s2  rdb  vss vss sg13_lv_nmos w=0.45u l=0.13u
+* ---------------- s1/s2 non-overlap: s1 = u . ud, s2 = /u . /ud, ud = u delayed ----------------
+* s1 rises a gap after s2 has fallen and falls a gap before s2 rises
+XV1p u  ua vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XV1n u  ua vss vss sg13_lv_nmos w=0.3u l=0.13u
+XV2p ud ua vdd vdd sg13_lv_pmos w=0.3u l=6u     ; gap delay: a few ns into about 8 fF
+XV2n ud ua vss vss sg13_lv_nmos w=0.15u l=6u
+XV3p uad ud vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XV3n uad ud vss vss sg13_lv_nmos w=0.3u l=0.13u
+XS1p s1a ua  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; s1 = /(ua + uad): drives the integrator's switch gates and 20 fF
+XS2p s1  uad s1a vdd sg13_lv_pmos w=1.2u l=0.13u
+XS1n s1  ua  vss vss sg13_lv_nmos w=0.45u l=0.13u
+XS2n s1  uad vss vss sg13_lv_nmos w=0.45u l=0.13u
+XS3p s2a u   vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; s2 = /(u + ud)
+XS4p s2  ud  s2a vdd sg13_lv_pmos w=1.2u l=0.13u
+XS3n s2  u   vss vss sg13_lv_nmos w=0.45u l=0.13u
+XS4n s2  ud  vss vss sg13_lv_nmos w=0.45u l=0.13u
 
 * ---------------- estimated wire loads: 5 fF local, 20 fF on the outputs to the core ----------------
 Xw01 ib    vss cparasitic c=5f
+Xw27 cmpb  vss cparasitic c=5f
+Xw28 cmpi  vss cparasitic c=5f
 Xw02 pb    vss cparasitic c=5f
 Xw03 q     vss cparasitic c=5f
 Xw04 qb    vss cparasitic c=5f
@@ -199,7 +216,9 @@ Xw12 open  vss cparasitic c=5f
 Xw13 first vss cparasitic c=5f
 Xw14 t     vss cparasitic c=5f
 Xw15 ua    vss cparasitic c=5f
-Xw16 rdb   vss cparasitic c=5f
+Xw16 u     vss cparasitic c=5f
+Xw17 ud    vss cparasitic c=5f
+Xw18 uad   vss cparasitic c=5f
 Xw19 pres  vss cparasitic c=5f
 Xw20 sel   vss cparasitic c=20f
 Xw21 selb  vss cparasitic c=20f
