@@ -66,13 +66,24 @@ run that made them; all are from the schematic (nothing is drawn yet) unless a l
   first whole sign-off run (2026-12-21, 45 min) 7 of 30 whole-circuit runs still stopped (osc and
   startup at ff_hot 110 and 254 and ss_cold 110, one mismatch sample). `trtol=0.5` completed those
   three cases (osc at ff_hot 254 and 110, ss_cold 110).
-- Cause, as far as seen: the step is rejected at a fast edge again and again, down to 5e-20 s, at the
-  same instant whatever the Newton iteration limit; tighter truncation-error control keeps the steps
-  small through the edges so that it does not start. The root cause in the device models or the
-  simulator is not found.
-- Fix: the configuration's [spice] options carry trtol=0.5. With it every whole-circuit transient of
-  the sign-off run of 17c9a10 completed (only one in the faulted copy of cs_ci_swap stopped). CI time
-  grew to 70 min on 8 cores (spec 45 min, faults 25 min), over the 30 min aim.
+- Cause (scratch copies of the osc deck, tt, code 254, 14 periods, default trtol, 2026-12-22): the
+  run stops where a step of 5 to 40 ns lands on the start of a chain of gain stages that ends in a
+  latch flip. Two places recur: the comparator's second stage (o2) starting to fall into its output
+  inverter, cmp and the Q latch, and the timer's detector output rd passing 0.3 to 0.5 V into rdy,
+  the trb/tr buffer and the Qd latch. The first cut's stop at 32.58 us is of the first kind (the
+  ramp at vth, o1 at 0.70 V and rising), not a quiet ramp. From the last accepted point, which looks
+  ordinary, every attempt fails Newton: that point took 1,254 iterations, about twelve attempts of
+  100 (the simulator's floor per attempt), each cutting the step by 8, down to 5e-20 s. So the
+  truncation-error control does not collapse; a Newton attempt across a regenerative flip diverges,
+  and no smaller step recovers from where it left the solution. No node lacks capacitance (with
+  cshunt = 1e-17 or 1e-15 F on every node it still stops), and abstol and itl4 change nothing. Other
+  changes only move the stop: 50 fF more on o2 or on cmp moved it to 82.8 or 48.6 us, and a smooth
+  behavioral stand-in for the comparator moved it to the timer's tr edge (22.3 us).
+- Fix: the configuration keeps trtol=0.5. A latch with fewer stages between its slow nodes and its
+  latches (F8) let ff_hot 110, where the first cut stopped at trtol=1, complete at trtol=2 (14
+  periods), but trtol=1 still stopped once at ss_cold 254 (osc bench, 43.7 us) and trtol=2 at ff_hot
+  254 at the comparator's edge, and that latch is not taken. The comparator's output stage and the
+  timer's detector chain remain the places where a looser trtol stops.
 
 ### F7. The first latch was too heavy to simulate
 - Seen: about 200 transistors and many slow analog nodes; latch_seq took 114 s at tt and the latch
@@ -81,6 +92,46 @@ run that made them; all are from the schematic (nothing is drawn yet) unless a l
   cross-coupled pair written through an NMOS stack; one one-shot ramp for T_s, one starved delay for
   the dead time, a slow input stage on cmp. latch_seq gives the same figures (T_s 779 to 942 ns, dead
   time 24 to 36 ns, first-flip skip, no lock-up on re-enable) in about a third of the time.
+
+### F8. A leaner latch cut a fifth of each period's cost but raised psens
+- Seen: a whole-circuit period costs about 10 CPU-s at every corner (1,980 timepoints at about 5 ms
+  each). In 4.2 settled periods of osc at tt, code 254 (trtol=0.5, 76 to 108 us, a scratch deck)
+  there were 8,010 points: 642 were 40 ns steps on the ramps, 7,165 were under 10 ns and 4,405 under
+  0.1 ns. Charging each short step to the node that moves fastest in it gives: s1/s2 generation
+  2,473 points (2,124 of them under 0.1 ns), window timer 1,279, comparator edge 936, cmp input stage
+  830, resets 514, Q latch 367, dead time 280, phase drivers 206, sel/selb 204, Qd latch 198, the
+  core's analog nodes 81.
+- Cause: a logic edge costs 30 to 50 points whatever its speed, because the truncation error of a
+  30 fF node that swings 1.2 V is held to reltol x chgtol (1e-18 C), so the cost follows the number
+  of edges that come one after another at a flip (about twenty). On top of that, the s1/s2 gap delay
+  (an inverter with L = 6 um into 8 fF) couples its input edge through its own gate charge onto its
+  output: ud swings to -0.79 V and +1.90 V, forward-biasing its drain junctions, and creeps back
+  through the weak devices in hundreds of steps under 0.1 ns.
+- Tried: a rewrite with 90 transistors. cmp drove the Q latch's clock stack directly, without the
+  starved inverter and detector; s2 = /(open + /rdy) fell at the flip and rose after the preset, and
+  s1 = open.t.(phi1 + phi2), so the s1/s2 gaps were the dead time and the preset and the gap delay
+  was gone; rd wrote the Qd latch without the trb/tr buffer. latch_seq kept every figure in its
+  range (T_s 772 to 952 ns, dead time 23.9 to 30.3 ns, s1/s2 gap 12.9 to 19.0 ns, first-flip skip,
+  no lock-up). A period took 15 to 20% fewer points (osc at tt, code 254: 1,680 a period, 7.8 CPU-s;
+  ss_cold 254: 1,580, 7.2 CPU-s; tt 110: 1,920, 8.3 CPU-s). But psens rose from 0.253 to 0.333 %/V at
+  tt and from 0.519 to 0.742 %/V at ss_cold, and f254 at tt moved by +0.008% (psens and osc, 2026-12-22,
+  schematic). With the first latch and the new settle windows psens at ss_cold is 0.5187 %/V, so the
+  latch, not the windows, moved it. A first version took s2 from rd itself; at ff_hot rd was still
+  near that gate's trip when the Qd latch flipped and s2 rose with s1's fall (latch_seq: s1/s2 gap
+  -0.2 ns).
+- Kept: the lean latch of F7. Next: find which of the rewrite's changes moves psens, one psens run at
+  ss_cold each. The candidates are s2 opening at the flip, so that the Cs plates float while sel and
+  selb switch, s1 rising without a gap, and cmp without its input stage (the threshold then settles
+  1.8 mV higher, 584.6 against 582.8 mV at 1.08 V).
+
+### F9. The update ends after the held cap's reset has started
+- Seen: in the lean latch's waveforms (scratch deck, tt, code 254) the held cap's reset rises
+  through 10% of vdd 0.94 ns before s1 falls through 10%. s1 follows open, and open falls only after
+  the Qd latch has switched the reset on, so the update's last instant sees the held cap already
+  discharging.
+- Not fixed yet. Ending s1 with rdy, 7.6 ns ahead of the reset, was tried inside the rewrite of F8;
+  psens at ss_cold was 0.754 %/V with it and 0.742 %/V without it, so it is not what raised psens
+  there. It needs a run on the lean latch.
 
 ## Budget as built
 
@@ -106,6 +157,37 @@ Against the architecture's budget table. Schematic figures; the run of each is n
 
 The jitter bench takes G from the sizes (0.364). With the transfer's measured share, G_eff = 0.24, the
 update term 2 w^2 / G grows by 1.5 and the estimate at tt by about 12%, still under the 0.05% row.
+
+## Simulation cost of the whole-circuit benches
+
+The first cut's sign-off spent about 405 CPU-minutes on simulation, against 200 for all of CI with the
+extracted core. A whole-circuit period costs 9 to 11 CPU-s on the schematic at trtol=0.5, which is
+1,790 to 1,980 timepoints at about 5 ms each, and most of it goes to the latch's edges (F8). The
+latch that would cut that by a fifth raised psens and is not taken, so a period still costs what it
+did, well above the 5 CPU-s that the extracted core allows.
+
+What changed is the number of periods. The settle windows now follow the settle row's worst figure
+(2.8 periods at ss_cold, code 254) rather than a flat 40. The first cut's 58-period osc run at tt,
+code 254 reads 132.2843 kHz after 12 periods of settling, 132.2853 kHz after 16 and 132.2854 kHz after
+20 to 44, so osc and drift settle for 16 periods before their 10 measured ones. psens settles for 20
+periods after en and 12 after the supply step: in the psens run at ss_cold the frequency is within
+about 1 ppm of its final value from period 20 after en and from period 15 after the step. With the
+new windows psens at ss_cold reads 0.518662 %/V, against 0.51862 %/V in the sign-off run of 17c9a10.
+
+| bench | periods a run, before | after | CPU-s a period | timepoints a period | CPU-min in a sign-off, before | after (estimate) |
+|---|---|---|---|---|---|---|
+| osc (17 runs) | 58 | 31 | 10.8 | 1,940 | 206 | 111 |
+| psens (3 runs) | 108 | 87 | 8.9 | 1,790 | 51 | 41 |
+| drift (3 temperatures) | 3 x 45 | 3 x 31 | | | 21 | 15 |
+| startup (6 runs, and 6 more in the cs_ci_swap fault) | 84 | 84 | 10.0 | 1,980 | 80 + 80 | 80 + 80 |
+| powerup (3 runs) | 20 us + 24 | unchanged | | | 8 | 8 |
+
+The per-period figures are from runs on 2026-12-22 (schematic, `signoff sim signoff/simrel.toml BENCH
+--corner C --at code=N --samples 0 -j 1`): osc at tt, code 254 (294.5 CPU-s, 52,917 points for 27
+periods), psens at ss_cold (782.2 CPU-s, 157,252 points) and startup at tt, code 254 (843.7 CPU-s,
+167,140 points). The estimate scales each bench's share of the first cut's sign-off by its periods, so
+the sign-off comes to about 290 CPU-minutes, still over 200. The startup bench and the cs_ci_swap fault,
+whose 84 periods are fixed by the settle row, are now more than half of it.
 
 ## Rows not met yet, with their attempts
 
