@@ -2,6 +2,7 @@ dac_dc: simrel_dac bit currents at idac = 0.3 V, code steps 110 to 254, bias leg
 * One run is one mismatch sample: every bit is measured alone in the same run (alterparam and reset
 * keep the sample's draws), the current of each code is built from the bit currents, and the steps
 * are given in units of the DAC's own average step over 110..254, (I(254) - I(110)) / 144.
+* The supply sensitivity of I_DAC(254) is taken at both ends of the corner's psens window.
 .options method=gear reltol=1e-4 abstol=1e-15
 .param c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 vo=0.3
 
@@ -56,6 +57,11 @@ let idd = -1e30
 let ibc = -1e30
 let ibo = -1e30
 let ibl = -1e30
+let ilo = -1e30
+let ihi = -1e30
+let glo = -1e30
+let ghi = -1e30
+let vnom = -1e30
 * code 0: the off-state current (leakage) common to every single-bit point, nA
 op
 let const.ioff = i(vout)*1e9
@@ -90,6 +96,34 @@ reset
 destroy all
 op
 let const.i254h = i(vout)*1e9
+* code 254 at 0.3 V, both ends of the psens window, max(1.08, vdd - 0.06) and min(1.32, vdd + 0.06):
+* current (nA) and its slope against vdd (nA/V). The figure comes from the slopes: two operating
+* points at reltol 1e-4 do not resolve 0.01 %/V over a 60 mV window.
+alterparam vo=0.3
+reset
+destroy all
+op
+let const.vnom = v(vdd)
+setplot const
+let vlo = (1.08 + vnom - 0.06 + abs(1.08 - vnom + 0.06))/2
+let vhi = (1.32 + vnom + 0.06 - abs(1.32 - vnom - 0.06))/2
+foreach src vdd vb1 vb2 vb3 vb4 vb5 vb6 vb7
+  alter $src dc = $&vlo
+end
+destroy all
+op
+let const.ilo = i(vout)*1e9
+tf i(vout) vdd
+let const.glo = transfer_function*1e9
+setplot const
+foreach src vdd vb1 vb2 vb3 vb4 vb5 vb6 vb7
+  alter $src dc = $&vhi
+end
+destroy all
+op
+let const.ihi = i(vout)*1e9
+tf i(vout) vdd
+let const.ghi = transfer_function*1e9
 
 * --- arithmetic (nA) ---
 setplot const
@@ -97,6 +131,7 @@ let nbad = (ioff lt -1e29) + (ib0 lt -1e29) + (ib1 lt -1e29) + (ib2 lt -1e29) + 
 let nbad = nbad + (ib4 lt -1e29) + (ib5 lt -1e29) + (ib6 lt -1e29) + (ib7 lt -1e29)
 let nbad = nbad + (i254d lt -1e29) + (i254h lt -1e29) + (idd lt -1e29)
 let nbad = nbad + (ibc lt -1e29) + (ibo lt -1e29) + (ibl lt -1e29)
+let nbad = nbad + (ilo lt -1e29) + (ihi lt -1e29) + (glo lt -1e29) + (ghi lt -1e29)
 if nbad > 0
   echo "dac_dc: an operating point failed; no figure printed"
 else
@@ -130,6 +165,9 @@ else
   let ibl_ua = ibl
   let idd_ua = idd
   let ioff_pa = ioff*1000
+  let dac_psens_lo_ua = ilo/1000
+  let dac_psens_hi_ua = ihi/1000
+  let dac_psens_pct_per_v = 100*(glo + ghi)/(ilo + ihi)
   echo "step_min = $&step_min"
   echo "step_max = $&step_max"
   echo "i_lsb_na = $&i_lsb_na"
@@ -143,6 +181,9 @@ else
   echo "ibl_ua = $&ibl_ua"
   echo "idd_ua = $&idd_ua"
   echo "ioff_pa = $&ioff_pa"
+  echo "dac_psens_lo_ua = $&dac_psens_lo_ua"
+  echo "dac_psens_hi_ua = $&dac_psens_hi_ua"
+  echo "dac_psens_pct_per_v = $&dac_psens_pct_per_v"
 end
 .endc
 .end
