@@ -35,7 +35,7 @@
 *
 * Logic devices: nmos 0.3/0.13, pmos 0.45/0.13 unless noted (speed is no issue:
 * the shortest event is the few-ns s1/s2 gap).
-.subckt simrel_latch vdd vss en cmp ib sel selb rsta rstb s1 s2 pre phi1 phi2
+.subckt simrel_latch vdd vss enp cmp ib sel selb rsta rstb s1 s2 pre phi1 phi2
 
 * ---------------- bias for the delay elements ----------------
 XNB  ib ib vss vss sg13_lv_nmos w=0.5u l=4u ; 0.1 uA diode, the unit of every starved stage; L=4 for low DIBL error
@@ -43,6 +43,32 @@ XCIB ib vss cap_cmim w=5u l=5u              ; 37.5 fF: holds the bias against th
 XNPB pb ib vss vss sg13_lv_nmos w=0.5u l=16u ; 25 nA (L x 4) into the PMOS diode: little static current
 XPB  pb pb vdd vdd sg13_lv_pmos w=0.5u l=16u ; PMOS diode for the dead time's starved pull-up
 XCPB vdd pb cap_cmim w=8u l=8u              ; 96 fF: holds pb (about 1.5 MOhm) against the kick of the starved pull-up
+
+* ---------------- power-on hold: en = enp . /hold ----------------
+* The pin enp is gated here, so en tied to vdd starts like an en edge. hs is pulled to vdd by a
+* weak PMOS (gate at vss, 10 to 25 nA) and follows vdd through XHC while the supply rises; a
+* mirror of ib (about 50 nA) pulls it low once the bias current, and with it the DAC reference,
+* has arrived. hr then rises through the rppd RC (about 0.5 us) and releases en.
+XHP  hs vss vdd vdd sg13_lv_pmos w=0.15u l=160u
+XHN  hs ib vss vss sg13_lv_nmos w=0.5u l=8u
+XHC  vdd hs cap_cmim w=4u l=4u
+XHAp ha hs vdd vdd sg13_lv_pmos w=0.15u l=2u
+XHAn ha hs vss vss sg13_lv_nmos w=0.15u l=2u
+XHR  ha hr vss rppd w=0.5u l=480u
+XHCR hr vss cap_cmim w=36u l=36u
+XHBp hb hr vdd vdd sg13_lv_pmos w=0.15u l=1u
+XHBn hb hr vss vss sg13_lv_nmos w=0.15u l=1u
+XHEp enb enp vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XHEn enb enp vss vss sg13_lv_nmos w=0.3u l=0.13u
+XHG1p hg enb vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+XHG2p en hb hg vdd sg13_lv_pmos w=0.9u l=0.13u
+XHG1n en enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XHG2n en hb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XwH1 hs  vss cparasitic c=5f
+XwH2 ha  vss cparasitic c=5f
+XwH3 hb  vss cparasitic c=5f
+XwH4 enb vss cparasitic c=5f
+XwH5 en  vss cparasitic c=5f
 
 * ---------------- pre = /en; also the en-low force of both latches ----------------
 XE1p pre en vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; drives the preset switches, the forces and 20 fF
