@@ -460,7 +460,7 @@ whose 84 periods are fixed by the settle row, are now more than half of it.
   and -0.085 at ff_hot (1.26 to 1.32 V), all within 0.5 (59 CPU-minutes for the three runs). The bench's resolution is 0.0002 %/V at tt,
   0.034 at ss_cold and 0.0003 at ff_hot (r9_psens_resolution, limit 0.05).
 - What changed: the DAC's reference leg is a regulated cascode with leakage compensation (design notes
-  F8 to F10), and the frame's 2 G now returns to vdd as a sourcing reference's does (D2), which adds
+  F14 to F16), and the frame's 2 G now returns to vdd as a sourcing reference's does (D2), which adds
   0.05 %/V that attempt 1 did not count. dac_dc now prints I_DAC(254) at both ends of each corner's
   window and its slope: 0.060 %/V at tt, 0.062 at ss_cold and 0.072 at ff_hot, the 2 G included
   (`signoff sim signoff/simrel.toml dac_dc --corner tt,ss_cold,ff_hot --samples 0`, row dac_psens,
@@ -491,7 +491,7 @@ whose 84 periods are fixed by the settle row, are now more than half of it.
   CPU-minutes for the three runs. Met at every corner.
 - Cause, found on the way: vbp's 9,000 um2 of PMOS gate (about 20 pF) is coupled to vdd, so at the
   end of the supply ramp vbp sits at vdd and the 0.1 uA leg slews it down at 5 mV/us, some 90 us for
-  the 0.45 V it needs (11.3 periods at tt once the leg became a regulated cascode, F11). A hold alone
+  the 0.45 V it needs (11.3 periods at tt once the leg became a regulated cascode, F17). A hold alone
   would only have added time (E4).
 - Fix: a start-up aid in simrel_dac and a power-on hold in simrel_latch. The aid compares four
   replica units on vbp with a 15 nA sink from the NMOS side and, while the units give less than 60 %
