@@ -172,7 +172,10 @@ code 254 reads 132.2843 kHz after 12 periods of settling, 132.2853 kHz after 16 
 20 to 44, so osc and drift settle for 16 periods before their 10 measured ones. psens settles for 20
 periods after en and 12 after the supply step: in the psens run at ss_cold the frequency is within
 about 1 ppm of its final value from period 20 after en and from period 15 after the step. With the
-new windows psens at ss_cold reads 0.518662 %/V, against 0.51862 %/V in the sign-off run of 17c9a10.
+new windows psens at ss_cold reads 0.518662 %/V, against 0.51862 %/V in the sign-off run of 17c9a10,
+psens at tt 0.253143 against 0.25313 %/V, drift 20.6101 against 20.607 ppm/C, and osc at tt, code 254
+gives 132.285 kHz, 26.0206 ns, 6.10773 uA and 3746.23 ns as the 58-period run did (freq_err_pct
+0.155423 against 0.155527).
 
 | bench | periods a run, before | after | CPU-s a period | timepoints a period | CPU-min in a sign-off, before | after (estimate) |
 |---|---|---|---|---|---|---|
