@@ -11,7 +11,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 # unit capacitors (um) and unit counts
-TCAP_UNIT = 28.8
+TCAP_UNIT = 28.45
 TCAP_UNITS = 8
 SCI_UNIT = 18.25
 CS_UNITS = 2
@@ -33,10 +33,11 @@ SCI_INV_N = (0.3, 0.13)
 SCI_SWITCH = (1.0, 0.13)
 SCI_SWITCH_DUMMY = (0.5, 0.13)
 OTA_BIAS = (0.4, 10.0)
-OTA_PAIR = (0.7, 20.0)
-OTA_PAIR_CASCODE = (10.0, 2.0)
-OTA_MIRROR = (1.0, 10.0)
-OTA_MIRROR_CASCODE = (4.0, 1.0)
+OTA_TAIL = (1.6, 10.0)
+OTA_PAIR = (2.8, 5.0)
+OTA_PAIR_CASCODE = (40.0, 2.0)
+OTA_MIRROR = (4.0, 5.0)
+OTA_MIRROR_CASCODE = (16.0, 1.0)
 
 # end dummies of the matched groups are this long at most
 DUMMY_L_MAX = 2.0
@@ -53,12 +54,12 @@ TEXT = {METAL3: (30, 25), METAL4: (50, 25)}
 PIN = {METAL3: (30, 2), METAL4: (50, 2)}
 
 PORTS = ["vdd", "vss", "idac", "vref", "ibc", "ibo", "sel", "selb", "rsta", "rstb", "s1", "s2", "pre", "cmp"]
-PROBED = ["vth", "held", "sum", "ramp"]
+PROBED = ["vth", "held", "sum", "ramp", "p", "q"]
 
 # channel tracks, from the top (next to the upper device row) down; "vss*" and "vdd*" are shield
 # tracks. The quiet analog nets sit next to the upper row, each between shields, and the switch
 # clocks at the bottom, so a clock stub only crosses them.
-TRACKS = ["vref", "sci_q", "vss*", "sci_p", "vss*", "sum", "vss*", "held", "vss*", "ramp", "vss*",
+TRACKS = ["vref", "q", "vss*", "p", "vss*", "sum", "vss*", "held", "vss*", "ramp", "vss*",
           "ca", "vss*", "cb", "vss*", "vth", "vss*", "idac", "vss*", "ibc", "ibo", "vss",
           "cmp_tail", "cmp_d1", "cmp_o1", "vss*", "ota_tail", "vss*", "ota_m1", "vss*", "ota_m2",
           "vss*", "ota_x", "vdd*", "ota_m3", "vdd*", "ota_m4", "vdd",
@@ -70,12 +71,16 @@ STUB_W = 0.26
 RISER_W = 0.3
 
 # floorplan (um)
-TCAP_PITCH = TCAP_UNIT + 3.9          # a vss TopMetal1 shield between top plates; one Metal5 plate
+# a 1.7 um vss TopMetal1 shield between top plates, one Metal5 plate. The PCell insets its TopMetal1
+# by only 0.365 um at 28.45 um (0.54 um at 28.8 um), so the gap is 4.25 um to keep TM1.b (1.64 um)
+TCAP_PITCH = TCAP_UNIT + 4.25
 SCI_PITCH = SCI_UNIT + 1.8            # bottom plates apart: MIM enclosure 0.6 twice, wide Metal5 space 0.6
 X_TCAP = 4.0
 Y_TCAP = 9.0
 ROW1_BASE = 2.6
 GROUP_GAP = 2.0
+# a row taller than this gets a second tap rail on its channel side (LU.a, LU.b: 20 um to a tie)
+TIE_REACH = 15.0
 
 
 SHIELD = "shield"
@@ -96,18 +101,20 @@ def dummy(name, kind, size):
     return Device(name, kind, (w, min(l, DUMMY_L_MAX)), supply(kind), supply(kind), supply(kind))
 
 
-def matched(kind, size, a, b, names):
+def matched(kind, size, a, b, names, size_b=None):
     # a pair side by side between end dummies. Not split into ABBA halves: in the kit's model two
     # halves differ from the whole device (a 10/2 um cascode as two 5/2 um halves costs the OTA 2 dB)
+    size_b = size_b or size
     return [dummy(names[0] + "_dl", kind, size), Device(names[0], kind, size, *a),
-            Device(names[1], kind, size, *b), dummy(names[0] + "_dr", kind, size)]
+            Device(names[1], kind, size_b, *b), dummy(names[0] + "_dr", kind, size_b)]
 
 
 # --- netlist as drawn (nets of the children prefixed by the child's name) ---
 
 def ota_devices():
     # the input pair next to its cascodes and the mirror
-    nmos = (matched("n", OTA_BIAS, ("ibo", "ibo", "vss"), ("ota_tail", "ibo", "vss"), ("ota_m6", "ota_m5"))
+    nmos = (matched("n", OTA_BIAS, ("ibo", "ibo", "vss"), ("ota_tail", "ibo", "vss"), ("ota_m6", "ota_m5"),
+                    OTA_TAIL)
             + matched("n", OTA_PAIR_CASCODE, ("ota_x", "vref", "ota_m1"), ("vth", "sum", "ota_m2"),
                       ("ota_m1c", "ota_m2c"))
             + matched("n", OTA_PAIR, ("ota_m1", "vref", "ota_tail"), ("ota_m2", "sum", "ota_tail"),
@@ -158,20 +165,20 @@ def sci_devices():
     nmos = [Device("sci_i1n", "n", SCI_INV_N, "sci_s1b", "s1", "vss"),
             Device("sci_i2n", "n", SCI_INV_N, "sci_s2b", "s2", "vss"),
             Device("sci_i3n", "n", SCI_INV_N, "sci_preb", "pre", "vss"),
-            Device("sci_s1an", "n", SCI_SWITCH, "sci_p", "s1", "held"),
-            Device("sci_s2an", "n", SCI_SWITCH, "sci_p", "s2", "vref"),
-            Device("sci_s2bn", "n", SCI_SWITCH, "sci_q", "s2", "vref"),
-            Device("sci_d2n", "n", SCI_SWITCH_DUMMY, "sci_q", "sci_s2b", "sci_q"),
-            Device("sci_s1bn", "n", SCI_SWITCH, "sci_q", "s1", "sum"),
+            Device("sci_s1an", "n", SCI_SWITCH, "p", "s1", "held"),
+            Device("sci_s2an", "n", SCI_SWITCH, "p", "s2", "vref"),
+            Device("sci_s2bn", "n", SCI_SWITCH, "q", "s2", "vref"),
+            Device("sci_d2n", "n", SCI_SWITCH_DUMMY, "q", "sci_s2b", "q"),
+            Device("sci_s1bn", "n", SCI_SWITCH, "q", "s1", "sum"),
             Device("sci_d1n", "n", SCI_SWITCH_DUMMY, "sum", "sci_s1b", "sum"),
             Device("sci_spn", "n", SCI_SWITCH, "sum", "pre", "vth")]
     pmos = [Device("sci_spp", "p", SCI_SWITCH, "sum", "sci_preb", "vth"),
             Device("sci_d1p", "p", SCI_SWITCH_DUMMY, "sum", "s1", "sum"),
-            Device("sci_s1bp", "p", SCI_SWITCH, "sci_q", "sci_s1b", "sum"),
-            Device("sci_d2p", "p", SCI_SWITCH_DUMMY, "sci_q", "s2", "sci_q"),
-            Device("sci_s2bp", "p", SCI_SWITCH, "sci_q", "sci_s2b", "vref"),
-            Device("sci_s2ap", "p", SCI_SWITCH, "sci_p", "sci_s2b", "vref"),
-            Device("sci_s1ap", "p", SCI_SWITCH, "sci_p", "sci_s1b", "held"),
+            Device("sci_s1bp", "p", SCI_SWITCH, "q", "sci_s1b", "sum"),
+            Device("sci_d2p", "p", SCI_SWITCH_DUMMY, "q", "s2", "q"),
+            Device("sci_s2bp", "p", SCI_SWITCH, "q", "sci_s2b", "vref"),
+            Device("sci_s2ap", "p", SCI_SWITCH, "p", "sci_s2b", "vref"),
+            Device("sci_s1ap", "p", SCI_SWITCH, "p", "sci_s1b", "held"),
             Device("sci_i3p", "p", SCI_INV_P, "sci_preb", "pre", "vdd"),
             Device("sci_i2p", "p", SCI_INV_P, "sci_s2b", "s2", "vdd"),
             Device("sci_i1p", "p", SCI_INV_P, "sci_s1b", "s1", "vdd")]
@@ -252,6 +259,7 @@ class Row:
     def __init__(self, drawing, base, mirror, height):
         self.dw, self.base, self.mirror, self.height = drawing, base, mirror, height
         self.x = 0.0
+        self.extent = height + 1.0
         self.terminals = []   # (x, y, net)
 
     def y(self, local):
@@ -336,18 +344,29 @@ class Row:
             tap, size, y0 = dw.pcell("ptap1", {}), 0.78, -1.5
         else:
             tap, size, y0 = dw.pcell("ntap1", {"w": "1u", "l": "1u"}), 1.0, -1.7
-        pos = start + 0.5
-        while pos + size <= end - 1.0:
-            ty = self.y(y0 + size) if self.mirror else self.y(y0)
-            if all(pos + size + 0.3 < c - 0.15 or pos - 0.3 > c + 0.15 for c in columns):
-                dw.place(tap, pos, ty)
-            pos += 3.0
+        rails = [y0]
+        well_top, buried_top = height + 0.4, height + 0.1
+        if self.height > TIE_REACH:
+            upper = height + 0.8
+            rails.append(upper)
+            well_top, buried_top = upper + size + 0.5, upper + size + 0.24
+            self.extent = max(self.extent, well_top)
+            self.box(METAL1, start, upper + size / 2 - 0.15, end, upper + size / 2 + 0.15)
+            for c in columns:
+                dw.via1(c, self.y(upper + size / 2))
+        for rail in rails:
+            pos = start + 0.5
+            while pos + size <= end - 1.0:
+                ty = self.y(rail + size) if self.mirror else self.y(rail)
+                if all(pos + size + 0.3 < c - 0.15 or pos - 0.3 > c + 0.15 for c in columns):
+                    dw.place(tap, pos, ty)
+                pos += 3.0
         self.box(METAL1, start, -1.2, end, -0.9)
         if kind == "p":
-            self.box(NWELL, start - 0.5, y0 - 0.5, end + 0.5, height + 0.4)
+            self.box(NWELL, start - 0.5, y0 - 0.5, end + 0.5, well_top)
             # the rule deck grows a buried layer inside every well: one rectangle keeps it from
             # forming slivers against the taps' own
-            self.box(NBULAY, start - 0.24, y0 - 0.24, end + 0.24, height + 0.1)
+            self.box(NBULAY, start - 0.24, y0 - 0.24, end + 0.24, buried_top)
             self.box(PSD, start + 0.4, -0.3, end - 0.4, height + 0.4)
         self.x = end + GROUP_GAP
         return start, end
@@ -372,7 +391,7 @@ def draw():
     row1.x = 0.5
     row1.group(ota_n, "n")
     row1.group(ota_p, "p")
-    row1_top = ROW1_BASE + max(d.w for d in ota_n + ota_p) + 1.0
+    row1_top = ROW1_BASE + row1.extent
 
     channel_bottom = row1_top + 0.6
     track_y, shields = {}, []
@@ -481,7 +500,7 @@ def draw():
     cx, cy = (cols - 1) / 2, (rows_in - 1) / 2
     slots.sort(key=lambda s: (round((s[0] - cx) ** 2 + (s[1] - cy) ** 2, 6), (s[0] + s[1]) % 2, s[1]))
     kinds = ["cs"] * CS_UNITS + ["ci"] * CI_UNITS + ["cn"] * CN_UNITS
-    plates = {"cs": ("sci_q", "sci_p"), "ci": ("sum", "vth"), "cn": ("vth", "vss"), "dummy": ("vss", "vss")}
+    plates = {"cs": ("q", "p"), "ci": ("sum", "vth"), "cn": ("vth", "vss"), "dummy": ("vss", "vss")}
     unit = {}
     for i, s in enumerate(slots):
         unit[(s[0], s[1] + 1)] = kinds[i] if i < len(kinds) else "dummy"
@@ -489,10 +508,13 @@ def draw():
         unit[(c, 0)] = "dummy"
         unit[(c, rows_in + 1)] = "dummy"
     x_sci = tcap_right + 0.6 + 0.6 + 0.6
-    y_sci = channel_top + 5.0
+    # top aligned with the timing caps. The lower dummy row may reach down over the channel's upper
+    # tracks, which its vss plates then shield, but no active unit does
+    y_sci = max(channel_top + 5.0 - SCI_PITCH, tcap_top - (rows_in + 1) * SCI_PITCH - SCI_UNIT)
+    y_sci = min(y_sci, channel_top + 5.0)
     scell = dw.pcell("cmim", {"w": "%gu" % SCI_UNIT, "l": "%gu" % SCI_UNIT})
-    top_lines = {"sci_q": 2.0, "vss": 6.2, "sum": 10.4, "vth": 14.6}
-    bottom_lines = {"sci_p": 4.1, "vth": 8.3, "vss": 12.5}
+    top_lines = {"q": 2.0, "vss": 6.2, "sum": 10.4, "vth": 14.6}
+    bottom_lines = {"p": 4.1, "vth": 8.3, "vss": 12.5}
     for c in range(cols):
         x0 = x_sci + c * SCI_PITCH
         for r in range(rows_in + 2):
