@@ -1,25 +1,25 @@
 * simrel_tcap: ping-pong timing caps CA and CB with steering, reset and select switches
 .subckt simrel_tcap vdd vss idac ramp held sel selb rsta rstb
 
-* CA, 8 units of 1.244 pF: C_T = 10.0 pF with its switch junctions and wire
-XCA1 ca vss cap_cmim w=28.8u l=28.8u
-XCA2 ca vss cap_cmim w=28.8u l=28.8u
-XCA3 ca vss cap_cmim w=28.8u l=28.8u
-XCA4 ca vss cap_cmim w=28.8u l=28.8u
-XCA5 ca vss cap_cmim w=28.8u l=28.8u
-XCA6 ca vss cap_cmim w=28.8u l=28.8u
-XCA7 ca vss cap_cmim w=28.8u l=28.8u
-XCA8 ca vss cap_cmim w=28.8u l=28.8u
+* CA, 8 units of 1.214 pF: C_T = 10.0 pF with its switch junctions and the extracted wire
+XCA1 ca vss cap_cmim w=28.45u l=28.45u
+XCA2 ca vss cap_cmim w=28.45u l=28.45u
+XCA3 ca vss cap_cmim w=28.45u l=28.45u
+XCA4 ca vss cap_cmim w=28.45u l=28.45u
+XCA5 ca vss cap_cmim w=28.45u l=28.45u
+XCA6 ca vss cap_cmim w=28.45u l=28.45u
+XCA7 ca vss cap_cmim w=28.45u l=28.45u
+XCA8 ca vss cap_cmim w=28.45u l=28.45u
 
 * CB, 8 units
-XCB1 cb vss cap_cmim w=28.8u l=28.8u
-XCB2 cb vss cap_cmim w=28.8u l=28.8u
-XCB3 cb vss cap_cmim w=28.8u l=28.8u
-XCB4 cb vss cap_cmim w=28.8u l=28.8u
-XCB5 cb vss cap_cmim w=28.8u l=28.8u
-XCB6 cb vss cap_cmim w=28.8u l=28.8u
-XCB7 cb vss cap_cmim w=28.8u l=28.8u
-XCB8 cb vss cap_cmim w=28.8u l=28.8u
+XCB1 cb vss cap_cmim w=28.45u l=28.45u
+XCB2 cb vss cap_cmim w=28.45u l=28.45u
+XCB3 cb vss cap_cmim w=28.45u l=28.45u
+XCB4 cb vss cap_cmim w=28.45u l=28.45u
+XCB5 cb vss cap_cmim w=28.45u l=28.45u
+XCB6 cb vss cap_cmim w=28.45u l=28.45u
+XCB7 cb vss cap_cmim w=28.45u l=28.45u
+XCB8 cb vss cap_cmim w=28.45u l=28.45u
 
 * steering, transmission gates: L = 0.2 um for less off-leakage from the held cap at 70 C
 XSAn idac sel  ca vss sg13_lv_nmos w=1u l=0.2u   ; 40 kohm at ss_cold, 0.07 V drop at 1.6 uA
