@@ -64,6 +64,7 @@ TRACKS = ["vref", "q", "vss*", "p", "vss*", "sum", "vss*", "held", "vss*", "ramp
           "cmp_tail", "cmp_d1", "cmp_o1", "vss*", "ota_tail", "vss*", "ota_m1", "vss*", "ota_m2",
           "vss*", "ota_x", "vdd*", "ota_m3", "vdd*", "ota_m4", "vdd",
           "cmp_o2", "cmp", "sel", "selb", "rsta", "rstb", "s1", "sci_s1b", "s2", "sci_s2b", "pre", "sci_preb"]
+CLOCKS = ["s1", "s2", "pre", "sci_s1b", "sci_s2b", "sci_preb"]
 SHIELD_RISER_X = {"vss": 0.25, "vdd": 0.95}
 TRACK_PITCH = 0.6
 TRACK_W = 0.3
@@ -402,6 +403,37 @@ def draw():
             track_y[net] = channel_bottom + i * TRACK_PITCH
     channel_top = channel_bottom + len(TRACKS) * TRACK_PITCH
 
+    # outlines of the timing-cap array and the integrator array, both drawn below
+    side = int(round(math.sqrt(TCAP_UNITS * 2)))
+    assert side * side == 2 * TCAP_UNITS and side % 2 == 0
+    n = side + 2
+    tcap_right = X_TCAP + (n - 1) * TCAP_PITCH + TCAP_UNIT
+    tcap_top = Y_TCAP + (n - 1) * TCAP_PITCH + TCAP_UNIT
+
+    # integrator array: Cs at the centre, then Ci, then Cn, rest dummies; a dummy row at each end
+    active = CS_UNITS + CI_UNITS + CN_UNITS
+    cols = 2
+    rows_in = int(math.ceil(active / cols))
+    slots = [(c, r) for r in range(rows_in) for c in range(cols)]
+    cx, cy = (cols - 1) / 2, (rows_in - 1) / 2
+    slots.sort(key=lambda s: (round((s[0] - cx) ** 2 + (s[1] - cy) ** 2, 6), (s[0] + s[1]) % 2, s[1]))
+    kinds = ["cs"] * CS_UNITS + ["ci"] * CI_UNITS + ["cn"] * CN_UNITS
+    plates = {"cs": ("q", "p"), "ci": ("sum", "vth"), "cn": ("vth", "vss"), "dummy": ("vss", "vss")}
+    unit = {}
+    for i, s in enumerate(slots):
+        unit[(s[0], s[1] + 1)] = kinds[i] if i < len(kinds) else "dummy"
+    for c in range(cols):
+        unit[(c, 0)] = "dummy"
+        unit[(c, rows_in + 1)] = "dummy"
+    x_sci = tcap_right + 0.6 + 0.6 + 0.6
+    # top aligned with the timing caps. The lower dummy row may reach down over the channel's upper
+    # tracks, which its vss plates then shield, but no active unit does
+    y_sci = max(channel_top + 5.0 - SCI_PITCH, tcap_top - (rows_in + 1) * SCI_PITCH - SCI_UNIT)
+    y_sci = min(y_sci, channel_top + 5.0)
+    scell = dw.pcell("cmim", {"w": "%gu" % SCI_UNIT, "l": "%gu" % SCI_UNIT})
+    top_lines = {"q": 2.0, "vss": 6.2, "sum": 10.4, "vth": 14.6}
+    bottom_lines = {"p": 4.1, "vth": 8.3, "vss": 12.5}
+
     # comparator, timing-cap switches, integrator switches: ramp and held each link two neighbours,
     # the integrator's switches sit next to its array, and each reset switch next to a feed of its cap
     row2_groups = [(cmp_p, "p"), (cmp_n + [reset_b] + tcap_n + [reset_a], "n"),
@@ -410,7 +442,15 @@ def draw():
     row2_base = channel_top + 0.6 + row2_height + 0.7
     row2 = Row(dw, row2_base, True, row2_height)
     row2.x = 0.5
-    blocked = [(x, n, track_y[n]) for (x, y, n) in row1.terminals]
+    blocked = [(x, net, track_y[net]) for (x, y, net) in row1.terminals]
+    # the integrator's top-plate lines come down into the channel from under its array: the switch
+    # clocks' stubs keep 1 um off them (an s2 stub under the q line gave 0.2 fF more from s2 than s2b)
+    descents = []
+    for c in range(cols):
+        for net, offset in top_lines.items():
+            drawn = any(plates[unit[(c, r)]][0] == net for r in range(rows_in + 2))
+            if net != "vss" and drawn and y_sci - 3.0 < track_y[net]:
+                descents.append(x_sci + c * SCI_PITCH + offset)
 
     def legal(x, offsets):
         # keep this row's stubs off the lower row's stubs that reach higher tracks, and apart from
@@ -424,6 +464,8 @@ def draw():
                     if (gap < 0.52 and by >= track_y[net] - 0.4) or \
                             (gap < 2.0 and by > track_y[net] + 1.0 and bnet != net):
                         clash = True
+                if net in CLOCKS and any(abs(x + ox - dx) < 1.0 for dx in descents):
+                    clash = True
             if not clash:
                 return x
             x += 0.1
@@ -433,9 +475,6 @@ def draw():
         row2.group(group, kind)
 
     # timing capacitor array: 4 x 4 common centroid (rows ABBA, BAAB) in a ring of dummies
-    side = int(round(math.sqrt(TCAP_UNITS * 2)))
-    assert side * side == 2 * TCAP_UNITS and side % 2 == 0
-    n = side + 2
     tcell = dw.pcell("cmim", {"w": "%gu" % TCAP_UNIT, "l": "%gu" % TCAP_UNIT})
     pattern = {}
     for r in range(side):
@@ -445,8 +484,6 @@ def draw():
     for r in range(n):
         for c in range(n):
             dw.place(tcell, X_TCAP + c * TCAP_PITCH, Y_TCAP + r * TCAP_PITCH)
-    tcap_right = X_TCAP + (n - 1) * TCAP_PITCH + TCAP_UNIT
-    tcap_top = Y_TCAP + (n - 1) * TCAP_PITCH + TCAP_UNIT
     dw.box(METAL5, X_TCAP - 0.6, Y_TCAP - 0.6, tcap_right + 0.6, tcap_top + 0.6)
     # vss shields on TopMetal1 in every gap, joined to the ring's top plates
     gap = TCAP_PITCH - TCAP_UNIT
@@ -492,29 +529,6 @@ def draw():
         dw.risers.append((x, track_y["vss"], row2_base + 4.0, "vss"))
         dw.stack(x, row2_base + 4.0, "Metal4", "Metal5")
 
-    # integrator array: Cs at the centre, then Ci, then Cn, rest dummies; a dummy row at each end
-    active = CS_UNITS + CI_UNITS + CN_UNITS
-    cols = 2
-    rows_in = int(math.ceil(active / cols))
-    slots = [(c, r) for r in range(rows_in) for c in range(cols)]
-    cx, cy = (cols - 1) / 2, (rows_in - 1) / 2
-    slots.sort(key=lambda s: (round((s[0] - cx) ** 2 + (s[1] - cy) ** 2, 6), (s[0] + s[1]) % 2, s[1]))
-    kinds = ["cs"] * CS_UNITS + ["ci"] * CI_UNITS + ["cn"] * CN_UNITS
-    plates = {"cs": ("q", "p"), "ci": ("sum", "vth"), "cn": ("vth", "vss"), "dummy": ("vss", "vss")}
-    unit = {}
-    for i, s in enumerate(slots):
-        unit[(s[0], s[1] + 1)] = kinds[i] if i < len(kinds) else "dummy"
-    for c in range(cols):
-        unit[(c, 0)] = "dummy"
-        unit[(c, rows_in + 1)] = "dummy"
-    x_sci = tcap_right + 0.6 + 0.6 + 0.6
-    # top aligned with the timing caps. The lower dummy row may reach down over the channel's upper
-    # tracks, which its vss plates then shield, but no active unit does
-    y_sci = max(channel_top + 5.0 - SCI_PITCH, tcap_top - (rows_in + 1) * SCI_PITCH - SCI_UNIT)
-    y_sci = min(y_sci, channel_top + 5.0)
-    scell = dw.pcell("cmim", {"w": "%gu" % SCI_UNIT, "l": "%gu" % SCI_UNIT})
-    top_lines = {"q": 2.0, "vss": 6.2, "sum": 10.4, "vth": 14.6}
-    bottom_lines = {"p": 4.1, "vth": 8.3, "vss": 12.5}
     for c in range(cols):
         x0 = x_sci + c * SCI_PITCH
         for r in range(rows_in + 2):
