@@ -214,77 +214,130 @@ caps, kT/C_T at each ramp's start.
   update or the ramp moves with the supply, then the extracted clock couplings onto held, CA and CB
   (sel, selb, rsta and rstb give 0.6 to 2.9 fF each).
 
+### F12. The OTA's new sizes did not fit the floorplan as drawn
+- Seen: with the OTA at its 1 uA sizes (input-pair cascodes 40/2 um, one finger), the lower row grew
+  to 40 um, the integrator's array moved up with the channel and the core came to 0.051 mm2. The
+  kit's deck then found LU.a (8) and LU.b (8): the short devices sit at the channel side of the row,
+  up to 40 um from the taps under it. With the 28.45 um timing-cap unit it also found TM1.b (160).
+- Tried: the cascodes as repeated instances in a scratch copy of the schematic (`signoff sim
+  signoff/simrel.toml ota_loop --corner tt --schematic`, 2026-12-22): two of 20/2 um gave 58.9 dB and
+  683 kHz, four of 10/2 um 56.9 dB and 680 kHz, against 59.7 dB and 659 kHz for the single 40/2 um
+  device. Both splits fall under 59 dB, so the schematic keeps the single finger.
+- Causes: the row is as tall as its widest device. The cmim PCell insets its TopMetal1 by 0.365 um at
+  28.45 um and by 0.54 um at 28.8 um, so the old 3.9 um gap left 1.47 um beside the vss shield.
+- Fixes: the integrator's array is aligned with the top of the timing caps, so its lower dummy row
+  reaches over the channel's upper tracks and shields them with its vss plates (no active unit does).
+  A row taller than 15 um gets a second tap rail on its channel side, tied to each supply column.
+  The timing-cap pitch is the unit plus 4.25 um (still 32.7 um).
+
+### F13. Clock stubs ran under the integrator's plate lines
+- Seen: after F12 the extraction gave q 0.68 fF from s2 against 0.50 fF from s2b, and sum 0.72 fF
+  from s1 against 0.58 fF from s1b (`signoff extract signoff/simrel_core.toml simrel_core`,
+  2026-12-22). F10 had balanced both to 0.05 fF.
+- Cause: the top-plate lines of q, sum and vth now come down through the channel to their Metal4
+  stacks under the array, and a gate stub of s2 (and of s1) in the upper row landed within 0.1 um of
+  the q (sum) line for 15 um.
+- Fix: the upper row's clock stubs keep 1 um off these lines. A 2 um keep-out balanced them as well
+  but pushed the upper row to 251 um and the core over 0.05 mm2. Now q sees 0.48 fF from s2 and from
+  s2b, sum 0.53 fF from s1 and 0.55 fF from s1b.
+
+### F14. The jitter bench's operating point fails on the extracted core at ss_cold
+- Seen: `signoff sim signoff/simrel.toml jitter --corner ss_cold` on the extracted core (2026-12-22):
+  gmin and source stepping failed at every .op and .noise, the transient fallback settled the DAC
+  with no output current (idac_ua = -0.0003), and the bench printed period_jitter_pct = 2.0e6. At tt
+  and ff_hot the same run converged (0.0211 and 0.0232 %), and on the schematic at ss_cold it gave
+  0.0317 % with no warning.
+- Cause, as far as seen: not the wiring capacitance. A scratch copy of that run's deck with every
+  extracted capacitor removed fails the same way, and so does one with 100 gmin and source steps
+  and itl1 = 1000. At DC the extracted core differs from the schematic only in its shorted end
+  dummies, the merged parallel devices and the node order, so the solution path is fragile rather
+  than wrong. Before the OTA's new sizes the bench converged on the extracted core at all three
+  corners.
+- Next: find which of the end dummies or merged devices tips the operating point (a scratch deck
+  that drops them), or give the bench a nodeset for the DAC's reference; the bench and its options
+  are outside the layout.
+
 ## Layout of the core
 
-`layout/simrel_core.py` draws simrel_core from the kit's PCells (`make layout`). The core is 237.1 um
-x 201.5 um, 0.048 mm2 (budget 0.05 mm2).
+`layout/simrel_core.py` draws simrel_core from the kit's PCells (`make layout`). The core is 241.3 um
+x 201.2 um, 0.0485 mm2 (budget 0.05 mm2).
 
-Floorplan. The timing caps fill a 6 x 6 grid of 28.8 um cap_cmim units at a 32.7 um pitch: the inner
+Floorplan. The timing caps fill a 6 x 6 grid of 28.45 um cap_cmim units at a 32.7 um pitch: the inner
 4 x 4 holds CA and CB in rows ABBA, BAAB, ABBA, BAAB, and the outer ring holds 20 dummies with both
 plates on vss. All bottom plates are one Metal5 plate on vss, and a grid of vss TopMetal1 shields runs
 between the top plates, joined to the ring's plates. The top plates reach TopMetal2 lines in the five
 gaps between columns (CA, CB, CA, CB, CA), each unit by a short tab, so no line crosses a plate of the
-other cap. The transistors sit in two rows under the lower part of that vss plate, with
-one channel of Metal3 tracks between the rows (one track a net, stubs on Metal2, risers on Metal4).
-The lower row holds the OTA, the upper row the comparator, the timing-cap switches and the
+other cap. The transistors sit in two rows under the lower part of that vss plate, with one channel
+of Metal3 tracks between the rows (one track a net, stubs on Metal2, risers on Metal4). The lower row
+holds the OTA and is 40 um tall, as tall as its input-pair cascodes, so it has a second tap rail on
+its channel side (F12). The upper row holds the comparator, the timing-cap switches and the
 integrator's switches, in that order, so that ramp and held each join neighbours; the reset switches
-sit 5 um (CA) and 10 um (CB) from a feed of their cap. The integrator's units (18.25 um, 20.05 um
-pitch) form two columns of seven to the right: Cs in the middle row, then Ci, Cn and one dummy around
-it by distance from the centre, and a dummy row at each end. Their top plates reach TopMetal2 lines
-over the column (q, vss, sum, vth), their bottom plates Metal4 lines under it (p, vth, vss), and all
-of them come down to the channel under the lower dummy row. The unit counts and every device size are
-constants at the top of the script, and the integrator array follows its counts. The lower row ends
-at 131 um, so the OTA can grow by about 100 um of row before the outline does; the outline itself
-can grow by 11 um in width before the core reaches 0.05 mm2.
+sit next to a feed of their cap. The integrator's units (18.25 um, 20.05 um pitch) form two columns
+of seven to the right, aligned with the top of the timing caps: Cs in the middle row, then Ci, Cn and
+one dummy around it by distance from the centre, and a dummy row at each end. The lower dummy row lies
+over the upper tracks of the channel. Top plates reach TopMetal2 lines over the column (q, vss, sum,
+vth), bottom plates Metal4 lines under it (p, vth, vss), and all of them come down to the channel under
+the lower dummy row. The unit counts and every device size are constants at the top of the script,
+and the integrator array follows its counts. The upper row ends at 241 um and sets the width; the
+core can grow by 7 um in width before it reaches 0.05 mm2.
 
-Matching. Every pair (comparator input pair 4/0.5 and mirror 1/1; OTA input pair 0.7/20, its cascodes
-10/2, mirror 1/10 and its cascodes 4/1, bias 0.4/10) is placed side by side between two end dummies,
-so each device has the same neighbours mirrored. The comparator's bias devices (MB, MT twice, M6
-twice, all 1/2) sit in one common-centroid line M6 MT MB MT M6 between dummies. End dummies have the
-pair's width, at most L = 2 um, and all their terminals on their supply, so LVS drops them and the
-schematic is unchanged. Substrate taps (ptap1) lie every 3 um under the NMOS groups and well taps
-(ntap1, 1 x 1 um) under the PMOS groups, on rails tied to the channel.
+Matching. Every pair (comparator input pair 4/0.5 and mirror 1/1; OTA input pair 2.8/5, its cascodes
+40/2, mirror 4/5 and its cascodes 16/1) is placed side by side between two end dummies, so each
+device has the same neighbours mirrored. The OTA's bias diode (0.4/10) and tail (1.6/10) sit side by
+side in the same way, each with a dummy of its own width. The comparator's bias devices (MB, MT
+twice, M6 twice, all 1/2) sit in one common-centroid line M6 MT MB MT M6 between dummies. End dummies
+have their neighbour's width, at most L = 2 um, and all their terminals on their supply, so LVS drops
+them and the schematic is unchanged. Substrate taps (ptap1) lie every 3 um under the NMOS groups and
+well taps (ntap1, 1 x 1 um) under the PMOS groups, on rails tied to the channel.
 
 Integrator nodes. The tracks of q, p and sum lie next to the upper row, each between vss shields,
 with vref above q; the switch clocks have their tracks at the bottom of the channel, so a clock stub
-only crosses them, and a supply column separates each switch from the next. The lines of Cs run three
-rows (about 60 um) to the channel under Ci, Cn and the lower dummy row.
+only crosses them, and a supply column separates each switch from the next. The upper row's clock
+stubs keep 1 um off the integrator's lines where these come down through the channel (F13).
 
 Labels. The ports in the schematic's order (vdd vss idac vref ibc ibo sel selb rsta rstb s1 s2 pre
-cmp) and the nets that benches probe (vth, held, sum, ramp) are labelled on their Metal3 tracks in the
-top cell.
+cmp) and the nets that benches probe (vth, held, sum, ramp, and the plates of Cs, p and q) are
+labelled on their Metal3 tracks in the top cell.
 
-Checks, on 2026-12-22 with `signoff run signoff/simrel_core.toml --only
-lock,drc,lvs,pex,spec,faults`: the kit's KLayout deck finds no violation; Magic and netgen match 79
-devices and 14 ports; the extraction gives 1,454 fF of wiring capacitance (no resistance);
-jitter254_core is 0.0293 to 0.0322 % rms over tt, ss_cold and ff_hot (limit 0.05; the stretch goal
-0.025 is missed); the layout fault layout_ota_gate (the OTA's M2 gated from vref) is caught by lvs.
-The Cs/Ci swap of the faults cs_ci_swap and cs_ci_swap_update, drawn and extracted, gives sci_update
-ratios of 5.1 and 5.3 at tt (r1 rows missed, as the fault needs).
+Checks, on 2026-12-22 with `signoff run signoff/simrel_core.toml --only drc,lvs,pex` and `--only
+lvs,faults`: the kit's KLayout deck finds no violation; Magic and netgen match 79 devices and 14
+ports; the extraction gives 1,506 fF of wiring capacitance (no resistance); the layout fault
+layout_ota_gate (the OTA's M2 gated from vref) is caught by lvs. The patches of cs_ci_swap and
+cs_ci_swap_update apply to these files, and the swapped core passes DRC and LVS (scratch copy).
 
-Extracted loads (`make pex`, 2026-12-22): held 35 fF, ramp 31 fF, idac 22 fF, CA 221 fF and CB
-194 fF (8 fF of it between them), q 57 fF, p 65 fF, sum 147 fF, vth 198 fF. CA carries three gap
-lines and CB two, so CA has 28 fF more; the two half-periods differ by about 0.3%, which the period
-sums out. Clock coupling onto the integrator's nodes: q 0.47 fF from s2 and 0.46 fF from s2b, 0.27 fF
-from s1 and 0.30 fF from s1b; sum 0.52 fF from s1 and from s1b; o2 to vth 0.14 fF.
+Extracted loads (`signoff extract signoff/simrel_core.toml simrel_core`, 2026-12-22): held 37 fF,
+ramp 26 fF, idac 22 fF, CA 242 fF and CB 212 fF (8 fF of it between them), q 63 fF, p 57 fF, sum
+160 fF, vth 204 fF. CA and CB carry about 20 fF more than with 28.8 um units, because the PCell's
+TopMetal1 now comes 0.175 um closer to the shields. CA carries three gap lines and CB two, so CA has
+30 fF more; the two half-periods differ by about 0.3%, which the period sums out. Clock coupling onto
+the integrator's nodes: q 0.48 fF from s2 and from s2b, 0.29 fF from s1 and 0.27 fF from s1b; sum
+0.53 fF from s1 and 0.55 fF from s1b; o2 to vth 0.12 fF.
 
-Block runs on the extracted core at tt, 2026-12-22: sci_update ratios 0.958 and 1.020, settled-peak
-offset 0.29 mV, a 1 us window moves 0.65 of the update (schematic 0.62 to 0.66); ota_loop 59.5 dB
-and 87 deg at tt (58.7 dB ss_cold, 55.0 dB ff_hot, as on the schematic), unity gain at 97 kHz where
-the schematic has 112 kHz, since vth carries 198 fF more.
+Block runs on the extracted core (`signoff sim signoff/simrel.toml ota_loop sci_update jitter --corner
+tt,ss_cold,ff_hot -j 1`, 2026-12-22, 3 min 15 s of wall time on one thread):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota_loop dc_gain_db | 59.7 | 58.5 | 56.9 |
+| ota_loop ugf_khz | 599 | 779 | 521 |
+| ota_loop pm_deg | 83.5 | 80.4 | 82.6 |
+| sci_update ratio, ratio2 | 0.983, 0.978 | 0.993, 0.971 | 0.766, 1.083 |
+| sci_update share_ts1u | 0.958 | 0.889 | 0.907 |
+| sci_update vpk_offset_mv | -0.02 | -0.10 | 1.21 |
+| jitter g_share | 0.929 | void | 0.872 |
+| jitter period_jitter_pct | 0.0211 | void | 0.0232 |
+
+The OTA keeps its schematic gain (59.7 dB at tt); its unity gain falls from 659 kHz on the schematic
+to 599 kHz at tt, because vth carries 204 fF more. At ff_hot the held cap leaks over the 15 us windows,
+which lowers ratio there (see "The integrator's transfer and the threshold"). The jitter run at
+ss_cold is void: its operating point did not converge on the extracted core (F14). The same bench on
+the schematic at ss_cold gives 0.0317 % (`--schematic`, same day).
 
 Whole circuit on the extracted core (`signoff sim signoff/simrel.toml osc --corner tt --at code=254
---samples 0 -j 1`, 2026-12-22, DAC and latch as schematic): 129.33 kHz at code 254 (-2.08% from
-nominal; func_typ limit 5%). The same run on the schematic (`--schematic`, the core without wire
-loads) gives 132.66 kHz. The 2.5% between them is the extracted capacitance reset each half-period:
-about 0.2 pF of wiring on each timing cap and the held net's 35 fF. A timing-cap unit of about
-28.45 um in place of 28.8 um (TCAP_UNIT and simrel_tcap's w and l) would bring f back; that is a
-sizing decision left open here. Cost: 653 CPU-s and 116,226 timepoints for the 58-period run, 11.3
-CPU-s and 2,000 timepoints a period, against 554 CPU-s and 112,269 timepoints on the schematic run
-(9.6 CPU-s a period) on the same machine that day: the extraction adds 3.5% of timepoints and 14% of
-cost per timepoint. It adds no node (capacitance only) but adds elements to every whole-circuit run:
-16 shorted dummy transistors, 25 dummy cap_cmim units with both plates on vss, the comparator's three
-m = 2 devices as six, and 289 coupling capacitors, 80 of them under 0.1 fF.
+--samples 0 -j 1`, 2026-12-22, DAC and latch as schematic): 131.83 kHz at code 254 (-0.19% from
+nominal; func_typ limit 5%), 6.94 uA of supply current. With 28.8 um units the same run gave 129.33 kHz
+(-2.08%). The smaller unit takes 0.24 pF out of each timing cap, and the wiring grew by 20 fF
+(see above), so about 0.22 pF net. The run took 645 s on one thread for 118,048 timepoints.
 
 ## Budget as built
 
