@@ -247,15 +247,16 @@ caps, kT/C_T at each ramp's start.
   with no output current (idac_ua = -0.0003), and the bench printed period_jitter_pct = 2.0e6. At tt
   and ff_hot the same run converged (0.0211 and 0.0232 %), and on the schematic at ss_cold it gave
   0.0317 % with no warning.
-- Cause, as far as seen: not the wiring capacitance. A scratch copy of that run's deck with every
-  extracted capacitor removed fails the same way, and so does one with 100 gmin and source steps
-  and itl1 = 1000. At DC the extracted core differs from the schematic only in its shorted end
-  dummies, the merged parallel devices and the node order, so the solution path is fragile rather
-  than wrong. Before the OTA's new sizes the bench converged on the extracted core at all three
-  corners.
-- Next: find which of the end dummies or merged devices tips the operating point (a scratch deck
-  that drops them), or give the bench a nodeset for the DAC's reference; the bench and its options
-  are outside the layout.
+- Cause, as far as seen: the 16 shorted end dummies of the extracted netlist. Magic gives the
+  source of one NMOS dummy all the diffusion of vss (113 um2, 941 um of perimeter) and one PMOS dummy
+  all that of vdd (114 um2, 738 um). A scratch copy of that run's deck with every extracted
+  capacitor removed fails the same way, and so does one with 100 gmin and source steps and itl1 =
+  1000. With the 16 dummies dropped (and no capacitors) it converges: idac 1.604 uA, period jitter
+  0.0329 %, and with the capacitors kept 0.0242 % (g_share 0.811), a scratch figure only. Before
+  the OTA's new sizes the bench converged on the extracted core at all three corners.
+- Next: keep the dummies out of the simulated netlist, or draw them so that their source areas are
+  not lumped; the bench and the extraction are outside the layout script. Until then the extracted
+  ss_cold jitter figure is missing, not met.
 
 ## Layout of the core
 
