@@ -2,6 +2,8 @@ SIMREL jitter: period jitter at code 254, an estimate from .noise of the compara
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an
 * estimate from .noise at the blocks' operating points. doc/design-notes.md derives the sum.
 .param vrefv = 0.6
+* 1 Tohm from every node: on the extracted core at ss_cold the operating point does not converge without it
+.options rshunt=1e12
 .param code = 254
 .param tper = {1/(code*520)}
 .param ts1 = 0.74u
@@ -115,7 +117,7 @@ if (gvth0 < 0.2) | (gvth1 < 0.2) | (gheld < 0.5)
 end
 let cs_a = 2*18.25*18.25
 let ci_a = 5*18.25*18.25
-let ch_a = 8*28.8*28.8
+let ch_a = 8*28.45*28.45
 let g_sizes = cs_a/ci_a*ch_a/(ch_a + cs_a)
 let g_eff = -(gvth1 - gvth0)/(gheld - vrefv)
 let share = g_eff/g_sizes

@@ -62,7 +62,7 @@ let vth31 = -99
 * expected gain from the drawn areas (um2)
 let cs_a = 2*18.25*18.25
 let ci_a = 5*18.25*18.25
-let ch_a = 8*28.8*28.8
+let ch_a = 8*28.45*28.45
 let g_expected = cs_a/ci_a*ch_a/(ch_a + cs_a)
 print g_expected
 * update 1

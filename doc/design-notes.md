@@ -35,7 +35,7 @@ OTA moves within T_s. The loop is stable for 0 < G_eff < 2. With G_eff near 0.33
   W draw 0.5%), inside the 1% budget, and the L draw of the MSB at 0.006 LSB. Bias legs for the
   comparator (0.5 uA), the OTA (0.25 uA) and the latch (0.1 uA) are mirrored from the same reference.
 - **Timing caps (simrel_tcap).** f = N I_LSB / (2 C_T vref) with I_LSB = 6.24 nA gives C_T = 10.0 pF,
-  counting what is reset each half-period. Each cap is 8 units of 28.8 um square cap_cmim (9.95 pF)
+  counting what is reset each half-period. Each cap is 8 units of 28.45 um square cap_cmim (9.71 pF)
   plus its switch junctions and wire. Nodes that only carry V_pk from one cap to the next (idac, the
   ramp net) hand their charge over and drop out of the period. The held net joins each new held cap
   from 0 V and lowers the sampled peak by about 0.01% per fF, so its switches are small.
