@@ -1,21 +1,4 @@
-* simrel_dac: cascoded PMOS binary-weighted current DAC with bias legs (IHP SG13G2, 1.2 V devices)
-*
-* I_LSB = 6.24 nA (I_DAC(254) = 1.585 uA), output idac 0 to 0.70 V.
-* Chain: iref (1 uA) -> stacked NMOS diodes -> 1:10 cascoded NMOS mirror -> PMOS reference
-* diode of 16 units (0.1 uA), low-voltage cascoded -> bit k = one PMOS of 2^k unit fingers,
-* cascoded per bit, steered to idac or to vss (dump) so every source stays on.
-* Unit PMOS: w = 0.8 um, l = 40 um (32 um2). At 6.24 nA it is in moderate inversion
-* (gm/Id about 18 /V); sigma(Vt) = 2.2 mV / sqrt(32) = 0.39 mV -> 0.7 %; beta 0.33 % / sqrt(32) = 0.06 %;
-* w draw 4 nm / 0.8 um = 0.5 %; l draw 2 nm / 40 um = 0.005 %: sigma(I)/I about 0.86 % per unit.
-* A shorter unit (20 um2) reaches about 1.1 %, over the 1 % unit budget.
-* Bit k is one device with ng = 2^k fingers of the unit width: per-finger geometry is the unit's,
-* the Vt/beta sigma falls as 1/sqrt(2^k) and the w draw as 1/2^k; the l draw is common to the bit
-* but 128 x 2 nm / 40 um = 0.006 LSB at the MSB.
-* Cascode gate vcp = vdd - Vsg(MPB) tracks vdd, so each unit's Vsd (0.18 to 0.20 V at the corners)
-* stays put; at 1.08 V and 0.70 V out the cascode keeps about 0.18 V.
-* Bias legs (PMOS, sourced from vdd, cascoded): ibc 0.5 uA, ibo 0.25 uA, ibl 0.1 uA. All bias comes
-* from iref; nothing is self-biased. The mirror leg into the reference is a regulated cascode.
-* Gate area about 10,000 um2 (units 8,160), so the block is over the 0.01 mm2 DAC area budget.
+* simrel_dac: cascoded PMOS binary-weighted current DAC with its bias legs
 .subckt simrel_dac vdd vss iref b7 b6 b5 b4 b3 b2 b1 b0 idac ibc ibo ibl
 
 * --- iref input: stacked NMOS diodes (cascode mirror); the pin sits at Vgs(MN1) + Vgs(MN1C),

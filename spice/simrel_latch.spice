@@ -1,40 +1,4 @@
-* simrel_latch: state latch, sequencing delays and non-overlapping two-phase driver
-*
-* State Q (Q = 1: CA charges) and Qd (Q delayed by the window T_s) are two level
-* latches in a ring, each a cross-coupled pair written through an NMOS stack:
-*   Q latch:  Q := /Qd while cmp . en . rdy (rdy: the window timer is preset)
-*   Qd latch: Qd := Q while the timer has tripped (tr high)
-* The window is open while Q != Qd. A flip makes Q = /Qd; a cmp still high after
-* it writes the same value again (D = /Qd does not move until the window closes),
-* so one cmp pulse flips Q once. When the window closes, Qd = Q and D = /Q: a cmp
-* that is still high (or high when en rises) flips Q again as soon as the timer
-* is preset, so the state can't lock up, and every window is a full T_s.
-* rdy is low from before the timer's trip until after its preset, so the two
-* latches are never open at once (no ring oscillation).
-*   T_s: a one-shot ramp, 0.1 uA from ib into about 140 fF, preset to vdd while
-*   the window is closed; a long-L detector (rd), buffered to tr, writes the Qd latch.
-*   Dead time: sel = Q delayed both ways by one starved inverter (0.4 uA each
-*   way, from ib and a 25 nA PMOS diode) into about 17 fF and a long-L detector.
-*   cmp enters through a starved inverter and a detector (cmpi), so the latch
-*   never sees a fast edge from the comparator's high-gain output.
-*   rsta = /Q./Qd + /en, rstb = Q.Qd (Q = Qd = 1 while en is low): the reset
-*   releases at the flip, the steering follows a dead time later.
-*   phi1 = Q.sel.en, phi2 = /Q./sel: non-overlapping by the dead time.
-*   s1 = open.(phi1 + phi2)./first (the update once sel = Q); s2 = /s1; each
-*   rises only a gap after the other has fallen (one long-L inverter delay).
-*   first: set while en is low, cleared when the first window closes (Qd falls);
-*   the first window (after Q falls) skips s1, the second (Q rises) updates.
-*   pre = /en.
-* en low: Q = 1 and Qd = 1 at once (NMOS forces on both pairs), so both caps
-* reset, the window is closed and its timer preset, sel = 1 (the DAC has a path
-* into the reset CA), phi1 = phi2 = 0, pre high, first set: en low at t = 0
-* defines every state. en rising: CA's reset releases and phi1 rises at once.
-* ib: 0.1 uA sourced into the local NMOS diode; with the 25 nA PMOS mirror leg
-* 0.125 uA static; the starved stages draw only while they switch.
-* Slow nodes: r (T_s ramp), x (dead time), cmpb (input, some ns), ud (s1/s2 gap).
-*
-* Logic devices: nmos 0.3/0.13, pmos 0.45/0.13 unless noted (speed is no issue:
-* the shortest event is the few-ns s1/s2 gap).
+* simrel_latch: state latch, update window, dead time and two-phase driver
 .subckt simrel_latch vdd vss enp cmp ib sel selb rsta rstb s1 s2 pre phi1 phi2
 
 * ---------------- bias for the delay elements ----------------
