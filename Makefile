@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 CFG     := signoff/simrel.toml
 PYTHON  ?= python3
 JOBS    ?= 8
+GDS     := build/gds/simrel_core.gds
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -14,7 +15,7 @@ all: test
 # The main job: the whole circuit at typical, codes 110, 182 and 254, printing each frequency. signoff
 # sim judges every row of the bench at every code given (f254 at 110 too), so its exit status is not
 # ours: we pass when all three frequencies are measured and func_typ is met.
-typ:
+typ: $(GDS)
 	@mkdir -p build
 	@$(SIGNOFF) sim $(CFG) osc --corner tt --at code=110,182,254 --samples 0 -j $(JOBS) --out build/typ > build/typ.log 2>&1; \
 	  grep -E '^osc tt code=' build/typ.log | sed -E 's/^(osc tt code=[0-9]+)[^:]*:.*(freq_khz=[^,]*).*(freq_err_pct=[^,]*).*/\1: \2, \3/'; \
@@ -24,7 +25,7 @@ typ:
 # Frequency against code at typical, 64 to 255 (whole circuit, schematic). As with typ, we pass when
 # every code's frequency is measured.
 SWEEP_CODES := 64,110,146,182,218,254,255
-sweep:
+sweep: $(GDS)
 	@mkdir -p build
 	@$(SIGNOFF) sim $(CFG) osc --corner tt --at code=$(SWEEP_CODES) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1; \
 	  grep -E '^osc tt code=' build/sweep.log | sed -E 's/^(osc tt code=[0-9]+)[^:]*:.*(freq_khz=[^,]*).*(freq_err_pct=[^,]*).*/\1: \2, \3/'; \
@@ -32,17 +33,17 @@ sweep:
 	  || { echo "make sweep: a frequency is missing (build/sweep.log)"; exit 1; }
 
 # Every whole-circuit bench at the three corners of the specification.
-corners:
+corners: $(GDS)
 	$(SIGNOFF) sim $(CFG) osc startup psens powerup ota_loop jitter --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/corners
 
 # Mismatch: the DAC's steps over 40 samples and the frequency at code 254 over 10, at typical.
-mc:
+mc: $(GDS)
 	$(SIGNOFF) sim $(CFG) dac_dc --corner tt --samples 40 -j $(JOBS) --out build/mc_dac
 	$(SIGNOFF) sim $(CFG) osc --corner tt --at code=254 --samples 10 -j $(JOBS) --out build/mc_osc
 
 # Each block's shortest bench once at the crossings of supply, temperature and passives (not in CI).
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
-crossings:
+crossings: $(GDS)
 	$(SIGNOFF) sim benches/crossings.toml dac_dc cmp_step sci_update ota_loop latch_seq leak --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # The project's own tests (measurement code).
@@ -56,11 +57,15 @@ signoff:
 
 # The core's layout: GDS for the sign-off (never committed) and the picture in doc/.
 layout:
-	$(PYTHON_EXE) layout/simrel_core.py build/gds/simrel_core.gds
-	$(PYTHON_EXE) layout/picture.py build/gds/simrel_core.gds doc/layout.png
+	$(PYTHON_EXE) layout/simrel_core.py $(GDS)
+	$(PYTHON_EXE) layout/picture.py $(GDS) doc/layout.png
+
+# The whole-circuit benches simulate the extracted core, so they need its GDS.
+$(GDS): layout/simrel_core.py spice/simrel_core.spice spice/simrel_tcap.spice spice/simrel_cmp.spice spice/simrel_sci.spice spice/simrel_ota.spice
+	$(PYTHON_EXE) layout/simrel_core.py $(GDS)
 
 # The core's extracted netlist (build/extracted/simrel_core.spice).
-pex: layout
+pex: $(GDS)
 	$(SIGNOFF) extract signoff/simrel_core.toml simrel_core
 
 # Not built yet, as listed in signoff/pending.

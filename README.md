@@ -72,26 +72,31 @@ Sign-off run of commit 17c9a10, 2026-12-21: `bash .ci/run` on a fresh clone (`si
 ## Tools this project needs
 
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the
-  specification at each corner; the project writes no runner or judge of its own. Only a last line of
+  specification at each corner, runs DRC, LVS and extraction of the drawn core (KLayout, Magic and
+  netgen), and plants the faults; the project writes no runner or judge of its own. Only a last line of
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice), Python 3 with
-  pytest (installed by `.ci/run`), GNU make.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice).
+- KLayout's Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3) for `make layout`.
+- Python 3 with pytest (installed by `make test` and `.ci/run` when missing), GNU make.
 
 ## Use
 
 ```
-make typ      # the whole circuit at typical, codes 110, 182 and 254: each frequency
-make test     # the project's own tests (measurement code)
-make corners  # every whole-circuit bench at tt, ss_cold and ff_hot
-make mc       # DAC steps over 40 mismatch samples, f(254) over 10
-make sweep    # frequency against code at typical
-make signoff  # signoff run signoff/simrel.toml, as CI runs it
+make typ        # the whole circuit at typical, codes 110, 182 and 254: each frequency
+make test       # the project's own tests (measurement code)
+make layout     # draws the core into build/gds/simrel_core.gds and renews doc/layout.png
+make pex        # extracts the drawn core (build/extracted/simrel_core.spice)
+make corners    # every whole-circuit bench at tt, ss_cold and ff_hot
+make mc         # DAC steps over 40 mismatch samples, f(254) over 10
+make sweep      # frequency against code at typical, seven codes from 64 to 255
+make crossings  # each block's shortest bench at the four crossing corners (doc/crossings.md)
+make signoff    # signoff run signoff/simrel.toml, as CI runs it
 ```
 
-`make layout` draws the core (`layout/simrel_core.py`) into build/gds/simrel_core.gds and renews
-doc/layout.png; `make pex` extracts it (build/extracted/simrel_core.spice). `make model-check` belongs
-to a part not built yet and fails, as listed in `signoff/pending`. CI (`.ci/run`) installs what it
-uses, runs `make test` and `make layout`, then `signoff run` whole on each configuration in `signoff/`.
+The simulations run on the extracted core once `make layout` has built the GDS; run it first on a fresh
+clone. `make model-check` belongs to a part not built yet and fails, as listed in `signoff/pending`.
+CI (`.ci/run`) installs what it uses, runs `make test` and `make layout`, then `signoff run` whole on
+each configuration in `signoff/`, and prints the CPU time of everything it ran.
 
 ## Files
 

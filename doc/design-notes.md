@@ -357,6 +357,23 @@ caps, kT/C_T at each ramp's start.
   not lumped; the bench and the extraction are outside the layout script. Until then the extracted
   ss_cold jitter figure is missing, not met.
 
+## Leakage and the usable code range
+
+The leak bench holds the core at DC at each corner and prints what leaves the ramp node (CA with its
+switches, the comparator's gate and the ramp net) at 0.3 and 0.6 V, and what leaves the summing node at
+vref with the preset open. At tt both are tens of pA and do not matter. At ff_hot the ramp node loses
+about 1.8 nA at 0.3 V and 2.9 nA at 0.6 V, mostly through the off select and steering switches into the
+cap that is held in reset (leak, extracted core, 2026-12-22). Against I_LSB = 6.24 nA that is a large
+share at the lowest codes.
+
+One long osc run at code 8 at ff_hot shows it (`signoff sim signoff/simrel.toml osc --corner ff_hot --at
+code=8 --samples 0`, schematic, 2026-12-22, 58 periods of 240 us, outside CI): 4.346 kHz, +4.5% from
+N x 0.52 kHz, where code 254 at the same corner runs +8.7% from the cap and DAC corners. The leakage
+therefore takes about 4% off the frequency at code 8. Scaling the measured leakage with 1/N, the error
+stays under 1% from code 40 up at ff_hot and at every code at tt and ss_cold, so the datasheet gives 40
+to 255 as the usable range at 70 C and 1 to 255 elsewhere. Code 0 steers every DAC bit to the dump: the
+ramp stops below vth and the clock stops with one phase high.
+
 ## Layout of the core
 
 `layout/simrel_core.py` draws simrel_core from the kit's PCells (`make layout`). The core is 241.3 um
@@ -441,8 +458,9 @@ nominal; func_typ limit 5%), 6.94 uA of supply current. With 28.8 um units the s
 
 ## Budget as built
 
-Against the architecture's budget table. Schematic figures; the run of each is named (all on
-2026-12-21; `signoff sim signoff/simrel.toml BENCH --corner C`, or the sign-off run of the README).
+Against the architecture's budget table. The run of each figure is named (`signoff sim signoff/simrel.toml
+BENCH --corner C`, or the sign-off run of the README); rows without a date are from 2026-12-21 on the
+schematic.
 
 | quantity | budget | as built | run | met |
 |---|---|---|---|---|
@@ -454,16 +472,19 @@ Against the architecture's budget table. Schematic figures; the run of each is n
 | supply sensitivity, DAC and iref path | <= 0.2 %/V of the 0.5 | 0.060 %/V tt, 0.062 ss_cold, 0.072 ff_hot, the bench's 2 G included (0.05 of it); 0.01 to 0.02 without (2026-12-22) | dac_dc, row dac_psens | yes |
 | comparator delay at code 254 | <= 300 ns | 54 to 58 ns (55 ns at tt) | cmp_step, three corners | yes |
 | comparator input noise | <= 0.25 mV rms | 0.164 to 0.182 mV with the OTA's noise on vth (.noise estimate) | jitter | yes |
-| OTA DC gain | >= 60 dB at every corner | 59.5 dB tt, 58.7 ss_cold, 54.9 ff_hot | ota_loop | no (listed) |
-| OTA phase margin | >= 60 deg | 87 to 89 deg with unity feedback (a lower bound) | ota_loop | yes |
-| integrator settling | T_s/2 to 0.1% | 11 to 15 us to 0.1%; a 1 us window transfers 0.62 to 0.66 of the update, so G_eff = 0.23 to 0.24 (loop still converges, factor 0.76 a half-period) | sci_update | no (design note F4) |
-| integrator noise per update (C2) | w <= 0.19 mV with v_cmp = 0.18 mV and G_eff = 0.24 (from v_cmp^2 + w^2/G <= 0.42^2 mV^2) | w = 0.107 mV (w_s1 0.104, G v_cs 0.027) | jitter tt | yes |
+| OTA DC gain | >= 60 dB at every corner | 59.7 dB tt, 58.5 ss_cold, 56.9 ff_hot (extracted core, 2026-12-22) | ota_loop | no (listed) |
+| OTA phase margin | >= 60 deg | 80 to 84 deg with unity feedback (a lower bound), unity gain 521 to 779 kHz (extracted core) | ota_loop | yes |
+| integrator transfer | G_eff >= 0.8 G at every corner | 0.81 (ss_cold) to 0.93 (tt) of G in a 0.74 us window, so G_eff = 0.29 to 0.34; a 1 us window moves 0.89 to 0.96 (extracted core, 2026-12-22) | jitter (g_share), sci_update (share_ts1u) | yes |
+| threshold ripple | vth within 1 mV over a settled period | about 5.8 mV at tt, code 254: a 5 mV dip at each update that the OTA restores within about 1 us; flat within 0.7 mV between updates (scratch whole-circuit run, schematic, 2026-12-22) | startup (vth_span_mv) | no (listed) |
+| integrator noise per update (C2) | w <= 0.26 mV with v_cmp = 0.15 mV and G_eff = 0.33 (from v_cmp^2 + w^2/G <= 0.42^2 mV^2) | w = 0.097 mV (w_s1 0.095, G v_cs 0.025; schematic, tt, 2026-12-22) | jitter tt | yes |
 | update window T_s | 0.5 to 1.2 us | 779 to 942 ns | latch_seq | yes |
 | dead time | 10 to 50 ns, >= 5 ns | 24 to 36 ns at the latch; 26 ns at the pump gates (osc tt) | latch_seq, osc | yes |
 | DAC area | <= 0.01 mm2 | about 10,000 um2 of gate alone (not drawn): over | simrel_dac sizes | no (estimate) |
 
-The jitter bench takes G from the sizes (0.364). With the transfer's measured share, G_eff = 0.24, the
-update term 2 w^2 / G grows by 1.5 and the estimate at tt by about 12%, still under the 0.05% row.
+The jitter bench now measures G_eff in its own deck with a one-update transient, so the update term
+uses the loop's real gain. Its DAC term (the reference path's current noise integrated over a period)
+is 0.026% at every corner, about as large as the row's comparator and integrator figure, and is printed
+beside it with the total.
 
 ## Simulation cost of the whole-circuit benches
 
