@@ -1,8 +1,5 @@
-* SIMREL bench frame: the top level, its reference sources, code pins and the charge pump's switch gates.
-* A deck that includes this defines the supply source Vsup (node vdd), the enable source Ven (node ens),
-* and .param code. Sources follow the port table of the architecture: iref 1 uA from vdd with 2 G (to vdd) and
-* 1 pF at the pin (a cascoded reference), vref through 2 k with 2 pF (a buffer's output), code pins tied
-* to vdd or vss through 1 k, en through 1 k.
+* SIMREL bench frame: the top level with its sources, code pins and the pump-gate load
+* A deck that includes this defines Vsup (node vdd), Ven (node ens) and .param code.
 .include spice/simrel.spice
 
 * --- reference current and voltage ---

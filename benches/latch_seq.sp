@@ -1,21 +1,6 @@
 simrel_latch sequence: enable, flips, first-flip skip, cmp held high, re-enable with cmp high
-* cmp imitates the comparator: a 150 ns pulse after each ramp time (3.5 us, about
-* code 254's half-period), fed through 1 k with 5 ns edges. One pulse (P4) stays
-* high 1.4 us, past the window's close: the latch must flip again there, once per
-* window. en: low at t = 0 (defined start), high at 3 us, low at 23 us, high again
-* at 26 us while cmp is already high (the flip must come at once: no lock-up).
-* Loads: each output into a switch gate (nmos 1/0.13, the core's switches; the
-* block carries its 20 fF routes); phi1 4 x 0.45/0.13 + 1 x 0.90/0.13 nmos gates,
-* phi2 3 x 0.45/0.13 + 2 x 0.90/0.13, each with 20 fF of route.
-* Figures: ts_ns (window T_s, smaller of Q rising / falling, rst pins), ts_max_ns,
-* dead_ns (phi1/phi2 non-overlap at 10% of vdd, smaller of both edges),
-* rel_steer_ns (reset release to steering, 50%, smaller of CA / CB), s12_gap_ns
-* (s1/s2 non-overlap at 10%, both ways), first_skip (1: s1 absent at each first
-* flip after en, present at the second), flips_short (3 pulses: 3 expected),
-* flips_held (P4, 1 + floor(1.4 us / T_s') expected), flips_held_expected,
-* flips_reen (2 expected for T_s of 0.65 to 1.3 us: cmp held to 27.3 us), min_phase_ns (the windows that start at once),
-* en_rsta_ns and en_phi1_ns (en rising to CA's reset release and phi1), idd_ua
-* (vdd pin with ib, en high) and idd_dis_ua (en low).
+* cmp is a 150 ns pulse every 3.5 us (about code 254's half-period); one pulse stays high 1.4 us, past
+* the window's close, and en rises again at 26 us while cmp is high. Each output drives its real gate load.
 .param tr=5n ten=3u tdis=23u ten2=26u
 .param p1=6u p2=9.5u p3=13u p4=16.5u p5=21u pw=150n hold=1.4u c6=25.5u c6e=27.3u
 Vdd   vdd 0 {vdd}

@@ -1,8 +1,5 @@
 SIMREL osc: the whole circuit at one code, 16 periods to settle, then 10 measured
-* Rows: f254, f254_mismatch, func_typ, nonoverlap, idd254. The run writes phi1, phi2, en, vdd and the
-* supply current to osc.dat; benches/oscmeas.py osc measures 10 whole periods after the first 16,
-* the dead times there, the supply current over those periods and the shortest phase pulse (R2).
-* The run lasts 31 nominal periods, so that 27 edges come even 12% below nominal (a slow corner).
+* The run lasts 31 nominal periods, so the 27 edges that oscmeas.py needs come even 12% below nominal.
 .param code = 254
 .param ten = 2u
 .param tnom = {1/(code*520)}

@@ -1,9 +1,5 @@
 SIMREL powerup: en tied to vdd, the supply rising from 0 V; the clock must start (no lock-up)
-* With en tied high only the latch's power-on hold gives the circuit its en-low state (caps reset,
-* integrator preset, first-flip flag set) until the reference current has arrived; the DAC's start-up
-* aid pulls its reference line down meanwhile. The supply ramps from 0 to vdd in 20 us (en follows it
-* through 1 k); benches/oscmeas.py powerup prints the time from the supply's 90% point to the first
-* rising edge of phi2, and the edges in the last 10 nominal periods, in nominal periods at code 254.
+* en follows the supply through 1 k, so only the latch's power-on hold gives the circuit its en-low state.
 .param code = 254
 .param tramp = 20u
 .param tnom = {1/(code*520)}

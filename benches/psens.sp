@@ -1,9 +1,6 @@
 SIMREL psens: supply sensitivity at code 254, one run whose supply steps up once
-* The supply is max(1.08, vdd - 0.06) for 48 nominal periods (20 to settle from en, 20 measured, and a margin
-* for a slow corner), then rises over 5 us to min(1.32, vdd + 0.06) for 39 more (12 to re-settle from the
-* step, 20 measured). benches/oscmeas.py psens prints the sensitivity, the
-* bench's resolution (the two halves of the low window, at one supply, in the same %/V: R9) and the
-* mean vth in each window (the settled threshold's move with the supply, R4).
+* The supply steps once, from max(1.08, vdd - 0.06) after 48 nominal periods to min(1.32, vdd + 0.06)
+* for 39 more; each level gets 20 measured periods after it settles.
 .param code = 254
 .param ten = 2u
 .param tnom = {1/(code*520)}
