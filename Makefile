@@ -8,7 +8,7 @@ GDS     := build/gds/simrel_core.gds
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typ sweep corners mc crossings test signoff layout pex model-check clean
+.PHONY: all typ sweep corners mc crossings plots test signoff layout pex model-check clean
 
 all: test
 
@@ -45,6 +45,11 @@ mc: $(GDS)
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
 crossings: $(GDS)
 	$(SIGNOFF) sim benches/crossings.toml dac_dc cmp_step sci_update ota_loop latch_seq leak --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# The datasheet's start-up plot from the waveforms of the last sign-off run (make signoff first).
+plots:
+	@$(PYTHON) -c "import matplotlib" 2> /dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py build/signoff/simrel/spec "$(RUN)"
 
 # The project's own tests (measurement code).
 test:

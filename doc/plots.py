@@ -5,7 +5,7 @@
 
 It reads the startup bench's waveforms (startup.dat in each startup run folder) and writes
 doc/startup.png: the length of each period after en against the final one, per code and corner.
-The figures are from the schematic; the plot's title names the run (LABEL, or the run folder).
+The core is the extracted layout; the plot's title names the run (LABEL, or the run folder).
 """
 import os
 import sys
@@ -42,7 +42,7 @@ def startup_plot(run_folder, out, label):
     ax.axvline(40, color="0.5", linestyle="--", linewidth=0.8)
     ax.set_xlabel("period after en")
     ax.set_ylabel("period against the final one (%)")
-    ax.set_title(f"SIMREL start-up from en, schematic ({label})", fontsize=9)
+    ax.set_title(f"SIMREL start-up from en, extracted core ({label})", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
