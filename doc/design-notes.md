@@ -63,7 +63,8 @@ leaks about 0.1 mV/us at ff_hot, which lowers ratio there over the 15 us windows
 The threshold moves at each update in a settled loop. Most of this is the comparator's input step at the
 flip: the ramp net drops from the peak to 0 V, the pair's common source follows it down and pulls vth
 through the gate-source capacitance of the vth side. The OTA then restores vth. With the 1 uA OTA vth is
-back within about 0.5 mV of its level 1 us after the flip, so each update samples a settled OTA.
+back within about 0.5 mV of its level 1 us after the flip (a scratch whole-circuit run at tt, code 254,
+schematic, 2026-12-22), so each update samples a settled OTA.
 
 ### Jitter estimate
 
@@ -520,7 +521,7 @@ periods), psens at ss_cold (782.2 CPU-s, 157,252 points) and startup at tt, code
 the sign-off comes to about 290 CPU-minutes, still over 200. The startup bench and the cs_ci_swap fault,
 whose 84 periods are fixed by the settle row, are now more than half of it.
 
-## Rows not met yet, with their attempts
+## Rows and budgets that took several attempts
 
 ### psens (met at attempt 2)
 - Figure: 0.519 %/V at ss_cold between 1.08 and 1.14 V, against 0.5 (0.253 tt, 0.260 ff_hot), from
@@ -595,12 +596,38 @@ whose 84 periods are fixed by the settle row, are now more than half of it.
   sqrt(4kTR) = 63.58 at tt (ratio 0.9995; 0.9994 ss_cold, 0.9996 ff_hot), `signoff sim
   signoff/simrel.toml rppd_noise --corner tt,ss_cold,ff_hot`.
 
-### The planted fault cs_ci_swap is not caught (attempt 1 of 3)
-- Seen: the faults check of the sign-off run of 17c9a10: with Cs (5 units) and Ci (2 units) swapped,
-  start-up still settles within 2 periods at every corner that completed (1.5 at tt, code 254).
-- Cause: G = Cs/Ci = 2.5, 2.0 with the held cap's charge sharing, sits at the stability edge only if
-  the whole charge moves in each update; the slow integrator (design note F4) moves about two thirds
-  within the 0.8 us window, so the effective factor 1 - G_eff stays inside the unit circle.
-- Next: once the OTA settles within the window (its budget), G_eff rises to G and the swap fails
-  settle as planned; until then the fault stays listed as a miss, unchanged (a design is never made
-  weaker so that a fault gets caught).
+### The planted fault cs_ci_swap is not caught (attempts 1 and 2 of 3)
+- Attempt 1 (sign-off run of 17c9a10): with Cs (5 units) and Ci (2 units) swapped, start-up still
+  settled within 2 periods at every corner that completed. The slow integrator moved only about two
+  thirds of the charge in a window, so 1 - G_eff stayed inside the unit circle.
+- Attempt 2 (this issue): the OTA now moves 0.81 to 0.93 of the update within T_s, so G_eff with the
+  swap is near 1.8 and the loop factor near -0.8. Each half-period's error then alternates in sign,
+  and a whole period sums two of them, so the settle row still sees a settled frequency (E2). The
+  entry stays as first written and stays listed. The same slip is caught on the short sci_update
+  bench by cs_ci_swap_update (ratios of 5.1 and 5.3 against at most 1.5 on the extracted core), and
+  the project's settle_half row times settling on half-periods, where the alternation shows.
+- Next: none planned for this entry. A fault entry on settle_half would catch it, but it reruns the
+  84-period startup bench at every corner, which the CI budget cannot carry.
+
+### Simulation cost (attempts 1 and 2 of 3)
+- Attempt 1: settle windows sized from the settle row, which took osc from 58 to 31 periods a run and
+  psens from 108 to 87 (section "Simulation cost" above).
+- Attempt 2: a leaner latch with fewer edges at each flip (F12). It cut a fifth of each period's cost
+  but moved psens at ss_cold from 0.52 to 0.74 %/V, so it was not taken.
+- Where it stands: a period costs 10 to 11 CPU-s on the extracted core against the 5 CPU-s that a
+  2-core machine needs. The sign-off run's measured CPU is in the closing figures below.
+- Next: find which of the rewrite's three changes moved psens, keep the others; give the comparator's
+  second stage more current so its edge into the latch is one stage shorter (F6's remaining site).
+
+### Threshold ripple (attempt 1 of 3)
+- Budget: vth within 1 mV over a settled period. Measured in a scratch whole-circuit run at tt, code
+  254 (schematic, 2026-12-22, 24 periods): 6.9 mV with the first OTA, 5.8 mV with the 1 uA OTA.
+- Analysis: the dip comes at the flip, when the ramp net steps from the peak to 0 V and the update
+  starts. It is a charge of about 5 fC into the vth node, which the OTA then takes back. Between
+  updates vth is now flat within 0.7 mV, and each update samples a settled OTA, which was the
+  budget's purpose. Without the summing node's dummies the loop runs to the rail, so injection matters
+  too.
+- Tried in a scratch copy: 0.5 pF on the comparator's tail node lowered the span to 4.2 mV only; the
+  tail is not the main path.
+- Next: a cascode over the comparator's input pair (the vth side's gate-drain capacitance sees o1 swing
+  by about 1 V), then more capacitance on vth with the OTA current scaled to keep G_eff.
