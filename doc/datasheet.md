@@ -41,8 +41,38 @@ CURVES
 
 ## Jitter budget
 
-JITTER
+The period jitter is an estimate from .noise at the blocks' operating points (benches/jitter.sp, the
+derivation is in the design notes). The row's figure counts the comparator and the integrator; the
+DAC's current noise and the timing caps' reset noise are printed beside it. Extracted core, from the
+sign-off run named under Results:
+
+| Term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| comparator and integrator (row jitter254) | JT_TT | JT_SS | JT_FF |
+| DAC current noise over one period | JD_TT | JD_SS | JD_FF |
+| reset noise of the timing caps | JR_TT | JR_SS | JR_FF |
+| total, root sum of squares | JS_TT | JS_SS | JS_FF |
+| G_eff against G by sizes, in the 0.74 us update | JG_TT | JG_SS | JG_FF |
+
+The limit is 0.05% rms (stretch 0.025%).
 
 ## Integration notes
 
-NOTES
+- **Reference current.** iref is sunk into an NMOS diode, so the pin sits near 0.5 V whatever vdd is. A
+  source whose output resistance R_s returns to vdd adds delta vdd / R_s to the 1 uA: with the bench's
+  2 G that is 0.05 %/V of supply sensitivity, a tenth of the 0.5 %/V limit. Keep R_s at 2 G or above,
+  or budget 100 / (R_s in G) x 0.05 %/V of psens for it. A resistance to vss only scales every
+  frequency: with 20 Meg at the pin, f at code 254 fell 2.6% (osc, tt, schematic, 2026-12-21).
+- **vref.** The integrator samples vref at every update and the period is proportional to it, so its
+  noise and drift go straight into f. Drive it from a buffer with at least 2 pF at the pin, as the
+  benches do (2 k, 2 pF).
+- **Load.** The phases drive the charge pump's ten switch gates and 20 fF of route each. More load
+  slows the phase edges but not the period; the dead time shrinks by the extra edge time.
+- **Code range.** f = N x 0.52 kHz holds from code 1 to 255 at tt and ss_cold. At 70 C the ramp
+  node leaks about 2.9 nA at 0.6 V (fast corner), which takes about 4% off f at code 8; use codes 40 to
+  255 there for an error from leakage under 1%. Code 0 steers every DAC bit to the dump, so the ramp
+  never reaches vth and the clock stops.
+- **Enable and power-up.** en low stops the clock with both phases low. en may be tied to vdd: a
+  power-on hold in the latch keeps the en-low state until the DAC's reference current has arrived.
+- **Untrimmed errors.** The OTA's offset and the corners of the timing caps and the DAC stay in f;
+  there is no trim. Their spread is in the results (f254 over corners, f254_mismatch over 10 samples).
