@@ -33,11 +33,48 @@ the latch as schematic), **schematic** (every block as drawn in SPICE with estim
 
 ## Results
 
-RESULTS
+Every row of the specification at every corner is in the README's results table, from the sign-off run
+of commit 27f351e (`bash .ci/run` on a fresh clone, 2026-12-22). The whole-circuit figures below come
+from the same run, with the core extracted; block figures name their bench.
+
+| Code | Corner | f | Error against N x 0.52 kHz | Dead time | Supply current |
+|---|---|---|---|---|---|
+| 110 | tt | 56.76 kHz | -0.77% | 26.8 ns | 6.81 uA |
+| 182 | tt | 93.92 kHz | -0.76% | 26.8 ns | 6.89 uA |
+| 254 | tt | 131.08 kHz | -0.76% | 26.8 ns | 6.98 uA |
+| 110 | ss_cold | 52.74 kHz | -7.80% | 24.5 ns | 6.91 uA |
+| 254 | ss_cold | 121.79 kHz | -7.79% | 24.5 ns | 7.03 uA |
+| 110 | ff_hot | 61.19 kHz | +6.97% | 33.8 ns | 6.87 uA |
+| 254 | ff_hot | 141.43 kHz | +7.08% | 33.8 ns | 7.24 uA |
+| 254 | tt, 10 mismatch samples | 128.91 to 133.22 kHz | -2.40 to +0.86% | 24.6 to 29.7 ns | 6.78 to 7.26 uA |
+
+The corner spread comes from cap_cmim (0.9x and 1.1x of its typical capacitance at bcs and wcs) and the
+DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which stays in the period.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| supply sensitivity at code 254 | -0.199 %/V | +0.106 %/V | -0.039 %/V | psens |
+| first phase edge after en, code 254 | 0.53 periods | STSS1 | 0.49 periods | startup |
+| last period outside 1%, code 254 | 2.59 periods | STSS2 | 2.41 periods | startup |
+| first edge after the supply, en tied to vdd | 1.42 periods | 1.43 periods | 0.43 periods | powerup |
+| DAC current at code 254 | 1.578 uA | 1.607 uA | 1.541 uA | dac_dc |
+| DAC supply slope, 2 G included | 0.060 %/V | 0.062 %/V | 0.072 %/V | dac_dc |
+| comparator delay at code 254's slope | 114 ns | 111 ns | 121 ns | cmp_step |
+| OTA DC gain, phase margin | 59.7 dB, 83 deg | 58.5 dB, 80 deg | 56.9 dB, 83 deg | ota_loop |
+| update moved in a 1 us window | 0.96 | 0.89 | 0.91 | sci_update |
+| update window T_s, dead time | 869 ns, 26.1 ns | | | latch_seq |
 
 ## Curves
 
-CURVES
+Start-up from en at codes 110 and 254 at every corner, each period against the final one (extracted
+core, the sign-off run above, drawn by `make plots`):
+
+![start-up](startup.png)
+
+The drawn core, 241.3 x 201.2 um (`make layout`): the timing-cap array on the left, the integrator's
+caps on the right, the transistor rows and their routing channel along the bottom.
+
+![layout of the core](layout.png)
 
 ## Jitter budget
 
@@ -48,11 +85,11 @@ sign-off run named under Results:
 
 | Term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comparator and integrator (row jitter254) | JT_TT | JT_SS | JT_FF |
-| DAC current noise over one period | JD_TT | JD_SS | JD_FF |
-| reset noise of the timing caps | JR_TT | JR_SS | JR_FF |
-| total, root sum of squares | JS_TT | JS_SS | JS_FF |
-| G_eff against G by sizes, in the 0.74 us update | JG_TT | JG_SS | JG_FF |
+| comparator and integrator (row jitter254) | 0.0212% | 0.0239% | 0.0233% |
+| DAC current noise over one period | 0.0257% | 0.0258% | 0.0257% |
+| reset noise of the timing caps | 0.0024% | 0.0023% | 0.0026% |
+| total, root sum of squares | 0.0334% | 0.0353% | 0.0348% |
+| G_eff against G by sizes, in the 0.74 us update | 0.923 | 0.813 | 0.865 |
 
 The limit is 0.05% rms (stretch 0.025%).
 
