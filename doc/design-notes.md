@@ -457,6 +457,30 @@ nominal; func_typ limit 5%), 6.94 uA of supply current. With 28.8 um units the s
 (-2.08%). The smaller unit takes 0.24 pF out of each timing cap, and the wiring grew by 20 fF
 (see above), so about 0.22 pF net. The run took 645 s on one thread for 118,048 timepoints.
 
+## Extracted against schematic
+
+The schematic no longer carries wire loads, so a `--schematic` run shows what extraction adds. Runs on
+2026-12-22: the extracted figures are from the sign-off run of commit 27f351e, the schematic ones from
+`signoff sim signoff/simrel.toml BENCH --corner C --schematic` at the same commit.
+
+| Figure | Schematic | Extracted | Why it moves |
+|---|---|---|---|
+| f at tt, code 254 | 134.73 kHz | 131.08 kHz (-2.7%) | 0.24 pF of wiring on each timing cap and the held net; the 28.45 um unit takes up most of it against nominal |
+| OTA unity gain, tt / ss_cold / ff_hot | 685 / 873 / 603 kHz | 599 / 779 / 521 kHz | vth carries 204 fF of wiring |
+| OTA DC gain | 59.7 / 58.5 / 56.9 dB | 59.7 / 58.5 / 56.9 dB | |
+| comparator delay at code 254's slope | 45 / 43 / 49 ns | 114 / 111 / 121 ns | wiring on the comparator's internal nodes; the loop trims the delay out |
+| comparator input noise with the OTA's | 151 / 188 / 157 uV | 95 / 102 / 90 uV | the same wiring narrows the noise bandwidth |
+| period jitter (row jitter254) | 0.027 / 0.032 / 0.029% | 0.021 / 0.024 / 0.023% | the comparator's noise above |
+| update moved in a 1 us window | 0.96 / 0.90 / 0.92 | 0.96 / 0.89 / 0.91 | |
+
+Against the README's previous table (the first cut's schematic, commit 17c9a10) several rows moved by
+more than 0.5%, but the circuit changed as well as the netlist, so each move has more than one cause.
+f at every corner moved by the extraction above and by the DAC's new reference leg (I_DAC(254) 1.578 uA
+against 1.5875 at tt). psens fell at ss_cold from 0.519 to 0.106 %/V through the DAC's regulated
+cascode. The supply current rose from 6.1 to 7.0 uA with the OTA's 1 uA tail. Drift at code 182 rose
+from 20.6 to 44.9 ppm/C; we have not separated the DAC's leakage replica, which acts at 70 C, from the
+extraction, and both are candidates. Jitter fell with the comparator's noise bandwidth.
+
 ## Budget as built
 
 Against the architecture's budget table. The run of each figure is named (`signoff sim signoff/simrel.toml
