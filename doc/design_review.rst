@@ -34,8 +34,8 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
    * - R4
      - Finite OTA gain moves the settled peak with vdd.
      - major
-     - Self-cascoded OTA. Its gain is 56 to 58 dB, under the 60 dB budget, but its input shift per
-       volt of vdd is inside the 1.2 mV/V budget.
+     - Self-cascoded OTA. Its gain is 56.9 to 59.7 dB, under the 60 dB budget (listed), and psens,
+       which the budget serves, is met at every corner.
      - ota_loop (dc_gain_db), psens (vth at both supplies)
    * - R5
      - The model's timing capacitance counted nets that only hand their charge over.
@@ -91,7 +91,7 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
    * - D4
      - A DAC bit drawn as one strip cannot be common-centroid.
      - minor
-     - None yet: the DAC is not drawn. The gradient the step rows tolerate is in the design notes.
+     - None yet: the DAC is not drawn (the specification draws the core only).
      - none (the DAC has no layout)
    * - D5
      - Route coupling onto Cs's plate and the held net's own capacitance are invisible in the
@@ -109,9 +109,9 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
    * - E1
      - The CI budget did not close: about 350 core-minutes against 200.
      - fatal (CI)
-     - Cheaper flips in the latch, settle windows sized from the settle row, the DAC fault on a short
-       bench.
-     - the CPU sum that .ci/run prints
+     - Settle windows sized from the settle row. A latch with fewer edges a flip was not taken
+       because it raised psens; the budget is still missed and listed.
+     - the CPU sum that .ci/run prints; ci-time in signoff/pending
    * - E2
      - The settle row cannot catch Cs and Ci swapped: whole periods hide an alternating error.
      - minor
