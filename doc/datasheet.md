@@ -54,8 +54,8 @@ DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
 | supply sensitivity at code 254 | -0.199 %/V | +0.106 %/V | -0.039 %/V | psens |
-| first phase edge after en, code 254 | 0.53 periods | STSS1 | 0.49 periods | startup |
-| last period outside 1%, code 254 | 2.59 periods | STSS2 | 2.41 periods | startup |
+| first phase edge after en, code 254 | 0.53 periods | 0.57 periods | 0.49 periods | startup |
+| last period outside 1%, code 254 | 2.59 periods | 2.78 periods | 2.41 periods | startup |
 | first edge after the supply, en tied to vdd | 1.42 periods | 1.43 periods | 0.43 periods | powerup |
 | DAC current at code 254 | 1.578 uA | 1.607 uA | 1.541 uA | dac_dc |
 | DAC supply slope, 2 G included | 0.060 %/V | 0.062 %/V | 0.072 %/V | dac_dc |
