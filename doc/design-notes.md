@@ -212,7 +212,7 @@ caps, kT/C_T at each ramp's start.
   s2 and from s2b, sum 0.53 fF from s1 and 0.52 fF from s1b; the ratios are 0.967 and 1.019 and
   v_hold is 154 uV at tt.
 
-### F11. The supply sensitivity is higher on the extracted core (attempt 1 of 3)
+### F11. The supply sensitivity was higher on the extracted core
 - Seen: psens at ss_cold (`signoff sim signoff/simrel.toml psens --corner ss_cold --samples 0`,
   2026-12-22): 0.729 %/V on the extracted core with 60 fF between CA and CB, 0.682 %/V with the
   shields of the final layout (8 fF), against 0.438 %/V for the schematic without wire loads in the
@@ -575,6 +575,11 @@ whose 84 periods are fixed by the settle row, are now more than half of it.
   figure grew from 0.0002 to 0.034 %/V: the two halves of the low window differ by 20 ppm there, which
   fits the reference line (vbp, about 20 pF on a 0.1 uA leg, some 25 us at 0 C) relaxing from an
   operating point solved at reltol 1e-4.
+
+- On the extracted core (sign-off run of commit 27f351e, 2026-12-22): -0.199 %/V at tt, +0.106 at
+  ss_cold and -0.039 at ff_hot, with the bench's resolution at 0.0002, 0.0005 and 0.033 %/V. The
+  extracted core's higher figure of F11 (0.68 %/V at ss_cold) was measured with the first DAC; with the
+  regulated reference leg it is gone, and F11's own cause was not isolated.
 
 ### c1_powerup (met at attempt 2)
 - Figure: with en tied to vdd and the supply rising from 0 in 20 us, the first phi2 edge comes 5.1
