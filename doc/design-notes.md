@@ -545,6 +545,15 @@ periods), psens at ss_cold (782.2 CPU-s, 157,252 points) and startup at tt, code
 the sign-off comes to about 290 CPU-minutes, still over 200. The startup bench and the cs_ci_swap fault,
 whose 84 periods are fixed by the settle row, are now more than half of it.
 
+In the sign-off run of commit 27f351e (2026-12-22, fresh clone, 8 cores) the spec check of
+simrel.toml took 4,509 s of wall time, but for its first hour it shared the machine with a second,
+stray run of the same configuration, so that time is not a clean measure. Its faults check then ran
+dac_bit_units (caught, step_max 1.80 to 2.34 LSB) and cs_ci_swap_update (caught, ratio 3.9 to 5.3) in
+under 90 s each; cs_ci_swap reruns the 84-period startup bench at every corner, about 15 CPU-minutes a
+run on the extracted core. Estimated from the per-period costs, the whole CI needs about 375
+CPU-minutes (spec about 275, faults about 100), against the 200 that a 2-core machine allows; on this
+8-core machine it fits CI's 120 minutes. .ci/run prints the measured CPU sum at its end.
+
 ## Rows and budgets that took several attempts
 
 ### psens (met at attempt 2)
