@@ -552,7 +552,10 @@ dac_bit_units (caught, step_max 1.80 to 2.34 LSB) and cs_ci_swap_update (caught,
 under 90 s each; cs_ci_swap reruns the 84-period startup bench at every corner, about 15 CPU-minutes a
 run on the extracted core. Estimated from the per-period costs, the whole CI needs about 375
 CPU-minutes (spec about 275, faults about 100), against the 200 that a 2-core machine allows; on this
-8-core machine it fits CI's 120 minutes. .ci/run prints the measured CPU sum at its end.
+8-core machine it fits CI's 120 minutes. signoff splits its cores evenly between the three faults, so
+cs_ci_swap's six startup runs went two at a time, about 20 minutes a round. .ci/run therefore gives
+signoff twice the machine's cores, which lets them go in two rounds; the whole-circuit benches' time-out
+is 60 minutes because their runs then share the cores. .ci/run prints the measured CPU sum at its end.
 
 ## Rows and budgets that took several attempts
 
