@@ -1,0 +1,20 @@
+// Test case for the model's own benches, written by hand (not a corner).
+localparam real VREF        = 0.6;
+localparam real C_T         = 10e-12;
+localparam real V_OS        = 2e-3;
+localparam real G_EFF       = 0.35;
+localparam real T_CMP       = 80e-9;
+localparam real T_DEAD      = 25e-9;
+localparam real VTH_EN      = 0.55;
+localparam real I_CODE0     = 0.0;
+localparam real I_BIT0      = 6.24e-09;
+localparam real I_BIT1      = 1.248e-08;
+localparam real I_BIT2      = 2.496e-08;
+localparam real I_BIT3      = 4.992e-08;
+localparam real I_BIT4      = 9.984e-08;
+localparam real I_BIT5      = 1.9968e-07;
+localparam real I_BIT6      = 3.9936e-07;
+localparam real I_BIT7      = 7.9872e-07;
+localparam real I_LEAK_RAMP = 0.5e-9;
+localparam real I_LEAK_SUM  = 0.0;
+localparam real C_I         = 2.5e-12;

@@ -672,3 +672,19 @@ is 60 minutes because their runs then share the cores. .ci/run prints the measur
   tail is not the main path.
 - Next: a cascode over the comparator's input pair (the vth side's gate-drain capacitance sees o1 swing
   by about 1 V), then more capacitance on vth with the OTA current scaled to keep G_eff.
+
+## The real-number model (first part)
+
+model/simrel.sv follows the loop's equations: each half-period the ramp charges C_T at I_DAC(N) less the
+ramp node's leakage, crosses vth, flips T_CMP later and steers T_DEAD after that; from the second flip
+after en the held peak moves vth by -G_EFF (V_held - VREF - V_OS). Its parameters come from a file named
+at compile time (the macro SIMREL_PARAMS). tb_simrel checks the settled frequency at codes 40, 128 and 254
+against 1 / (2 C_T (VREF + V_OS) / I_EFF) within 0.05 % and that en low stops both phases, on the
+hand-written set tests/cases/model_params.svh; tests/test_model.py also runs tb_codes over all 256 codes
+and checks that a copy of the model with the sign of V_OS flipped, or with no ramp leakage, fails
+(`make test`, 2026-12-22: 28 passed, 11 of them the model's).
+
+Not built yet: the parameter writer and its block runs at each corner. A first deck for the core and
+latch block run (ideal ramp current, latch input pulsed at set times) ran at tt in 65 CPU-s, but its
+threshold-crossing measures were written with vectors where ngspice's meas needs numbers and gave no
+figure; it was not committed.
