@@ -8,7 +8,7 @@ GDS     := build/gds/simrel_core.gds
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typ sweep corners mc crossings plots test signoff layout pex model-check clean
+.PHONY: all typ sweep sweep-spice corners mc crossings plots test signoff layout pex model-check model-params clean
 
 all: test
 
@@ -22,15 +22,29 @@ typ: $(GDS)
 	  test "$$(grep -c '^osc tt code=.*freq_khz=' build/typ.log)" -eq 3 && grep -q '^row func_typ, met' build/typ.log \
 	  || { echo "make typ: a frequency is missing or func_typ is not met (build/typ.log)"; exit 1; }
 
-# Frequency against code at typical, 64 to 255 (whole circuit, schematic). As with typ, we pass when
-# every code's frequency is measured.
+# The model's frequency at every code, from the committed parameters of a corner (make model-params
+# writes them from block runs): one line a code with its error against N x 0.52 kHz.
+CORNER ?= tt
+sweep:
+	@command -v iverilog > /dev/null || { echo "make sweep: needs Icarus Verilog (iverilog, vvp)"; exit 1; }
+	@mkdir -p build
+	@iverilog -g2012 -DSIMREL_PARAMS=\"$(CURDIR)/model/params/$(CORNER).svh\" -o build/sweep_$(CORNER).vvp \
+	  model/simrel.sv model/tb_codes.sv
+	@vvp -n build/sweep_$(CORNER).vvp > build/sweep_$(CORNER).log
+	@echo "model, corner $(CORNER), parameters model/params/$(CORNER).svh"
+	@awk '$$1 == "code" { n++; f = $$4; e = f > 0 ? sprintf("%+.3f%%", 100 * (f / ($$2 * 520) - 1)) : "stopped"; \
+	  printf "code %3d  f %10.3f kHz  %s\n", $$2, f / 1e3, e } END { if (n != 256) { print "make sweep: " n " codes of 256"; exit 1 } }' \
+	  build/sweep_$(CORNER).log
+
+# The whole circuit at typical at a few codes from 64 to 255 (extracted core). As with typ, we pass
+# when every code's frequency is measured.
 SWEEP_CODES := 64,110,146,182,218,254,255
-sweep: $(GDS)
+sweep-spice: $(GDS)
 	@mkdir -p build
 	@$(SIGNOFF) sim $(CFG) osc --corner tt --at code=$(SWEEP_CODES) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1; \
 	  grep -E '^osc tt code=' build/sweep.log | sed -E 's/^(osc tt code=[0-9]+)[^:]*:.*(freq_khz=[^,]*).*(freq_err_pct=[^,]*).*/\1: \2, \3/'; \
 	  test "$$(grep -c '^osc tt code=.*freq_khz=' build/sweep.log)" -eq 7 \
-	  || { echo "make sweep: a frequency is missing (build/sweep.log)"; exit 1; }
+	  || { echo "make sweep-spice: a frequency is missing (build/sweep.log)"; exit 1; }
 
 # Every whole-circuit bench at the three corners of the specification.
 corners: $(GDS)
@@ -73,9 +87,29 @@ $(GDS): layout/simrel_core.py spice/simrel_core.spice spice/simrel_tcap.spice sp
 pex: $(GDS)
 	$(SIGNOFF) extract signoff/simrel_core.toml simrel_core
 
-# Not built yet, as listed in signoff/pending.
-model-check:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# The model bench at typical: block runs, the model, and the whole circuit at codes 110, 182 and 254
+# (about 8 CPU-minutes). Prints both frequencies and the error, and writes model/params/tt.svh again.
+model-check: $(GDS)
+	@mkdir -p build model/params
+	@$(SIGNOFF) sim $(CFG) model --corner tt --samples 0 -j $(JOBS) --out build/model-check > build/model-check.log 2>&1; \
+	  line=$$(grep -E '^model tt: .*err_pct=' build/model-check.log) \
+	  || { echo "make model-check: the model bench gave no figure (build/model-check.log)"; exit 1; }; \
+	  for code in 110 182 254; do \
+	    echo "$$line" | tr ',' '\n' | sed -nE "s/^ *(f_model|f_spice|err)_$$code(_khz|_pct)=(.*)/\1 \3/p" \
+	      | paste -sd' ' | awk -v c=$$code '{ printf "code %d: model %s kHz, transistors %s kHz, error %s%%\n", c, $$2, $$4, $$6 }'; \
+	  done; \
+	  echo "$$line" | tr ',' '\n' | grep -E '^ *err_pct=' | sed 's/^ */worst error, model_match (limit +-1%): /'; \
+	  cp build/model-check/spec/model/tt/tt.svh model/params/tt.svh && echo "wrote model/params/tt.svh"; \
+	  grep -q '^row model_match, met' build/model-check.log
+
+# The model's parameters at every corner from its block runs (model_codes, no whole-circuit run),
+# written to model/params/CORNER.svh.
+model-params: $(GDS)
+	@mkdir -p build model/params
+	$(SIGNOFF) sim $(CFG) model_codes --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/model-params > build/model-params.log 2>&1 \
+	  || grep -q '^row model_step' build/model-params.log
+	for c in tt ss_cold ff_hot; do cp build/model-params/spec/model_codes/$$c/$$c.svh model/params/$$c.svh || exit 1; done
+	@grep -E '^row model_step' build/model-params.log
 
 clean:
 	rm -rf build

@@ -184,6 +184,11 @@ else
   echo "dac_psens_lo_ua = $&dac_psens_lo_ua"
   echo "dac_psens_hi_ua = $&dac_psens_hi_ua"
   echo "dac_psens_pct_per_v = $&dac_psens_pct_per_v"
+* each bit's own current without the off-state current (nA), for the model's parameter writer
+  foreach k 0 1 2 3 4 5 6 7
+    let bit_na = i$k
+    echo bit_na_$k = $&bit_na
+  end
 end
 .endc
 .end

@@ -40,8 +40,10 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
    * - R5
      - The model's timing capacitance counted nets that only hand their charge over.
      - minor
-     - C_T is the capacitance reset each half-period; reset releases before the DAC is steered in.
-     - latch_seq (rel_steer_ns); model_match once the model exists
+     - C_T is the capacitance reset each half-period; reset releases before the DAC is steered in. The
+       model's C_T is the charge per peak of a block run of the extracted core (model_core), over
+       whole pairs of halves, so what the ramp net and the held net take from each cap is in it.
+     - latch_seq (rel_steer_ns); model_match (model, every corner)
    * - R6
      - The first update after enable read a freshly reset cap and pushed vth out of range.
      - fatal
@@ -86,8 +88,8 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
      - Leakage at 70 C bends f at low codes and nothing measured it.
      - minor
      - The leak bench gives both nodes' leakage at each corner; the datasheet states the usable code
-       range from a long run at code 8.
-     - leak; the code-8 run in doc/design-notes.md
+       range from a long run at code 8. The model takes the ramp node's leakage at each corner.
+     - leak; the code-8 run in doc/design-notes.md; the model's curve in doc/datasheet.md
    * - D4
      - A DAC bit drawn as one strip cannot be common-centroid.
      - minor
@@ -110,8 +112,11 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
      - The CI budget did not close: about 350 core-minutes against 200.
      - fatal (CI)
      - Settle windows sized from the settle row. A latch with fewer edges a flip was not taken
-       because it raised psens; the budget is still missed and listed.
-     - the CPU sum that .ci/run prints; ci-time in signoff/pending
+       because it raised psens; the budget is still missed and listed. The DAC fault's model entry
+       runs on model_codes, which has no whole-circuit run; the model bench's nine transistor runs
+       are 11.5 periods each.
+     - the CPU sum that .ci/run prints; ci-time in signoff/pending; fault dac_bit_units_model
+       (model_step_max)
    * - E2
      - The settle row cannot catch Cs and Ci swapped: whole periods hide an alternating error.
      - minor
@@ -121,8 +126,9 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
    * - E3
      - C_T from the extracted netlist misses the corner of cap_cmim.
      - major (model)
-     - C_T and the peak offset come from short runs of the extracted core at each corner.
-     - model_match once the model exists
+     - C_T, G_eff and the peak offset come from a short run of the extracted core and the latch at
+       each corner (model_core: the flip's 0.6 V step, the T_s window, the held net from 0 V).
+     - model_match at every corner (model)
    * - E4
      - A power-on hold alone only adds time while the DAC reference charges.
      - major

@@ -1,12 +1,12 @@
 `timescale 1ns/1fs
 
-// Frequency of the SIMREL model at each code from +first to +last, one "code N f_hz X" line each.
+// Frequency of the SIMREL model at each code from +first to +last, one "code N f_hz X" line each: the
+// mean of +mean whole periods of phi2 from its rising edge number +skip + 1 after en (20 and 10 unless
+// given), the edges that benches/model.py measures on the transistors.
 module tb_codes;
 
   `include `SIMREL_PARAMS
 
-  localparam integer SKIP_PERIODS = 20;
-  localparam integer MEAN_PERIODS = 10;
   localparam real    LIMIT_PERIODS = 40.0;
 
   reg  [7:0] code = 8'd0;
@@ -19,7 +19,7 @@ module tb_codes;
     .en(en), .phi1(phi1), .phi2(phi2)
   );
 
-  integer first, last, n, k;
+  integer first, last, skip, mean, n, k;
   real    i_eff, limit, t_first, freq;
   reg     seen;
 
@@ -49,6 +49,9 @@ module tb_codes;
   initial begin
     if (!$value$plusargs("first=%d", first)) first = 0;
     if (!$value$plusargs("last=%d", last)) last = 255;
+    if (!$value$plusargs("skip=%d", skip)) skip = 20;
+    if (!$value$plusargs("mean=%d", mean)) mean = 10;
+    if (skip < 0 || mean < 1) $fatal(1, "tb_codes: +skip must be 0 or more and +mean 1 or more");
 
     for (n = first; n <= last; n = n + 1) begin
       en = 1'b0;
@@ -61,13 +64,13 @@ module tb_codes;
         limit = LIMIT_PERIODS * 2.0 * C_T * VREF / i_eff;
         en = 1'b1;
         seen = 1'b1;
-        for (k = 0; k <= SKIP_PERIODS && seen; k = k + 1)
+        for (k = 0; k <= skip && seen; k = k + 1)
           wait_phi2(limit);
         t_first = now();
-        for (k = 0; k < MEAN_PERIODS && seen; k = k + 1)
+        for (k = 0; k < mean && seen; k = k + 1)
           wait_phi2(limit);
         if (seen)
-          freq = MEAN_PERIODS / (now() - t_first);
+          freq = mean / (now() - t_first);
       end
 
       if (freq > 0.0)

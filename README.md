@@ -79,7 +79,10 @@ Sign-off run of commit 27f351e, 2026-12-22: `bash .ci/run` on a fresh clone (`si
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice).
 - KLayout's Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3) for `make layout`.
-- Python 3 with pytest (installed by `make test` and `.ci/run` when missing), GNU make.
+- Icarus Verilog (`iverilog -g2012`, `vvp`) for the real-number model (installed by `.ci/run` when
+  missing).
+- Python 3 with pytest (installed by `make test` and `.ci/run` when missing), matplotlib for `make
+  plots` (installed by it when missing), GNU make.
 
 ## Use
 
@@ -90,13 +93,17 @@ make layout     # draws the core into build/gds/simrel_core.gds and renews doc/l
 make pex        # extracts the drawn core (build/extracted/simrel_core.spice)
 make corners    # every whole-circuit bench at tt, ss_cold and ff_hot
 make mc         # DAC steps over 40 mismatch samples, f(254) over 10
-make sweep      # frequency against code at typical, seven codes from 64 to 255
+make sweep      # the real-number model's frequency at every code (CORNER=tt, ss_cold or ff_hot)
+make sweep-spice   # the whole circuit at typical, seven codes from 64 to 255
+make model-check   # the model bench at typical: model and transistors at 110, 182, 254, and the error
+make model-params  # the model's parameters at every corner from block runs (model/params/CORNER.svh)
 make crossings  # each block's shortest bench at the four crossing corners (doc/crossings.md)
+make plots      # the datasheet's plots from the last sign-off run (make signoff first)
 make signoff    # signoff run signoff/simrel.toml, as CI runs it
 ```
 
-The simulations run on the extracted core once `make layout` has built the GDS; run it first on a fresh
-clone. `make model-check` belongs to a part not built yet and fails, as listed in `signoff/pending`.
+The simulations run on the extracted core; the targets that simulate draw it first when its GDS is
+missing (`make layout`). `make sweep` needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs.
 CI (`.ci/run`) installs what it uses, runs `make test` and `make layout`, then `signoff run` whole on
 each configuration in `signoff/`, and prints the CPU time of everything it ran.
 
@@ -105,11 +112,16 @@ each configuration in `signoff/`, and prints the CPU time of everything it ran.
 - `spice/`: one block a file (simrel_dac, simrel_tcap, simrel_cmp, simrel_ota, simrel_sci, simrel_latch),
   simrel_core (the error-feedback core, one drawn cell) and simrel (the top level, included by the benches).
 - `benches/`: plain ngspice decks, one a bench; `frame.inc` is the whole-circuit frame (sources, code pins,
-  pump-gate load); `oscmeas.py` measures the whole-circuit transients; `crossings.toml` adds the crossing
-  corners for `make crossings`.
+  pump-gate load); `oscmeas.py` measures the whole-circuit transients; `model.py` is the model bench
+  (block runs, parameters, the model and the short whole-circuit runs, decks `model_core.sp` and
+  `model_osc.sp`); `crossings.toml` adds the crossing corners for `make crossings`.
 - `layout/`: `simrel_core.py` draws the core from the kit's PCells; `picture.py` makes doc/layout.png.
 - `signoff/`: `simrel.toml` (kind models), `simrel_core.toml` (kind analog: the drawn core's DRC, LVS,
   extraction, its jitter row and the layout fault), the `*.limits.toml` files (unchanged copies of the
   locked limits), `pending` (every figure not yet met and every part not yet built).
-- `tests/`: tests of the measurement code; `tests/faults/` holds the planted faults (patches).
+- `model/`: the real-number SystemVerilog model (`simrel.sv`), its testbenches (`tb_simrel.sv`, which
+  checks itself, and `tb_codes.sv`, the frequency of every code), the parameter writer (`params.py`) and
+  the parameters it wrote for each corner (`params/CORNER.svh`, generated; `make model-params`).
+- `tests/`: tests of the measurement code and the model; `tests/cases/` holds inputs we wrote,
+  `tests/faults/` the planted faults (patches).
 - `doc/`: datasheet, design notes, review table, crossings, plots and the scripts that make them.

@@ -7,7 +7,8 @@ period, so T = 2 C_T vref / I_DAC(N). The integrator OTA's offset stays in the p
 
 Each figure says where it comes from: **extracted** (the drawn core's extracted netlist with the DAC and
 the latch as schematic), **schematic** (every block as drawn in SPICE with estimated wire loads) or
-**model** (the real-number model, not built yet). The run that made a figure is named beside it.
+**model** (the real-number SystemVerilog model, model/simrel.sv, with the parameters of
+model/params/CORNER.svh). The run that made a figure is named beside it.
 
 ## Pins
 
@@ -64,7 +65,53 @@ DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which 
 | update moved in a 1 us window | 0.96 | 0.89 | 0.91 | sci_update |
 | update window T_s, dead time | 869 ns, 26.1 ns | | | latch_seq |
 
+## The real-number model
+
+model/simrel.sv has the top's logic ports (b7..b0, en, phi1, phi2) and reads like the loop's equations:
+each half-period the ramp charges C_T at I_DAC(N) less the ramp node's leakage, crosses vth, and the
+phases change T_CMP and T_DEAD later; each held peak but the first after en moves vth by
+-G_EFF (V_held - VREF - V_OS). At rest T = 2 C_T (VREF + V_OS) / I_DAC(N). Compile it with a corner's
+parameters:
+
+    iverilog -g2012 -DSIMREL_PARAMS=\"$PWD/model/params/tt.svh\" -o simrel.vvp model/simrel.sv YOUR_TB.sv
+
+model/params/CORNER.svh is written by `make model-params` from block runs of the extracted core, the
+DAC and the latch at that corner (benches/model.py, doc/design-notes.md "The real-number model").
+`make sweep` prints the model's frequency at every code (CORNER=ss_cold or ff_hot for the others).
+
+| Corner | C_T | V_OS | G_EFF | T_CMP | T_DEAD | I_DAC(254) | ramp leakage at 0.3 V |
+|---|---|---|---|---|---|---|---|
+| tt | 9.95 pF | 5.7 mV | 0.41 | 138 ns | 31 ns | 1.578 uA | 31 pA |
+| ss_cold | 10.94 pF | 2.9 mV | 0.34 | 128 ns | 31 ns | 1.607 uA | -0.9 pA |
+| ff_hot | 8.96 pF | 8.2 mV | 0.44 | 158 ns | 34 ns | 1.541 uA | 1.81 nA |
+
+Model against transistors, the same whole periods of phi2 (four after the first rising edge, then the
+mean of four), model bench (`signoff sim signoff/simrel.toml model --corner tt,ss_cold,ff_hot`,
+2026-12-22; transistors: extracted core):
+
+| Corner | code 110, model / transistors | code 182 | code 254 | worst error (model_match, limit 1%) |
+|---|---|---|---|---|
+| tt | 56.671 / 56.750 kHz | 93.762 / 93.889 kHz | 130.85 / 131.02 kHz | -0.140% |
+| ss_cold | 52.720 / 52.718 kHz | 87.216 / 87.208 kHz | 121.70 / 121.69 kHz | +0.013% |
+| ff_hot | 61.077 / 61.174 kHz | 101.16 / 101.28 kHz | 141.24 / 141.34 kHz | -0.158% |
+
+Linearity from the model (model_codes): every step f(N + 1) - f(N) from 110 to 254 is 0.92 to 1.07 of
+the nominal 0.52 kHz over the three corners (model_step_min, model_step_max, limits 0.5 and 1.5). The
+model gives the transistors' settled frequency; it starts up a little faster than the circuit, whose
+integrator transfer is spread over the half-period.
+
 ## Curves
+
+Frequency against code from the model at each corner, with the transistors' frequencies at 110, 182
+and 254 (model and model_codes benches of the sign-off run named under Results, drawn by `make plots`).
+At ff_hot the ramp node's leakage takes the low codes down:
+
+![frequency against code](code.png)
+
+Frequency against supply at code 254 (both ends of each corner's psens window) and against temperature
+at code 182, tt (drift), extracted core, same run:
+
+![frequency against supply and temperature](supply_temp.png)
 
 Start-up from en at codes 110 and 254 at every corner, each period against the final one (extracted
 core, the sign-off run above, drawn by `make plots`):
@@ -105,10 +152,14 @@ The limit is 0.05% rms (stretch 0.025%).
   benches do (2 k, 2 pF).
 - **Load.** The phases drive the charge pump's ten switch gates and 20 fF of route each. More load
   slows the phase edges but not the period; the dead time shrinks by the extra edge time.
-- **Code range.** f = N x 0.52 kHz holds from code 1 to 255 at tt and ss_cold. At 70 C the ramp
-  node leaks about 2.9 nA at 0.6 V (fast corner), which takes about 4% off f at code 8; use codes 40 to
-  255 there for an error from leakage under 1%. Code 0 steers every DAC bit to the dump, so the ramp
-  never reaches vth and the clock stops.
+- **Code range.** f = N x 0.52 kHz holds from code 1 to 255 at tt and ss_cold (the model at ss_cold:
+  -7.96% at code 1 against -7.82% at 254, the corner's scale). At 70 C the ramp node leaks about
+  1.8 nA at 0.3 V (fast corner), which takes 3.6% off f at code 8 and 0.9% at code 30 against the
+  corner's scale (`make sweep CORNER=ff_hot`, model); use codes 40 to 255 there for an error from
+  leakage under 1% with margin. Code 0 steers every DAC bit to the dump, so the ramp never reaches
+  vth and the clock stops: in the model the phase that is high (phi1 after en) stays high and the
+  other low until the code changes. The circuit has no other path to a flip, but no whole-circuit run
+  at code 0 was made. Use en to stop the clock with both phases low.
 - **Enable and power-up.** en low stops the clock with both phases low. en may be tied to vdd: a
   power-on hold in the latch keeps the en-low state until the DAC's reference current has arrived.
 - **Untrimmed errors.** The OTA's offset and the corners of the timing caps and the DAC stay in f;

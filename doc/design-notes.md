@@ -673,18 +673,77 @@ is 60 minutes because their runs then share the cores. .ci/run prints the measur
 - Next: a cascode over the comparator's input pair (the vth side's gate-drain capacitance sees o1 swing
   by about 1 V), then more capacitance on vth with the OTA current scaled to keep G_eff.
 
-## The real-number model (first part)
+## The real-number model
 
 model/simrel.sv follows the loop's equations: each half-period the ramp charges C_T at I_DAC(N) less the
 ramp node's leakage, crosses vth, flips T_CMP later and steers T_DEAD after that; from the second flip
-after en the held peak moves vth by -G_EFF (V_held - VREF - V_OS). Its parameters come from a file named
-at compile time (the macro SIMREL_PARAMS). tb_simrel checks the settled frequency at codes 40, 128 and 254
-against 1 / (2 C_T (VREF + V_OS) / I_EFF) within 0.05 % and that en low stops both phases, on the
-hand-written set tests/cases/model_params.svh; tests/test_model.py also runs tb_codes over all 256 codes
-and checks that a copy of the model with the sign of V_OS flipped, or with no ramp leakage, fails
-(`make test`, 2026-12-22: 28 passed, 11 of them the model's).
+after en the held peak moves vth by -G_EFF (V_held - VREF - V_OS), and the summing node's leakage moves
+it by -I_LEAK_SUM t / C_I between flips. At rest T = 2 C_T (VREF + V_OS) / I_EFF. Its parameters come
+from a file named at compile time (the macro SIMREL_PARAMS). tb_simrel checks the settled frequency at
+codes 40, 128 and 254 against that formula within 0.05 % and that en low stops both phases, on the
+hand-written set tests/cases/model_params.svh.
 
-Not built yet: the parameter writer and its block runs at each corner. A first deck for the core and
-latch block run (ideal ramp current, latch input pulsed at set times) ran at tt in 65 CPU-s, but its
-threshold-crossing measures were written with vectors where ngspice's meas needs numbers and gave no
-figure; it was not committed.
+### Parameters from block runs
+benches/model.py runs three block decks through the sign-off's header and netlist at the corner it is
+given (the core extracted, the DAC and the latch as schematic), and model/params.py writes CORNER.svh:
+- dac_dc (the DAC bench itself, which now also prints each bit's current): I_DAC at idac = 0.3 V, the
+  ramp's mean voltage, as the off-state current plus each bit's own current. The bits add up: I(254)
+  built from them differs from I(254) simulated directly by -0.001 % at tt.
+- leak: the ramp node's leakage at 0.3 V and the summing node's at 0.6 V (D3).
+- model_core: simrel_core and simrel_latch charged by an ideal current (I_DAC(182) of the same corner,
+  the bias legs at the DAC's values), with the latch's input on a comparator of the ramp against vref +
+  20 mV while CA charges and vref - 10 mV while CB charges. The held peaks then alternate about 30 mV
+  apart, and each update of vth can be read against its peak; the core's own comparator still sees the
+  ramp, kicks vth and gives its delay; the ramp net steps 0.6 V at each flip and the held net starts
+  from 0 V, as in the loop (E3). 8.5 nominal half-periods, about 40 CPU-s at tt.
+  - C_T is the charge per peak, sum of (I - leak) x half over sum of peaks for the last even number of
+    halves. The peak is the charging cap's voltage at the sel edge, read on the ramp net 105 to 5 ns
+    before the edge and carried on to it.
+  - G_EFF and V_OS: a line through the five updates (vth 100 ns before one trip to 100 ns before the
+    next, less the summing node's leakage) against the peaks.
+  - T_CMP: the core comparator's delay (ramp over vth to its output at vdd/2) plus the latch's (its
+    input to the old phase falling); T_DEAD: old phase falling to new phase rising.
+
+What did not work on the way:
+- The held peak read on the held net just before s1: s1 rises about 11 ns after the sel edge, while
+  the held net is still charging from 0 V through the 0.3 um select switch (0.582 V at 5 ns, 0.593 V
+  at 11 ns, 0.596 V at 15 ns in the tt run). The ramp net, which has no DC path to the cap, gives the
+  cap's voltage up to the edge.
+- A two-parameter fit of peak = share x previous peak + charge / C, to take the ramp net's carried
+  charge out: with two alternating levels the two regressors are nearly dependent, and the fit gave a
+  share of -0.045 (impossible). Sums over whole pairs of halves take the same effect out exactly
+  when the levels alternate, which is how C_T is read now.
+- The latch's comparator in model_core first had a 0.5 mV tanh: the transient stopped with "timestep
+  too small" (node vref) at ss_cold and ff_hot near a trip of the lower level, where the core's own
+  comparator sits near its threshold. With 2 mV (some 20 ns of the ramp at code 182) all three corners
+  complete.
+
+### Model against transistors
+The model bench runs the model (Icarus Verilog, model/tb_codes.sv) and the whole circuit (benches/
+model_osc.sp, 11.5 nominal periods after en) at codes 110, 182 and 254 and measures both on the same
+whole periods of phi2: four periods after the first rising edge, then the mean of four. From
+`signoff sim signoff/simrel.toml model --corner tt,ss_cold,ff_hot -j 3` (2026-12-22, extracted core,
+21.7 CPU-minutes for the three corners):
+
+| corner | f model / transistors at 110 | at 182 | at 254 | err_pct (worst) |
+|---|---|---|---|---|
+| tt | 56.671 / 56.750 kHz | 93.762 / 93.889 kHz | 130.85 / 131.02 kHz | -0.140 % |
+| ss_cold | 52.720 / 52.718 kHz | 87.216 / 87.208 kHz | 121.70 / 121.69 kHz | +0.013 % |
+| ff_hot | 61.077 / 61.174 kHz | 101.16 / 101.28 kHz | 141.24 / 141.34 kHz | -0.158 % |
+
+model_match (limit 1 %) is met at every corner. The parameters (C_T 9.95, 10.94 and 8.96 pF; V_OS 5.7,
+2.9 and 8.2 mV; G_EFF 0.41, 0.34 and 0.44 at tt, ss_cold and ff_hot) are in model/params/, written by
+`make model-params`. The model reads 0.13 % low at every code at tt; whether the DC current at 0.3 V or
+the fitted V_OS carries it was not isolated.
+
+The transistors settle more slowly than the model: at tt, code 182, the mean of four periods moves
+93.85, 93.89 and 93.91 kHz for 3, 4 and 5 periods of settling, where the model is within 0.01 % after
+4. The integrator's transfer spreads over the half-period in the circuit and is a step in the model.
+
+### Linearity from the model
+model_codes (block runs and the model, no whole-circuit run) prints model_step_min and model_step_max,
+the smallest and largest f(N + 1) - f(N) from 110 to 254 in nominal steps of 0.52 kHz: 0.92 to 1.07
+over the three corners (the corners' C_T moves the whole scale; `make model-params`, 2026-12-22, 2.1
+CPU-minutes). The DAC fault's second entry, dac_bit_units_model, plants the same heavy MSB and fails
+model_step_max: 1.98 at tt in a patched copy (`signoff sim signoff/simrel.toml model_codes --corner tt`,
+2026-12-22).
