@@ -1,11 +1,11 @@
 SIMREL drift: the whole circuit at code 182, at 0, 27 and 70 C in one run
-* Each temperature: 16 periods to settle from en and 10 measured, as in the osc bench.
+* Each temperature: 12 periods to settle from en and 5 measured, as in the osc bench.
 * benches/oscmeas.py drift prints the box-method drift, (f_max - f_min) / f(27 C) / 70 C, and the three
 * frequencies.
 .param code = 182
 .param ten = 2u
 .param tnom = {1/(code*520)}
-.param tstop = {ten + 31*tnom}
+.param tstop = {ten + 21*tnom}
 .include benches/frame.inc
 Vsup vdd 0 {vdd}
 Ven ens 0 pwl(0 0 {ten} 0 {ten+5n} {vdd})

@@ -11,7 +11,7 @@ ends the script with a message and exit status 1: a figure that can't be measure
 
 Definitions (all edges at half of the supply, linear interpolation between the simulator's points):
 - period: from one rising edge of phi2 to the next (a whole period: CA and CB each charge once).
-- freq_khz: 10 whole periods, from the 17th rising edge of phi2 after en to the 27th (drift: the
+- freq_khz: 5 whole periods, from the 13th rising edge of phi2 after en to the 18th (drift: the
   same edges at each temperature).
 - freq_err_pct: freq against N x 0.52 kHz.
 - nonoverlap_ns: dead time at the switch gates, the smaller of phi1 falling below 10% of vdd to phi2
@@ -27,11 +27,13 @@ import os
 import sys
 
 F_LSB_HZ = 520.0          # f = N x 0.52 kHz
-# The settle row's worst figure is 2.8 periods (ss_cold, code 254), but the last 1e-5 of the
-# frequency takes longer: 12 periods still read 8 ppm low at tt, code 254, and 16 read within 1 ppm of
-# 40, so 16 it is.
-SETTLE_EDGES = 16         # periods allowed to settle before the measured ones
-MEASURED = 10             # whole periods measured
+# The settle row's worst figure is 2.8 periods (ss_cold, code 254). On the extracted core, 12 periods of
+# settling and 5 measured read within 3.2 ppm of 16 and 10 at every corner, codes 110 and 254 (ss_cold,
+# code 254, is the slowest; doc/design-notes.md, "Simulation cost"), below the 5 digits the figures
+# are given to.
+SETTLE_EDGES = 12         # periods allowed to settle before the measured ones (osc, drift)
+OSC_MEASURED = 5          # whole periods measured (osc, drift)
+MEASURED = 10             # whole periods that make the final one (startup, settle_half)
 
 
 class MeasureError(Exception):
@@ -172,7 +174,7 @@ def pulses(table, name, vdd, after):
     return widths
 
 
-def settled_frequency(edges, first_edge_index=SETTLE_EDGES, count=MEASURED):
+def settled_frequency(edges, first_edge_index=SETTLE_EDGES, count=OSC_MEASURED):
     """Frequency over `count` whole periods starting at rising edge number first_edge_index + 1."""
     if len(edges) < first_edge_index + count + 1:
         raise MeasureError(

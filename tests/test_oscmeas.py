@@ -115,16 +115,20 @@ def test_osc_dead_time_other_order_and_current_sign():
     assert figures["idd_ua"] == pytest.approx(-3.0, rel=1e-9)
 
 
-def test_osc_measures_periods_17_to_27_not_the_start():
+def test_osc_measures_periods_13_to_18_not_the_start():
     nominal = 1 / (254 * 520.0)
-    periods = [nominal * 1.5] * 16 + [nominal] * 15
+    periods = [nominal * 1.5] * 12 + [nominal] * 8
     table, _ = clock(periods, t_en=2e-6)
     assert oscmeas.measure_osc(lower(table))["freq_err_pct"] == pytest.approx(0.0, abs=1e-4)
+    # one slow period more, and it is the first measured one: 5 periods of which one is 1.5x
+    periods = [nominal * 1.5] * 13 + [nominal] * 7
+    table, _ = clock(periods, t_en=2e-6)
+    assert oscmeas.measure_osc(lower(table))["freq_err_pct"] == pytest.approx((5 / 5.5 - 1) * 100, abs=1e-4)
 
 
 def test_osc_fails_with_too_few_periods_and_on_overlap():
     nominal = 1 / (254 * 520.0)
-    table, _ = clock([nominal] * 25, t_en=2e-6)
+    table, _ = clock([nominal] * 16, t_en=2e-6)
     with pytest.raises(oscmeas.MeasureError):
         oscmeas.measure_osc(lower(table))
     table, _ = clock([nominal] * 55, t_en=2e-6, dead12=-10e-9)

@@ -532,9 +532,9 @@ gives 132.285 kHz, 26.0206 ns, 6.10773 uA and 3746.23 ns as the 58-period run di
 
 | bench | periods a run, before | after | CPU-s a period | timepoints a period | CPU-min in a sign-off, before | after (estimate) |
 |---|---|---|---|---|---|---|
-| osc (17 runs) | 58 | 31 | 10.8 | 1,940 | 206 | 111 |
+| osc (17 runs) | 58 | 31, then 21 (attempt 3) | 10.8 | 1,940 | 206 | 111, then 76 |
 | psens (3 runs) | 108 | 87 | 8.9 | 1,790 | 51 | 41 |
-| drift (3 temperatures) | 3 x 45 | 3 x 31 | | | 21 | 15 |
+| drift (3 temperatures) | 3 x 45 | 3 x 31, then 3 x 21 | | | 21 | 15, then 10 |
 | startup (6 runs, and 6 more in the cs_ci_swap fault) | 84 | 84 | 10.0 | 1,980 | 80 + 80 | 80 + 80 |
 | powerup (3 runs) | 20 us + 24 | unchanged | | | 8 | 8 |
 
@@ -650,15 +650,42 @@ is 60 minutes because their runs then share the cores. .ci/run prints the measur
 - Next: none planned for this entry. A fault entry on settle_half would catch it, but it reruns the
   84-period startup bench at every corner, which the CI budget cannot carry.
 
-### Simulation cost (attempts 1 and 2 of 3)
+### Simulation cost (attempts 1 to 3 of 3)
 - Attempt 1: settle windows sized from the settle row, which took osc from 58 to 31 periods a run and
   psens from 108 to 87 (section "Simulation cost" above).
 - Attempt 2: a leaner latch with fewer edges at each flip (F12). It cut a fifth of each period's cost
   but moved psens at ss_cold from 0.52 to 0.74 %/V, so it was not taken.
 - Where it stands: a period costs 10 to 11 CPU-s on the extracted core against the 5 CPU-s that a
   2-core machine needs. The sign-off run's measured CPU is in the closing figures below.
-- Next: find which of the rewrite's three changes moved psens, keep the others; give the comparator's
-  second stage more current so its edge into the latch is one stage shorter (F6's remaining site).
+- Attempt 3 (2026-12-22): osc and drift settle 12 periods and measure 5, in runs of 21 nominal
+  periods in place of 31. On the extracted core (`signoff sim signoff/simrel.toml osc --corner
+  tt,ss_cold,ff_hot --at code=110,254 --samples 0 --out build/osccheck`, commit 0b3d72d, 31-period
+  runs), the frequency over periods 13 to 18 is within 3.2 ppm of the one over periods 17 to 27 at every
+  corner and code (ss_cold, code 254, the slowest: -3.2 ppm; 4 settle periods would read -880 ppm,
+  8 -50 ppm, 10 -13 ppm). The same runs cut at 21 periods give every osc figure within the digits
+  signoff prints: freq_err_pct -0.767463 against -0.76744 % at tt, code 110, nonoverlap 26.7986
+  against 26.798 ns, and idd_ua and pulse_min_ns unchanged. That takes 10 of 31 periods from 17 osc runs
+  and from drift's three, about 200 periods or 35 CPU-minutes. The model bench adds about 26
+  (its nine 11.5-period transistor runs, model_core and model_codes), so the sum stays near 370.
+- Where the time goes, measured for attempt 3 (osc at tt, code 182, extracted core, 4 periods with
+  `rusage all`, 42 CPU-s): 7,496 accepted and 3,015 rejected timepoints, 3.1 Newton iterations each,
+  and 90% of the time in loading the devices (about 4 us a device evaluation, 276 PSP transistors). By
+  the time from the last phase edge, a flip takes about 100 points in the 20 ns before it (the latch's
+  input cmpi, its detector cmpb and the write stack), 140 in the 30 ns after (dead time, sel and the
+  resets), 260 from 30 to 100 ns (the comparator's recovery from the 0.6 V ramp step and the latch's
+  starved input inverter following it: cmpb, cmpi, cmp) and 220 from 0.3 to 1 us (the window timer's
+  slow detector chain rd, rdy, tr, and the held net). A ramp costs only about 100 points, at the 40 ns
+  step limit. (Ranked by each point's largest slope change against its tolerance, in a 1.6-period run
+  saving every node.)
+- Analysis: the 200 core-minute budget needs about 5 CPU-s a period. The runs whose length the rows
+  fix (startup's six of 84 periods for the settle row's 80-period window, the cs_ci_swap fault's rerun
+  of them, psens' three of 87) are about 1,270 of the sign-off's about 1,880 periods; at 10 CPU-s a
+  period they alone take 212 core-minutes, so no window choice closes it: the latch's deliberately slow
+  edges (starved inverters into long-L detectors, written so that a fast comparator edge never meets
+  the state latch, F6) are where the timepoints go. It stays listed as unmet (ci-time), with the
+  measured CPU sum of the sign-off run as its figure.
+- Next: regenerative detectors (a small positive feedback on cmpb, rd and xd) so that each slow node
+  crosses its detector in one snap, then check psens at ss_cold, which F12's leaner latch moved.
 
 ### Threshold ripple (attempt 1 of 3)
 - Budget: vth within 1 mV over a settled period. Measured in a scratch whole-circuit run at tt, code
