@@ -37,6 +37,11 @@ Vrstb rstbs 0 0
 Rrstb rstbs rstb 1k
 Xc    vdd vss idac vref ibc ibo sel selb rsta rstb s1 s2 pre cmp simrel_core
 Ccmp  cmp 0 20f
+* a defined start: the preset holds vth and the summing node at vref, CB charges from the 0.61 V source,
+* the held net is reset. With the tight tolerances below, the operating point at ss_cold on the
+* extracted core otherwise fails gmin and source stepping and converges only by ngspice's transient
+* fallback; these guesses change no node's solution (vth 0.599955 V either way).
+.nodeset v(xc.vth)=0.6 v(xc.sum)=0.6 v(xc.held)=0 v(idac)=0.61 v(xc.ramp)=0.61
 
 .options reltol=1e-6 vntol=1e-8 abstol=1e-15 chgtol=1e-17
 .save v(xc.vth) v(xc.held) v(vref) v(xc.sum)

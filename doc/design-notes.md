@@ -358,6 +358,23 @@ caps, kT/C_T at each ramp's start.
   not lumped; the bench and the extraction are outside the layout script. Until then the extracted
   ss_cold jitter figure is missing, not met.
 
+### F22. sci_update's operating point needed ngspice's transient fallback at ss_cold
+- Seen: on the extracted core at ss_cold, sci_update's operating point failed dynamic and true gmin
+  stepping and source stepping and converged only by the transient fallback (a note in the sign-off
+  runs), even with CA in reset at t = 0. The bench's own tolerances are tight (reltol 1e-6, vntol
+  1e-8, abstol 1e-15), so that its ratios resolve the update.
+- Fix: a .nodeset in benches/sci_update.sp for the nodes that the start defines: vth and the summing
+  node at vref (the preset holds them there), the held net at 0 V (CA in reset), idac and the ramp at
+  the 0.61 V source. With it dynamic gmin stepping completes at all three corners (`signoff sim
+  signoff/simrel.toml sci_update --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-22, extracted core).
+  In an operating point of the same deck at ss_cold, vth is 0.599955 V with the guesses and with the
+  fallback.
+- What it moved: ratio at ss_cold is 1.0122 (the fallback's runs gave at most 0.99572 over the
+  corners), tt gives 0.98484 and ff_hot 0.76788, the row's worst as before; r1_update_sign_low gives
+  0.95937 to 1.0856.
+  The fallback's transient op leaves the integrator's slow nodes near, not at, their DC values, which
+  moved the first update's figure at ss_cold.
+
 ## Leakage and the usable code range
 
 The leak bench holds the core at DC at each corner and prints what leaves the ramp node (CA with its
