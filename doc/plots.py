@@ -134,7 +134,8 @@ def supply_temp_plot(run_folder, out, label):
     right.plot(temps, [need(found, f"f_{t}c_khz", "drift at tt") for t in temps], "o-")
     right.set_xlabel("temperature (C)")
     right.set_ylabel("f at code 182, tt (kHz)")
-    fig.suptitle(f"SIMREL frequency against supply and temperature, extracted core ({label})", fontsize=9)
+    fig.suptitle(f"SIMREL frequency against supply (each corner's psens window) and temperature,\n"
+                 f"extracted core ({label})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

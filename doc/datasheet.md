@@ -35,8 +35,10 @@ model/params/CORNER.svh). The run that made a figure is named beside it.
 ## Results
 
 Every row of the specification at every corner is in the README's results table, from the sign-off run
-of commit 27f351e (`bash .ci/run` on a fresh clone, 2026-12-22). The whole-circuit figures below come
-from the same run, with the core extracted; block figures name their bench.
+of commit 4baa456 (`bash .ci/run` on a fresh clone, 2026-12-22). The whole-circuit figures below come
+from the same run, with the core extracted; block figures name their bench. The osc figures there use
+12 settling periods and 5 measured (31 and 10 before); they agree with the earlier run of 27f351e to
+the digits given here.
 
 | Code | Corner | f | Error against N x 0.52 kHz | Dead time | Supply current |
 |---|---|---|---|---|---|
@@ -62,7 +64,7 @@ DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which 
 | DAC supply slope, 2 G included | 0.060 %/V | 0.062 %/V | 0.072 %/V | dac_dc |
 | comparator delay at code 254's slope | 114 ns | 111 ns | 121 ns | cmp_step |
 | OTA DC gain, phase margin | 59.7 dB, 83 deg | 58.5 dB, 80 deg | 56.9 dB, 83 deg | ota_loop |
-| update moved in a 1 us window | 0.96 | 0.89 | 0.91 | sci_update |
+| update moved in a 1 us window | 0.96 | 0.90 | 0.91 | sci_update |
 | update window T_s, dead time | 869 ns, 26.1 ns | | | latch_seq |
 
 ## The real-number model
@@ -86,8 +88,8 @@ DAC and the latch at that corner (benches/model.py, doc/design-notes.md "The rea
 | ff_hot | 8.96 pF | 8.2 mV | 0.44 | 158 ns | 34 ns | 1.541 uA | 1.81 nA |
 
 Model against transistors, the same whole periods of phi2 (four after the first rising edge, then the
-mean of four), model bench (`signoff sim signoff/simrel.toml model --corner tt,ss_cold,ff_hot`,
-2026-12-22; transistors: extracted core):
+mean of four), model bench of the sign-off run named under Results (the same figures as `signoff sim
+signoff/simrel.toml model --corner tt,ss_cold,ff_hot`, 2026-12-22; transistors: extracted core):
 
 | Corner | code 110, model / transistors | code 182 | code 254 | worst error (model_match, limit 1%) |
 |---|---|---|---|---|

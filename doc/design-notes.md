@@ -369,11 +369,22 @@ caps, kT/C_T at each ramp's start.
   signoff/simrel.toml sci_update --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-22, extracted core).
   In an operating point of the same deck at ss_cold, vth is 0.599955 V with the guesses and with the
   fallback.
-- What it moved: ratio at ss_cold is 1.0122 (the fallback's runs gave at most 0.99572 over the
-  corners), tt gives 0.98484 and ff_hot 0.76788, the row's worst as before; r1_update_sign_low gives
-  0.95937 to 1.0856.
+- What it moved: at ss_cold, ratio 0.99572 -> 1.0122 and ratio2 0.97359 -> 0.95937 (the sign-off
+  run of commit 8ecd4f5 against the run above); at tt and ff_hot both are the same to every printed
+  digit (0.98484 and 0.98031, 0.76788 and 1.0856).
   The fallback's transient op leaves the integrator's slow nodes near, not at, their DC values, which
   moved the first update's figure at ss_cold.
+
+### F23. Two layout builds at once broke each other
+- Seen: in the sign-off run of commit 4baa456 (`bash .ci/run`, fresh clone, 2026-12-22) the fault
+  cs_ci_swap_update gave no figure: its build, `make layout` in a patched copy, stopped in the kit's
+  PCell library with FileNotFoundError for /tmp/via_stack_code_pre.py. The run of 8ecd4f5 before it
+  had built the same two fault copies without the error.
+- Cause: the library writes each preprocessed PCell module under one fixed name in the temporary
+  folder and removes it after the import. signoff builds the two fault copies of the core in
+  parallel, and one build removed the other's file.
+- Fix: layout/simrel_core.py imports the library with a private temporary folder of its own. Four
+  builds started at once all complete, and the GDS is the same layout as before (KLayout's LayoutDiff).
 
 ## Leakage and the usable code range
 
