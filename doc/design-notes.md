@@ -684,15 +684,18 @@ is 60 minutes because their runs then share the cores. .ci/run prints the measur
 - Attempt 2: a leaner latch with fewer edges at each flip (F12). It cut a fifth of each period's cost
   but moved psens at ss_cold from 0.52 to 0.74 %/V, so it was not taken.
 - Where it stands: a period costs 10 to 11 CPU-s on the extracted core against the 5 CPU-s that a
-  2-core machine needs. The sign-off run's measured CPU is in the closing figures below.
+  2-core machine needs. Measured by .ci/run (CPU of all its child processes) on fresh clones on
+  2026-12-22: 431.2 core-minutes at 8ecd4f5 (other runs shared the machine, which inflates it),
+  410.2 at 4baa456 and CI3CPU at 77c3c77 (the model benches included).
 - Attempt 3 (2026-12-22): osc and drift settle 12 periods and measure 5, in runs of 21 nominal
   periods in place of 31. On the extracted core (`signoff sim signoff/simrel.toml osc --corner
   tt,ss_cold,ff_hot --at code=110,254 --samples 0 --out build/osccheck`, commit 0b3d72d, 31-period
   runs), the frequency over periods 13 to 18 is within 3.2 ppm of the one over periods 17 to 27 at every
   corner and code (ss_cold, code 254, the slowest: -3.2 ppm; 4 settle periods would read -880 ppm,
-  8 -50 ppm, 10 -13 ppm). The same runs cut at 21 periods give every osc figure within the digits
-  signoff prints: freq_err_pct -0.767463 against -0.76744 % at tt, code 110, nonoverlap 26.7986
-  against 26.798 ns, and idd_ua and pulse_min_ns unchanged. That takes 10 of 31 periods from 17 osc runs
+  8 -50 ppm, 10 -13 ppm). The same runs cut at 21 periods move the osc figures as little: freq_err_pct
+  -0.767463 against -0.767444 % at tt, code 110, and -7.78878 against -7.78849 % at ss_cold, code
+  254 (3 ppm of frequency), nonoverlap 26.7986 against 26.7981 ns, idd_ua and pulse_min_ns the same
+  to the six digits printed. That takes 10 of 31 periods from 17 osc runs
   and from drift's three, about 200 periods or 35 CPU-minutes. The model bench adds about 26
   (its nine 11.5-period transistor runs, model_core and model_codes), so the sum stays near 370.
 - Where the time goes, measured for attempt 3 (osc at tt, code 182, extracted core, 4 periods with
