@@ -35,7 +35,7 @@ model/params/CORNER.svh). The run that made a figure is named beside it.
 ## Results
 
 Every row of the specification at every corner is in the README's results table, from the sign-off run
-of commit 4baa456 (`bash .ci/run` on a fresh clone, 2026-12-22). The whole-circuit figures below come
+of commit 77c3c77 (`bash .ci/run` on a fresh clone, 2026-12-22). The whole-circuit figures below come
 from the same run, with the core extracted; block figures name their bench. The osc figures there use
 12 settling periods and 5 measured (31 and 10 before); they agree with the earlier run of 27f351e to
 the digits given here.

@@ -686,7 +686,7 @@ is 60 minutes because their runs then share the cores. .ci/run prints the measur
 - Where it stands: a period costs 10 to 11 CPU-s on the extracted core against the 5 CPU-s that a
   2-core machine needs. Measured by .ci/run (CPU of all its child processes) on fresh clones on
   2026-12-22: 431.2 core-minutes at 8ecd4f5 (other runs shared the machine, which inflates it),
-  and 410.2 at 4baa456 (the model benches included).
+  410.2 at 4baa456 and 432.8 at 77c3c77 (the model benches included).
 - Attempt 3 (2026-12-22): osc and drift settle 12 periods and measure 5, in runs of 21 nominal
   periods in place of 31. On the extracted core (`signoff sim signoff/simrel.toml osc --corner
   tt,ss_cold,ff_hot --at code=110,254 --samples 0 --out build/osccheck`, commit 0b3d72d, 31-period
