@@ -4,7 +4,7 @@
 Each bench writes its waveforms with ngspice's wrdata (wr_singlescale, wr_vecnames) into the run
 folder; this script reads them and prints figures as `name = value`, which signoff judges.
 
-    python3 benches/oscmeas.py MODE [RUN_DIR]       MODE: osc, startup, psens, drift, powerup
+    python3 benches/oscmeas.py MODE [RUN_DIR]       MODE: osc, startup, psens, drift, powerup, codestep
 
 RUN_DIR defaults to $SIGNOFF_DIR. Any missing file, column or edge, or a line that does not parse,
 ends the script with a message and exit status 1: a figure that can't be measured is never printed.
@@ -21,6 +21,10 @@ Definitions (all edges at half of the supply, linear interpolation between the s
 - first_edge_periods: en rising to the first rising edge of phi2, in nominal periods 1/(N 0.52 kHz).
 - settle_periods: from en to the end of the last period more than 1% from the final period (the mean
   of the last 10), in nominal periods; 0 when none is.
+- codestep: the code steps from 127 to 128 while running; the step is b0 falling, and skew_ns is b7
+  rising after it. f_before_khz is over the last 3 whole periods before the step, f_after1_khz to
+  f_after6_khz the first six whole periods that start after it, and step_settle_periods counts whole
+  periods from the step to the end of the last one more than 1% from 128 x 0.52 kHz.
 """
 import math
 import os
@@ -357,9 +361,49 @@ def measure_powerup(table, tail_periods=10):
     }
 
 
+def measure_codestep(table, before=3, after=6, code_after=128):
+    """A code step while running: phase pulses and dead times across it, and the periods around it."""
+    vdd = supply_level(table)
+    time = time_of(table)
+    t_en = enable_time(table, vdd)
+    low_bits = crossings(time, column(table, "v(b0)"), vdd / 2, False)
+    high_bit = crossings(time, column(table, "v(b7)"), vdd / 2, True)
+    if len(low_bits) != 1 or len(high_bit) != 1:
+        raise MeasureError("b0 must fall once and b7 rise once")
+    t_step = low_bits[0]
+    edges = phase_edges(table, "v(phi2)", vdd, True, t_en)
+    ahead = [t for t in edges if t < t_step]
+    later = [t for t in edges if t > t_step]
+    if len(ahead) < before + 1 or len(later) < after + 1:
+        raise MeasureError(f"{len(ahead)} phi2 edges before the step and {len(later)} after; "
+                           f"{before + 1} and {after + 1} needed")
+    both = overlap_check(table, vdd, t_en, time[-1])
+    if both is not None:
+        raise MeasureError(f"phi1 and phi2 both high at {both:.9g} s")
+    widths = pulses(table, "v(phi1)", vdd, t_en) + pulses(table, "v(phi2)", vdd, t_en)
+    if not widths:
+        raise MeasureError("no complete phase pulse")
+    result = {
+        "skew_ns": (high_bit[0] - t_step) * 1e9,
+        "pulse_min_ns": min(widths) * 1e9,
+        "nonoverlap_ns": min(dead_times(table, vdd, t_step, later[after])) * 1e9,
+        "f_before_khz": before / (ahead[-1] - ahead[-1 - before]) / 1e3,
+    }
+    nominal = code_after * F_LSB_HZ
+    settle = 0
+    for index in range(after):
+        freq = 1 / (later[index + 1] - later[index])
+        result[f"f_after{index + 1}_khz"] = freq / 1e3
+        if abs(freq / nominal - 1) > 0.01:
+            settle = index + 1
+    result["step_settle_periods"] = float(settle)
+    return result
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("osc", "startup", "psens", "drift", "powerup"):
-        print("usage: oscmeas.py osc|startup|psens|drift|powerup [RUN_DIR]", file=sys.stderr)
+    modes = ("osc", "startup", "psens", "drift", "powerup", "codestep")
+    if len(argv) < 2 or argv[1] not in modes:
+        print("usage: oscmeas.py " + "|".join(modes) + " [RUN_DIR]", file=sys.stderr)
         return 2
     mode = argv[1]
     run_dir = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "")
@@ -373,7 +417,7 @@ def main(argv):
         else:
             table = read_table(os.path.join(run_dir, f"{mode}.dat"))
             figures = {"osc": measure_osc, "startup": measure_startup, "psens": measure_psens,
-                       "powerup": measure_powerup}[mode](table)
+                       "powerup": measure_powerup, "codestep": measure_codestep}[mode](table)
     except MeasureError as err:
         print(f"oscmeas {mode}: {err}", file=sys.stderr)
         return 1

@@ -114,7 +114,8 @@ def code_plot(run_folder, out, label):
     low.set_xlabel("code N")
     low.set_ylabel("against N x 0.52 kHz (%)")
     low.set_ylim(-15, 15)
-    top.set_title(f"SIMREL frequency against code: model and transistors (extracted core) ({label})", fontsize=9)
+    # two lines: a run label of a commit and a date does not fit beside the title at this width
+    top.set_title(f"SIMREL frequency against code: model and transistors\n({label})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

@@ -325,3 +325,69 @@ def test_vth_span_over_the_last_period():
     end = 2e-6 + 90 * nominal
     table, _ = halves_clock(halves, vth=lambda t: 0.6 - 0.004 * (t > end - nominal))
     assert oscmeas.measure_startup(lower(table))["vth_span_mv"] == pytest.approx(4.0, rel=1e-6)
+
+
+def step_table(after_rel, skew=10e-9, step_in=10):
+    """A clock at code 127 whose periods after the step are after_rel x the code-128 nominal, with b0
+    falling 0.3 of the way into period `step_in` and b7 rising `skew` later."""
+    t127, t128 = 1 / (127 * 520.0), 1 / (128 * 520.0)
+    periods = [t127] * (step_in + 1) + [t128 * r for r in after_rel]
+    table, edges = clock(periods, t_en=2e-6, code=127)
+    t_step = edges[step_in] + 0.3 * t127
+    times = table["time"]
+
+    def pin(rise_at, rising):
+        low, high = (0.0, VDD) if rising else (VDD, 0.0)
+        return [low if t <= rise_at - 0.5e-9 else (high if t >= rise_at + 0.5e-9 else VDD / 2)
+                for t in times]
+
+    # the grid already has points 1 ns apart at the phase edges; add the pins' own corners
+    for corner in (t_step - 0.5e-9, t_step + 0.5e-9, t_step + skew - 0.5e-9, t_step + skew + 0.5e-9):
+        index = next(i for i, t in enumerate(times) if t > corner)
+        for name in table:
+            if name == "time":
+                continue
+            a, b = table[name][index - 1], table[name][index]
+            ta, tb = times[index - 1], times[index]
+            table[name].insert(index, a + (b - a) * (corner - ta) / (tb - ta))
+        times.insert(index, corner)
+    table["v(b0)"] = pin(t_step, False)
+    table["v(b7)"] = pin(t_step + skew, True)
+    return table, edges, t_step
+
+
+def test_codestep_periods_skew_and_settling():
+    t127, t128 = 1 / (127 * 520.0), 1 / (128 * 520.0)
+    table, edges, _ = step_table([1.03, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0])
+    figures = oscmeas.measure_codestep(lower(table))
+    assert figures["skew_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["f_before_khz"] == pytest.approx(1 / t127 / 1e3, rel=1e-6)
+    # the first whole period after the step is the one that starts at the first phi2 edge after it
+    assert figures["f_after1_khz"] == pytest.approx(1 / (1.03 * t128) / 1e3, rel=1e-6)
+    assert figures["f_after2_khz"] == pytest.approx(1 / t128 / 1e3, rel=1e-6)
+    assert figures["step_settle_periods"] == 1.0
+    assert figures["nonoverlap_ns"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_codestep_settling_takes_the_last_period_off_in_either_order():
+    late = step_table([1.0, 1.0, 0.98, 1.0, 1.0, 1.0, 1.0])[0]
+    early = step_table([0.98, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0])[0]
+    assert oscmeas.measure_codestep(lower(late))["step_settle_periods"] == 3.0
+    assert oscmeas.measure_codestep(lower(early))["step_settle_periods"] == 1.0
+
+
+def test_codestep_fails_without_b7_or_enough_periods(tmp_path):
+    table = step_table([1.0] * 7)[0]
+    broken = dict(table)
+    del broken["v(b7)"]
+    with pytest.raises(oscmeas.MeasureError):
+        oscmeas.measure_codestep(lower(broken))
+    flat = dict(table)
+    flat["v(b7)"] = [0.0] * len(table["time"])
+    with pytest.raises(oscmeas.MeasureError):
+        oscmeas.measure_codestep(lower(flat))
+    short = step_table([1.0] * 3)[0]
+    with pytest.raises(oscmeas.MeasureError):
+        oscmeas.measure_codestep(lower(short))
+    write(table, tmp_path / "codestep.dat")
+    assert run_script("codestep", tmp_path).returncode == 0
