@@ -8,7 +8,7 @@ GDS     := build/gds/simrel_core.gds
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typ sweep sweep-spice corners mc crossings plots test signoff layout pex model-check model-params clean
+.PHONY: all typ sweep sweep-spice corners mc crossings heldout plots test signoff layout pex model-check model-params clean
 
 all: test
 
@@ -59,6 +59,11 @@ mc: $(GDS)
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
 crossings: $(GDS)
 	$(SIGNOFF) sim benches/crossings.toml dac_dc cmp_step sci_update ota_loop latch_seq leak --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# Held-out whole-circuit cases at typical that no row judges: code 0 for 1 ms, and the code stepping
+# from 127 to 128 with b7 10 ns late (not in CI).
+heldout: $(GDS)
+	$(SIGNOFF) sim benches/heldout.toml code0 codestep --corner tt --samples 0 -j $(JOBS) --out build/heldout
 
 # The datasheet's start-up plot from the waveforms of the last sign-off run (make signoff first).
 plots:
