@@ -109,7 +109,7 @@ set w_s1 = $&tmp
 * one update of ts1 on the second core
 tran 2n 18u 0 10n
 meas tran gvth0 find v(xg.vth) at=5u
-meas tran gheld find v(xg.held) at=5u
+meas tran gheld find v(xg.cb) at=5u
 meas tran gvth1 find v(xg.vth) at=17.9u
 if (gvth0 < 0.2) | (gvth1 < 0.2) | (gheld < 0.5)
   echo "transfer run: no G_eff, so no jitter figure"

@@ -21,8 +21,8 @@ Figures:
   largest size (with its sign); f_model_N_khz and f_spice_N_khz, err_N_pct for each code.
 - codes: model_step_min and model_step_max, the smallest and largest step f(N + 1) - f(N) for N from
   110 to 253 in units of the nominal step 0.52 kHz; model_codes.csv (code, f_hz) for every code.
-Both print the parameters too. A simulation that fails, a missing figure or an edge that isn't there
-ends the bench with exit status 1 and no figure.
+Both print v_os_mv (V_OS in mV) and the parameters. A simulation that fails, a missing figure or an edge
+that isn't there ends the bench with exit status 1 and no figure.
 """
 import os
 import subprocess
@@ -187,6 +187,7 @@ def main(argv):
         found, svh = block_runs(env)
         lines = [f"param_{name.lower()} = {found[name]:.6g}" for name in params.ORDER]
         lines.append(f"ct_spread_pct = {found['ct_spread_pct']:.4g}")
+        lines.append(f"v_os_mv = {found['V_OS'] * 1e3:.4g}")
         if argv[1] == "codes":
             freqs = model_frequencies(svh, env["SIGNOFF_DIR"], 1, 255)
             with open(os.path.join(env["SIGNOFF_DIR"], "model_codes.csv"), "w") as handle:

@@ -5,8 +5,7 @@ SIMREL model_core: simrel_core and simrel_latch with the loop opened at the latc
 * not the core's comparator but a comparator on the ramp against vref + da while CA charges and vref + db
 * while CB charges, so the held peaks alternate between two known levels and each update of vth can be
 * read against its peak. The core's own comparator still sees the ramp and vth (its delay is measured
-* from its output) and kicks vth as in the loop; the ramp net steps 0.6 V at each flip and the held net
-* starts each half from 0 V, as in the loop.
+* from its output) and kicks vth as in the loop; the ramp net steps 0.6 V at each flip, as in the loop.
 
 Vsup  vdd 0 {vdd}
 * reference and biases as the top level has them (vref through 2 k into 2 pF; the DAC's bias legs)
@@ -45,13 +44,13 @@ XL2e 0 phi2 0 0 sg13_lv_nmos w=0.90u l=0.13u
 XR1 phi1 0 cparasitic c=20f
 XR2 phi2 0 cparasitic c=20f
 
-.save v(en) v(xc.ramp) v(xc.vth) v(xc.held) v(sel) v(s1) v(cmpc) v(cmpx) v(phi1) v(phi2)
+.save v(en) v(xc.ramp) v(xc.vth) v(xc.p) v(sel) v(s1) v(cmpc) v(cmpx) v(phi1) v(phi2)
 .tran 10n {tstop} 0 40n
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata model_core.dat v(en) v(xc.ramp) v(xc.vth) v(xc.held) v(sel) v(s1) v(cmpc) v(cmpx) v(phi1) v(phi2)
+wrdata model_core.dat v(en) v(xc.ramp) v(xc.vth) v(xc.p) v(sel) v(s1) v(cmpc) v(cmpx) v(phi1) v(phi2)
 .endc
 .end

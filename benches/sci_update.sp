@@ -1,4 +1,4 @@
-simrel sci_update: integrator updates inside simrel_core, sign and size, with settling
+simrel sci_update: integrator updates inside simrel_core, sign and size, with settling; CB is loaded from a source, so no ramp step and no charge shared at a flip
 * CB is loaded through the idac port while sel is low, then held; CA follows the same source whenever sel
 * is high, so the comparator's input never steps by 0.6 V here. doc/design-notes.md lists the sequence
 * and the figures. The tight tolerances below move no figure by more than 0.1% when made ten times tighter.
@@ -38,13 +38,13 @@ Rrstb rstbs rstb 1k
 Xc    vdd vss idac vref ibc ibo sel selb rsta rstb s1 s2 pre cmp simrel_core
 Ccmp  cmp 0 20f
 * a defined start: the preset holds vth and the summing node at vref, CB charges from the 0.61 V source,
-* the held net is reset. With the tight tolerances below, the operating point at ss_cold on the
+* s2 holds P at vref. With the tight tolerances below, the operating point at ss_cold on the
 * extracted core otherwise fails gmin and source stepping and converges only by ngspice's transient
 * fallback; these guesses change no node's solution (vth 0.599955 V either way).
-.nodeset v(xc.vth)=0.6 v(xc.sum)=0.6 v(xc.held)=0 v(idac)=0.61 v(xc.ramp)=0.61
+.nodeset v(xc.vth)=0.6 v(xc.sum)=0.6 v(xc.p)=0.6 v(xc.cb)=0.61 v(idac)=0.61 v(xc.ramp)=0.61
 
 .options reltol=1e-6 vntol=1e-8 abstol=1e-15 chgtol=1e-17
-.save v(xc.vth) v(xc.held) v(vref) v(xc.sum)
+.save v(xc.vth) v(xc.cb) v(vref) v(xc.sum)
 .control
 tran 2n 68u 0 5n
 * every measured value starts at -99 (no node here goes below -1 V), so a failed measure is seen and
@@ -72,7 +72,7 @@ let g_expected = cs_a/ci_a*ch_a/(ch_a + cs_a)
 print g_expected
 * update 1
 meas tran vth0 find v(xc.vth) at=7.99u
-meas tran dh find v(xc.held) at=7.99u
+meas tran dh find v(xc.cb) at=7.99u
 meas tran vr find v(vref) at=7.99u
 meas tran vth_s1end find v(xc.vth) at=23.04u
 meas tran vth1 find v(xc.vth) at=30.99u
@@ -108,7 +108,7 @@ else
 end
 * update 2
 meas tran vth20 find v(xc.vth) at=30.99u
-meas tran dh2 find v(xc.held) at=30.99u
+meas tran dh2 find v(xc.cb) at=30.99u
 meas tran vr2 find v(vref) at=30.99u
 meas tran vth21 find v(xc.vth) at=53.99u
 let ok2 = (vth20 gt -9) & (dh2 gt -9) & (vr2 gt -9) & (vth21 gt -9)
@@ -133,7 +133,7 @@ if ok1 & ok2
 end
 * update 3: held = vref + 10 mV, s1 for 1 us (the latch's T_s): the share of the full update
 meas tran vth30 find v(xc.vth) at=53.99u
-meas tran dh3 find v(xc.held) at=53.99u
+meas tran dh3 find v(xc.cb) at=53.99u
 meas tran vr3 find v(vref) at=53.99u
 meas tran vth31 find v(xc.vth) at=67.9u
 let ok3 = (vth30 gt -9) & (dh3 gt -9) & (vr3 gt -9) & (vth31 gt -9)

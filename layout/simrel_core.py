@@ -34,6 +34,9 @@ CN_UNITS = 2
 TCAP_STEER = (1.0, 0.2)
 TCAP_RESET = (1.0, 0.13)
 TCAP_SELECT = (0.3, 0.13)
+TCAP_UPDATE = (1.0, 0.13)
+TCAP_INV_N = (1.0, 0.13)
+TCAP_INV_P = (0.3, 0.13)
 CMP_BIAS = (1.0, 2.0)
 CMP_PAIR = (4.0, 0.5)
 CMP_MIRROR = (1.0, 1.0)
@@ -66,17 +69,18 @@ TEXT = {METAL3: (30, 25), METAL4: (50, 25)}
 PIN = {METAL3: (30, 2), METAL4: (50, 2)}
 
 PORTS = ["vdd", "vss", "idac", "vref", "ibc", "ibo", "sel", "selb", "rsta", "rstb", "s1", "s2", "pre", "cmp"]
-PROBED = ["vth", "held", "sum", "ramp", "p", "q"]
+PROBED = ["vth", "sum", "ramp", "p", "q", "ca", "cb"]
 
 # channel tracks, from the top (next to the upper device row) down; "vss*" and "vdd*" are shield
 # tracks. The quiet analog nets sit next to the upper row, each between shields, and the switch
 # clocks at the bottom, so a clock stub only crosses them.
-TRACKS = ["vref", "q", "vss*", "p", "vss*", "sum", "vss*", "held", "vss*", "ramp", "vss*",
+TRACKS = ["ha", "vss*", "hb", "vss*", "vref", "q", "vss*", "p", "vss*", "sum", "vss*", "ramp", "vss*",
           "ca", "vss*", "cb", "vss*", "vth", "vss*", "idac", "vss*", "ibc", "ibo", "vss",
           "cmp_tail", "cmp_d1", "cmp_o1", "vss*", "ota_tail", "vss*", "ota_m1", "vss*", "ota_m2",
           "vss*", "ota_x", "vdd*", "ota_m3", "vdd*", "ota_m4", "vdd",
-          "cmp_o2", "cmp", "sel", "selb", "rsta", "rstb", "s1", "sci_s1b", "s2", "sci_s2b", "pre", "sci_preb"]
-CLOCKS = ["s1", "s2", "pre", "sci_s1b", "sci_s2b", "sci_preb"]
+          "cmp_o2", "cmp", "tcap_selbn", "sel", "selb", "rsta", "rstb", "s1", "s1b", "s2", "sci_s2b", "pre",
+          "sci_preb"]
+CLOCKS = ["s1", "s2", "pre", "s1b", "sci_s2b", "sci_preb"]
 SHIELD_RISER_X = {"vss": 0.25, "vdd": 0.95}
 TRACK_PITCH = 0.6
 TRACK_W = 0.3
@@ -115,11 +119,20 @@ def dummy(name, kind, size):
 
 
 def matched(kind, size, a, b, names, size_b=None):
-    # a pair side by side between end dummies. Not split into ABBA halves: in the kit's model two
-    # halves differ from the whole device (a 10/2 um cascode as two 5/2 um halves costs the OTA 2 dB)
+    # a pair side by side between end dummies. Not split into halves: in the kit's model two halves
+    # differ from the whole device (a 10/2 um cascode as two 5/2 um halves costs the OTA 2 dB)
     size_b = size_b or size
     return [dummy(names[0] + "_dl", kind, size), Device(names[0], kind, size, *a),
             Device(names[1], kind, size_b, *b), dummy(names[0] + "_dr", kind, size_b)]
+
+
+def abba(kind, size, a, b, names):
+    # a pair as two halves each, A B B A between end dummies, so a linear gradient cancels. The
+    # schematic has the halves too, because the kit's model does not scale a split device exactly (F9)
+    half = (size[0] / 2, size[1])
+    return [dummy(names[0] + "_dl", kind, half), Device(names[0] + "a", kind, half, *a),
+            Device(names[1] + "a", kind, half, *b), Device(names[1] + "b", kind, half, *b),
+            Device(names[0] + "b", kind, half, *a), dummy(names[0] + "_dr", kind, half)]
 
 
 # --- netlist as drawn (nets of the children prefixed by the child's name) ---
@@ -130,8 +143,8 @@ def ota_devices():
                     OTA_TAIL)
             + matched("n", OTA_PAIR_CASCODE, ("ota_x", "vref", "ota_m1"), ("vth", "sum", "ota_m2"),
                       ("ota_m1c", "ota_m2c"))
-            + matched("n", OTA_PAIR, ("ota_m1", "vref", "ota_tail"), ("ota_m2", "sum", "ota_tail"),
-                      ("ota_m1", "ota_m2")))
+            + abba("n", OTA_PAIR, ("ota_m1", "vref", "ota_tail"), ("ota_m2", "sum", "ota_tail"),
+                   ("ota_m1", "ota_m2")))
     pmos = (matched("p", OTA_MIRROR, ("ota_m3", "ota_x", "vdd"), ("ota_m4", "ota_x", "vdd"), ("ota_m3", "ota_m4"))
             + matched("p", OTA_MIRROR_CASCODE, ("ota_x", "ota_x", "ota_m3"), ("vth", "ota_x", "ota_m4"),
                       ("ota_m3c", "ota_m4c")))
@@ -159,45 +172,50 @@ def cmp_devices():
 def tcap_devices():
     nmos = [Device("tcap_san", "n", TCAP_STEER, "idac", "sel", "ca"),
             Device("tcap_man", "n", TCAP_SELECT, "ca", "sel", "ramp"),
-            Device("tcap_han", "n", TCAP_SELECT, "ca", "selb", "held"),
-            Device("tcap_hbn", "n", TCAP_SELECT, "cb", "sel", "held"),
-            Device("tcap_mbn", "n", TCAP_SELECT, "cb", "selb", "ramp"),
-            Device("tcap_sbn", "n", TCAP_STEER, "idac", "selb", "cb")]
+            Device("tcap_han", "n", TCAP_SELECT, "ha", "tcap_selbn", "p"),
+            Device("tcap_hbn", "n", TCAP_SELECT, "hb", "sel", "p"),
+            Device("tcap_mbn", "n", TCAP_SELECT, "cb", "tcap_selbn", "ramp"),
+            Device("tcap_sbn", "n", TCAP_STEER, "idac", "tcap_selbn", "cb")]
     resets = [Device("tcap_ra", "n", TCAP_RESET, "ca", "rsta", "vss"),
               Device("tcap_rb", "n", TCAP_RESET, "cb", "rstb", "vss")]
     pmos = [Device("tcap_sap", "p", TCAP_STEER, "idac", "selb", "ca"),
             Device("tcap_map", "p", TCAP_SELECT, "ca", "selb", "ramp"),
-            Device("tcap_hap", "p", TCAP_SELECT, "ca", "sel", "held"),
-            Device("tcap_hbp", "p", TCAP_SELECT, "cb", "selb", "held"),
+            Device("tcap_hap", "p", TCAP_SELECT, "ha", "sel", "p"),
+            Device("tcap_hbp", "p", TCAP_SELECT, "hb", "selb", "p"),
             Device("tcap_mbp", "p", TCAP_SELECT, "cb", "sel", "ramp"),
             Device("tcap_sbp", "p", TCAP_STEER, "idac", "sel", "cb")]
-    return nmos, pmos, resets
+    # the update switches and the local complement of sel
+    update = ([Device("tcap_uan", "n", TCAP_UPDATE, "ca", "s1", "ha"),
+               Device("tcap_ubn", "n", TCAP_UPDATE, "cb", "s1", "hb"),
+               Device("tcap_in", "n", TCAP_INV_N, "tcap_selbn", "sel", "vss")],
+              [Device("tcap_uap", "p", TCAP_UPDATE, "ca", "s1b", "ha"),
+               Device("tcap_ubp", "p", TCAP_UPDATE, "cb", "s1b", "hb"),
+               Device("tcap_ip", "p", TCAP_INV_P, "tcap_selbn", "sel", "vdd")])
+    return nmos, pmos, resets, update
 
 
 def sci_devices():
-    nmos = [Device("sci_i1n", "n", SCI_INV_N, "sci_s1b", "s1", "vss"),
+    nmos = [Device("sci_i1n", "n", SCI_INV_N, "s1b", "s1", "vss"),
             Device("sci_i2n", "n", SCI_INV_N, "sci_s2b", "s2", "vss"),
             Device("sci_i3n", "n", SCI_INV_N, "sci_preb", "pre", "vss"),
-            Device("sci_s1an", "n", SCI_SWITCH, "p", "s1", "held"),
             Device("sci_s2an", "n", SCI_SWITCH, "p", "s2", "vref"),
             Device("sci_s2bn", "n", SCI_SWITCH, "q", "s2", "vref"),
             Device("sci_d2n", "n", SCI_SWITCH_DUMMY, "q", "sci_s2b", "q"),
             Device("sci_s1bn", "n", SCI_SWITCH, "q", "s1", "sum"),
-            Device("sci_d1n", "n", SCI_SWITCH_DUMMY, "sum", "sci_s1b", "sum"),
+            Device("sci_d1n", "n", SCI_SWITCH_DUMMY, "sum", "s1b", "sum"),
             Device("sci_spn", "n", SCI_SWITCH, "sum", "pre", "vth")]
     pmos = [Device("sci_spp", "p", SCI_SWITCH, "sum", "sci_preb", "vth"),
             Device("sci_d1p", "p", SCI_SWITCH_DUMMY, "sum", "s1", "sum"),
-            Device("sci_s1bp", "p", SCI_SWITCH, "q", "sci_s1b", "sum"),
+            Device("sci_s1bp", "p", SCI_SWITCH, "q", "s1b", "sum"),
             Device("sci_d2p", "p", SCI_SWITCH_DUMMY, "q", "s2", "q"),
             Device("sci_s2bp", "p", SCI_SWITCH, "q", "sci_s2b", "vref"),
             Device("sci_s2ap", "p", SCI_SWITCH, "p", "sci_s2b", "vref"),
-            Device("sci_s1ap", "p", SCI_SWITCH, "p", "sci_s1b", "held"),
             Device("sci_i3p", "p", SCI_INV_P, "sci_preb", "pre", "vdd"),
             Device("sci_i2p", "p", SCI_INV_P, "sci_s2b", "s2", "vdd"),
-            Device("sci_i1p", "p", SCI_INV_P, "sci_s1b", "s1", "vdd")]
+            Device("sci_i1p", "p", SCI_INV_P, "s1b", "s1", "vdd")]
     # a tap column between switches: its supply stub shields each clock stub from the next switch's
     # plate or summing-node stub
-    return shielded(nmos), shielded(pmos[:7]) + pmos[7:]
+    return shielded(nmos), shielded(pmos[:6]) + pmos[6:]
 
 
 def shielded(devices):
@@ -397,7 +415,7 @@ def draw():
     # rows and the channel between them
     ota_n, ota_p = ota_devices()
     cmp_n, cmp_p = cmp_devices()
-    tcap_n, tcap_p, (reset_a, reset_b) = tcap_devices()
+    tcap_n, tcap_p, (reset_a, reset_b), (update_n, update_p) = tcap_devices()
     sci_n, sci_p = sci_devices()
 
     row1 = Row(dw, ROW1_BASE, False, max(d.w for d in ota_n + ota_p))
@@ -446,10 +464,10 @@ def draw():
     top_lines = {"q": 2.0, "vss": 6.2, "sum": 10.4, "vth": 14.6}
     bottom_lines = {"p": 4.1, "vth": 8.3, "vss": 12.5}
 
-    # comparator, timing-cap switches, integrator switches: ramp and held each link two neighbours,
+    # comparator, timing-cap switches, integrator switches: ramp and p each link two neighbours,
     # the integrator's switches sit next to its array, and each reset switch next to a feed of its cap
-    row2_groups = [(cmp_p, "p"), (cmp_n + [reset_b] + tcap_n + [reset_a], "n"),
-                   (tcap_p + sci_p, "p"), (sci_n, "n")]
+    row2_groups = [(cmp_p, "p"), (cmp_n + [reset_b] + tcap_n + [reset_a] + update_n, "n"),
+                   (update_p + tcap_p + sci_p, "p"), (sci_n, "n")]
     row2_height = max(d.w for group, _ in row2_groups for d in group if d != SHIELD)
     row2_base = channel_top + 0.6 + row2_height + 0.7
     row2 = Row(dw, row2_base, True, row2_height)

@@ -11,7 +11,7 @@ Three block runs feed it (benches/model.py runs them through the sign-off's head
   opened). Its waveforms give:
     C_T     (iramp - leak) x half-period / peak, each half from one sel edge to the next and the peak
             the stopped cap's voltage at the sel edge that stops it (the ramp net carried on to the
-            edge): the capacitance reset each half-period, with what the ramp net and the held net
+            edge): the capacitance reset each half-period, with what the ramp net and the held path
             take from it, as the loop sees it.
     G_EFF, V_OS   a line through the updates: the change of vth from one flip to the next (without the
             summing node's leakage) against the held peak, dvth = -G_EFF (v_held - VREF - V_OS).
@@ -157,7 +157,7 @@ def core_params(table, iramp, leak, vref=VREF):
     try:
         time = oscmeas.time_of(table)
         col = {name: oscmeas.column(table, f"v({name})") for name in
-               ("en", "xc.ramp", "xc.vth", "xc.held", "sel", "s1", "cmpc", "cmpx", "phi1", "phi2")}
+               ("en", "xc.ramp", "xc.vth", "xc.p", "sel", "s1", "cmpc", "cmpx", "phi1", "phi2")}
     except oscmeas.MeasureError as err:
         raise ParamError(f"model_core: {err}") from None
     vdd = max(col["en"])

@@ -5,9 +5,11 @@
 XM6  ib   ib   vss  vss sg13_lv_nmos w=0.4u l=10u ng=1    ; 0.25 uA from ibo, pin near 0.4 V
 XM5  tail ib   vss  vss sg13_lv_nmos w=1.6u l=10u ng=1    ; 1.0 uA, four times the diode: settles the transfer within T_s
 
-* input pair, lower devices
-XM1  m1   inp  tail vss sg13_lv_nmos w=2.8u l=5u ng=1     ; 14 um2 a side for offset, weak inversion for gm
-XM2  m2   inn  tail vss sg13_lv_nmos w=2.8u l=5u ng=1
+* input pair, lower devices: each side as two 1.4/5 um halves, drawn A B B A
+XM1a m1   inp  tail vss sg13_lv_nmos w=1.4u l=5u ng=1     ; 14 um2 a side for offset, weak inversion for gm
+XM1b m1   inp  tail vss sg13_lv_nmos w=1.4u l=5u ng=1
+XM2a m2   inn  tail vss sg13_lv_nmos w=1.4u l=5u ng=1
+XM2b m2   inn  tail vss sg13_lv_nmos w=1.4u l=5u ng=1
 
 * input pair, upper devices of the self-cascode
 XM1c x    inp  m1   vss sg13_lv_nmos w=40u l=2u ng=1      ; W/L 20 against the lower device's 0.56

@@ -1,7 +1,7 @@
 * simrel_sci: switched-capacitor integrator, caps and switches around simrel_ota
-.subckt simrel_sci vdd vss held vref sum vth s1 s2 pre p q
+.subckt simrel_sci vdd vss vref sum vth s1 s1b s2 pre p q
 
-* local complements
+* local complements (s1b also gates the held cap's update switch in simrel_tcap)
 XI1n s1b s1  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI1p s1b s1  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XI2n s2b s2  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -25,9 +25,6 @@ XCn1 vth vss cap_cmim w=18.25u l=18.25u
 XCn2 vth vss cap_cmim w=18.25u l=18.25u
 
 * switches, transmission gates 1/0.13 um: near 0.6 V at 1.08 V, ss, an NMOS alone has 0.1 V of overdrive
-* P to held during s1
-XS1an p    s1  held vss sg13_lv_nmos w=1u l=0.13u ng=1
-XS1ap p    s1b held vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * Q to sum during s1
 XS1bn q    s1  sum  vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS1bp q    s1b sum  vdd sg13_lv_pmos w=1u l=0.13u ng=1

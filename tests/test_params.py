@@ -78,7 +78,7 @@ def core_table(c=10e-12, i=1.0e-6, gain=0.4, v_os=0.004, share=0.0, t_cmp=60e-9,
     def pulse(x, start, width):
         return VDD if start <= x < start + width else 0.0
 
-    columns = {name: [] for name in ("time", "v(en)", "v(xc.ramp)", "v(xc.vth)", "v(xc.held)", "v(sel)",
+    columns = {name: [] for name in ("time", "v(en)", "v(xc.ramp)", "v(xc.vth)", "v(xc.p)", "v(sel)",
                                      "v(s1)", "v(cmpc)", "v(cmpx)", "v(phi1)", "v(phi2)")}
     for x in times:
         columns["time"].append(x)
@@ -109,7 +109,7 @@ def core_table(c=10e-12, i=1.0e-6, gain=0.4, v_os=0.004, share=0.0, t_cmp=60e-9,
                 phi1 = VDD
             else:
                 phi2 = VDD
-        columns["v(xc.held)"].append(held)
+        columns["v(xc.p)"].append(held)
         columns["v(s1)"].append(s1)
         columns["v(cmpc)"].append(cmpc)
         columns["v(cmpx)"].append(cmpx)
