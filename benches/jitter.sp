@@ -106,7 +106,10 @@ noise v(xc.vth) Vin dec 20 10 1G
 let tmp = onoise_total
 set w_s1 = $&tmp
 
-* one update of ts1 on the second core
+* one update of ts1 on the second core. The static core's comparator sits at its trip point, which a
+* transient cannot hold (timestep too small at the first step at tt and at the s2 edge at ss_cold), so
+* its preset is released first and it leaves the trip point. Only the second core is measured here.
+alter Vpre dc = 0
 tran 2n 18u 0 10n
 meas tran gvth0 find v(xg.vth) at=5u
 meas tran gheld find v(xg.cb) at=5u
