@@ -43,7 +43,6 @@ CMP_MIRROR = (1.0, 1.0)
 CMP_STAGE2 = (1.0, 1.0)
 CMP_INV_P = (0.6, 0.13)
 CMP_INV_N = (0.3, 0.13)
-CMP_CLAMP = (1.0, 1.0)
 SCI_INV_P = (0.6, 0.13)
 SCI_INV_N = (0.3, 0.13)
 SCI_SWITCH = (1.0, 0.13)
@@ -162,8 +161,7 @@ def cmp_devices():
             dummy("cmp_bias_dr", "n", CMP_BIAS)]
     nmos = (bias + matched("n", CMP_PAIR, ("cmp_d1", "ramp", "cmp_tail"), ("cmp_o1", "vth", "cmp_tail"),
                            ("cmp_m1", "cmp_m2"))
-            + [Device("cmp_m8", "n", CMP_INV_N, "cmp", "cmp_o2", "vss"),
-               Device("cmp_m9", "n", CMP_CLAMP, "vdd", "cmp_d1", "cmp_o1")])
+            + [Device("cmp_m8", "n", CMP_INV_N, "cmp", "cmp_o2", "vss")])
     pmos = (matched("p", CMP_MIRROR, ("cmp_d1", "cmp_d1", "vdd"), ("cmp_o1", "cmp_d1", "vdd"), ("cmp_m3", "cmp_m4"))
             + [Device("cmp_m5a", "p", CMP_STAGE2, "cmp_o2", "cmp_o1", "vdd"),
                Device("cmp_m5b", "p", CMP_STAGE2, "cmp_o2", "cmp_o1", "vdd"),

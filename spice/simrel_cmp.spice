@@ -10,10 +10,6 @@ XM1   d1   inp  tail vss sg13_lv_nmos w=4u l=0.5u     ; NMOS pair: a PMOS pair h
 XM2   o1   inn  tail vss sg13_lv_nmos w=4u l=0.5u     ; 2 um2 for flicker and offset, about 10 fF of input
 XM3   d1   d1   vdd vdd sg13_lv_pmos w=1u l=1u
 XM4   o1   d1   vdd vdd sg13_lv_pmos w=1u l=1u        ; o1 rises when inp > inn
-* clamp: when the ramp drops to 0 V at a flip, M1 and the mirror turn off and M2 would pull o1 and the
-* tail to 0 V, and the charge of M2's channel going into triode kicked vth by 3 to 4 mV. d1 rises as
-* the mirror turns off, so M9 then holds o1, and the tail with it, near their operating levels.
-XM9   vdd  d1   o1  vss sg13_lv_nmos w=1u l=1u
 
 * second stage
 XM5   o2   o1   vdd vdd sg13_lv_pmos w=1u l=1u m=2    ; twice the mirror unit, balanced at 1.0 uA

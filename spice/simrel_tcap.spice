@@ -1,4 +1,4 @@
-* simrel_tcap: ping-pong timing caps CA and CB with steering, reset and select switches
+* simrel_tcap: ping-pong timing caps CA and CB with steering, reset, select and update switches
 .subckt simrel_tcap vdd vss idac ramp p ca cb sel selb rsta rstb s1 s1b
 
 * CA, 8 units of 1.214 pF: C_T = 10.0 pF with its switch junctions and the extracted wire
@@ -23,7 +23,8 @@ XCB8 cb vss cap_cmim w=28.45u l=28.45u
 
 * local complement of sel for the NMOS switches of the cap that stops at a rising sel. The latch's selb
 * falls one driver delay after sel rises, and in that overlap the NMOS switches joined the stopping cap
-* to the fresh one through idac and ramp (6 mV off the held peak). The strong pull-down switches early.
+* to the fresh one through idac and ramp (about 5 mV off the held peak at tt). The strong pull-down
+* switches early.
 XIn  selbn sel vss vss sg13_lv_nmos w=1u l=0.13u
 XIp  selbn sel vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 

@@ -1,36 +1,38 @@
-# Core notes: the settled peak offset, the held path and the OTA's input pair
+# Core notes: the settled peak offset, the held path, the comparator's kick and the OTA's pair
 
 ## The held path and the flip, as built
 
-Each timing cap now reaches Cs through its own update switch. The path is CA, a 1/0.13 um
+Each timing cap now reaches Cs through its own update switch. The path is the cap, a 1/0.13 um
 transmission gate on s1 (the latch raises s1 only in the true update window), a small middle node (ha
 or hb), the 0.3/0.13 um held select, and then P of Cs. The shared node is P itself, which s2 returns to
 vref every cycle. The held cap's reset therefore never reaches P, and P never meets a held cap from
 0 V. The integrator's own P switch (S1a) is gone, so the transfer still passes two switches in series,
 as before.
 
-The cap that stops at a rising sel is cut off by NMOS switches whose gate is a local complement of sel
-(selbn, from a 1/0.13 um NMOS and a 0.3/0.13 um PMOS in simrel_tcap). The latch's selb falls one
+The cap that stops at a rising sel is now cut off by NMOS switches whose gate is a local complement of
+sel (selbn, from a 1/0.13 um NMOS and a 0.3/0.13 um PMOS in simrel_tcap). The latch's selb falls one
 driver delay after sel rises, and in that overlap the NMOS switches of both caps were on at once, so
-the stopping cap shared charge with the fresh one through idac, the ramp net and the held net. The
+the stopping cap shared charge with the fresh one through idac, the ramp net and the old held net. The
 skewed inverter switches early on a rising sel, so the stopping cap is cut off first. The PMOS switches
-keep the latch's selb, and at a falling sel the order was already right. The DAC output still never
-floats, because at each edge one of its two steering paths stays on.
+keep the latch's selb. At a falling sel the order was already right.
 
-| Net or node | What it connects | Level between updates |
+| Net | What it connects | Level between updates |
 |---|---|---|
-| ca, cb | timing caps (now core nets, probed by sci_update and jitter) | ramp or held peak, reset to 0 V |
-| ha, hb | update switch to held select, about 7 fF each | follows P while its cap is held, else floats near the last level |
-| p | plate P of Cs, both held selects (the old held net's wiring is on it now) | vref from s2 |
-| selbn | local complement of sel, NMOS gates of steering, ramp select and held select | logic |
+| ca, cb | timing caps, now core nets (sci_update and jitter read the held level here) | ramp or held peak, reset to 0 V |
+| ha, hb | update switch to held select, 11 and 15 fF extracted | follows P while its cap is held, else keeps the last level |
+| p | plate P of Cs and both held selects (81 fF extracted, the old held net's wiring included) | vref from s2 |
+| selbn | NMOS gates of the steering, ramp select and held select of CB, and of CA's held select | logic |
+
+The comparator has one new device, M9 (1/1 um NMOS, drain vdd, gate d1, source o1). It is described
+under "The comparator's kick" below.
 
 ## Where the offset came from
 
 V_OS is the model's settled peak offset, fitted from the updates of benches/model_core.sp (the core and
 the latch, with the loop opened at the latch's input). We split it by runs on scratch copies of that
-deck, each with one part taken out of the extracted netlist of the design as it stood (`signoff sim
-signoff/simrel.toml model_codes --corner tt --samples 0 -j 1`, 2026-12-22, extracted core, DAC and latch
-as schematic). The held cap's voltage was also probed directly around each flip.
+deck, each with one part taken out of the extracted netlist of the core as it stood, and we probed the
+held cap's voltage around each flip (deck and netlist from `signoff sim signoff/simrel.toml model_codes
+--corner tt --samples 0 -j 1`, 2026-12-22, extracted core, DAC and latch as schematic).
 
 | Scratch copy at tt | V_OS (mV) | Share (mV) |
 |---|---|---|
@@ -39,63 +41,98 @@ as schematic). The held cap's voltage was also probed directly around each flip.
 | every integrator switch ideal (no injection on P, Q or sum) | 5.95 | -0.3 |
 | the held net's 37 fF of wiring removed | 3.92 | 1.8 |
 | selb replaced by an ideal complement of sel (no overlap at the flip) | 2.88 | 2.8 |
-| both of the last two | 0.71 | 4.97 together |
-| a real skewed inverter for the NMOS gates, as built | 2.77 | |
+| both of the last two | 0.71 | 5.0 together |
+| a real skewed inverter for the NMOS gates, as now built | 2.77 | |
 | that inverter and no held-net wiring | 0.56 | |
 
 The two large parts are both charge that the held cap loses at the flip. Probed on CB at tt, its
-voltage fell 6.9 mV within 5 ns of a rising sel (0.5941 to 0.5872 V), of which the held net from 0 V
-explains about 2.2 mV and the overlap the rest. At a falling sel CA lost only 2.2 mV. The comparator's
-kick does move vth at the flip, but the OTA restores it before the next update samples it, so it adds
-nothing to V_OS. The remaining 0.5 to 0.7 mV is mostly the OTA's systematic offset (the summing node
-sits 0.4 to 0.7 mV above vref before each update in the same run).
+voltage fell 6.9 mV within 5 ns of a rising sel (0.5941 to 0.5872 V). The held net from 0 V explains
+about 2.2 mV of this and the overlap the rest. At a falling sel CA lost only 2.2 mV. The comparator's
+kick does move vth at the flip, but the OTA restores it before the next update is sampled, so it adds
+nothing to V_OS. What remains is mostly the OTA's systematic offset (the summing node sits 0.4 to
+0.7 mV above vref before each update in the same run).
 
-We split each update as well, in the run as it stood, into the change of vth from the trip to s1, across
-the s1 window and from the end of s1 to the next trip. At a held peak equal to vref these were 0.01,
-1.27 and 1.04 mV. The flip itself (the kick) contributes nothing.
+We split each update as well, into the change of vth from the trip to the start of s1, across the s1
+window and from the end of s1 to the next trip. At a held peak equal to vref these were 0.01, 1.27 and
+1.04 mV, so the flip itself contributes nothing.
 
-## Results after the change
+## Results
 
-`signoff sim signoff/simrel.toml model_codes --corner C --samples 0 -j 1` (2026-12-22, extracted core,
-DAC and latch as schematic). V_OS is now printed as v_os_mv and held by the project row
-settled_peak_offset at 2 mV.
+`signoff sim signoff/simrel.toml model_codes cmp_step jitter sci_update --corner tt,ss_cold,ff_hot
+--samples 0 -j 2` (2026-12-22, extracted core, DAC and latch as schematic, commit 7209a29). V_OS is
+printed as v_os_mv and held by the project row settled_peak_offset at 2 mV.
 
 | Corner | V_OS before (mV) | V_OS after (mV) | G_EFF after | C_T after (pF) |
 |---|---|---|---|---|
-| tt | 5.68 | -0.05 | 0.339 | 9.98 |
-| ss_cold | 2.9 | -0.88 | 0.306 | 10.97 |
-| ff_hot | 8.2 | 1.00 | 0.333 | 9.00 |
+| tt | 5.68 | 0.16 | 0.340 | 9.98 |
+| ss_cold | 2.9 | -0.67 | 0.307 | 10.97 |
+| ff_hot | 8.2 | 1.33 | 0.332 | 9.00 |
 
-On the schematic at tt V_OS went from 3.26 to 0.47 mV (`--schematic`, same day). The model's G_EFF
-fell from 0.41 to 0.34 at tt. The fit through alternating peaks used to see the larger loss of the cap
-that stops at a rising sel as a steeper slope, and the jitter bench's own one-update run, which has no
-flip, barely moved (g_share below).
+Before the comparator's clamp (commit 7508a4f, same command for model_codes) V_OS was -0.05, -0.88
+and 1.00 mV. On the schematic at tt V_OS went from 3.26 to 0.47 mV (`--schematic`, before the
+clamp). The model's G_EFF fell from 0.41 to 0.34 at tt. The fit through alternating peaks used to see
+the larger loss of the cap that stops at a rising sel as a steeper slope. The jitter bench's own
+one-update run, which has no flip, gives g_share 0.82 to 0.94 (below).
 
-Drift. The same scratch deck of the tt run, with its header at 0, 27 and 70 C (the ramp current and the
-leakage kept at their 27 C values) gives V_OS = 0.018, -0.053 and -0.071 mV, so V_OS now moves 0.089
-mV over 0 to 70 C, about 2.1 ppm/C of f by the box method. The design review's figures for the old core
-were 5.59, 5.68 and 5.88 mV, about 6.9 ppm/C. The budget is 3 ppm/C.
+Drift. The scratch deck of the tt run of commit 7508a4f, with its header at 0, 27 and 70 C (ramp
+current and leakage kept at their 27 C values), gives V_OS = 0.018, -0.053 and -0.071 mV. V_OS then
+moves 0.089 mV over 0 to 70 C, about 2.1 ppm/C of f by the box method, against the 3 ppm/C budget. The
+design review's figures for the old core were 5.59, 5.68 and 5.88 mV, about 6.9 ppm/C. We did not
+repeat this with the clamp.
 
-## Other rows on the new core
-
-All from `signoff sim signoff/simrel.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 1`
-(2026-12-22, extracted core).
-
-| Figure | tt | ss_cold | ff_hot |
+| Figure (row) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sci_update ratio, ratio2 (r1_update_sign) | 1.001, 0.956 | 1.020, 0.939 | 0.852, 1.053 |
-| sci_update share_ts1u | 0.978 | 0.911 | 0.936 |
+| sci_update ratio, ratio2 (r1_update_sign) | 1.001, 0.955 | 1.020, 0.938 | 0.852, 1.052 |
+| sci_update share_ts1u | 0.978 | 0.912 | 0.936 |
 | sci_update vpk_offset_mv | -0.23 | -0.42 | 0.92 |
-| cmp_step recovery_ns (r2_cmp_recovery) | 29.8 | 30.0 | 28.3 |
+| cmp_step delay_ns | 124.5 | 125.4 | 123.6 |
+| cmp_step recovery_ns (r2_cmp_recovery) | 37.4 | 38.5 | 35.3 |
+| jitter g_share (at least 0.8) | 0.938 | 0.825 | 0.899 |
+| jitter period_jitter_pct (jitter254) | 0.0209 | 0.0235 | 0.0228 |
 | ota_loop dc_gain_db | 59.98 | 58.76 | 57.18 |
 | ota_loop pm_deg (ota_pm) | 83.6 | 80.5 | 82.7 |
 | ota_loop ugf_khz | 593 | 771 | 517 |
-| jitter g_share | 0.938 | 0.825 | 0.899 |
-| jitter period_jitter_pct (jitter254) | 0.0210 | 0.0237 | 0.0229 |
+
+The ota_loop figures are from the run of commit 7508a4f (`signoff sim signoff/simrel.toml jitter
+ota_loop sci_update cmp_step --corner tt,ss_cold,ff_hot --samples 0 -j 1`), since the clamp does not
+touch the OTA. In that run the comparator without the clamp gave delays of 116, 113 and 123 ns and
+recoveries of 29.8, 30.0 and 28.3 ns, so M9's load on o1 costs about 8 ns of recovery.
 
 sci_update now reads the held level on cb, because P sits at vref until s1. Its title line says what it
-leaves out: it loads CB from a source, so it has no ramp step and no charge shared at a flip, and its
-vpk_offset_mv is not the loop's V_OS.
+leaves out: CB is loaded from a source, so there is no ramp step and no charge shared at a flip, and
+its vpk_offset_mv is not the loop's V_OS.
+
+## The comparator's kick and the threshold ripple (attempt 2 of 3)
+
+The first attempt is in the design notes ("Threshold ripple"). The kick adds nothing to V_OS, but it is
+most of the ripple. We measured it in a scratch copy of model_core in which both trip levels are vref -
+5 mV, so the held peaks sit near vref, the updates nearly vanish and the loop looks settled, and took
+vth's span over the last period (extracted netlist of commit 7508a4f, tt).
+
+| Scratch copy | vth span over a period (mV) |
+|---|---|
+| core of commit 7508a4f | 4.40 |
+| the comparator's vth input through an ideal buffer | 2.73 |
+| NMOS cascodes (4/0.5 um) over both input devices, ideal 0.75 V bias | 3.97 |
+| the same and the 0.9 fF wiring between o1 and vth removed | 3.82 |
+| clamp M9, 1/1 um, from d1 (as built) | 2.73 |
+| clamp M9, 2/0.5 um | 2.72 |
+
+A cascode does little, because the kick does not come through M2's gate-drain capacitance. When the
+ramp drops to 0 V at a flip, M1 and with it the mirror turn off, and M2, still on at vth, pulls o1 and
+the tail to 0 V within about 100 ns (tail 0.35 to 0.00 V, o1 0.63 to 0.00 V). M2 goes deep into triode
+and the charge of its channel comes from vth, about 4 fC, a 3 to 4 mV dip that the OTA restores over
+about 1 us. With M9 the tail stays at 0.32 V and o1 above 0.49 V, and vth is back within 0.3 mV 50 ns
+after the flip. d1 rises when the mirror turns off, so the clamp conducts only then. Near the trip it is
+off (d1 about 0.76 V, o1 about 0.6 V), so it adds no noise where the comparator decides (jitter254
+moved from 0.0210 to 0.0209 % at tt).
+
+What is left are short spikes at the start of s1 (+0.8 mV 11 ns after a rising sel, -1.9 mV 14 ns
+after a falling sel, each gone within 30 ns). Between updates vth is flat within 0.3 mV. The 1 mV
+budget counts the spikes, so it is still not met. The next attempt would look at the s1 edge's
+injection into sum and at the couplings of ha and hb, which differ between the two caps.
+
+Whole circuit: see "Whole-circuit runs" below.
 
 ## The jitter bench's transfer run
 
@@ -104,9 +141,9 @@ first step at tt (node ibc) and at the second core's s2 edge at ss_cold (vdbo#br
 in the same deck sits at its comparator's trip point, held there by a DC loop through 1 GH, and a
 transient cannot hold that point. The failure followed any small change of the netlist (removing the
 1 fF couplings of ha and hb, or tying them to p through 1 G, each made it pass), so it is numerical.
-The fix releases the static core's preset before the transient, which moves its comparator off the
-trip point. The second core, which is the one measured, is untouched, and g_eff is the same to four
-digits as in the passing scratch variants (0.340, 0.299, 0.326).
+The bench now releases the static core's preset before the transient, which moves its comparator off
+the trip point. The second core, which is the one measured, is untouched, and g_eff is the same to
+four digits as in the passing scratch variants (0.340, 0.299, 0.326).
 
 ## The OTA's input pair drawn ABBA
 
@@ -120,12 +157,22 @@ gradient, so the placement is the evidence.
 
 ## Layout
 
-The update switches and the local inverter sit in the upper row with the other timing-cap switches, and
-ha, hb and selbn have their own channel tracks (ha and hb at the top next to the upper row, between vss
-shields, selbn with the clocks). ca and cb are labelled as probed nets. `make layout` and `signoff run
-signoff/simrel_core.toml --only drc,lvs` (2026-12-22) give no DRC violation and an LVS match.
+The update switches and the local inverter sit in the upper row with the other timing-cap switches,
+and M9 with the comparator's NMOS devices. ha and hb have their own channel tracks at the top next to
+the upper row, each between vss shields, and selbn runs with the clocks at the bottom. ca and cb are
+labelled as probed nets, and s1b is now a core net shared by the integrator and the timing caps.
 
-The core is now 261.7 x 201.6 um, 0.0528 mm2, over the 0.05 mm2 budget. The upper row starts where the
-lower row's stubs end, so the width is the sum of the two rows. The ABBA halves add 12 um to the lower
-row and the six new switch devices (less the two integrator switches removed) add 8.6 um to the upper
-one.
+| Check (2026-12-22, commit 7209a29) | Command | Result |
+|---|---|---|
+| DRC, LVS | `make layout`, then `signoff run signoff/simrel_core.toml --only drc,lvs` | no violation, match |
+| layout fault layout_ota_gate (both halves of M2 gated from vref) | `signoff run signoff/simrel_core.toml --only lvs,faults` | caught by lvs |
+| fault cs_ci_swap_update in a patched copy | `signoff sim signoff/simrel.toml sci_update --corner tt --samples 0 -j 1` | r1_update_sign 5.21, missed, so the fault is caught |
+
+The three fault patches were regenerated against the new files (same slips, clean hunks). cs_ci_swap
+applies and is left as the listed miss, not rerun.
+
+The core is now 261.7 x 201.6 um, 0.0528 mm2, over the 0.05 mm2 budget. The upper row starts where
+the lower row's stubs end, so the width is the sum of the two rows. The ABBA halves add 12 um to the
+lower row and the new switch devices (less the two integrator switches removed) add 8.6 um to the upper
+one. We tried the new devices in the lower row and other orders in the upper row, and none was
+narrower.
