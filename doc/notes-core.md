@@ -1,4 +1,4 @@
-# Core notes: the settled peak offset, the held path, the comparator's kick and the OTA's pair
+# Core notes: the settled peak offset, the held path, the threshold ripple and the OTA's pair
 
 ## The held path and the flip, as built
 
@@ -22,9 +22,6 @@ keep the latch's selb. At a falling sel the order was already right.
 | ha, hb | update switch to held select, 11 and 15 fF extracted | follows P while its cap is held, else keeps the last level |
 | p | plate P of Cs and both held selects (81 fF extracted, the old held net's wiring included) | vref from s2 |
 | selbn | NMOS gates of the steering, ramp select and held select of CB, and of CA's held select | logic |
-
-The comparator has one new device, M9 (1/1 um NMOS, drain vdd, gate d1, source o1). It is described
-under "The comparator's kick" below.
 
 ## Where the offset came from
 
@@ -58,56 +55,59 @@ window and from the end of s1 to the next trip. At a held peak equal to vref the
 
 ## Results
 
-`signoff sim signoff/simrel.toml model_codes cmp_step jitter sci_update --corner tt,ss_cold,ff_hot
---samples 0 -j 2` (2026-12-22, extracted core, DAC and latch as schematic, commit 7209a29). V_OS is
-printed as v_os_mv and held by the project row settled_peak_offset at 2 mV.
+`signoff sim signoff/simrel.toml model_codes --corner C --samples 0 -j 1` (2026-12-22, extracted core,
+DAC and latch as schematic, the netlist of commit 7508a4f). V_OS is printed as v_os_mv and held by the
+project row settled_peak_offset at 2 mV.
 
 | Corner | V_OS before (mV) | V_OS after (mV) | G_EFF after | C_T after (pF) |
 |---|---|---|---|---|
-| tt | 5.68 | 0.16 | 0.340 | 9.98 |
-| ss_cold | 2.9 | -0.67 | 0.307 | 10.97 |
-| ff_hot | 8.2 | 1.33 | 0.332 | 9.00 |
+| tt | 5.68 | -0.05 | 0.339 | 9.98 |
+| ss_cold | 2.9 | -0.88 | 0.306 | 10.97 |
+| ff_hot | 8.2 | 1.00 | 0.333 | 9.00 |
 
-Before the comparator's clamp (commit 7508a4f, same command for model_codes) V_OS was -0.05, -0.88
-and 1.00 mV. On the schematic at tt V_OS went from 3.26 to 0.47 mV (`--schematic`, before the
-clamp). The model's G_EFF fell from 0.41 to 0.34 at tt. The fit through alternating peaks used to see
-the larger loss of the cap that stops at a rising sel as a steeper slope. The jitter bench's own
-one-update run, which has no flip, gives g_share 0.82 to 0.94 (below).
+On the schematic at tt V_OS went from 3.26 to 0.47 mV (`--schematic`, same day). The model's G_EFF
+fell from 0.41 to 0.34 at tt. The fit through alternating peaks used to see the larger loss of the cap
+that stops at a rising sel as a steeper slope. The jitter bench's own one-update run, which has no
+flip, gives g_share 0.82 to 0.94 (below).
 
-Drift. The scratch deck of the tt run of commit 7508a4f, with its header at 0, 27 and 70 C (ramp
-current and leakage kept at their 27 C values), gives V_OS = 0.018, -0.053 and -0.071 mV. V_OS then
-moves 0.089 mV over 0 to 70 C, about 2.1 ppm/C of f by the box method, against the 3 ppm/C budget. The
-design review's figures for the old core were 5.59, 5.68 and 5.88 mV, about 6.9 ppm/C. We did not
-repeat this with the clamp.
+Drift. The scratch deck of the tt run, with its header at 0, 27 and 70 C (ramp current and leakage kept
+at their 27 C values), gives V_OS = 0.018, -0.053 and -0.071 mV. V_OS then moves 0.089 mV over 0 to
+70 C, about 2.1 ppm/C of f by the box method, against the 3 ppm/C budget. The design review's figures
+for the old core were 5.59, 5.68 and 5.88 mV, about 6.9 ppm/C.
+
+Block runs: `signoff sim signoff/simrel.toml ota_loop sci_update cmp_step --corner tt,ss_cold,ff_hot
+--samples 0 -j 1` and `signoff sim signoff/simrel.toml jitter --corner tt,ss_cold,ff_hot --samples 0
+-j 1` (2026-12-22, extracted core, the jitter run with the bench change below).
 
 | Figure (row) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sci_update ratio, ratio2 (r1_update_sign) | 1.001, 0.955 | 1.020, 0.938 | 0.852, 1.052 |
-| sci_update share_ts1u | 0.978 | 0.912 | 0.936 |
+| sci_update ratio, ratio2 (r1_update_sign) | 1.001, 0.956 | 1.020, 0.939 | 0.852, 1.053 |
+| sci_update share_ts1u | 0.978 | 0.911 | 0.936 |
 | sci_update vpk_offset_mv | -0.23 | -0.42 | 0.92 |
-| cmp_step delay_ns | 124.5 | 125.4 | 123.6 |
-| cmp_step recovery_ns (r2_cmp_recovery) | 37.4 | 38.5 | 35.3 |
-| jitter g_share (at least 0.8) | 0.938 | 0.825 | 0.899 |
-| jitter period_jitter_pct (jitter254) | 0.0209 | 0.0235 | 0.0228 |
+| cmp_step delay_ns | 116.2 | 112.8 | 123.4 |
+| cmp_step recovery_ns (r2_cmp_recovery) | 29.8 | 30.0 | 28.3 |
 | ota_loop dc_gain_db | 59.98 | 58.76 | 57.18 |
 | ota_loop pm_deg (ota_pm) | 83.6 | 80.5 | 82.7 |
 | ota_loop ugf_khz | 593 | 771 | 517 |
-
-The ota_loop figures are from the run of commit 7508a4f (`signoff sim signoff/simrel.toml jitter
-ota_loop sci_update cmp_step --corner tt,ss_cold,ff_hot --samples 0 -j 1`), since the clamp does not
-touch the OTA. In that run the comparator without the clamp gave delays of 116, 113 and 123 ns and
-recoveries of 29.8, 30.0 and 28.3 ns, so M9's load on o1 costs about 8 ns of recovery.
+| jitter g_share (at least 0.8) | 0.938 | 0.825 | 0.899 |
+| jitter period_jitter_pct (jitter254) | 0.0210 | 0.0237 | 0.0229 |
 
 sci_update now reads the held level on cb, because P sits at vref until s1. Its title line says what it
 leaves out: CB is loaded from a source, so there is no ramp step and no charge shared at a flip, and
 its vpk_offset_mv is not the loop's V_OS.
 
-## The comparator's kick and the threshold ripple (attempt 2 of 3)
+## The threshold ripple (attempt 2 of 3)
 
-The first attempt is in the design notes ("Threshold ripple"). The kick adds nothing to V_OS, but it is
-most of the ripple. We measured it in a scratch copy of model_core in which both trip levels are vref -
-5 mV, so the held peaks sit near vref, the updates nearly vanish and the loop looks settled, and took
-vth's span over the last period (extracted netlist of commit 7508a4f, tt).
+The first attempt is in the design notes ("Threshold ripple"). With the gated held path, startup at tt,
+code 254 gives vth_span_mv = 4.75 (`signoff sim signoff/simrel.toml startup --corner tt --at code=254
+--samples 0 -j 1`, 2026-12-22, extracted core), against 4.5 to 8.1 mV over both codes and
+three corners before. In that run vth dips about 4 mV within 100 ns of each phase edge and is back
+within 0.3 mV after about 1.5 us. The same run gives first_edge_periods 0.53 and settle_periods 2.59.
+
+The comparator's kick adds nothing to V_OS, but it is most of the ripple. We measured it in a scratch
+copy of model_core in which both trip levels are vref - 5 mV, so the held peaks sit near vref, the
+updates nearly vanish and the loop looks settled, and took vth's span over the last period (extracted
+netlist of commit 7508a4f, tt).
 
 | Scratch copy | vth span over a period (mV) |
 |---|---|
@@ -115,24 +115,25 @@ vth's span over the last period (extracted netlist of commit 7508a4f, tt).
 | the comparator's vth input through an ideal buffer | 2.73 |
 | NMOS cascodes (4/0.5 um) over both input devices, ideal 0.75 V bias | 3.97 |
 | the same and the 0.9 fF wiring between o1 and vth removed | 3.82 |
-| clamp M9, 1/1 um, from d1 (as built) | 2.73 |
-| clamp M9, 2/0.5 um | 2.72 |
+| an NMOS clamp (1/1 um) from vdd to o1, gate d1 | 2.73 |
 
 A cascode does little, because the kick does not come through M2's gate-drain capacitance. When the
 ramp drops to 0 V at a flip, M1 and with it the mirror turn off, and M2, still on at vth, pulls o1 and
 the tail to 0 V within about 100 ns (tail 0.35 to 0.00 V, o1 0.63 to 0.00 V). M2 goes deep into triode
 and the charge of its channel comes from vth, about 4 fC, a 3 to 4 mV dip that the OTA restores over
-about 1 us. With M9 the tail stays at 0.32 V and o1 above 0.49 V, and vth is back within 0.3 mV 50 ns
-after the flip. d1 rises when the mirror turns off, so the clamp conducts only then. Near the trip it is
-off (d1 about 0.76 V, o1 about 0.6 V), so it adds no noise where the comparator decides (jitter254
-moved from 0.0210 to 0.0209 % at tt).
+about 1 us. The clamp kept the tail at 0.32 V and took the dip away in that deck, where the latch
+follows its own ideal comparator.
 
-What is left are short spikes at the start of s1 (+0.8 mV 11 ns after a rising sel, -1.9 mV 14 ns
-after a falling sel, each gone within 30 ns). Between updates vth is flat within 0.3 mV. The 1 mV
-budget counts the spikes, so it is still not met. The next attempt would look at the s1 edge's
-injection into sum and at the couplings of ha and hb, which differ between the two caps.
-
-Whole circuit: see "Whole-circuit runs" below.
+The clamp failed in the whole circuit. With M1 off for most of a ramp, d1 rises to 1.17 V, so the
+clamp held o1 at 0.78 V, too high for the second stage to switch, and the comparator's output stayed
+high. The oscillator then ran at 585 kHz at code 254 (`signoff sim signoff/simrel.toml osc --corner tt
+--at code=254 --samples 0 -j 1`, commit 7209a29, extracted core, 2026-12-22), and we removed the clamp.
+A clamp level that keeps M2 saturated (o1 above about 0.43 V) leaves little room for the second stage
+at 1.08 V, where M5 must pull o2 up against M6 with o1 well below 0.58 V, so we did not try a lower
+level in the time we had. The next attempt
+should keep the tail from collapsing with a second stage that switches at a higher o1, or give the
+ramp net a precharge near vth before it meets the comparator, which D6 also suggests. The 1 mV budget
+is not met and stays on the pending list.
 
 ## The jitter bench's transfer run
 
@@ -157,16 +158,16 @@ gradient, so the placement is the evidence.
 
 ## Layout
 
-The update switches and the local inverter sit in the upper row with the other timing-cap switches,
-and M9 with the comparator's NMOS devices. ha and hb have their own channel tracks at the top next to
+The update switches and the local inverter sit in the upper row with the other timing-cap switches.
+ha and hb have their own channel tracks at the top next to
 the upper row, each between vss shields, and selbn runs with the clocks at the bottom. ca and cb are
 labelled as probed nets, and s1b is now a core net shared by the integrator and the timing caps.
 
-| Check (2026-12-22, commit 7209a29) | Command | Result |
+| Check (2026-12-22, commit 9983902) | Command | Result |
 |---|---|---|
 | DRC, LVS | `make layout`, then `signoff run signoff/simrel_core.toml --only drc,lvs` | no violation, match |
 | layout fault layout_ota_gate (both halves of M2 gated from vref) | `signoff run signoff/simrel_core.toml --only lvs,faults` | caught by lvs |
-| fault cs_ci_swap_update in a patched copy | `signoff sim signoff/simrel.toml sci_update --corner tt --samples 0 -j 1` | r1_update_sign 5.21, missed, so the fault is caught |
+| fault cs_ci_swap_update in a patched copy of commit 7209a29 | `signoff sim signoff/simrel.toml sci_update --corner tt --samples 0 -j 1` | r1_update_sign 5.21, missed, so the fault is caught |
 
 The three fault patches were regenerated against the new files (same slips, clean hunks). cs_ci_swap
 applies and is left as the listed miss, not rerun.
