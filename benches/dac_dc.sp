@@ -2,7 +2,8 @@ dac_dc: simrel_dac bit currents at idac = 0.3 V, code steps 110 to 254, bias leg
 * One run is one mismatch sample: every bit is measured alone in the same run (alterparam and reset
 * keep the sample's draws), the current of each code is built from the bit currents, and the steps
 * are given in units of the DAC's own average step over 110..254, (I(254) - I(110)) / 144.
-* The supply sensitivity of I_DAC(254) is taken at both ends of the corner's psens window.
+* The supply sensitivity of I_DAC(254) is taken at both ends of the corner's psens window, and
+* I_DAC(182)'s drift from 0 to 70 C at the corner's supply (box method, signed by I(70) - I(0)).
 .options method=gear reltol=1e-4 abstol=1e-15
 .param c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 vo=0.3
 
@@ -62,6 +63,9 @@ let ihi = -1e30
 let glo = -1e30
 let ghi = -1e30
 let vnom = -1e30
+foreach t 0 10 20 27 40 50 60 70
+  let i182_$t = -1e30
+end
 * code 0: the off-state current (leakage) common to every single-bit point, nA
 op
 let const.ioff = i(vout)*1e9
@@ -125,6 +129,20 @@ let const.ihi = i(vout)*1e9
 tf i(vout) vdd
 let const.ghi = transfer_function*1e9
 
+* code 182 at 0.3 V and the corner's supply, 0 to 70 C (nA)
+foreach src vdd vb7 vb5 vb4 vb2 vb1
+  alter $src dc = $&vnom
+end
+foreach src vb6 vb3 vb0
+  alter $src dc = 0
+end
+foreach t 0 10 20 27 40 50 60 70
+  option temp=$t
+  destroy all
+  op
+  let const.i182_$t = i(vout)*1e9
+end
+
 * --- arithmetic (nA) ---
 setplot const
 let nbad = (ioff lt -1e29) + (ib0 lt -1e29) + (ib1 lt -1e29) + (ib2 lt -1e29) + (ib3 lt -1e29)
@@ -132,6 +150,14 @@ let nbad = nbad + (ib4 lt -1e29) + (ib5 lt -1e29) + (ib6 lt -1e29) + (ib7 lt -1e
 let nbad = nbad + (i254d lt -1e29) + (i254h lt -1e29) + (idd lt -1e29)
 let nbad = nbad + (ibc lt -1e29) + (ibo lt -1e29) + (ibl lt -1e29)
 let nbad = nbad + (ilo lt -1e29) + (ihi lt -1e29) + (glo lt -1e29) + (ghi lt -1e29)
+let i182_max = i182_0
+let i182_min = i182_0
+foreach t 10 20 27 40 50 60 70
+  let nbad = nbad + (i182_$t lt -1e29)
+  let i182_max = (i182_max + i182_$t + abs(i182_max - i182_$t))/2
+  let i182_min = (i182_min + i182_$t - abs(i182_min - i182_$t))/2
+end
+let nbad = nbad + (i182_0 lt -1e29)
 if nbad > 0
   echo "dac_dc: an operating point failed; no figure printed"
 else
@@ -168,6 +194,9 @@ else
   let dac_psens_lo_ua = ilo/1000
   let dac_psens_hi_ua = ihi/1000
   let dac_psens_pct_per_v = 100*(glo + ghi)/(ilo + ihi)
+  let drift_sign = 2*(i182_70 ge i182_0) - 1
+  let dac_drift182_ppm_per_c = drift_sign*1e6*(i182_max - i182_min)/i182_27/70
+  let i182_ua = i182_27/1000
   echo "step_min = $&step_min"
   echo "step_max = $&step_max"
   echo "i_lsb_na = $&i_lsb_na"
@@ -184,6 +213,8 @@ else
   echo "dac_psens_lo_ua = $&dac_psens_lo_ua"
   echo "dac_psens_hi_ua = $&dac_psens_hi_ua"
   echo "dac_psens_pct_per_v = $&dac_psens_pct_per_v"
+  echo "i182_ua = $&i182_ua"
+  echo "dac_drift182_ppm_per_c = $&dac_drift182_ppm_per_c"
 * each bit's own current without the off-state current (nA), for the model's parameter writer
   foreach k 0 1 2 3 4 5 6 7
     let bit_na = i$k

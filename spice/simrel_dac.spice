@@ -4,45 +4,50 @@
 * --- iref input: stacked NMOS diodes (cascode mirror); the pin sits at Vgs(MN1) + Vgs(MN1C),
 * 0.4 to 0.65 V over the corners, referred to vss, and does not follow vdd ---
 * MN1: 10 fingers of 1/40 um at 1 uA (0.1 uA a finger): W/L = 1/40 puts it in moderate inversion
-* (gm/Id about 12 /V), so the 1:10 mirror's sigma is about 0.7 % (MN2, 40 um2); diode at nx1
+* (gm/Id about 12 /V), so the 10:4 mirror's sigma is about 0.4 % (MN2, 160 um2); diode at nx1
 XMN1  nx1 nx1 vss vss sg13_lv_nmos w=10u l=40u ng=10
 * MN1C: 4/1 um a finger, 160x the W/L of MN1 (weak inversion, low Vgs keeps the pin low)
 XMN1C iref iref nx1 vss sg13_lv_nmos w=40u l=1u ng=10
-* MN2: one finger -> 0.1 uA into the PMOS reference diode. w = 1.02 um (+2 %): the gate leakage
-* of the PMOS gates on vbp (about 10,000 um2, about 2 nA at tt) is fed from this leg
-XMN2  nx2 nx1 vss vss sg13_lv_nmos w=1.02u l=40u ng=1
+* MN2: four fingers of MN1's size -> 0.4 uA into the PMOS reference diode (64 units). The PMOS
+* gates on vbp (about 11,000 um2) draw 2.2 nA from this leg at tt, 9 % more at 70 C than at 0 C
+* (25 % at ff). At 0.1 uA that alone made 27 ppm/C of I_DAC, so the leg runs at four times the
+* current. The fingers are 0.5 % narrower than MN1's: in this kit that gives the mirror +1.4 ppm/C
+* at tt, which centres I_DAC(182)'s drift (dac_drift182).
+XMN2  nx2 nx1 vss vss sg13_lv_nmos w=3.98u l=40u ng=4
 
 * --- regulated cascode over MN2 ---
 * vbp follows vdd, and even at l = 40 um MN2 moves 16 to 23 %/V with its Vds, so a plain cascode
-* (gain near 27) let 0.6 %/V of vdd into I_DAC. MN2A holds nx2 at its own Vgs (sized near MN1's
-* current density, so nx2 stays close to nx1) and drives MN2C's gate.
-* MN2A's load is two DAC units with their cascode, so its current does not move with vdd. The
-* long trickle from vcp pulls ng2 up while vbp carries no current yet; without it the leg has a
-* second state with vbp at vdd and no current. The 96 fF to vdd is the loop's dominant pole, and
-* at power-up it lifts ng2 with the supply.
-XMN2C  vbp ng2 nx2 vss sg13_lv_nmos w=1u l=1u ng=1
-XMN2A  ng2 nx2 vss vss sg13_lv_nmos w=0.15u l=45u ng=1
-XMN2L  nl2 vbp vdd vdd sg13_lv_pmos w=1.6u l=40u ng=2
-XMN2LC ng2 vcp nl2 vdd sg13_lv_pmos w=1u l=1u ng=2
-XMN2T  ng2 vcp vdd vdd sg13_lv_pmos w=0.15u l=160u ng=1
+* (gain near 27) let 0.6 %/V of vdd into I_DAC. A PMOS pair compares nx2 with nx1 and drives
+* MN2C's gate, so MN2 sees MN1's own Vds at every temperature (nx2 sits 5 mV low, from the load
+* mirror's unequal Vds). The pair is long (high Vsg) and MN2C wide (low Vgs) so that the output
+* side keeps 0.17 V of Vsd at ss_cold; with less, its offset followed vdd. The tail is two DAC
+* units, uncascoded, because the offset does not depend on it.
+* The 96 fF to vdd is the loop's dominant pole, and at power-up it lifts ng2 with the supply.
+XMN2C  vbp ng2 nx2 vss sg13_lv_nmos w=16u l=1u ng=16
+XMN2L  nt2 vbp vdd vdd sg13_lv_pmos w=1.6u l=40u ng=2
+XMN2P  na2 nx1 nt2 vdd sg13_lv_pmos w=0.5u l=8u ng=1
+XMN2Q  ng2 nx2 nt2 vdd sg13_lv_pmos w=0.5u l=8u ng=1
+XMN2M  na2 na2 vss vss sg13_lv_nmos w=0.5u l=20u ng=1
+XMN2N  ng2 na2 vss vss sg13_lv_nmos w=0.5u l=20u ng=1
 XMN2K  vdd ng2 cap_cmim w=8u l=8u
 
 * leakage replica: at 70 C the unit cascodes' drain junctions and gate-drain tunnelling feed
 * idac about 0.04 %/V more per volt of vdd; the same structure on nx2 takes as much from the
-* reference, which cancels it (ff_hot 0.11 -> 0.06 %/V with the bench's 2 G)
-XMLD nx2 vcp nx2 vdd sg13_lv_pmos w=4u l=1u ng=8
+* reference, which cancels it. Four times the 0.1 uA leg's replica, as the leg's current is.
+XMLD nx2 vcp nx2 vdd sg13_lv_pmos w=16u l=1u ng=32
 * MN3/MN3C: a quarter of a finger's W/L (l = 4x) -> 25 nA into the cascode-bias diode MPB
 XMN3  nx3 nx1 vss vss sg13_lv_nmos w=1u l=160u ng=1
 XMN3C vcp iref nx3 vss sg13_lv_nmos w=4u l=1u ng=1
 
 * --- start-up aid for vbp ---
-* vbp carries about 9,000 um2 of PMOS gate, coupled to vdd, and the 0.1 uA leg alone slews it
-* down at about 5 mV/us: some 90 us after power-up. Four replica units (vbp, cascoded) race a 15 nA
+* vbp carries about 11,000 um2 of PMOS gate, coupled to vdd, and the 0.4 uA leg alone slews it
+* down at about 20 mV/us: some 20 us after power-up. Four replica units (vbp, cascoded) race a 15 nA
 * sink (MN3's W/L x 0.6); while the units give less, ngd is low, ngo high and MAQ pulls vbp down
 * through MAP (0.5 to 0.8 uA). At 60 % of the units' current or more the aid is off; static 15 nA.
 * MAP, a cascode on the iref line, keeps the off switch's drain near 0.1 V: a plain NMOS on vbp
 * leaks about 0.7 nA at ff_hot through its drain, and that leakage follows vbp and so vdd
-* (+0.045 %/V of I_DAC). With MAP the leakage is 1 nA but moves 3 pA/V.
+* (+0.045 %/V of I_DAC). With MAP the leakage is 1 nA but moves 3 pA/V. Its rise with
+* temperature (7 pA at 0 C, 146 pA at 70 C, tt) offsets part of the gate leakage's.
 XMAR  nar vbp vdd vdd sg13_lv_pmos w=3.2u l=40u ng=4
 XMARC ngd vcp nar vdd sg13_lv_pmos w=2u l=1u ng=4
 XMAS  ngd nx1 vss vss sg13_lv_nmos w=0.6u l=160u ng=1
@@ -54,10 +59,10 @@ XMAQ  nap ngo vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 * --- cascode bias: vcp = vdd - Vsg(MPB); long narrow diode so Vsg(MPB) - Vsg(cascode) = unit Vsd ---
 XMPB  vcp vcp vdd vdd sg13_lv_pmos w=0.6u l=20u ng=1
 
-* --- PMOS reference: 16 units (0.1 uA), low-voltage cascoded diode (gate vbp at the cascode drain)
+* --- PMOS reference: 64 units (0.4 uA), low-voltage cascoded diode (gate vbp at the cascode drain)
 * so its units see the same Vsd as the DAC units ---
-XMPR  npr vbp vdd vdd sg13_lv_pmos w=12.8u l=40u ng=16
-XMPRC vbp vcp npr vdd sg13_lv_pmos w=8u l=1u ng=16
+XMPR  npr vbp vdd vdd sg13_lv_pmos w=51.2u l=40u ng=64
+XMPRC vbp vcp npr vdd sg13_lv_pmos w=32u l=1u ng=64
 
 * --- bias legs: l = 10 um for area (their matching does not matter); cascoded on vcp, twice the
 * DAC cascodes' current density (pins at 0.4 to 0.6 V leave room) ---
@@ -137,7 +142,8 @@ XMIN0 bn0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XW_nx1 nx1 vss cparasitic c=5f
 XW_nx2 nx2 vss cparasitic c=5f
 XW_ng2 ng2 vss cparasitic c=5f
-XW_nl2 nl2 vss cparasitic c=5f
+XW_na2 na2 vss cparasitic c=5f
+XW_nt2 nt2 vss cparasitic c=5f
 XW_nar nar vss cparasitic c=5f
 XW_ngd ngd vss cparasitic c=5f
 XW_ngo ngo vss cparasitic c=5f
