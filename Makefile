@@ -5,6 +5,7 @@ CFG     := signoff/simrel.toml
 PYTHON  ?= python3
 JOBS    ?= 8
 GDS     := build/gds/simrel_core.gds
+LATCH_GDS := build/gds/simrel_latch.gds
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -15,7 +16,7 @@ all: test
 # The main job: the whole circuit at typical, codes 110, 182 and 254, printing each frequency. signoff
 # sim judges every row of the bench at every code given (f254 at 110 too), so its exit status is not
 # ours: we pass when all three frequencies are measured and func_typ is met.
-typ: $(GDS)
+typ: $(GDS) $(LATCH_GDS)
 	@mkdir -p build
 	@$(SIGNOFF) sim $(CFG) osc --corner tt --at code=110,182,254 --samples 0 -j $(JOBS) --out build/typ > build/typ.log 2>&1; \
 	  grep -E '^osc tt code=' build/typ.log | sed -E 's/^(osc tt code=[0-9]+)[^:]*:.*(freq_khz=[^,]*).*(freq_err_pct=[^,]*).*/\1: \2, \3/'; \
@@ -39,7 +40,7 @@ sweep:
 # The whole circuit at typical at a few codes from 64 to 255 (extracted core). As with typ, we pass
 # when every code's frequency is measured.
 SWEEP_CODES := 64,110,146,182,218,254,255
-sweep-spice: $(GDS)
+sweep-spice: $(GDS) $(LATCH_GDS)
 	@mkdir -p build
 	@$(SIGNOFF) sim $(CFG) osc --corner tt --at code=$(SWEEP_CODES) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1; \
 	  grep -E '^osc tt code=' build/sweep.log | sed -E 's/^(osc tt code=[0-9]+)[^:]*:.*(freq_khz=[^,]*).*(freq_err_pct=[^,]*).*/\1: \2, \3/'; \
@@ -47,17 +48,17 @@ sweep-spice: $(GDS)
 	  || { echo "make sweep-spice: a frequency is missing (build/sweep.log)"; exit 1; }
 
 # Every whole-circuit bench at the three corners of the specification.
-corners: $(GDS)
+corners: $(GDS) $(LATCH_GDS)
 	$(SIGNOFF) sim $(CFG) osc startup psens powerup ota_loop jitter --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/corners
 
 # Mismatch: the DAC's steps over 40 samples and the frequency at code 254 over 10, at typical.
-mc: $(GDS)
+mc: $(GDS) $(LATCH_GDS)
 	$(SIGNOFF) sim $(CFG) dac_dc --corner tt --samples 40 -j $(JOBS) --out build/mc_dac
 	$(SIGNOFF) sim $(CFG) osc --corner tt --at code=254 --samples 10 -j $(JOBS) --out build/mc_osc
 
 # Each block's shortest bench once at the crossings of supply, temperature and passives (not in CI).
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
-crossings: $(GDS)
+crossings: $(GDS) $(LATCH_GDS)
 	$(SIGNOFF) sim benches/crossings.toml dac_dc cmp_step sci_update ota_loop latch_seq leak --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # The datasheet's start-up plot from the waveforms of the last sign-off run (make signoff first).
@@ -74,22 +75,27 @@ test:
 signoff:
 	$(SIGNOFF) run $(CFG)
 
-# The core's layout: GDS for the sign-off (never committed) and the picture in doc/.
+# The drawn blocks' layouts: GDS for the sign-off (never committed) and the core's picture in doc/.
 layout:
 	$(PYTHON_EXE) layout/simrel_core.py $(GDS)
+	$(PYTHON_EXE) layout/simrel_latch.py $(LATCH_GDS)
 	$(PYTHON_EXE) layout/picture.py $(GDS) doc/layout.png
 
-# The whole-circuit benches simulate the extracted core, so they need its GDS.
+# The whole-circuit benches simulate the extracted core and latch, so they need their GDS.
 $(GDS): layout/simrel_core.py spice/simrel_core.spice spice/simrel_tcap.spice spice/simrel_cmp.spice spice/simrel_sci.spice spice/simrel_ota.spice
 	$(PYTHON_EXE) layout/simrel_core.py $(GDS)
 
-# The core's extracted netlist (build/extracted/simrel_core.spice).
-pex: $(GDS)
+$(LATCH_GDS): layout/simrel_latch.py layout/kit.py spice/simrel_latch.spice
+	$(PYTHON_EXE) layout/simrel_latch.py $(LATCH_GDS)
+
+# The drawn blocks' extracted netlists (build/extracted/CELL.spice).
+pex: $(GDS) $(LATCH_GDS)
 	$(SIGNOFF) extract signoff/simrel_core.toml simrel_core
+	$(SIGNOFF) extract signoff/simrel_latch.toml simrel_latch
 
 # The model bench at typical: block runs, the model, and the whole circuit at codes 110, 182 and 254
 # (about 8 CPU-minutes). Prints both frequencies and the error, and writes model/params/tt.svh again.
-model-check: $(GDS)
+model-check: $(GDS) $(LATCH_GDS)
 	@mkdir -p build model/params
 	@$(SIGNOFF) sim $(CFG) model --corner tt --samples 0 -j $(JOBS) --out build/model-check > build/model-check.log 2>&1; \
 	  line=$$(grep -E '^model tt: .*err_pct=' build/model-check.log) \
@@ -104,7 +110,7 @@ model-check: $(GDS)
 
 # The model's parameters at every corner from its block runs (model_codes, no whole-circuit run),
 # written to model/params/CORNER.svh.
-model-params: $(GDS)
+model-params: $(GDS) $(LATCH_GDS)
 	@mkdir -p build model/params
 	$(SIGNOFF) sim $(CFG) model_codes --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/model-params > build/model-params.log 2>&1 \
 	  || grep -q '^row model_step' build/model-params.log

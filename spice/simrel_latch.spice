@@ -13,7 +13,8 @@ XCPB vdd pb cap_cmim w=8u l=8u              ; 96 fF: holds pb (about 1.5 MOhm) a
 * weak PMOS (gate at vss, 10 to 25 nA) and follows vdd through XHC while the supply rises; a
 * mirror of ib (about 50 nA) pulls it low once the bias current, and with it the DAC reference,
 * has arrived. hr then rises through the rppd RC (about 0.5 us) and releases en.
-XHP  hs vss vdd vdd sg13_lv_pmos w=0.15u l=160u
+XHP1 hs vss hsm vdd sg13_lv_pmos w=0.15u l=80u ; 160 um in two halves, one in each row of the layout
+XHP2 hsm vss vdd vdd sg13_lv_pmos w=0.15u l=80u
 XHN  hs ib vss vss sg13_lv_nmos w=0.5u l=8u
 XHC  vdd hs cap_cmim w=4u l=4u
 XHAp ha hs vdd vdd sg13_lv_pmos w=0.15u l=2u
@@ -28,11 +29,6 @@ XHG1p hg enb vdd vdd sg13_lv_pmos w=0.9u l=0.13u
 XHG2p en hb hg vdd sg13_lv_pmos w=0.9u l=0.13u
 XHG1n en enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XHG2n en hb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XwH1 hs  vss cparasitic c=5f
-XwH2 ha  vss cparasitic c=5f
-XwH3 hb  vss cparasitic c=5f
-XwH4 enb vss cparasitic c=5f
-XwH5 en  vss cparasitic c=5f
 
 * ---------------- pre = /en; also the en-low force of both latches ----------------
 XE1p pre en vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; drives the preset switches, the forces and 20 fF
@@ -86,11 +82,15 @@ XD6n qdb pre vss vss sg13_lv_nmos w=0.6u l=0.13u ; en low: Qd = 1 at once
 XTP  r open vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; preset: 140 fF back to vdd in about 2 ns
 XTN2 r open t1 vss sg13_lv_nmos w=0.3u l=0.13u
 XTN1 t1 ib vss vss sg13_lv_nmos w=0.5u l=4u    ; 0.1 uA ramp current (mirror of XNB)
-XCT  r vss cap_cmim w=8.5u l=8.5u              ; 108 fF at 1.5 fF/um2; with the detector's gates about 140 fF
+XCT  r vss cap_cmim w=7.5u l=7.5u              ; 84 fF at 1.5 fF/um2; with the extracted wiring and the detector's gates about 140 fF
 * slow node (0.7 V/us) into a long-L detector: shoot-through 0.2..0.4 uA peak, once per window;
 * its slow pull-down (l=16) lets rd fall some ns after the preset, the ordering rdy needs
 XTD1p rd r vdd vdd sg13_lv_pmos w=0.3u l=4u
 XTD1n rd r vss vss sg13_lv_nmos w=0.15u l=16u
+* rd snaps low once the window has closed (rsta or rstb high) and rd has passed trb's trip
+XTD4n rd trb td vss sg13_lv_nmos w=0.3u l=0.13u
+XTD5n td rsta vss vss sg13_lv_nmos w=0.3u l=0.13u
+XTD6n td rstb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XTD2p trb rd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; medium L: rd is still some ns slow
 XTD2n trb rd vss vss sg13_lv_nmos w=0.15u l=0.5u
 XTD3p tr trb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; tr: a clean, fast write enable for the Qd latch
@@ -102,14 +102,14 @@ XTG1p rdy rd vdd vdd sg13_lv_pmos w=0.15u l=2u  ; weak pull-up: trip near 0.3 V
 XTG1n rdy rd vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * ---------------- dead time: sel = Q delayed both ways ----------------
-* x follows Q through an inverter starved to 0.4 uA each way (4 units) into
-* 9.4 fF cmim + about 8 fF: (vdd/2) C / I, about 25 ns; a long-L detector
-* (shoot-through about 1 uA for some 20 ns) and two drivers give sel and selb.
+* x follows Q through an inverter starved to 0.4 uA each way (4 units) into its own wiring (about
+* 20 fF as drawn) and 8 fF of gates: (vdd/2) C / I, about 30 ns. x has no cap of its own, because the
+* drawn wiring alone is more than the 15 fF the schematic once needed. A long-L detector (shoot-through
+* about 1 uA for some 20 ns) and two drivers give sel and selb.
 XXP1 xp pb vdd vdd sg13_lv_pmos w=0.5u l=4u m=3 ; about 0.4 uA pull-up (12 x XPB's W/L; the L=16/L=4 ratios and pb's kick add about 1/3)
 XXP2 x qb xp vdd sg13_lv_pmos w=0.3u l=0.13u
 XXN2 x qb xn vss sg13_lv_nmos w=0.3u l=0.13u
 XXN1 xn ib vss vss sg13_lv_nmos w=0.5u l=4u m=4 ; 0.4 uA pull-down (4 x XNB)
-XCX  x vss cap_cmim w=2.5u l=2.5u               ; 9.4 fF
 XXD1p xd x vdd vdd sg13_lv_pmos w=0.3u l=1.5u    ; detector: trip near vdd/2, long L limits
 XXD1n xd x vss vss sg13_lv_nmos w=0.15u l=4u    ; the shoot-through on x's slow edge
 XXS1p sel xd vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; sel drives the steering and select switch gates and 20 fF
@@ -175,8 +175,14 @@ XU4n u2 phi2 vss vss sg13_lv_nmos w=0.45u l=0.13u
 * s1 rises a gap after s2 has fallen and falls a gap before s2 rises
 XV1p u  ua vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XV1n u  ua vss vss sg13_lv_nmos w=0.3u l=0.13u
-XV2p ud ua vdd vdd sg13_lv_pmos w=0.3u l=6u     ; gap delay: a few ns into about 8 fF
-XV2n ud ua vss vss sg13_lv_nmos w=0.15u l=6u
+* gap delay: a starved inverter of small gates. A long-L inverter here coupled ua's edge through its
+* own gate charge and drove ud outside the rails.
+XV2s v2p pb vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XV2t v2p uad vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; snap: full pull-up once uad has fallen
+XV2p ud ua v2p vdd sg13_lv_pmos w=0.15u l=0.13u
+XV2n ud ua v2n vss sg13_lv_nmos w=0.15u l=0.13u
+XV2m v2n uad vss vss sg13_lv_nmos w=0.3u l=0.13u ; snap: full pull-down once uad has risen
+XV2c v2n ib vss vss sg13_lv_nmos w=1.5u l=0.5u
 XV3p uad ud vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XV3n uad ud vss vss sg13_lv_nmos w=0.3u l=0.13u
 XS1p s1a ua  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; s1 = /(ua + uad): drives the integrator's switch gates and 20 fF
@@ -188,33 +194,4 @@ XS4p s2  ud  s2a vdd sg13_lv_pmos w=1.2u l=0.13u
 XS3n s2  u   vss vss sg13_lv_nmos w=0.45u l=0.13u
 XS4n s2  ud  vss vss sg13_lv_nmos w=0.45u l=0.13u
 
-* ---------------- estimated wire loads: 5 fF local, 20 fF on the outputs to the core ----------------
-Xw01 ib    vss cparasitic c=5f
-Xw27 cmpb  vss cparasitic c=5f
-Xw28 cmpi  vss cparasitic c=5f
-Xw02 pb    vss cparasitic c=5f
-Xw03 q     vss cparasitic c=5f
-Xw04 qb    vss cparasitic c=5f
-Xw05 qd    vss cparasitic c=5f
-Xw06 qdb   vss cparasitic c=5f
-Xw07 r     vss cparasitic c=5f
-Xw08 rd    vss cparasitic c=5f
-Xw09 rdy   vss cparasitic c=5f
-Xw10 x     vss cparasitic c=5f
-Xw11 xd    vss cparasitic c=5f
-Xw12 open  vss cparasitic c=5f
-Xw13 first vss cparasitic c=5f
-Xw14 t     vss cparasitic c=5f
-Xw15 ua    vss cparasitic c=5f
-Xw16 u     vss cparasitic c=5f
-Xw17 ud    vss cparasitic c=5f
-Xw18 uad   vss cparasitic c=5f
-Xw19 pres  vss cparasitic c=5f
-Xw20 sel   vss cparasitic c=20f
-Xw21 selb  vss cparasitic c=20f
-Xw22 rsta  vss cparasitic c=20f
-Xw23 rstb  vss cparasitic c=20f
-Xw24 s1    vss cparasitic c=20f
-Xw25 s2    vss cparasitic c=20f
-Xw26 pre   vss cparasitic c=20f
 .ends simrel_latch
