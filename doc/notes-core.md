@@ -21,7 +21,7 @@ keep the latch's selb. At a falling sel the order was already right.
 | ca, cb | timing caps, now core nets (sci_update and jitter read the held level here) | ramp or held peak, reset to 0 V |
 | ha, hb | update switch to held select, 11 and 15 fF extracted | follows P while its cap is held, else keeps the last level |
 | p | plate P of Cs and both held selects (81 fF extracted, the old held net's wiring included) | vref from s2 |
-| selbn | NMOS gates of the steering, ramp select and held select of CB, and of CA's held select | logic |
+| selbn | NMOS gates of CB's steering and ramp select and of CA's held select | logic |
 
 ## Where the offset came from
 
@@ -45,8 +45,8 @@ held cap's voltage around each flip (deck and netlist from `signoff sim signoff/
 The two large parts are both charge that the held cap loses at the flip. Probed on CB at tt, its
 voltage fell 6.9 mV within 5 ns of a rising sel (0.5941 to 0.5872 V). The held net from 0 V explains
 about 2.2 mV of this and the overlap the rest. At a falling sel CA lost only 2.2 mV. The comparator's
-kick does move vth at the flip, but the OTA restores it before the next update is sampled, so it adds
-nothing to V_OS. What remains is mostly the OTA's systematic offset (the summing node sits 0.4 to
+kick does move vth at the flip, but it leaves no lasting change once the OTA has restored vth, so it
+adds nothing to V_OS. What remains is mostly the OTA's systematic offset (the summing node sits 0.4 to
 0.7 mV above vref before each update in the same run).
 
 We split each update as well, into the change of vth from the trip to the start of s1, across the s1
@@ -96,12 +96,34 @@ sci_update now reads the held level on cb, because P sits at vref until s1. Its 
 leaves out: CB is loaded from a source, so there is no ramp step and no charge shared at a flip, and
 its vpk_offset_mv is not the loop's V_OS.
 
+## Whole-circuit runs
+
+`signoff sim signoff/simrel.toml osc --corner C --at code=N --samples 0 -j 1` and `signoff sim
+signoff/simrel.toml psens --corner ss_cold --samples 0 -j 1` (2026-12-22, commit 9983902, extracted
+core, DAC and latch as schematic). The "before" column is the README's sign-off run of commit 77c3c77.
+
+| Figure (row) | Corner, code | After | Before |
+|---|---|---|---|
+| frequency (f254) | tt, 254 | 131.81 kHz | |
+| frequency (f254) | ss_cold, 254 | 122.18 kHz | 121.79 kHz |
+| frequency (f254) | ff_hot, 254 | 142.33 kHz | 141.43 kHz |
+| error against N x 0.52 kHz (func_typ) | tt, 110 / 182 / 254 | -0.17 / -0.19 / -0.21 % | -0.77 to -0.76 % |
+| supply sensitivity (psens) | ss_cold | 0.115 %/V | |
+| psens resolution (r9_psens_resolution) | ss_cold | 0.022 %/V | |
+| supply current (idd254) | tt, 254 | 6.99 uA | 6.98 uA |
+| dead time at the pump gates (nonoverlap) | tt, ss_cold, ff_hot, 254 | 27.0, 24.7, 34.0 ns | |
+| shortest phase pulse (r2_one_flip) | tt, 254 | 3,758 ns | |
+
+Note that f at tt moved much less than V_OS suggests. The charge that the held cap lost at a flip went
+into the fresh cap, so most of it came back in the next ramp, and in the model the lower C_T had taken
+up most of the old V_OS.
+
 ## The threshold ripple (attempt 2 of 3)
 
 The first attempt is in the design notes ("Threshold ripple"). With the gated held path, startup at tt,
 code 254 gives vth_span_mv = 4.75 (`signoff sim signoff/simrel.toml startup --corner tt --at code=254
---samples 0 -j 1`, 2026-12-22, extracted core), against 4.5 to 8.1 mV over both codes and
-three corners before. In that run vth dips about 4 mV within 100 ns of each phase edge and is back
+--samples 0 -j 1`, 2026-12-22, extracted core), against 4.5 to 8.1 mV over both codes and three
+corners before. In that run vth dips about 4 mV within 100 ns of each phase edge and is back
 within 0.3 mV after about 1.5 us. The same run gives first_edge_periods 0.53 and settle_periods 2.59.
 
 The comparator's kick adds nothing to V_OS, but it is most of the ripple. We measured it in a scratch
@@ -130,10 +152,9 @@ high. The oscillator then ran at 585 kHz at code 254 (`signoff sim signoff/simre
 --at code=254 --samples 0 -j 1`, commit 7209a29, extracted core, 2026-12-22), and we removed the clamp.
 A clamp level that keeps M2 saturated (o1 above about 0.43 V) leaves little room for the second stage
 at 1.08 V, where M5 must pull o2 up against M6 with o1 well below 0.58 V, so we did not try a lower
-level in the time we had. The next attempt
-should keep the tail from collapsing with a second stage that switches at a higher o1, or give the
-ramp net a precharge near vth before it meets the comparator, which D6 also suggests. The 1 mV budget
-is not met and stays on the pending list.
+level in the time we had. The next attempt should keep the tail from collapsing with a second stage
+that switches at a higher o1, or give the ramp net a precharge near vth before it meets the
+comparator, which D6 also suggests. The 1 mV budget is not met and stays on the pending list.
 
 ## The jitter bench's transfer run
 
@@ -159,9 +180,9 @@ gradient, so the placement is the evidence.
 ## Layout
 
 The update switches and the local inverter sit in the upper row with the other timing-cap switches.
-ha and hb have their own channel tracks at the top next to
-the upper row, each between vss shields, and selbn runs with the clocks at the bottom. ca and cb are
-labelled as probed nets, and s1b is now a core net shared by the integrator and the timing caps.
+ha and hb have their own channel tracks at the top next to the upper row, each between vss shields,
+and selbn runs with the clocks at the bottom. ca and cb are labelled as probed nets, and s1b is now a
+core net shared by the integrator and the timing caps.
 
 | Check (2026-12-22, commit 9983902) | Command | Result |
 |---|---|---|
