@@ -114,9 +114,10 @@ core, DAC and latch as schematic). The "before" column is the README's sign-off 
 | dead time at the pump gates (nonoverlap) | tt, ss_cold, ff_hot, 254 | 27.0, 24.7, 34.0 ns | |
 | shortest phase pulse (r2_one_flip) | tt, 254 | 3,758 ns | |
 
-Note that f at tt moved much less than V_OS suggests. The charge that the held cap lost at a flip went
-into the fresh cap, so most of it came back in the next ramp, and in the model the lower C_T had taken
-up most of the old V_OS.
+At tt f rose by about 0.6% (func_typ from -0.77 to -0.2%), less than the old V_OS alone (0.95% of
+vref). The charge that the held cap lost at a flip went into the fresh cap, so part of it came back in
+the next ramp, which the model shows as a C_T that is now 0.3% higher. C_T (vref + V_OS) from the
+model's tt parameters falls by 0.62%, which matches the rise in f.
 
 ## The threshold ripple (attempt 2 of 3)
 
