@@ -189,7 +189,7 @@ core net shared by the integrator and the timing caps.
 |---|---|---|
 | DRC, LVS | `make layout`, then `signoff run signoff/simrel_core.toml --only drc,lvs` | no violation, match |
 | layout fault layout_ota_gate (both halves of M2 gated from vref) | `signoff run signoff/simrel_core.toml --only lvs,faults` | caught by lvs |
-| fault cs_ci_swap_update in a patched copy of commit 7209a29 | `signoff sim signoff/simrel.toml sci_update --corner tt --samples 0 -j 1` | r1_update_sign 5.21, missed, so the fault is caught |
+| fault cs_ci_swap_update in a patched copy of commit 6fdff0f | `signoff sim signoff/simrel.toml sci_update --corner tt --samples 0 -j 1` | r1_update_sign 5.21, missed, so the fault is caught |
 
 The three fault patches were regenerated against the new files (same slips, clean hunks). cs_ci_swap
 applies and is left as the listed miss, not rerun.
