@@ -44,7 +44,8 @@ So the "other loads" of vbp take a net -610 ppm, but as the sum of two large par
 sign. The gate leakage grows by 9 % over the range at tt and 25 % at ff, almost linearly, while
 the aid's off current grows exponentially, so their sum bows. Note that the aid's off current is
 not a channel leak that a stack can stop: MAQ (0.15/10 um) leaks 146 pA at 70 C, 0.15/40 um still
-67 pA, and a source lifted by a diode cut it by only 1.5 (the narrow device's edge conduction).
+67 pA, and a source lifted 24 mV by a diode cut it by only 1.5 (a slope of about 65 mV for each
+factor of e, which points at the narrow device's edges).
 
 ### Attempts
 
@@ -125,7 +126,13 @@ ss_cold was the tightest corner of both rows. The 0.4 uA leg slews vbp four time
 
 `signoff sim signoff/simrel.toml psens --corner ss_cold --samples 0 -j 1`, 2026-12-23, extracted
 core: psens 0.088 %/V (limit 0.5, was +0.106), r9_psens_resolution 0.032 %/V (limit 0.05), f_lo
-119.18 kHz. The whole-circuit psens was run at ss_cold only, where its window is narrowest.
+119.18 kHz. At tt (`signoff sim signoff/simrel.toml psens --corner tt --samples 0 -j 1`, 2026-12-23,
+extracted core), where the sign-off run had its largest figure, psens is -0.188 %/V (was -0.199) and
+r9_psens_resolution 0.016 %/V (limit 0.05, was 0.0002). ff_hot was not rerun.
+
+`signoff sim signoff/simrel.toml jitter --corner ss_cold,tt --samples 0 -j 1`, 2026-12-23, extracted
+core: jitter254 0.0239 % rms at ss_cold and 0.0212 at tt, as before. The DAC's own term (reference
+path noise over a period, printed beside it) is 0.0228 % at both, against 0.026 before.
 
 ## The second DC state (G4)
 
