@@ -89,7 +89,7 @@ LOWER_ROW = [
         XV1n  u     ua    vss  0.3  0.13
         XV2n  ud    ua    v2n  0.15 0.13
         XV2m  v2n   uad   vss  0.3  0.13
-        XV2c  v2n   ib    vss  1.5  0.5
+        XV2c  v2n   ib    vss  0.5  0.5
         XV3n  uad   ud    vss  0.3  0.13
         XS1n  s1    ua    vss  0.45 0.13
         XS2n  s1    uad   vss  0.45 0.13
@@ -127,7 +127,7 @@ UPPER_ROW = [
     ("p", """
         XTP   r     open  vdd  0.6  0.13
         XTD1p rd    r     vdd  0.3  4
-        CAP   r     vss   7.5
+        CAP   r     vss   7.3
         XTD2p trb   rd    vdd  0.3  0.5
         XTD3p tr    trb   vdd  0.45 0.13
         XTG1p rdy   rd    vdd  0.15 2

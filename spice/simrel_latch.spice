@@ -82,7 +82,7 @@ XD6n qdb pre vss vss sg13_lv_nmos w=0.6u l=0.13u ; en low: Qd = 1 at once
 XTP  r open vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; preset: 140 fF back to vdd in about 2 ns
 XTN2 r open t1 vss sg13_lv_nmos w=0.3u l=0.13u
 XTN1 t1 ib vss vss sg13_lv_nmos w=0.5u l=4u    ; 0.1 uA ramp current (mirror of XNB)
-XCT  r vss cap_cmim w=7.5u l=7.5u              ; 84 fF at 1.5 fF/um2; with the extracted wiring and the detector's gates about 140 fF
+XCT  r vss cap_cmim w=7.3u l=7.3u              ; 80 fF at 1.5 fF/um2; with the extracted wiring and the detector's gates about 140 fF
 * slow node (0.7 V/us) into a long-L detector: shoot-through 0.2..0.4 uA peak, once per window;
 * its slow pull-down (l=16) lets rd fall some ns after the preset, the ordering rdy needs
 XTD1p rd r vdd vdd sg13_lv_pmos w=0.3u l=4u
@@ -182,7 +182,7 @@ XV2t v2p uad vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; snap: full pull-up once uad h
 XV2p ud ua v2p vdd sg13_lv_pmos w=0.15u l=0.13u
 XV2n ud ua v2n vss sg13_lv_nmos w=0.15u l=0.13u
 XV2m v2n uad vss vss sg13_lv_nmos w=0.3u l=0.13u ; snap: full pull-down once uad has risen
-XV2c v2n ib vss vss sg13_lv_nmos w=1.5u l=0.5u
+XV2c v2n ib vss vss sg13_lv_nmos w=0.5u l=0.5u
 XV3p uad ud vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XV3n uad ud vss vss sg13_lv_nmos w=0.3u l=0.13u
 XS1p s1a ua  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; s1 = /(ua + uad): drives the integrator's switch gates and 20 fF
