@@ -6,8 +6,9 @@ from kit import (ACTIV, GATPOLY, CONT, PSD, NWELL, NBULAY, M1, M2, M3, M4, M5, T
 
 PORTS = ["vdd", "vss", "enp", "cmp", "ib", "sel", "selb", "rsta", "rstb", "s1", "s2", "pre", "phi1", "phi2"]
 
-# Devices by block: name, drain, gate, source, w, l (um). Lower-case kind letters mark the groups:
-# "n" groups go in a row's NMOS part, "p" groups under its well. Copies of an m-device repeat the line.
+# Devices by group: name, drain, gate, source, w, l (um). An "n" group sits on its own ptap rail, a "p"
+# group under its own well. Copies of an m-device repeat the line, and a CAP line (top, bottom, side)
+# places a cap_cmim in the row.
 LOWER_ROW = [
     ("p", """
         XHP2  hsm   vss   vdd  0.15 80
@@ -205,7 +206,7 @@ class Row:
         self.sheet, self.edge, self.up, self.depth = sheet, edge, facing_up, depth
         self.x = 0.5
         self.terminals = []
-        self.plates = []      # cap plates, reached on Metal4 only
+        self.plates = []
 
     def y(self, toward):
         # toward > 0 points to the channel
