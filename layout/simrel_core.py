@@ -2,25 +2,9 @@
 # Layout generator of simrel_core (run by `make layout`): the kit's PCells, placed and wired by coordinates.
 import math
 import os
-import shutil
 import sys
-import tempfile
 
-KIT_PYTHON = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [KIT_PYTHON, KIT_PYTHON + "/pycell4klayout-api/source/python"]
-
-import klayout.db as db  # noqa: E402
-
-# The kit's PCell library writes each preprocessed PCell module to a fixed name in the temporary folder
-# and removes it after the import, so two layout runs at once (the sign-off builds fault copies in
-# parallel) remove each other's files. A private temporary folder for this run keeps them apart.
-_PRIVATE_TMP = tempfile.mkdtemp(prefix="simrel-layout-")
-tempfile.tempdir = _PRIVATE_TMP
-try:
-    import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
-finally:
-    tempfile.tempdir = None
-    shutil.rmtree(_PRIVATE_TMP, ignore_errors=True)
+from kit import db  # the kit's PCells (library SG13_dev), loaded from a private temporary folder
 
 # unit capacitors (um) and unit counts
 TCAP_UNIT = 28.45
