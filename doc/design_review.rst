@@ -1,11 +1,12 @@
 SIMREL design review
 ====================
 
-Three reviews found these faults: the plan review (R1 to R9, with the cases C1 and C2 found later), the
-review of the first circuit (D1 to D6) and the review of the revised plan (E1 to E5). Each row gives the
+Five reviews found these faults: the plan review (R1 to R9, with the cases C1 and C2 found later), the
+review of the first circuit (D1 to D6), the review of the revised plan (E1 to E5), the review of
+the built design (G1 to G7) and the review of the drawing phase (H1 to H5). Each row gives the
 failing case, how bad it is, what we did, and the row or run that shows it. Rows named in the last
 column are rows of ``signoff/simrel.toml`` (the specification's and our own) or of
-``signoff/simrel_core.toml``; their figures are in the README's results table.
+``signoff/simrel_core.toml`` and ``signoff/simrel_latch.toml``; their figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +141,72 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
      - Faults inside the core patch the layout script and the schematic together, with build =
        "make layout"; vth, held and sum are labelled in the top cell.
      - the faults check
+   * - G1
+     - The DAC's reference mirror drifts: the regulated leg held nx2 at MN2A's own Vgs, 23 to 33 mV
+       below nx1, so I_DAC(182) fell 2,411 ppm from 0 to 70 C, most of drift182's 44 ppm/C.
+     - major
+     - A PMOS pair holds nx2 at nx1 and the leg runs at 0.4 uA, so the gate leakage of vbp is a
+       quarter of its former share; dac_drift182 -3.9 ppm/C, drift182 13.4 ppm/C at tt (F24).
+     - dac_drift182 (dac_dc), drift182; the split in the design notes
+   * - G2
+     - The loop settled the held peak 2.9 to 8.2 mV above vref, which sci_update could not see.
+     - major
+     - Each cap reaches Cs through its own s1 switch (P, returned to vref, is the shared node), and a
+       local complement of sel cuts the stopping cap off first: V_OS -0.61 to 0.31 mV at ss_cold and
+       tt; 2.21 mV at ff_hot with the drawn latch, listed (F25, F29).
+     - settled_peak_offset (model_codes), vth_span_mv (startup); the shares in the design notes
+   * - G3
+     - The OTA's input pair was drawn side by side, so a linear gradient went straight into its offset.
+     - minor
+     - The lower 2.8/5 um devices are ABBA halves; the upper 40/2 um devices stay whole (F9).
+     - LVS of simrel_core.toml, ota_loop; the placement in the design notes
+   * - G4
+     - A DC solution of the DAC with the core attached has vbp at 0.905 V and 2.05 uA of supply.
+     - major
+     - Not reproduced: every operating point and a sweep of vbp find one state (0.806 V). Started from
+       vbp at vdd - 0.295 V and ibo at 0.2 V, the clock starts within 0.6 to 1.0 periods at every corner,
+       so the start-up aid needed no change.
+     - benches/dac_checks.toml (dac_state, dac_restart), not in CI; the design notes
+   * - G5
+     - At code 0 phi1 stays high for good.
+     - minor
+     - Kept and documented (a code-0 detector would turn a skewed code step into an en-low glitch, H3).
+     - held-out run code0 (make heldout); the datasheet's code range
+   * - G6
+     - The latch, not the analog blocks, set the simulation cost: 10 to 12 CPU-s a period.
+     - major (CI)
+     - Snapping detectors saved no timepoints, and the drawn latch adds about 31% a period; the budget is
+       missed (F27, F28).
+     - the CPU sum that .ci/run prints; ci-time in signoff/pending
+   * - G7
+     - Held-out cases (model at codes the sign-off never runs, en dropped mid-ramp, code 1).
+     - none
+     - Found sound; no fix.
+     - the review's own runs
+   * - H1
+     - The DAC extracted unit by unit would make every timepoint about 3.4 times dearer.
+     - major (CI)
+     - Measured before the DAC is drawn: 53.0 against 12.0 CPU-s a period (4.4 times each timepoint), so the DAC will need a merged
+       netlist of its own.
+     - the design notes (DAC extraction cost)
+   * - H2
+     - A cascode drawn above its unit makes 2^k middle nodes where the schematic has one.
+     - major
+     - Not yet drawn: each bit's middle nodes are to be strapped.
+     - listed in signoff/pending (simrel_dac)
+   * - H3
+     - A code-0 detector turns a skewed code step into an en-low glitch.
+     - major
+     - No code-0 detector. The datasheet states the code pins' timing.
+     - held-out run codestep (make heldout)
+   * - H4
+     - The held net's precharge could not be told apart with sel and the resets.
+     - major
+     - Not needed: s1 is high only in the true update window, so the held path is gated by each
+       cap's own s1 switch.
+     - settled_peak_offset (model_codes)
+   * - H5
+     - The DAC's locked rows cannot see the placement.
+     - major
+     - Not yet drawn: a gradient bench on the placement table is planned with the DAC layout.
+     - listed in signoff/pending (simrel_dac)

@@ -29,7 +29,9 @@ OTA moves within T_s. The loop is stable for 0 < G_eff < 2. With G_eff near 0.33
 ### Blocks and sizes
 
 - **DAC (simrel_dac).** iref (1 uA) enters stacked NMOS diodes, so the pin sits near 0.5 V and does not
-  follow vdd. A 1:10 cascoded mirror feeds 0.1 uA into the PMOS reference, 16 units of 0.8/40 um.
+  follow vdd. A 1:2.5 cascoded mirror feeds 0.4 uA into the PMOS reference, 64 units of 0.8/40 um,
+  and a PMOS pair holds the mirror's output node nx2 at nx1, so the mirror does not drift with
+  temperature (F24). The 0.4 uA leg keeps the gate leakage of vbp's loads a small share of it.
   Bit k is one device of 2^k unit fingers with the unit's W and L, cascoded and steered to idac or to a
   dump node, so every source stays on. The unit's L of 40 um keeps its sigma near 0.86% (Vt 0.7%,
   W draw 0.5%), inside the 1% budget, and the L draw of the MSB at 0.006 LSB. Bias legs for the
@@ -37,8 +39,11 @@ OTA moves within T_s. The loop is stable for 0 < G_eff < 2. With G_eff near 0.33
 - **Timing caps (simrel_tcap).** f = N I_LSB / (2 C_T vref) with I_LSB = 6.24 nA gives C_T = 10.0 pF,
   counting what is reset each half-period. Each cap is 8 units of 28.45 um square cap_cmim (9.71 pF)
   plus its switch junctions and wire. Nodes that only carry V_pk from one cap to the next (idac, the
-  ramp net) hand their charge over and drop out of the period. The held net joins each new held cap
-  from 0 V and lowers the sampled peak by about 0.01% per fF, so its switches are small.
+  ramp net) hand their charge over and drop out of the period. Each cap reaches Cs through its own
+  update switch on s1 and then its held select, so the node they share is the plate P of Cs, which s2
+  returns to vref, and no held cap meets a node reset to 0 V (F25). The NMOS switches of the cap that
+  stops at a rising sel are driven by a local skewed complement of sel, so that cap is cut off before
+  the fresh one is joined.
 - **Comparator (simrel_cmp).** NMOS input pair (a PMOS pair has no headroom for 0.6 V at 1.08 V, ss,
   0 C), PMOS mirror, PMOS common-source second stage and an output inverter: 2.5 uA. Its delay (55 ns at
   tt) and offset are trimmed out by the loop; its noise is not.
@@ -49,8 +54,10 @@ OTA moves within T_s. The loop is stable for 0 < G_eff < 2. With G_eff near 0.33
   devices give a plain five-transistor OTA only about 33 dB. The 1 uA tail lets each transfer settle
   within T_s (G_eff at least 0.8 G at every corner).
 - **Latch (simrel_latch).** Two level latches in a ring (Q and Qd, Qd following Q once T_s has
-  elapsed) make one flip per comparator pulse. A starved inverter into a small cap makes the dead time
-  for `sel`, and the phases are phi1 = Q.sel.en and phi2 = /Q./sel, so they never overlap.
+  elapsed) make one flip per comparator pulse. A starved inverter into its node's drawn wiring makes
+  the dead time for `sel`, and the phases are phi1 = Q.sel.en and phi2 = /Q./sel, so they never
+  overlap. The latch is drawn (layout/simrel_latch.py) and every whole-circuit row runs on it
+  extracted.
 
 ### The integrator's transfer and the threshold
 
@@ -386,6 +393,55 @@ caps, kT/C_T at each ramp's start.
 - Fix: layout/simrel_core.py imports the library with a private temporary folder of its own. Four
   builds started at once all complete, and the GDS is the same layout as before (KLayout's LayoutDiff).
 
+### F24. The DAC's reference leg drifted with temperature
+- Seen: drift at code 182 was 44.9 ppm/C on the extracted core, and I_DAC(182) alone fell 2,411 ppm
+  from 0 to 70 C (-34.9 ppm/C).
+- Cause: the regulated cascode held nx2 at MN2A's own Vgs, 23.5 to 33.0 mV under nx1 and moving with
+  temperature, and MN2 moves 16 to 23 %/V with its Vds. The gate leakage into vbp (-1,897 ppm) and the
+  start-up aid's off current (+1,397 ppm) added two large parts of opposite sign.
+- Fix: a PMOS pair holds nx2 at nx1, and the leg runs at 0.4 uA so that the gate leakage is a quarter
+  of its former share. dac_drift182 is -3.9 ppm/C at tt and drift182 13.4 ppm/C (section "The DAC's
+  reference leg").
+
+### F25. The held cap lost charge at each flip
+- Seen: the loop settled the held peak 2.9, 5.7 and 8.2 mV above vref (ss_cold, tt, ff_hot), about
+  +1% on every period, and sci_update could not see it.
+- Cause: at a rising sel the latch's selb falls one driver delay later, so the NMOS switches of both
+  caps were on at once and the stopping cap shared charge with the fresh one (2.8 mV at tt). The held
+  net, pulled to 0 V by the held cap's reset, then met each new held cap (1.8 mV).
+- Fix: each cap reaches Cs through its own s1 switch, so the shared node is P, which s2 returns to
+  vref; a local skewed complement of sel (selbn) cuts the stopping cap off first. V_OS is now -0.61
+  to 0.31 mV at ss_cold and tt (section "The held path"). At ff_hot the drawn latch's wiring brings it
+  back to 2.21 mV (F29).
+
+### F26. A clamp on the comparator's first stage stopped the comparator
+- Seen: with an NMOS clamp from vdd to o1, gated by d1, the whole circuit ran at 585 kHz at code 254.
+- Cause: with M1 off for most of a ramp d1 rises to 1.17 V, so the clamp held o1 at 0.78 V, too high
+  for the second stage to switch, and the comparator's output stayed high.
+- Fix: the clamp was removed; the threshold ripple stays listed (attempt 2).
+
+### F27. A snap on the latch's timer ramp moved or stopped the window
+- Seen: a positive-feedback pull on r cut T_s at ff_hot from 779 to 723 ns (gated by rd) or 656 ns
+  (a long device), and gated by tr it locked the latch up (one flip of three in latch_seq).
+- Cause: the snap pulled r before rd reached its old trip, and with tr the pull released r by 0.3 V
+  each time tr began to rise.
+- Fix: no snap on r. Only the s1/s2 gap delay (which went outside the rails, F12) and rd's fall keep
+  theirs (section "The latch").
+
+### F28. The extracted latch made every timepoint dearer
+- Seen: osc at tt, code 254 cost 19.1 CPU-s a period with the latch extracted against 14.6 with it as
+  schematic in runs side by side, with 2% fewer timepoints.
+- Cause: the extraction brings 988 coupling capacitors and draws the m-copies as separate devices (18
+  more transistors).
+- Fix: none yet. A netlist of our own for the latch (the `extracted` key, m-copies merged and the
+  couplings to quiet nets lumped) is the candidate, as the DAC will need one (H1). ci-time stays listed.
+
+### F29. The drawn latch's wiring raised the settled peak offset at ff_hot
+- Seen: V_OS at ff_hot is 2.21 mV with the latch extracted, 0.40 mV with the latch as schematic
+  without wiring and 0.99 mV with the earlier latch (model_codes at ff_hot, 2026-12-23, extracted core).
+- Cause: being traced (section "Settled peak offset" under the attempts).
+- Fix: not yet; settled_peak_offset is listed at ff_hot.
+
 ## Leakage and the usable code range
 
 The leak bench holds the core at DC at each corner and prints what leaves the ramp node (CA with its
@@ -585,6 +641,532 @@ cs_ci_swap's six startup runs went two at a time, about 20 minutes a round. .ci/
 signoff twice the machine's cores, which lets them go in two rounds; the whole-circuit benches' time-out
 is 60 minutes because their runs then share the cores. .ci/run prints the measured CPU sum at its end.
 
+## The DAC's reference leg: drift, the second DC state and the cost of extraction
+
+### The reference leg as it stands
+
+iref (1 uA) enters MN1, ten fingers of 1/40 um. MN2 is four fingers of the same size (3.98/40 um in
+all) and sinks 0.4 uA from the PMOS reference diode, 64 units of 0.8/40 um (MPR, cascoded by MPRC on
+vcp), whose gate line vbp feeds every DAC unit, the bias legs and the start-up aid. MN2C cascodes MN2,
+and a PMOS pair (MN2P on nx1, MN2Q on nx2, 0.5/8 um each, NMOS mirror load MN2M/MN2N) drives its gate
+so that nx2 follows nx1. The pair's tail is two DAC units on vbp. The 96 fF from ng2 to vdd stays the
+loop's dominant pole.
+
+| Device | Was | Is | Why |
+|---|---|---|---|
+| MN2 | 1.02/40 um, 1 finger, 0.1 uA | 3.98/40 um, 4 fingers, 0.4 uA | dilutes the gate leakage of vbp |
+| MPR, MPRC | 16 units | 64 units | ratio to MN2 |
+| MN2C | 1/1 um | 16/1 um, 16 fingers | current and a lower Vgs (headroom for the pair) |
+| MN2A, MN2T | single-ended amplifier and its trickle | removed | nx2 sat 23 to 33 mV under nx1 |
+| MN2P, MN2Q, MN2M, MN2N | none | PMOS pair and NMOS mirror | nx2 held at nx1 |
+| MN2LC | cascode of the amplifier's load | removed | the pair's offset does not depend on its tail |
+| XMLD | 4/1 um, 8 fingers | 16/1 um, 32 fingers | four times the leg's current |
+
+The DAC draws 0.28 uA more than before (dac_dc idd_ua 3.87 uA at tt against 3.59), so idd254 should
+be near 7.26 uA (osc was not rerun). The reference diode adds 48 units, about 1,540 um2 of gate, to
+the DAC's area.
+
+### Temperature drift (G1)
+
+#### Where the drift came from
+
+We split I_DAC(182) of the landed DAC with ammeters in every branch that meets vbp or nx2 (scratch
+DC runs of simrel_dac alone, code 182, idac at 0.3 V, 1.2 V, tt, 2026-12-22). The DAC's own ratio
+I_DAC / I(MPR) held within 1e-4 from 0 to 70 C, so the whole drift sits in the reference current.
+
+| Part of I(MPR), 0 to 70 C | ppm of I(MPR) |
+|---|---|
+| MN2 (nx2 23.5, 27.3, 33.0 mV under nx1 at 0, 27, 70 C) | -1,731 |
+| PMOS gate leakage into vbp (2.03 to 2.22 nA) | -1,897 |
+| start-up aid's off current through MAP and MAQ (7 to 146 pA) | +1,397 |
+| leakage replica XMLD (0.8 to 12 pA) | -110 |
+| I(MPR) in all | -2,362 |
+| I_DAC(182) | -2,411 (box 34.9 ppm/C) |
+
+So the "other loads" of vbp take a net -610 ppm, but as the sum of two large parts of opposite
+sign. The gate leakage grows by 9 % over the range at tt and 25 % at ff, almost linearly, while
+the aid's off current grows exponentially, so their sum bows. Note that the aid's off current is
+not a channel leak that a stack can stop: MAQ (0.15/10 um) leaks 146 pA at 70 C, 0.15/40 um still
+67 pA, and a source lifted 24 mV by a diode cut it by only 1.5 (a slope of about 65 mV for each
+factor of e, which points at the narrow device's edges).
+
+#### Attempts
+
+Each figure is the box drift of I_DAC(182) from the scratch sweep (0, 10, 20, 27, 40, 50, 60, 70 C;
+ss at 1.08 V, tt at 1.2 V, ff at 1.32 V), signed by I(70) - I(0).
+
+| Attempt | tt | ss | ff |
+|---|---|---|---|
+| landed design | -34.9 | -23.6 | -56.9 |
+| 1. PMOS pair only, 0.1 uA leg | -21.0 | -3.9 | -46.4 |
+| 2. pair, MN2 at 0.95 um plus a 0.15/120 um device, a PMOS off-leak replica (48 fingers of 0.15/1 um) cancelling the aid's | -2.9 | +88.6 | -252.8 |
+| 3. pair, 0.4 uA leg, fingers 1 um | -5.6 | +2.6 | -17.7 |
+| 4. as 3 with the pair at 0.5/8 um, MN2C at 16/1 um, no tail cascode, XMLD x4 | -5.3 | +2.4 | -17.5 |
+| 5. as 4 with MN2's fingers at 0.995 um (built) | -3.9 | +5.3 | -17.1 |
+
+Attempt 2 meets the row at tt by two trims that this kit's models do not hold over process: a
+narrow NMOS gains current with temperature against a 1 um finger at tt (0.5 % of width moves the
+mirror by about 1.4 ppm/C) but loses it at ff, and the PMOS off-leak has a steeper temperature law
+than MAQ's. We dropped it. Removing the gate leakage outright needs a servo that supplies vbp's
+gate current from outside the reference leg (a replica of MPR compared with a copy of MN2, driving a
+sink on vbp). Worked by hand, its sense node has no room at ss_cold between vbp (0.62 V) and the
+copy's cascode, so we took the simpler route of diluting it: at 0.4 uA the leakage is 0.55 % of the leg instead of 2.1 %.
+
+Attempt 3 first raised dac_psens at ss_cold to 0.138 %/V (0.160 and 0.116 %/V at the window's
+ends, the 2 G included). The pair's output side had only 60 mV of Vsd there (nt2 0.775 V, ng2 0.690 V), and
+its body at vdd moved nt2 with the supply, so nx2 - nx1 moved 4.9 mV/V. A longer pair (higher Vsg)
+and a wider MN2C (lower Vgs) give it 0.17 V, and nx2 - nx1 now moves 0.75 mV/V.
+
+#### Results
+
+`signoff sim signoff/simrel.toml dac_dc --corner tt,ss_cold,ff_hot --samples 0 -j 1`, the DAC as
+schematic, 2026-12-23 (commit d665d5a). The row dac_drift182 (tt only, at least -5, at most 5
+ppm/C) holds dac_drift182_ppm_per_c. ss_cold and ff_hot are for information: the specification
+states drift at typical process.
+
+| Figure | tt | ss_cold | ff_hot | Before (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|
+| dac_drift182_ppm_per_c | -3.86 | +5.34 | -17.1 | about -35, -24, -57 |
+| dac_psens_pct_per_v (limit 0.1) | 0.064 | 0.069 | 0.076 | 0.060, 0.062, 0.072 |
+| i254_ua | 1.568 | 1.572 | 1.561 | 1.578 at tt |
+| i182_ua | 1.124 | 1.127 | 1.118 | 1.130 at tt |
+| compl_pct (0.3 to 0.7 V) | -0.0033 | -0.0023 | -0.015 | |
+
+Steps over 40 mismatch samples at tt (`signoff sim signoff/simrel.toml dac_dc --corner tt --samples
+40 -j 1`, 2026-12-23): step_min 0.757 LSB (sample 26), step_max 1.189 LSB (sample 29), against 0.752
+and 1.267 before.
+
+#### Whole-circuit drift
+
+`signoff sim signoff/simrel.toml drift --corner tt --samples 0 -j 1`, extracted core, DAC and latch
+as schematic, 2026-12-23: drift182 13.41 ppm/C (limit 150, stretch 50, was 44.9), with 93.388,
+93.353 and 93.301 kHz at 0, 27 and 70 C. The frequency falls monotonically, so the box is the end
+points.
+
+| Part | ppm/C | Source |
+|---|---|---|
+| I_DAC(182) | -3.9 | dac_dc at tt, this change |
+| settled peak offset V_OS | -6.7 | the review's block runs of the core (model_core at 0, 27, 70 C) |
+| ramp leakage | -4.5 | the same runs (leak) |
+| C_T | +1.6 | cap_cmim TC1 and the switch junctions |
+| sum | -13.5 | against -13.4 measured |
+
+The core is unchanged, so its three parts were not rerun; their sum with the new DAC figure matches
+the whole-circuit run within 0.1 ppm/C. The drift is now led by the settled peak's offset (G2).
+
+#### Loop stability and power-up
+
+A 60 mV supply step (1 ns edge) on simrel_dac alone at code 254, idac at 0.3 V (scratch transient,
+2026-12-23), ss at 0 C (1.08 to 1.14 V), tt at 27 C (1.14 to 1.26 V) and ff at 70 C (1.26 to 1.32 V):
+nx2 - nx1 sits flat at -5.47, -5.04 and -5.51 mV before the step, jumps by 38 to 82 mV through the
+edge's coupling, comes back with its largest undershoot 0.13 to 0.29 mV at 3.5 to 4.4 us, and I_DAC ends
+within 0.01 % of its value before the step (1,572.0 to 1,572.1, 1,568.0 to 1,568.1 and 1,560.8 to
+1,560.9 nA). There is no relaxation cycle as in F15.
+
+`signoff sim signoff/simrel.toml powerup --corner ss_cold --at code=254 --samples 0 -j 1`, 2026-12-23,
+extracted core: c1_powerup 1.20 periods (limit 3, was 1.43), c1_powerup_running 9 edges (at least 8).
+ss_cold was the tightest corner of both rows. The 0.4 uA leg slews vbp four times faster.
+
+`signoff sim signoff/simrel.toml psens --corner ss_cold --samples 0 -j 1`, 2026-12-23, extracted
+core: psens 0.088 %/V (limit 0.5, was +0.106), r9_psens_resolution 0.032 %/V (limit 0.05), f_lo
+119.18 kHz. At tt (`signoff sim signoff/simrel.toml psens --corner tt --samples 0 -j 1`, 2026-12-23,
+extracted core), where the sign-off run had its largest figure, psens is -0.188 %/V (was -0.199) and
+r9_psens_resolution 0.016 %/V (limit 0.05, was 0.0002). ff_hot was not rerun.
+
+`signoff sim signoff/simrel.toml jitter --corner ss_cold,tt --samples 0 -j 1`, 2026-12-23, extracted
+core: jitter254 0.0239 % rms at ss_cold and 0.0212 at tt, as before. The DAC's own term (reference
+path noise over a period, printed beside it) is 0.0228 % at both, against 0.026 before.
+
+### The second DC state (G4)
+
+The review solved an operating point with vbp at 0.905 V, the ibo pin at 0.20 V and 2.05 uA of
+supply. We did not get that solution from a `.op` of the whole circuit at tt (extracted core,
+codes 0, 1 and 182, en low and high), with the default start, with `.nodeset` of vbp and ibo (with
+and without ng2 and nx2 at 0 V), or with gmin or source stepping forced: every run gave vbp = 0.806
+V. The DAC with the core and no latch (the core's controls tied low, or in the en-low state) gave
+0.787 to 0.807 V. All of these were scratch runs on the landed DAC, 2026-12-23.
+
+To look for every state along vbp, we held vbp through 1 Ohm and swept it from 0.6 V to vdd: each
+sign change of the holding current is a DC state. The landed DAC and the new one each give exactly
+one, at 0.806 V, for codes 0, 1 and 182 with en low and with en high (scratch sweeps, tt). At 0.90 V
+the circuit draws 1.65 uA with ibo at 0.23 V, close to the review's figures, but there the aid pulls
+0.8 uA (1.1 uA with the new leg) out of vbp, so it is not a state. We could not find how the
+review's solution arose, so we started the circuit from it.
+
+benches/dac_state.sp makes the same check with the rest of the circuit attached (`signoff sim
+benches/dac_checks.toml dac_state --corner tt --at code=0,1,182 --samples 0 -j 1`, 2026-12-23, new
+DAC, extracted core): one state at codes 0 and 1 (vbp 0.806 and 0.800 V, 6.64 and 6.84 uA). At code
+182 its operating point with en high did not converge (the oscillator has no DC state there), so
+that code rests on the scratch sweep above. The three runs took 590 CPU-s.
+
+benches/dac_restart.sp starts the whole circuit from that state: `.ic` holds vbp at vdd - 0.295 V and
+ibo at 0.20 V, en is high from t = 0, code 182 (`signoff sim benches/dac_checks.toml dac_restart
+--corner tt,ss_cold,ff_hot --at code=182 --samples 0 -j 2`, 2026-12-23, new DAC, extracted core).
+The clock starts at every corner, so the aid needed no change.
+
+| Corner | vbp at 10 ns (V) | first phi2 edge (us) | in nominal periods | second, third edge (us) | third period (us) |
+|---|---|---|---|---|---|
+| tt | 0.905 | 9.83 | 0.93 | 19.28, 29.58 | 10.30 |
+| ss_cold | 0.784 | 11.00 | 1.04 | 21.31, 32.66 | 11.35 |
+| ff_hot | 1.017 | 6.12 | 0.58 | 15.02, 24.44 | 9.42 |
+
+The nominal period at code 182 is 10.57 us. The first tt row used vbp held at 0.905 V, which is
+vdd - 0.295 V at 1.2 V. A first try held 0.905 V at every corner, which at ff_hot (1.32 V) is
+a normal bias, not a starved one. It started at 4.99 us there and at 15.64 us at ss_cold.
+
+### Cost of a unit-by-unit DAC (H1)
+
+We took the deck of `signoff sim signoff/simrel.toml osc --corner tt --at code=254` (extracted
+core, landed DAC and latch as schematic), added `rusage all`, and ran it with ngspice on one thread
+twice: once with the merged DAC and once with a DAC written by a small generator (kept out of the
+project) that splits every bit's source and cascode, and MPR and MPRC, into single units on the
+shared strap nodes, and adds 100 dummy units (0.8/40 um, every terminal on vdd). The split DAC has 699
+devices against 75, the whole circuit 900 against 276. The run is 21 nominal periods (161 us),
+2026-12-22.
+
+| DAC | devices in the circuit | CPU-s (analysis) | timepoints | CPU-s a period | timepoints a period | ms a timepoint |
+|---|---|---|---|---|---|---|
+| merged (today) | 276 | 253.0 | 60,248 | 12.0 | 2,869 | 4.2 |
+| unit by unit | 900 | 1,114.1 | 60,258 | 53.0 | 2,869 | 18.5 |
+
+The units leave the step control alone (the same timepoints, 30 % rejected in both) and make every
+timepoint 4.4 times dearer, more than the 3.4 the review estimated from the device count. The next
+step starts from 12 and 53 CPU-s a period.
+
+## The held path, the settled peak offset, the threshold ripple and the OTA's pair
+
+### The held path and the flip, as built
+
+Each timing cap now reaches Cs through its own update switch. The path is the cap, a 1/0.13 um
+transmission gate on s1 (the latch raises s1 only in the true update window), a small middle node (ha
+or hb), the 0.3/0.13 um held select, and then P of Cs. The shared node is P itself, which s2 returns to
+vref every cycle. The held cap's reset therefore never reaches P, and P never meets a held cap from
+0 V. The integrator's own P switch (S1a) is gone, so the transfer still passes two switches in series,
+as before.
+
+The cap that stops at a rising sel is now cut off by NMOS switches whose gate is a local complement of
+sel (selbn, from a 1/0.13 um NMOS and a 0.3/0.13 um PMOS in simrel_tcap). The latch's selb falls one
+driver delay after sel rises, and in that overlap the NMOS switches of both caps were on at once, so
+the stopping cap shared charge with the fresh one through idac, the ramp net and the old held net. The
+skewed inverter switches early on a rising sel, so the stopping cap is cut off first. The PMOS switches
+keep the latch's selb. At a falling sel the order was already right.
+
+| Net | What it connects | Level between updates |
+|---|---|---|
+| ca, cb | timing caps, now core nets (sci_update and jitter read the held level here) | ramp or held peak, reset to 0 V |
+| ha, hb | update switch to held select, 11 and 15 fF extracted | follows P while its cap is held, else keeps the last level |
+| p | plate P of Cs and both held selects (81 fF extracted, the old held net's wiring included) | vref from s2 |
+| selbn | NMOS gates of CB's steering and ramp select and of CA's held select | logic |
+
+### Where the offset came from
+
+V_OS is the model's settled peak offset, fitted from the updates of benches/model_core.sp (the core and
+the latch, with the loop opened at the latch's input). We split it by runs on scratch copies of that
+deck, each with one part taken out of the extracted netlist of the core as it stood, and we probed the
+held cap's voltage around each flip (deck and netlist from `signoff sim signoff/simrel.toml model_codes
+--corner tt --samples 0 -j 1`, 2026-12-22, extracted core, DAC and latch as schematic).
+
+| Scratch copy at tt | V_OS (mV) | Share (mV) |
+|---|---|---|
+| as it stood | 5.68 | |
+| the comparator's vth input through an ideal buffer (no kick on vth) | 5.69 | 0.0 |
+| every integrator switch ideal (no injection on P, Q or sum) | 5.95 | -0.3 |
+| the held net's 37 fF of wiring removed | 3.92 | 1.8 |
+| selb replaced by an ideal complement of sel (no overlap at the flip) | 2.88 | 2.8 |
+| both of the last two | 0.71 | 5.0 together |
+| a real skewed inverter for the NMOS gates, as now built | 2.77 | |
+| that inverter and no held-net wiring | 0.56 | |
+
+The two large parts are both charge that the held cap loses at the flip. Probed on CB at tt, its
+voltage fell 6.9 mV within 5 ns of a rising sel (0.5941 to 0.5872 V). The held net from 0 V explains
+about 2.2 mV of this and the overlap the rest. At a falling sel CA lost only 2.2 mV. The comparator's
+kick does move vth at the flip, but it leaves no lasting change once the OTA has restored vth, so it
+adds nothing to V_OS. What remains is mostly the OTA's systematic offset (the summing node sits 0.4 to
+0.7 mV above vref before each update in the same run).
+
+We split each update as well, into the change of vth from the trip to the start of s1, across the s1
+window and from the end of s1 to the next trip. At a held peak equal to vref these were 0.01, 1.27 and
+1.04 mV, so the flip itself contributes nothing.
+
+### Results
+
+`signoff sim signoff/simrel.toml model_codes --corner C --samples 0 -j 1` (2026-12-22, extracted core,
+DAC and latch as schematic, the netlist of commit 7508a4f). V_OS is printed as v_os_mv and held by the
+project row settled_peak_offset at 2 mV.
+
+| Corner | V_OS before (mV) | V_OS after (mV) | G_EFF after | C_T after (pF) |
+|---|---|---|---|---|
+| tt | 5.68 | -0.05 | 0.339 | 9.98 |
+| ss_cold | 2.9 | -0.88 | 0.306 | 10.97 |
+| ff_hot | 8.2 | 1.00 | 0.333 | 9.00 |
+
+On the schematic at tt V_OS went from 3.26 to 0.47 mV (`--schematic`, same day). The model's G_EFF
+fell from 0.41 to 0.34 at tt. The fit through alternating peaks used to see the larger loss of the cap
+that stops at a rising sel as a steeper slope. The jitter bench's own one-update run, which has no
+flip, gives g_share 0.82 to 0.94 (below).
+
+Drift. The scratch deck of the tt run, with its header at 0, 27 and 70 C (ramp current and leakage kept
+at their 27 C values), gives V_OS = 0.018, -0.053 and -0.071 mV. V_OS then moves 0.089 mV over 0 to
+70 C, about 2.1 ppm/C of f by the box method, against the 3 ppm/C budget. The design review's figures
+for the old core were 5.59, 5.68 and 5.88 mV, about 6.9 ppm/C.
+
+Block runs: `signoff sim signoff/simrel.toml ota_loop sci_update cmp_step --corner tt,ss_cold,ff_hot
+--samples 0 -j 1` and `signoff sim signoff/simrel.toml jitter --corner tt,ss_cold,ff_hot --samples 0
+-j 1` (2026-12-22, extracted core, the jitter run with the bench change below).
+
+| Figure (row) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sci_update ratio, ratio2 (r1_update_sign) | 1.001, 0.956 | 1.020, 0.939 | 0.852, 1.053 |
+| sci_update share_ts1u | 0.978 | 0.911 | 0.936 |
+| sci_update vpk_offset_mv | -0.23 | -0.42 | 0.92 |
+| cmp_step delay_ns | 116.2 | 112.8 | 123.4 |
+| cmp_step recovery_ns (r2_cmp_recovery) | 29.8 | 30.0 | 28.3 |
+| ota_loop dc_gain_db | 59.98 | 58.76 | 57.18 |
+| ota_loop pm_deg (ota_pm) | 83.6 | 80.5 | 82.7 |
+| ota_loop ugf_khz | 593 | 771 | 517 |
+| jitter g_share (at least 0.8) | 0.938 | 0.825 | 0.899 |
+| jitter period_jitter_pct (jitter254) | 0.0210 | 0.0237 | 0.0229 |
+
+sci_update now reads the held level on cb, because P sits at vref until s1. Its title line says what it
+leaves out: CB is loaded from a source, so there is no ramp step and no charge shared at a flip, and
+its vpk_offset_mv is not the loop's V_OS.
+
+### Whole-circuit runs
+
+`signoff sim signoff/simrel.toml osc --corner C --at code=N --samples 0 -j 1` and `signoff sim
+signoff/simrel.toml psens --corner ss_cold --samples 0 -j 1` (2026-12-22, commit 9983902, extracted
+core, DAC and latch as schematic). The "before" column is the README's sign-off run of commit 77c3c77.
+
+| Figure (row) | Corner, code | After | Before |
+|---|---|---|---|
+| frequency (f254) | tt, 254 | 131.81 kHz | |
+| frequency (f254) | ss_cold, 254 | 122.18 kHz | 121.79 kHz |
+| frequency (f254) | ff_hot, 254 | 142.33 kHz | 141.43 kHz |
+| error against N x 0.52 kHz (func_typ) | tt, 110 / 182 / 254 | -0.17 / -0.19 / -0.21 % | -0.77 to -0.76 % |
+| supply sensitivity (psens) | ss_cold | 0.115 %/V | |
+| psens resolution (r9_psens_resolution) | ss_cold | 0.022 %/V | |
+| supply current (idd254) | tt, 254 | 6.99 uA | 6.98 uA |
+| dead time at the pump gates (nonoverlap) | tt, ss_cold, ff_hot, 254 | 27.0, 24.7, 34.0 ns | |
+| shortest phase pulse (r2_one_flip) | tt, 254 | 3,758 ns | |
+
+At tt f rose by about 0.6% (func_typ from -0.77 to -0.2%), less than the old V_OS alone (0.95% of
+vref). The charge that the held cap lost at a flip went into the fresh cap, so part of it came back in
+the next ramp, which the model shows as a C_T that is now 0.3% higher. C_T (vref + V_OS) from the
+model's tt parameters falls by 0.62%, which matches the rise in f.
+
+### The threshold ripple (attempt 2 of 3)
+
+The first attempt is under "Threshold ripple (attempt 1 of 3)" below. With the gated held path, startup at tt,
+code 254 gives vth_span_mv = 4.75 (`signoff sim signoff/simrel.toml startup --corner tt --at code=254
+--samples 0 -j 1`, 2026-12-22, extracted core), against 4.5 to 8.1 mV over both codes and three
+corners before. In that run vth dips about 4 mV within 100 ns of each phase edge and is back
+within 0.3 mV after about 1.5 us. The same run gives first_edge_periods 0.53 and settle_periods 2.59.
+
+The comparator's kick adds nothing to V_OS, but it is most of the ripple. We measured it in a scratch
+copy of model_core in which both trip levels are vref - 5 mV, so the held peaks sit near vref, the
+updates nearly vanish and the loop looks settled, and took vth's span over the last period (extracted
+netlist of commit 7508a4f, tt).
+
+| Scratch copy | vth span over a period (mV) |
+|---|---|
+| core of commit 7508a4f | 4.40 |
+| the comparator's vth input through an ideal buffer | 2.73 |
+| NMOS cascodes (4/0.5 um) over both input devices, ideal 0.75 V bias | 3.97 |
+| the same and the 0.9 fF wiring between o1 and vth removed | 3.82 |
+| an NMOS clamp (1/1 um) from vdd to o1, gate d1 | 2.73 |
+
+A cascode does little, because the kick does not come through M2's gate-drain capacitance. When the
+ramp drops to 0 V at a flip, M1 and with it the mirror turn off, and M2, still on at vth, pulls o1 and
+the tail to 0 V within about 100 ns (tail 0.35 to 0.00 V, o1 0.63 to 0.00 V). M2 goes deep into triode
+and the charge of its channel comes from vth, about 4 fC, a 3 to 4 mV dip that the OTA restores over
+about 1 us. The clamp kept the tail at 0.32 V and took the dip away in that deck, where the latch
+follows its own ideal comparator.
+
+The clamp failed in the whole circuit. With M1 off for most of a ramp, d1 rises to 1.17 V, so the
+clamp held o1 at 0.78 V, too high for the second stage to switch, and the comparator's output stayed
+high. The oscillator then ran at 585 kHz at code 254 (`signoff sim signoff/simrel.toml osc --corner tt
+--at code=254 --samples 0 -j 1`, commit 7209a29, extracted core, 2026-12-22), and we removed the clamp.
+A clamp level that keeps M2 saturated (o1 above about 0.43 V) leaves little room for the second stage
+at 1.08 V, where M5 must pull o2 up against M6 with o1 well below 0.58 V, so we did not try a lower
+level in the time we had. The next attempt should keep the tail from collapsing with a second stage
+that switches at a higher o1, or give the ramp net a precharge near vth before it meets the
+comparator, which D6 also suggests. The 1 mV budget is not met and stays on the pending list.
+
+### The jitter bench's transfer run
+
+With the new core the jitter bench's one-update transient stopped with "timestep too small", at the
+first step at tt (node ibc) and at the second core's s2 edge at ss_cold (vdbo#branch). The static core
+in the same deck sits at its comparator's trip point, held there by a DC loop through 1 GH, and a
+transient cannot hold that point. The failure followed any small change of the netlist (removing the
+1 fF couplings of ha and hb, or tying them to p through 1 G, each made it pass), so it is numerical.
+The bench now releases the static core's preset before the transient, which moves its comparator off
+the trip point. The second core, which is the one measured, is untouched, and g_eff is the same to
+four digits as in the passing scratch variants (0.340, 0.299, 0.326).
+
+### The OTA's input pair drawn ABBA
+
+Each lower input device (2.8/5 um) is now two 1.4/5 um halves in the schematic and in the layout. The
+lower row places them as dummy, M1a, M2a, M2b, M1b, dummy, with the dummies 1.4/2 um and tied to vss,
+so the centroids of M1 and M2 coincide and a linear threshold gradient along the row cancels to first
+order. The upper 40/2 um devices and the mirror stay whole, side by side between end dummies, because
+splitting the upper devices cost gain in the kit's model (F9). With the halves the OTA's DC gain is
+59.97 dB at tt on the schematic (59.5 dB before) and 59.98 dB extracted. Mismatch runs cannot show a
+gradient, so the placement is the evidence.
+
+### Layout
+
+The update switches and the local inverter sit in the upper row with the other timing-cap switches.
+ha and hb have their own channel tracks at the top next to the upper row, each between vss shields,
+and selbn runs with the clocks at the bottom. ca and cb are labelled as probed nets, and s1b is now a
+core net shared by the integrator and the timing caps.
+
+| Check (2026-12-22, commit 9983902) | Command | Result |
+|---|---|---|
+| DRC, LVS | `make layout`, then `signoff run signoff/simrel_core.toml --only drc,lvs` | no violation, match |
+| layout fault layout_ota_gate (both halves of M2 gated from vref) | `signoff run signoff/simrel_core.toml --only lvs,faults` | caught by lvs |
+| fault cs_ci_swap_update in a patched copy of commit 6fdff0f | `signoff sim signoff/simrel.toml sci_update --corner tt --samples 0 -j 1` | r1_update_sign 5.21, missed, so the fault is caught |
+
+The three fault patches were regenerated against the new files (same slips, clean hunks). cs_ci_swap
+applies and is left as the listed miss, not rerun.
+
+The core is now 261.7 x 201.6 um, 0.0528 mm2, over the 0.05 mm2 budget. The upper row starts where
+the lower row's stubs end, so the width is the sum of the two rows. The ABBA halves add 12 um to the
+lower row and the new switch devices (less the two integrator switches removed) add 8.6 um to the upper
+one. We tried the new devices in the lower row and other orders in the upper row, and none was
+narrower.
+
+## The latch: simulation cost and the drawn latch
+
+The latch (simrel_latch) keeps its sequence: one flip per comparator pulse through the Q and Qd level
+latches, the T_s window from the one-shot ramp r, the dead time from the starved inverter into x, the
+first-flip skip, en low forcing both phases low, and the power-on hold. It is now drawn
+(layout/simrel_latch.py) and every whole-circuit row runs on it extracted, next to the extracted core.
+
+What changed in the schematic:
+
+- The s1/s2 gap delay ud is a starved inverter of small gates (0.15/0.13 um switches, 0.5/0.5 um
+  sources on pb and ib) that snaps once uad has tripped. The old inverter of L = 6 um coupled ua's
+  edge through its own gate charge and drove ud from -0.74 to +1.90 V (F12); now ud stays within
+  -0.10 and +1.21 V.
+- rd snaps low once the window has closed and rd has passed trb's trip (XTD4n to XTD6n), so the
+  preset's slow fall through the l = 16 um pull-down ends at trb's trip.
+- The estimated wire loads are gone, because the drawn latch brings its own. The timer cap XCT is
+  80 fF (was 108) and the dead-time cap XCX is removed, so that r and x carry about the same total
+  as before once the extracted wiring (about 24 fF on r, 17 fF on x) is added. The gap delay's
+  pull-down source is 0.5/0.5 um, so that the gap at the window's end stays above 10 ns as drawn.
+- The hold's 160 um weak pull-up is two 80 um devices in series (XHP1, XHP2), one in each row.
+
+### Simulation cost
+
+Each cost figure comes from a copy of an osc run's deck (tt, code 254, extracted core, 21 nominal
+periods) with `rusage all` after `run`. CPU-s are ngspice's transient analysis time, and every column
+is divided by the 21 periods. The machine was shared with other runs, and the first "before" ran on a
+quieter machine than the other two, so only the second "before" and "after" compare in CPU-s.
+
+| run | latch | CPU-s a period | accepted a period | rejected a period | iterations a point |
+|---|---|---|---|---|---|
+| before, 2026-12-22 23:36 (`build/before254`) | schematic, with wire loads | 12.0 | 2,006 | 863 | 3.10 |
+| before again, 2026-12-23 00:56 | schematic, with wire loads | 14.6 | 2,006 | 863 | 3.10 |
+| after, 2026-12-23 00:50 (`build/B_osc254`, attempt 5 below) | extracted | 19.1 | 1,979 | 819 | 3.09 |
+
+The 5 CPU-s target is not met, and the extracted latch makes a period about 31% dearer than the
+schematic one although it takes 2% fewer timepoints. Each Newton iteration costs more: the extraction
+brings 988 coupling capacitors (the core has 270), and the circuit has 18 more PSP instances (284
+against 266): 10 are the drawn copies of the m-devices, 8 the new gap delay, rd's snap and the split
+pull-up. Device loading took 1.90 ms an iteration against 1.50 ms, and the matrix
+factor 33 s against 13 s. A netlist of our own for the latch (the `extracted` key, holding at least half
+of Magic's capacitance) with the coupling capacitors to quiet nets lumped to ground and each m-device
+merged again would win most of that back.
+
+The regenerative detectors did not save timepoints: in 7-period scratch runs of the same deck (tt,
+code 254, every node saved, 2026-12-22) the first version of this latch (schematic, snaps on cmpb, r, x
+and ud, rd snapping low) took 19,009 timepoints against 19,141 before, and 94.9 against 92.3 CPU-s.
+Counted by the time from the last phase edge, a flip costs about the same before and after:
+
+| points a flip | -20 to 0 ns | 0 to 30 ns | 30 to 100 ns | 300 to 1000 ns |
+|---|---|---|---|---|
+| before | 102 | 148 | 285 | 366 |
+| with snaps | 105 | 139 | 296 | 353 |
+
+A snap shortens an edge, but the simulator spends 30 to 50 points on every edge whatever its speed
+(F12), and the points after each flip sit on internal nodes of the series stacks (s1a, s2a, wo, wq,
+u1, u2), on rdy and on the core's comparator (o1, o2, cmp) and held net, not on the slow ramps. Half of
+the devices that each Newton iteration loads are the latch's, so only a latch with fewer devices and
+fewer stacked gates would cut the cost, together with a cheaper comparator recovery in the core.
+
+### Attempts
+
+1. Snaps on cmpb, r, x and ud (a full-strength pull in parallel with each starved source, gated by the
+   detector's output), rd snapping low. The r snap was gated by rd (0.3/0.13 um): at ff_hot T_s fell
+   from 779 to 723 ns because the snap pulled r before rd reached the old trip. Not kept.
+2. The same r snap as 0.15/2 um: 656 ns at ff_hot, so the longer device conducts at an even lower rd.
+   Not kept.
+3. The r snap gated by tr: at ff_hot r jumped back by 0.3 V every time tr began to rise, so the window
+   never closed (latch_seq: one flip of three, no first-flip skip). Removed.
+4. Snaps on cmpb, x and ud, rd snapping low (schematic with wire loads). latch_seq kept its sequence at
+   every corner, osc at tt, code 254 moved by 0.013 points of frequency error, but psens at ss_cold read
+   0.251 %/V against 0.106 before. No timepoints saved (table above). Taken to the layout, then reduced
+   to attempt 5.
+5. As drawn, with and without the snaps on cmpb and x (both extracted, XCT 84 fF): psens at ss_cold
+   0.082 %/V with them and 0.079 %/V without. Because they save nothing and cost four devices, the
+   snaps on cmpb and x are dropped. Kept: the ud snap and rd snapping low.
+6. Attempt 5 as drawn gave T_s up to 975 ns at ss_cold and a gap of 0.5 ns between s1's fall and s2's
+   rise at ff_hot (latch_seq on the extracted latch). XCT went from 84 to 80 fF and the gap delay's
+   pull-down source from 1.5/0.5 to 0.5/0.5 um. This is the latch as committed.
+
+### Figures before and after
+
+"Before" is commit 2d0eba0 (extracted core, latch as schematic with wire loads): latch_seq at tt and
+ff_hot run on 2026-12-22 and at ss_cold on 2026-12-23 from a clean copy, osc at tt, code 254 run on
+2026-12-22, the rest from the sign-off run of 77c3c77 in README.md. "After" is the latch as committed in 4b80cb2 to 651334d,
+with the latch extracted, run on 2026-12-23, except where the note names attempt 5. Commands:
+`signoff sim signoff/simrel.toml BENCH --corner C [--at code=N] --samples 0 -j 1 --out build/X` for the
+whole-circuit benches and `signoff run signoff/simrel_latch.toml` (latch_seq on the extracted latch).
+
+| figure | corner | before | after | note |
+|---|---|---|---|---|
+| T_s (ns) | tt | 869.2 | 873.2 to 873.3 | latch_seq, latch alone |
+| T_s (ns) | ss_cold | 941.6 | 943.8 to 945.0 | |
+| T_s (ns) | ff_hot | 778.8 to 779.1 | 780.2 to 781.5 | |
+| dead time at the phases, least and most (ns) | tt | 26.1, 33.3 | 31.9, 33.9 | x carries 17 fF of wiring against 14.4 fF of cap and load before |
+| dead time (ns) | ss_cold | 24.5, 37.0 | 30.0, 35.8 | |
+| dead time (ns) | ff_hot | 31.1, 31.5 | 32.2, 45.2 | nonoverlap_latch met (at least 5) |
+| s1/s2 gap (ns) | tt, ss_cold, ff_hot | 4.1, 5.0, 3.8 | 15.4, 15.0, 16.8 | the starved gap delay |
+| idle current, en high (uA) | tt, ss_cold, ff_hot | 0.403, 0.330, 0.691 | 0.783, 0.542, 1.316 | the drawn wiring is charged at every edge |
+| first_skip, flips | every corner | 1, as expected | 1, as expected | r6_first_skip met |
+| freq_err_pct (%) | tt, 254 | -0.75643 | -0.78515 | moved by -0.029 points (290 ppm), more than the row's resolution; it moves with the dead time, 5.9 ns longer, and the same shift shows at code 110 (attempt 5); not isolated further |
+| nonoverlap_ns | tt, 254 | 26.808 | 32.717 | the dead time above |
+| idd_ua | tt, 254 | 6.9812 | 7.3142 | the latch's idle current above |
+| pulse_min_ns | tt, 254 | 3781.1 | 3774.1 | one flip per ramp (r2_one_flip met), shorter by the added dead time |
+| freq_err_pct, nonoverlap_ns, idd_ua, pulse_min_ns | tt, 110 | -0.76746 (sign-off run of 77c3c77) | -0.80071, 32.62, 6.9116, 8760 | attempt 5 (XCT 84 fF) |
+| psens (%/V) | ss_cold | +0.106 (sign-off run of 77c3c77) | G_PSENS | resolution G_RES %/V |
+| c1_powerup (periods), edges in the last 10 | ss_cold, 254 | 1.43, 9 (sign-off run of 77c3c77) | 1.92, 9 | attempt 5; hs, ha and hr carry 13 to 79 fF of wiring, so en is released later |
+
+### The drawn latch
+
+The latch is two rows around one Metal3 channel: the lower row faces up, the upper row faces down,
+and each row is split into groups under one tap rail (an NMOS group on ptap1, a PMOS group under one
+well with ntap1). Every device is the kit's PCell with one finger, and each terminal goes straight to
+its net's track: Metal2 from the lower row, Metal4 from the upper one, so the two never meet. Nets
+whose stubs do not overlap share a track (left-edge packing with 1.5 um between them), which brings the
+channel from 70 tracks to 21. The bias lines ib and pb run beside the supplies: in a first
+placement pb's track ran between switching nets for 290 um, one flip's x edge slowed to 73 ns and its
+window to 1,094 ns.
+
+The small caps (pb, ib, hs, r) sit in the upper row next to their devices, their plates brought down on
+Metal4 like the stubs. The hold's 36 um cap and its rppd sit left of the rows. The rppd is 16 segments
+of 0.5 x 30 um joined on Metal1, which LVS merges into the schematic's one 0.5 x 480 um device.
+
+| item | value |
+|---|---|
+| size | 396.4 x 53.9 um, 21,368 um2 (the target of 10,000 um2 is not met) |
+| DRC, LVS, extraction | pass (`signoff run signoff/simrel_latch.toml`) |
+| extracted wiring | 1.21 pF in 977 capacitors, 24 fF on r, 17 fF on x, 19 fF on ud |
+| layout fault | layout_latch_write: XD5n's gate on trb in place of tr, caught by lvs |
+
+The area is over because the rows are one band, 400 um long, and the hold's cap is 36 um high. Two
+bands of half the length, with the inter-band nets on Metal5, would bring it near 10,000 um2.
+
 ## Rows and budgets that took several attempts
 
 ### psens (met at attempt 2)
@@ -678,7 +1260,7 @@ is 60 minutes because their runs then share the cores. .ci/run prints the measur
 - Next: none planned for this entry. A fault entry on settle_half would catch it, but it reruns the
   84-period startup bench at every corner, which the CI budget cannot carry.
 
-### Simulation cost (attempts 1 to 3 of 3)
+### Simulation cost (attempts 1 to 4)
 - Attempt 1: settle windows sized from the settle row, which took osc from 58 to 31 periods a run and
   psens from 108 to 87 (section "Simulation cost" above).
 - Attempt 2: a leaner latch with fewer edges at each flip (F12). It cut a fifth of each period's cost
@@ -715,8 +1297,23 @@ is 60 minutes because their runs then share the cores. .ci/run prints the measur
   edges (starved inverters into long-L detectors, written so that a fast comparator edge never meets
   the state latch, F6) are where the timepoints go. It stays listed as unmet (ci-time), with the
   measured CPU sum of the sign-off run as its figure.
-- Next: regenerative detectors (a small positive feedback on cmpb, rd and xd) so that each slow node
-  crosses its detector in one snap, then check psens at ss_cold, which F12's leaner latch moved.
+- Attempt 4 (2026-12-23): regenerative detectors in the latch (snaps on cmpb, r, x and ud, rd
+  snapping low). They saved no timepoints (19,009 against 19,141 in 7-period profiles of osc at tt,
+  code 254), because every edge costs 30 to 50 points whatever its speed, and the r snap moved T_s
+  (F27). Only the ud and rd snaps were kept. With the latch drawn and extracted a period costs about
+  31% more (F28). The next lever is a netlist of our own for the extracted latch and, later, the DAC
+  (the `extracted` key), and a comparator that recovers from the ramp's step without its tail
+  collapsing (section "The threshold ripple (attempt 2 of 3)").
+
+### Settled peak offset (attempt 1 of 3)
+- Row: settled_peak_offset, |V_OS| at most 2 mV at every corner (model_codes).
+- Attempt 1 (2026-12-22 and 23): the held path through each cap's own s1 switch and the local
+  complement selbn (F25). With the latch as it then was (schematic with wire loads) V_OS was -0.05,
+  -0.88 and 1.00 mV at tt, ss_cold and ff_hot. With the latch drawn and extracted it is 0.31, -0.61
+  and 2.21 mV (`signoff sim signoff/simrel.toml model_codes --corner tt,ss_cold,ff_hot --samples 0 -j 8`,
+  commit 62d79e1, 2026-12-23), so ff_hot misses by 0.21 mV. At ff_hot the latch as schematic without
+  wiring gives 0.40 mV and the earlier latch 0.99 mV (scratch configurations, same day), so the drawn
+  latch's wiring adds about 1.8 mV there (F29). The row stays listed at ff_hot.
 
 ### Threshold ripple (attempt 1 of 3)
 - Budget: vth within 1 mV over a settled period. Measured in a scratch whole-circuit run at tt, code
