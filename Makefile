@@ -80,11 +80,12 @@ test:
 signoff:
 	$(SIGNOFF) run $(CFG)
 
-# The drawn blocks' layouts: GDS for the sign-off (never committed) and the core's picture in doc/.
+# The drawn blocks' layouts: GDS for the sign-off (never committed) and their pictures in doc/.
 layout:
 	$(PYTHON_EXE) layout/simrel_core.py $(GDS)
 	$(PYTHON_EXE) layout/simrel_latch.py $(LATCH_GDS)
 	$(PYTHON_EXE) layout/picture.py $(GDS) doc/layout.png
+	$(PYTHON_EXE) layout/picture.py $(LATCH_GDS) doc/latch.png 1000 150
 
 # The whole-circuit benches simulate the extracted core and latch, so they need their GDS.
 $(GDS): layout/simrel_core.py spice/simrel_core.spice spice/simrel_tcap.spice spice/simrel_cmp.spice spice/simrel_sci.spice spice/simrel_ota.spice

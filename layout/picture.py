@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-# Generator of doc/layout.png: a small picture of the core's GDS (run by `make layout`).
+# Generator of the layout pictures in doc/ (layout.png, latch.png) from a GDS, run by `make layout`.
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 800, 680
 
 # (layer, datatype): fill colour, dither pattern; drawn bottom up
 SHOWN = [((31, 0), 0xd8d8a0, 1), ((1, 0), 0x30a030, 0), ((5, 0), 0xc03030, 0), ((8, 0), 0x3050d0, 0),
@@ -16,6 +15,7 @@ SHOWN = [((31, 0), 0xd8d8a0, 1), ((1, 0), 0x30a030, 0), ((5, 0), 0xc03030, 0), (
 
 def main():
     gds, png = sys.argv[1], sys.argv[2]
+    width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (800, 680)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -32,7 +32,7 @@ def main():
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(png, WIDTH, HEIGHT, 0, 0, 0, db.DBox(), False)
+    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
     print("picture: %s (%d bytes)" % (png, os.path.getsize(png)))
 
 

@@ -5,8 +5,9 @@ charge pump of a piezoelectric harvester. An 8-bit code N sets f = N x 0.52 kHz 
 132 kHz at code 254). Integrated error feedback trims the comparator's delay and offset out of the
 period, so T = 2 C_T vref / I_DAC(N). The integrator OTA's offset stays in the period, untrimmed.
 
-Each figure says where it comes from: **extracted** (the drawn core's extracted netlist with the DAC and
-the latch as schematic), **schematic** (every block as drawn in SPICE with estimated wire loads) or
+Each figure says where it comes from: **extracted** (the drawn core's and latch's extracted netlists
+with the DAC as schematic, since the DAC is not drawn yet), **schematic** (every block as written in
+SPICE, the undrawn DAC with estimated wire loads) or
 **model** (the real-number SystemVerilog model, model/simrel.sv, with the parameters of
 model/params/CORNER.svh). The run that made a figure is named beside it.
 
@@ -17,7 +18,7 @@ model/params/CORNER.svh). The run that made a figure is named beside it.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | in | 1 uA sunk into an NMOS diode; the pin sits near 0.5 V, referred to vss |
 | vref | in | 0.6 V reference, sampled by the integrator |
-| b7 ... b0 | in | static code N, b7 the MSB, CMOS levels |
+| b7 ... b0 | in | code N, b7 the MSB, CMOS levels; static, or changed as under Integration notes |
 | en | in | high runs; low stops with both phases low, caps reset and the integrator preset |
 | phi1, phi2 | out | non-overlapping phases to the pump's switch gates; phi1 is high while CA charges |
 
@@ -120,10 +121,22 @@ core, the sign-off run above, drawn by `make plots`):
 
 ![start-up](startup.png)
 
-The drawn core, 241.3 x 201.2 um (`make layout`): the timing-cap array on the left, the integrator's
+The drawn core, 261.7 x 201.6 um (`make layout`): the timing-cap array on the left, the integrator's
 caps on the right, the transistor rows and their routing channel along the bottom.
 
 ![layout of the core](layout.png)
+
+The drawn latch, 396.4 x 53.9 um (`make layout`): the power-on hold's capacitor and its folded rppd on
+the left, then two rows of transistors around one routing channel.
+
+![layout of the latch](latch.png)
+
+| Block | Drawn size | Area | Budget |
+|---|---|---|---|
+| simrel_core | 261.7 x 201.6 um | 0.0528 mm2 | 0.05 mm2 (over, listed) |
+| simrel_latch | 396.4 x 53.9 um | 0.0214 mm2 | 0.01 mm2 (over, listed) |
+| simrel_dac | not drawn | | 0.06 mm2 |
+| top cell | not assembled | | 0.13 mm2 |
 
 ## Jitter budget
 
@@ -159,9 +172,16 @@ The limit is 0.05% rms (stretch 0.025%).
   1.8 nA at 0.3 V (fast corner), which takes 3.6% off f at code 8 and 0.9% at code 30 against the
   corner's scale (`make sweep CORNER=ff_hot`, model); use codes 40 to 255 there for an error from
   leakage under 1% with margin. Code 0 steers every DAC bit to the dump, so the ramp never reaches
-  vth and the clock stops: in the model the phase that is high (phi1 after en) stays high and the
-  other low until the code changes. The circuit has no other path to a flip, but no whole-circuit run
-  at code 0 was made. Use en to stop the clock with both phases low.
+  vth and the clock stops with phi1 high and phi2 low until the code changes. In a whole-circuit run
+  at tt (`make heldout`, extracted core and latch, commit a055273, 2026-12-23) phi1 stays at 1.2 V and
+  phi2 under 1 uV from 0.1 to 1 ms after en, with 6.30 uA of supply current. A pump switch is then
+  held on. Use en to stop the clock with both phases low; there is no code-0 detector, because it
+  would turn a skewed code step through 0 into an en-low glitch.
+- **Code pins' timing.** The code pins are static by specification, but a change while running is
+  harmless: the new code takes effect at the ramp in progress. Stepping from 127 to 128 with b7 10 ns
+  after b6 to b0 (the same run) left no runt phase (shortest pulse 7.53 us, dead time 33.1 ns), and the
+  first whole period after the step was within 0.01% of the settled 66.05 kHz. Avoid passing through
+  code 0 for longer than a ramp, which stops the clock as above.
 - **Enable and power-up.** en low stops the clock with both phases low. en may be tied to vdd: a
   power-on hold in the latch keeps the en-low state until the DAC's reference current has arrived.
 - **Untrimmed errors.** The OTA's offset and the corners of the timing caps and the DAC stay in f;

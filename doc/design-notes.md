@@ -459,6 +459,17 @@ stays under 1% from code 40 up at ff_hot and at every code at tt and ss_cold, so
 to 255 as the usable range at 70 C and 1 to 255 elsewhere. Code 0 steers every DAC bit to the dump: the
 ramp stops below vth and the clock stops with one phase high.
 
+Two held-out whole-circuit runs at tt show code 0 and a code step while running (`make heldout`, that
+is `signoff sim benches/heldout.toml code0 codestep --corner tt`, extracted core and latch, commit
+a055273, 2026-12-23). At code 0 phi1 stays at 1.2 V and phi2 under 1 uV from 0.1 to 1 ms after en, the
+ramp stays under 9.2 mV and the supply current is 6.30 uA. We keep this behaviour: a code-0 detector
+acting as en low would turn a skewed step through 0 into an en-low glitch (H3). Stepping from 127 to
+128 with b7 10 ns after b6 to b0, 0.25 of a period into a ramp, gives no runt (shortest phase pulse
+7,531 ns, dead time 33.1 ns). The three periods before the step run at 65.528 kHz and the six after it
+at 66.047 to 66.051 kHz, so the first period after the step is already within 0.01% of the settled one.
+The same runs on commit 1105a05 (latch as schematic, the earlier core and DAC) gave the same picture
+(7,530 ns, 65.531 and 66.051 to 66.057 kHz, and 6.03 uA at code 0).
+
 ## Layout of the core
 
 `layout/simrel_core.py` draws simrel_core from the kit's PCells (`make layout`). The core is 241.3 um
