@@ -91,8 +91,8 @@ Sign-off run of commit 77c3c77, 2026-12-22: `bash .ci/run` on a fresh clone with
 ```
 make typ        # the whole circuit at typical, codes 110, 182 and 254: each frequency
 make test       # the project's own tests (measurement code)
-make layout     # draws the core into build/gds/simrel_core.gds and renews doc/layout.png
-make pex        # extracts the drawn core (build/extracted/simrel_core.spice)
+make layout     # draws the core and the latch into build/gds/ and renews doc/layout.png, doc/latch.png
+make pex        # extracts the drawn core and latch (build/extracted/)
 make corners    # every whole-circuit bench at tt, ss_cold and ff_hot
 make mc         # DAC steps over 40 mismatch samples, f(254) over 10
 make sweep      # the real-number model's frequency at every code (CORNER=tt, ss_cold or ff_hot)
@@ -100,12 +100,13 @@ make sweep-spice   # the whole circuit at typical, seven codes from 64 to 255
 make model-check   # the model bench at typical: model and transistors at 110, 182, 254, and the error
 make model-params  # the model's parameters at every corner from block runs (model/params/CORNER.svh)
 make crossings  # each block's shortest bench at the four crossing corners (doc/crossings.md)
+make heldout    # the whole circuit at code 0 for 1 ms and across a code step 127 to 128 (not in CI)
 make plots      # the datasheet's plots from the last sign-off run (make signoff first)
 make signoff    # signoff run signoff/simrel.toml, as CI runs it
 ```
 
-The simulations run on the extracted core; the targets that simulate draw it first when its GDS is
-missing (`make layout`). `make sweep` needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs.
+The simulations run on the extracted core and latch; the targets that simulate draw them first when
+their GDS is missing (`make layout`). `make sweep` needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs.
 CI (`.ci/run`) installs what it uses, runs `make test` and `make layout`, then `signoff run` whole on
 each configuration in `signoff/`, and prints the CPU time of everything it ran.
 
@@ -116,10 +117,13 @@ each configuration in `signoff/`, and prints the CPU time of everything it ran.
 - `benches/`: plain ngspice decks, one a bench; `frame.inc` is the whole-circuit frame (sources, code pins,
   pump-gate load); `oscmeas.py` measures the whole-circuit transients; `model.py` is the model bench
   (block runs, parameters, the model and the short whole-circuit runs, decks `model_core.sp` and
-  `model_osc.sp`); `crossings.toml` adds the crossing corners for `make crossings`.
-- `layout/`: `simrel_core.py` draws the core from the kit's PCells; `picture.py` makes doc/layout.png.
-- `signoff/`: `simrel.toml` (kind models), `simrel_core.toml` (kind analog: the drawn core's DRC, LVS,
-  extraction, its jitter row and the layout fault), the `*.limits.toml` files (unchanged copies of the
+  `model_osc.sp`); `crossings.toml` adds the crossing corners for `make crossings`; `heldout.toml` (code 0
+  and a code step) and `dac_checks.toml` (the DAC reference's DC states and a start from a starved
+  reference) are runs outside CI.
+- `layout/`: `simrel_core.py` and `simrel_latch.py` draw the core and the latch from the kit's PCells
+  (`kit.py` loads them); `picture.py` makes doc/layout.png and doc/latch.png.
+- `signoff/`: `simrel.toml` (kind models), `simrel_core.toml` and `simrel_latch.toml` (kind analog: each
+  drawn block's DRC, LVS, extraction, its own locked row and its layout fault), the `*.limits.toml` files (unchanged copies of the
   locked limits), `pending` (every figure not yet met and every part not yet built).
 - `model/`: the real-number SystemVerilog model (`simrel.sv`), its testbenches (`tb_simrel.sv`, which
   checks itself, and `tb_codes.sv`, the frequency of every code), the parameter writer (`params.py`) and
