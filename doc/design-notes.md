@@ -439,8 +439,12 @@ caps, kT/C_T at each ramp's start.
 ### F29. The drawn latch's wiring raised the settled peak offset at ff_hot
 - Seen: V_OS at ff_hot is 2.21 mV with the latch extracted, 0.40 mV with the latch as schematic
   without wiring and 0.99 mV with the earlier latch (model_codes at ff_hot, 2026-12-23, extracted core).
-- Cause: being traced (section "Settled peak offset" under the attempts).
-- Fix: not yet; settled_peak_offset is listed at ff_hot.
+- Cause: the drawn latch's dead-time detector output xd carries 18.8 fF of wiring and falls over
+  25 ns, so sel, its inverter, rises in 3.65 ns against 1.48 ns, and for about 1.6 ns both caps' NMOS
+  switches conduct at the rising flip. The stopping cap loses 3.45 mV into the fresh one.
+- Fix: not yet landed. Two inverters between xd and the sel driver bring V_OS to 0.12 mV at ff_hot in
+  a scratch netlist (section "The settled peak offset at ff_hot with the drawn latch"); they still
+  have to be drawn and run through the latch's checks. settled_peak_offset is listed at ff_hot.
 
 ## Leakage and the usable code range
 
@@ -1046,6 +1050,149 @@ lower row and the new switch devices (less the two integrator switches removed) 
 one. We tried the new devices in the lower row and other orders in the upper row, and none was
 narrower.
 
+### The settled peak offset at ff_hot with the drawn latch
+
+At every flip one timing cap stops at its peak and the other, reset to 0 V, starts to charge. The
+stopping cap must keep its charge until s1 connects it to Cs, so its steering and ramp select switches
+have to open before those of the fresh cap close. At a rising sel the fresh cap is CA, whose NMOS
+switches (XSAn, XMAn) take sel itself, and the stopping cap is CB, whose NMOS switches (XSBn, XMBn)
+take selbn, the local inverter in simrel_tcap. This break-before-make holds only while sel rises fast
+compared with that inverter. The drawn latch makes sel's rising edge at the core about 2.5 times slower
+than the schematic latch without wiring does, so CB shares charge with CA through idac and ramp for
+longer, and the held peak is about 1.5 mV lower when s1 starts. That is the 1.8 mV V_OS rise at ff_hot.
+
+#### Runs
+
+All runs are from 2026-12-23 on commit a055273 ( extracted core, DAC as schematic, latch
+extracted unless the table says otherwise). V_OS is model_codes' v_os_mv.
+
+| Command | Latch | V_OS (mV) |
+|---|---|---|
+| `signoff sim signoff/simrel.toml model_codes --corner ff_hot --samples 0 -j 1 --out build/vos1` | drawn, extracted | 2.21 |
+| `signoff sim signoff/simrel.toml model_codes --corner tt,ss_cold --samples 0 -j 1 --out build/vos2` | drawn, extracted | 0.31 tt, -0.61 ss_cold |
+| `signoff sim build/exp/nolatch.toml model_codes --corner ff_hot --samples 0 -j 1 --out build/vos_nolatch` | schematic, no wiring | 0.40 |
+| `signoff sim build/exp/oldlatch.toml model_codes --corner ff_hot --samples 0 -j 1 --out build/vos_oldlatch` | 2d0eba0, estimated wire loads | 0.99 |
+
+For the probes and the candidate fixes we copied each run's `core/model_core.sp`, saved more nets (ca,
+cb, selb, selbn, idac, s1, s2, p, ha, hb, xd, x) and pointed it at a copy of the run's `cells.spice`,
+edited where a table says so. Each copy ran alone with `ngspice -b`, and V_OS was fitted with
+`core_params` from model/params.py on the run's own leakage figures, exactly as the bench does. The
+unedited copies give the bench's values again (2.210, 0.305 and -0.607 mV), so the extra probes change
+nothing.
+
+#### Where the offset is made
+
+The bench fits each vth update against the ramp's peak at the sel edge. Fitting the same updates
+against the held cap's voltage when s1 starts splits V_OS into the flip (peak to s1) and the transfer
+(s1 onwards). The transfer part is the same for every latch, so the whole difference comes from the
+charge the held cap loses at the flip.
+
+| ff_hot, scratch copy | V_OS against the peak (mV) | against the held cap at s1 (mV) | CB lost at a rising sel (mV) | CA lost at a falling sel (mV) |
+|---|---|---|---|---|
+| latch drawn, extracted | 2.21 | -1.17 | 3.45 | 0.48 |
+| latch as schematic, no wiring | 0.40 | -1.23 | 1.91 | 0.78 |
+| latch of 2d0eba0 | 0.99 | -1.17 | 2.41 | 0.81 |
+
+The loss is taken from the ramp's peak at the sel edge to the held cap at the start of s1. The bench's
+two trip levels put CB's peak (vref - 10 mV plus the comparator's overshoot, 0.6016 V) near the rest
+point, so its fit follows CB's loss at the rising sel closely. A line through the two peaks, each less
+its own loss and the transfer part, crosses zero at 0.6022 V, which is the 2.21 mV of the bench.
+
+The rising flip of the extracted run at ff_hot (the fourth sel edge, times from sel at vdd/2) shows the
+overlap. Both CA's NMOS switches and CB's NMOS switches conduct from about -1 ns to +0.5 ns.
+
+| t (ns) | sel (V) | selbn (V) | idac (V) | cb (V) | ca (mV) |
+|---|---|---|---|---|---|
+| -2 | 0.167 | 1.325 | 0.6047 | 0.60129 | -0.15 |
+| -1 | 0.366 | 1.319 | 0.5931 | 0.60142 | 0.1 |
+| -0.5 | 0.513 | 1.236 | 0.5400 | 0.60081 | 1.1 |
+| 0 | 0.660 | 0.817 | 0.2586 | 0.59896 | 4.1 |
+| 0.5 | 0.810 | 0.040 | 0.0065 | 0.59803 | 6.3 |
+| 3 | 1.312 | 0.000 | 0.0084 | 0.59815 | 7.4 |
+
+s2 falls 1.9 ns and s1 rises 17.8 ns after the edge, so CB sits at 0.5981 V, 3.3 mV under the highest
+level it reached, when the update starts. The falling sel is not a problem. There CA's NMOS switches
+open with sel, CB's NMOS switches close late on selbn's weak pull-up, and the PMOS pair overlaps only
+while both gates sit below about 0.3 V.
+
+#### Why sel is slow
+
+sel is the inverter of xd, and xd is the output of the dead-time detector on x (XXD1n is 0.15/4 um). xd
+follows x's slow ramp and falls over about 25 ns in the extracted latch, which carries 18.8 fF of
+wiring on xd. sel's driver then spends some ns in its linear region, and selbn, whose input is sel,
+switches late. The window runs from sel passing 0.3 V to selbn falling below 0.3 V, roughly the time in
+which both NMOS pairs conduct.
+
+| Scratch copy | Corner | sel 10-90% (ns) | xd 90-10% (ns) | window (ns) | CB loss, peak to +10 ns (mV) |
+|---|---|---|---|---|---|
+| latch drawn, extracted | ff_hot | 3.65 | 24.7 | 1.57 | 3.30 |
+| latch as schematic, no wiring | ff_hot | 1.48 | 8.2 | 0.76 | 2.08 |
+| latch of 2d0eba0 | ff_hot | 2.29 | 14.5 | 1.06 | 2.58 |
+| extracted, latch wiring on sel and selb removed (64.5 fF) | ff_hot | 3.19 | 24.0 | 1.37 | 3.05 |
+| candidate A below | ff_hot | 0.62 | 24.4 | 0.37 | 1.64 |
+| latch drawn, extracted | tt | 3.70 | 18.7 | 1.77 | 1.81 |
+| latch drawn, extracted | ss_cold | 4.16 | 16.0 | 2.18 | 0.92 |
+
+Taking the wiring of sel and selb out of the extracted latch moves V_OS from 2.21 only to 1.82 mV, so
+the load on sel is the smaller part and xd's slow edge the larger one. At ss_cold the same window costs
+little, most likely because the switches' thresholds are higher there and they conduct less in it. Note
+that taking only xd's wiring out (18.8 fF) broke the bench's sequence at ff_hot (trips and sel edges no
+longer alternate). There sel gave a runt at every falling edge. Its first fall kicked xd back down
+through the sel driver's gate-drain capacitance (xd went 0.47, 0.37, then 0.99 V within 2 ns), so sel
+rose again for about 2 ns. The drawn wiring on xd damps that kick. Candidate A below takes the sel
+driver's gate off xd, so the kick lands on xf, which an inverter drives hard. In the runs of A in this
+bench sel made exactly one edge a flip at every corner.
+
+#### Candidate fixes (scratch netlists, no layout)
+
+A, in the latch. Two inverters between xd and the sel driver, so sel is driven by a sharp edge. In the
+copy of the extracted latch the gates of the sel driver (XXS1p, XXS1n) moved from xd to xf, and we
+added
+
+```
+XNE1p xe xd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XNE1n xe xd vss vss sg13_lv_nmos w=0.15u l=0.13u
+XNE2p xf xe vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+XNE2n xf xe vss vss sg13_lv_nmos w=0.45u l=0.13u
+```
+
+with no wiring on xe and xf. With 5 fF on each of them V_OS at ff_hot is 0.10 mV against 0.12 mV.
+
+B, in the core. sel buffered in simrel_tcap by two inverters (0.6/0.3 um, then 1.8/0.9 um) into sell,
+which gates every switch that took sel and drives the selbn inverter. A local PMOS complement selbp
+(1/0.3 um, so it rises early) replaces the latch's selb on XSAp, XMAp and XHBp. We added 20 fF on sell
+and on selbp for their wiring.
+
+| Corner | V_OS now (mV) | A (mV) | B (mV) | T_DEAD now, A, B (ns) | G_EFF now, A, B |
+|---|---|---|---|---|---|
+| tt | 0.31 | -0.54 | -1.28 | 34.8, 32.5, 34.8 | 0.348, 0.340, 0.339 |
+| ss_cold | -0.61 | -0.91 | -1.36 | 34.8, 31.7, 34.7 | 0.322, 0.311, 0.315 |
+| ff_hot | 2.21 | 0.12 | -0.60 | 41.6, 39.7, 41.5 | 0.341, 0.329, 0.325 |
+
+Both meet the 2 mV row at every corner. We would take A. It centres V_OS (-0.91 to 0.12 mV), adds four
+small devices to the latch and leaves the core and its ports as they are. It shortens the model's
+T_DEAD by 2 to 3 ns, most likely because xd now drives one small gate in place of the sel driver. B
+makes the core's break-before-make independent of the latch's edges, but it pulls tt and ss_cold to
+-1.3 mV and changes the core's layout. With A and with B the bench's sequence held at the three corners
+(the fit checks that trips and sel edges alternate, that every update follows its flip and that the
+first flip is skipped).
+
+With A, CB still loses 1.25 mV at ff_hot between its peak and s1 (0.73 mV for CA). What is left of the
+fit against the held cap belongs to the transfer itself, which the core notes put mostly on the OTA's
+offset. It is -1.2 mV at ff_hot in every variant, -1.3 to -1.5 mV at tt and -0.6 to -0.7 mV at ss_cold.
+
+As a check that the bench's weighting does not hide the fix, we ran the scratch copies with both trip
+levels at vref, so both caps peak at the same level, and took the rest level from each update as p +
+update / G_EFF. The mean over the last pair of flips is 1.73 mV for the extracted latch and -0.18 mV
+with A (ff_hot). The loop therefore settles within 0.5 mV of the bench's figure, and A holds there too.
+
+#### Not done
+
+Neither candidate is drawn, and no whole-circuit row was run on them. latch_seq, nonoverlap and the
+latch's own checks still have to be run once A is in spice/simrel_latch.spice and the layout. The
+latch's drawn xe and xf will add wiring, and the 5 fF check above suggests that this matters little. A
+runt on sel (above) must be looked for in latch_seq at every corner.
+
 ## The latch: simulation cost and the drawn latch
 
 The latch (simrel_latch) keeps its sequence: one flip per comparator pulse through the Q and Qd level
@@ -1325,6 +1472,13 @@ bands of half the length, with the inter-band nets on Metal5, would bring it nea
   commit 62d79e1, 2026-12-23), so ff_hot misses by 0.21 mV. At ff_hot the latch as schematic without
   wiring gives 0.40 mV and the earlier latch 0.99 mV (scratch configurations, same day), so the drawn
   latch's wiring adds about 1.8 mV there (F29). The row stays listed at ff_hot.
+- Attempt 2 (2026-12-23, scratch netlists only, model_codes' deck run with ngspice and fitted by
+  model/params.py): the mechanism is the slow rising sel from the drawn latch (F29). Two inverters
+  between xd and the sel driver (candidate A) give -0.54, -0.91 and 0.12 mV at tt, ss_cold and
+  ff_hot; a local buffer of sel and a local PMOS complement in simrel_tcap (candidate B) give -1.28,
+  -1.36 and -0.60 mV. A is the one to take: four devices in the latch, the core and its ports
+  unchanged. It is not drawn yet, and latch_seq and the whole-circuit rows have not run on it, so the
+  design as landed keeps the 2.21 mV at ff_hot.
 
 ### Threshold ripple (attempt 1 of 3)
 - Budget: vth within 1 mV over a settled period. Measured in a scratch whole-circuit run at tt, code
