@@ -596,14 +596,16 @@ schematic.
 | supply sensitivity, DAC and iref path | <= 0.2 %/V of the 0.5 | 0.060 %/V tt, 0.062 ss_cold, 0.072 ff_hot, the bench's 2 G included (0.05 of it); 0.01 to 0.02 without (2026-12-22) | dac_dc, row dac_psens | yes |
 | comparator delay at code 254 | <= 300 ns | 54 to 58 ns (55 ns at tt) | cmp_step, three corners | yes |
 | comparator input noise | <= 0.25 mV rms | 0.164 to 0.182 mV with the OTA's noise on vth (.noise estimate) | jitter | yes |
-| OTA DC gain | >= 60 dB at every corner | 59.7 dB tt, 58.5 ss_cold, 56.9 ff_hot (extracted core, 2026-12-22) | ota_loop | no (listed) |
+| OTA DC gain | >= 60 dB at every corner | 59.98 dB tt, 58.76 ss_cold, 57.18 ff_hot (extracted core, ABBA lower pair, 2026-12-22) | ota_loop | no (listed) |
 | OTA phase margin | >= 60 deg | 80 to 84 deg with unity feedback (a lower bound), unity gain 521 to 779 kHz (extracted core) | ota_loop | yes |
 | integrator transfer | G_eff >= 0.8 G at every corner | 0.81 (ss_cold) to 0.93 (tt) of G in a 0.74 us window, so G_eff = 0.29 to 0.34; a 1 us window moves 0.89 to 0.96 (extracted core, 2026-12-22) | jitter (g_share), sci_update (share_ts1u) | yes |
-| threshold ripple | vth within 1 mV over a settled period | about 5.8 mV at tt, code 254: a 5 mV dip at each update that the OTA restores within about 1 us; flat within 0.7 mV between updates (scratch whole-circuit run, schematic, 2026-12-22) | startup (vth_span_mv) | no (listed) |
+| threshold ripple | vth within 1 mV over a settled period | 4.75 mV at tt, code 254: a 3 to 4 mV dip at each flip from the comparator's M2 (startup, extracted core, gated held path, 2026-12-22) | startup (vth_span_mv) | no (listed) |
+| settled peak offset | V_OS <= 2 mV at every corner, <= 3 ppm/C of drift | 0.31 tt, -0.61 ss_cold, 2.21 ff_hot mV (model_codes, extracted core and latch, 2026-12-23); 2.1 ppm/C (scratch model_core runs at 0, 27, 70 C) | model_codes (settled_peak_offset) | no at ff_hot (listed) |
+| drift 0 to 70 C, as-built aim | <= 15 ppm/C; I_DAC(182) <= 5 ppm/C | drift182 13.4 ppm/C; I_DAC(182) -3.9 ppm/C at tt (DAC schematic, extracted core, 2026-12-23) | drift, dac_dc (dac_drift182) | yes |
 | integrator noise per update (C2) | w <= 0.26 mV with v_cmp = 0.15 mV and G_eff = 0.33 (from v_cmp^2 + w^2/G <= 0.42^2 mV^2) | w = 0.097 mV (w_s1 0.095, G v_cs 0.025; schematic, tt, 2026-12-22) | jitter tt | yes |
 | update window T_s | 0.5 to 1.2 us | 779 to 942 ns | latch_seq | yes |
 | dead time | 10 to 50 ns, >= 5 ns | 24 to 36 ns at the latch; 26 ns at the pump gates (osc tt) | latch_seq, osc | yes |
-| DAC area | <= 0.01 mm2 | about 10,000 um2 of gate alone (not drawn): over | simrel_dac sizes | no (estimate) |
+| area | core <= 0.05, latch <= 0.01, DAC <= 0.06 mm2 | core 0.0528, latch 0.0214 mm2 as drawn; DAC not drawn (about 11,500 um2 of gate with the 64-unit reference) | make layout | no (listed) |
 
 The jitter bench now measures G_eff in its own deck with a one-update transient, so the update term
 uses the loop's real gain. Its DAC term (the reference path's current noise integrated over a period)
