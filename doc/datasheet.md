@@ -36,37 +36,38 @@ model/params/CORNER.svh). The run that made a figure is named beside it.
 ## Results
 
 Every row of the specification at every corner is in the README's results table, from the sign-off run
-of commit 77c3c77 (`bash .ci/run` on a fresh clone, 2026-12-22). The whole-circuit figures below come
-from the same run, with the core extracted; block figures name their bench. The osc figures there use
-12 settling periods and 5 measured (31 and 10 before); they agree with the earlier run of 27f351e to
-the digits given here.
+of commit a055273 (`bash .ci/run` on a fresh clone, 2026-12-23). The whole-circuit figures below come
+from the same run, with the core and the latch extracted and the DAC as schematic; block figures name
+their bench.
 
 | Code | Corner | f | Error against N x 0.52 kHz | Dead time | Supply current |
 |---|---|---|---|---|---|
-| 110 | tt | 56.76 kHz | -0.77% | 26.8 ns | 6.81 uA |
-| 182 | tt | 93.92 kHz | -0.76% | 26.8 ns | 6.89 uA |
-| 254 | tt | 131.08 kHz | -0.76% | 26.8 ns | 6.98 uA |
-| 110 | ss_cold | 52.74 kHz | -7.80% | 24.5 ns | 6.91 uA |
-| 254 | ss_cold | 121.79 kHz | -7.79% | 24.5 ns | 7.03 uA |
-| 110 | ff_hot | 61.19 kHz | +6.97% | 33.8 ns | 6.87 uA |
-| 254 | ff_hot | 141.43 kHz | +7.08% | 33.8 ns | 7.24 uA |
-| 254 | tt, 10 mismatch samples | 128.91 to 133.22 kHz | -2.40 to +0.86% | 24.6 to 29.7 ns | 6.78 to 7.26 uA |
+| 110 | tt | 56.76 kHz | -0.76% | 33.1 ns | 7.22 uA |
+| 182 | tt | 93.90 kHz | -0.78% | 33.1 ns | 7.40 uA |
+| 254 | tt | 131.02 kHz | -0.80% | 33.1 ns | 7.59 uA |
+| 110 | ss_cold | 51.81 kHz | -9.43% | 30.6 ns | 7.16 uA |
+| 254 | ss_cold | 119.61 kHz | -9.44% | 30.7 ns | 7.37 uA |
+| 110 | ff_hot | 62.36 kHz | +9.03% | 34.8 ns | 7.52 uA |
+| 254 | ff_hot | 144.05 kHz | +9.06% | 34.9 ns | 8.26 uA |
+| 254 | tt, 10 mismatch samples | 129.96 to 131.73 kHz | -1.61 to -0.27% | 31.1 to 36.4 ns | 7.47 to 7.76 uA |
 
 The corner spread comes from cap_cmim (0.9x and 1.1x of its typical capacitance at bcs and wcs) and the
 DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which stays in the period.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| supply sensitivity at code 254 | -0.199 %/V | +0.106 %/V | -0.039 %/V | psens |
-| first phase edge after en, code 254 | 0.53 periods | 0.57 periods | 0.49 periods | startup |
-| last period outside 1%, code 254 | 2.59 periods | 2.78 periods | 2.41 periods | startup |
-| first edge after the supply, en tied to vdd | 1.42 periods | 1.43 periods | 0.43 periods | powerup |
-| DAC current at code 254 | 1.578 uA | 1.607 uA | 1.541 uA | dac_dc |
-| DAC supply slope, 2 G included | 0.060 %/V | 0.062 %/V | 0.072 %/V | dac_dc |
-| comparator delay at code 254's slope | 114 ns | 111 ns | 121 ns | cmp_step |
-| OTA DC gain, phase margin | 59.7 dB, 83 deg | 58.5 dB, 80 deg | 56.9 dB, 83 deg | ota_loop |
-| update moved in a 1 us window | 0.96 | 0.90 | 0.91 | sci_update |
-| update window T_s, dead time | 869 ns, 26.1 ns | | | latch_seq |
+| supply sensitivity at code 254 | -0.291 %/V | +0.180 %/V | -0.422 %/V | psens |
+| first phase edge after en, code 254 | 0.54 periods | 0.58 periods | 0.49 periods | startup |
+| last period outside 1%, code 254 | 2.61 periods | 2.86 periods | 3.32 periods | startup |
+| first edge after the supply, en tied to vdd | 0.47 periods | 1.26 periods | 0.57 periods | powerup |
+| DAC current at code 254 | 1.568 uA | 1.572 uA | 1.561 uA | dac_dc |
+| DAC supply slope, 2 G included | 0.064 %/V | 0.069 %/V | 0.076 %/V | dac_dc |
+| DAC current at code 182 over 0 to 70 C | -3.9 ppm/C | | | dac_dc |
+| comparator delay at code 254's slope | 116 ns | 113 ns | 123 ns | cmp_step |
+| OTA DC gain, phase margin | 60.0 dB, 84 deg | 58.8 dB, 81 deg | 57.2 dB, 83 deg | ota_loop |
+| update moved in a 1 us window | 0.98 | 0.91 | 0.94 | sci_update |
+| update window T_s, dead time at the latch | 873 ns, 31.9 ns | 944 ns, 30.0 ns | 780 ns, 32.2 ns | latch_seq (latch extracted) |
+| frequency drift at code 182, 0 to 70 C | 11.3 ppm/C | | | drift |
 
 ## The real-number model
 
@@ -84,21 +85,21 @@ DAC and the latch at that corner (benches/model.py, doc/design-notes.md "The rea
 
 | Corner | C_T | V_OS | G_EFF | T_CMP | T_DEAD | I_DAC(254) | ramp leakage at 0.3 V |
 |---|---|---|---|---|---|---|---|
-| tt | 9.95 pF | 5.7 mV | 0.41 | 138 ns | 31 ns | 1.578 uA | 31 pA |
-| ss_cold | 10.94 pF | 2.9 mV | 0.34 | 128 ns | 31 ns | 1.607 uA | -0.9 pA |
-| ff_hot | 8.96 pF | 8.2 mV | 0.44 | 158 ns | 34 ns | 1.541 uA | 1.81 nA |
+| tt | 9.98 pF | 0.31 mV | 0.35 | 164 ns | 35 ns | 1.568 uA | 28 pA |
+| ss_cold | 10.97 pF | -0.61 mV | 0.32 | 156 ns | 35 ns | 1.572 uA | -0.9 pA |
+| ff_hot | 9.00 pF | 2.21 mV | 0.34 | 186 ns | 42 ns | 1.561 uA | 1.67 nA |
 
 Model against transistors, the same whole periods of phi2 (four after the first rising edge, then the
-mean of four), model bench of the sign-off run named under Results (the same figures as `signoff sim
-signoff/simrel.toml model --corner tt,ss_cold,ff_hot`, 2026-12-22; transistors: extracted core):
+mean of four), model bench of the sign-off run named under Results (transistors: extracted core and
+latch):
 
 | Corner | code 110, model / transistors | code 182 | code 254 | worst error (model_match, limit 1%) |
 |---|---|---|---|---|
-| tt | 56.671 / 56.750 kHz | 93.762 / 93.889 kHz | 130.85 / 131.02 kHz | -0.140% |
-| ss_cold | 52.720 / 52.718 kHz | 87.216 / 87.208 kHz | 121.70 / 121.69 kHz | +0.013% |
-| ff_hot | 61.077 / 61.174 kHz | 101.16 / 101.28 kHz | 141.24 / 141.34 kHz | -0.158% |
+| tt | 56.636 / 56.744 kHz | 93.695 / 93.852 kHz | 130.74 / 130.93 kHz | -0.190% |
+| ss_cold | 51.748 / 51.777 kHz | 85.602 / 85.634 kHz | 119.44 / 119.47 kHz | -0.056% |
+| ff_hot | 62.217 / 62.333 kHz | 103.02 / 103.15 kHz | 143.80 / 143.90 kHz | -0.186% |
 
-Linearity from the model (model_codes): every step f(N + 1) - f(N) from 110 to 254 is 0.92 to 1.07 of
+Linearity from the model (model_codes): every step f(N + 1) - f(N) from 110 to 254 is 0.90 to 1.09 of
 the nominal 0.52 kHz over the three corners (model_step_min, model_step_max, limits 0.5 and 1.5). The
 model gives the transistors' settled frequency; it starts up a little faster than the circuit, whose
 integrator transfer is spread over the half-period.
@@ -147,11 +148,11 @@ sign-off run named under Results:
 
 | Term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comparator and integrator (row jitter254) | 0.0212% | 0.0239% | 0.0233% |
-| DAC current noise over one period | 0.0257% | 0.0258% | 0.0257% |
+| comparator and integrator (row jitter254) | 0.0210% | 0.0237% | 0.0229% |
+| DAC current noise over one period | 0.0228% | 0.0228% | 0.0227% |
 | reset noise of the timing caps | 0.0024% | 0.0023% | 0.0026% |
-| total, root sum of squares | 0.0334% | 0.0353% | 0.0348% |
-| G_eff against G by sizes, in the 0.74 us update | 0.923 | 0.813 | 0.865 |
+| total, root sum of squares | 0.0311% | 0.0329% | 0.0323% |
+| G_eff against G by sizes, in the 0.74 us update | 0.938 | 0.825 | 0.899 |
 
 The limit is 0.05% rms (stretch 0.025%).
 

@@ -1327,6 +1327,31 @@ of 0.5 x 30 um joined on Metal1, which LVS merges into the schematic's one 0.5 x
 The area is over because the rows are one band, 400 um long, and the hold's cap is 36 um high. Two
 bands of half the length, with the inter-band nets on Metal5, would bring it near 10,000 um2.
 
+## The sign-off run with the drawn latch
+
+The sign-off run of commit a055273 (`bash .ci/run` on a fresh clone, 2026-12-23; extracted core and
+latch, DAC as schematic) against the run of 77c3c77 (extracted core, DAC and latch as schematic). Every
+row of the specification is met; settled_peak_offset misses at ff_hot (listed, F29).
+
+| Figure | 77c3c77 | a055273 | Why it moved |
+|---|---|---|---|
+| f254 at tt, ss_cold, ff_hot | 131.08, 121.79, 141.43 kHz | 131.02, 119.61, 144.05 kHz | I_DAC(254) moved -0.6, -2.2 and +1.3% with the new reference leg (1.568, 1.572, 1.561 uA against 1.578, 1.607, 1.541); V_OS fell from 5.7, 2.9 and 8.2 mV to 0.3, -0.6 and 2.2 mV |
+| func_typ, tt | -0.77 to -0.76% | -0.80 to -0.76% | the same two causes cancel at tt |
+| idd254, tt | 6.98 uA | 7.59 uA | DAC reference leg +0.28 uA, the latch's drawn wiring +0.33 uA |
+| nonoverlap, least | 24.5 ns | 30.6 ns | x and xd carry the drawn wiring |
+| drift182 | 44.9 ppm/C | 11.3 ppm/C | F24 and F25 |
+| psens at tt, ss_cold, ff_hot | -0.199, +0.106, -0.039 %/V | -0.291, +0.180, -0.422 %/V | not traced; ff_hot moved most and keeps 0.08 %/V of margin to the 0.5 %/V limit |
+| f254 under mismatch | 128.91 to 133.22 kHz | 129.96 to 131.73 kHz | the OTA's ABBA input pair (G3); the same 10 seeds |
+| step_min, step_max | 0.752, 1.267 LSB | 0.757, 1.189 LSB | the DAC's reference leg (same 40 seeds) |
+| settle, settle_half, worst | 2.78, 2.88 periods | 3.32, 2.86 periods | G_EFF 0.34 against 0.41 to 0.44 in the model's fit |
+| c1_powerup, worst | 1.43 periods | 1.26 periods | the 0.4 uA leg slews vbp faster |
+| model_match, worst | -0.158% | -0.190% | |
+
+psens at ff_hot moved from -0.04 to -0.42 %/V, which none of the separate changes showed at the corners
+where each was checked (the latch at ss_cold, the DAC at ss_cold and tt, the core at ss_cold). It is
+met, but it is the first thing to trace next, together with candidate A of F29, which changes the same
+edge of sel.
+
 ## Rows and budgets that took several attempts
 
 ### psens (met at attempt 2)
