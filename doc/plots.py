@@ -49,7 +49,7 @@ def startup_plot(run_folder, out, label):
     ax.axvline(40, color="0.5", linestyle="--", linewidth=0.8)
     ax.set_xlabel("period after en")
     ax.set_ylabel("period against the final one (%)")
-    ax.set_title(f"SIMREL start-up from en, extracted core ({label})", fontsize=9)
+    ax.set_title(f"SIMREL start-up from en, extracted core and latch ({label})", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
