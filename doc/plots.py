@@ -136,7 +136,7 @@ def supply_temp_plot(run_folder, out, label):
     right.set_xlabel("temperature (C)")
     right.set_ylabel("f at code 182, tt (kHz)")
     fig.suptitle(f"SIMREL frequency against supply (each corner's psens window) and temperature,\n"
-                 f"extracted core ({label})", fontsize=9)
+                 f"extracted core and latch ({label})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
