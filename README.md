@@ -39,37 +39,39 @@ conditions and curves; `doc/design-notes.md` explains the design and records eac
 ## Results
 
 <!-- results: written by doc/results.py; do not edit by hand -->
-Sign-off run of commit 77c3c77, 2026-12-22: `bash .ci/run` on a fresh clone with an empty HOME (`signoff run signoff/simrel.toml`, SIGNOFF OPEN: the one failure is the fault cs_ci_swap, a listed miss; `signoff/simrel_core.toml`: SIGNOFF PASS, with DRC, LVS, extraction, jitter254_core and the layout fault). Every whole-circuit row ran on the extracted core with the DAC and the latch as schematic (they are not drawn), which signoff marks "on the schematic"; rows marked "met" alone ran on the extracted core only. model_match compares the real-number model, whose parameters come from block runs at each corner, with those transistors; model_step_min and model_step_max come from the model alone. Worst values over tt, ss_cold and ff_hot and the mismatch samples the rows name. The whole .ci/run took 77m2.667s on 8 cores and 432.8 core-minutes of CPU, over the 200 that a 2-core machine allows (ci-time in signoff/pending).
+Sign-off run of commit a055273, 2026-12-23: `bash .ci/run` on a fresh clone with an empty HOME, exit 0 (`signoff run signoff/simrel.toml`: SIGNOFF OPEN, its failures the listed miss cs_ci_swap and settled_peak_offset at ff_hot, both on signoff/pending; `signoff/simrel_core.toml` and `signoff/simrel_latch.toml`: SIGNOFF PASS, each with DRC, LVS, extraction, its own locked row and its layout fault). Every whole-circuit row ran on the extracted core and the extracted latch with the DAC as schematic (it is not drawn yet), which signoff marks "on the schematic"; rows marked "met" alone ran on drawn blocks only, extracted. model_match compares the real-number model, whose parameters come from block runs at each corner, with those transistors; model_step_min, model_step_max and settled_peak_offset come from the block runs and the model. Worst values over tt, ss_cold and ff_hot and the mismatch samples the rows name. The whole .ci/run took 93m52s on 8 cores, which other runs shared for part of it, and 601.7 core-minutes of CPU, over the 200 that a 2-core machine allows (ci-time in signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| frequency at code 254 (132 kHz nominal, within 20%, untrimmed), whole circuit on transistors | at least 105.6, at most 158.4 | 121.79 | kHz | ss_cold code=254 | 121.79 | 141.43 | met on the schematic |
-| frequency at code 254 under mismatch, untrimmed (integrator OTA offset included) | at least 105.6, at most 158.4 | 128.91 | kHz | tt code=254 sample 6 | 128.91 | 133.22 | met on the schematic |
-| frequency error against N x 0.52 kHz at codes 110, 182 and 254, typical corner | at least -5, at most 5 | -0.76746 | % | tt code=110 | -0.76746 | -0.75643 | met on the schematic |
-| dead time between the two phases at the charge-pump switch gates, codes 110 and 254 | at least 5 | 24.52 | ns | ss_cold code=110 | 24.52 | 33.842 | met on the schematic |
-| supply current at typical, 1.2 V, code 254, averaged over whole periods of a settled transient | at most 12 | 6.9812 | uA | tt code=254 | 6.9812 | 6.9812 | met on the schematic |
-| smallest code step from 110 to 254, as a share of the nominal step | at least 0.5 | 0.75215 | LSB | tt sample 38 | 0.75215 | 0.99401 | met on the schematic |
-| largest code step from 110 to 254, as a share of the nominal step | at most 1.5 | 1.2668 | LSB | tt sample 40 | 1.0042 | 1.2668 | met on the schematic |
-| frequency drift at code 182 over 0 to 70 C (box method), typical process, extracted core | at most 150 | 44.875 | ppm/C | tt | 44.875 | 44.875 | met on the schematic |
-| drift at code 182, stretch goal | at most 50 | 44.875 | ppm/C | tt | 44.875 | 44.875 | met on the schematic (stretch) |
-| supply sensitivity at code 254, between max(1.08, vdd - 0.06) and min(1.32, vdd + 0.06) V | at least -0.5, at most 0.5 | -0.19856 | %/V | tt | -0.19856 | 0.10618 | met on the schematic |
-| period jitter at code 254, estimate from .noise of comparator and integrator, extracted core | at most 0.05 | 0.023896 | % rms | ss_cold | 0.021199 | 0.023896 | met on the schematic |
-| period jitter at code 254, stretch goal | at most 0.025 | 0.023896 | % rms | ss_cold | 0.021199 | 0.023896 | met on the schematic (stretch) |
-| enable to the first completed ramp (first rising edge of phi2), in nominal periods | at most 3 | 0.56685 | periods | ss_cold code=254 | 0.48245 | 0.56685 | met on the schematic |
-| last period outside 1% of the final frequency, in a window of at least 80 periods; shows the error loop stable | at most 40 | 2.7819 | periods | ss_cold code=254 | 1.4302 | 2.7819 | met on the schematic |
-| phase margin of the integrator OTA in its feedback configuration during charge transfer | at least 60 | 80.412 | deg | ss_cold | 80.412 | 83.469 | met |
-| real-number model against transistors, frequency error at codes 110, 182 and 254 | at least -1, at most 1 | -0.1584 | % | ff_hot | -0.1584 | 0.01267 | met on the schematic |
-| integrator update against -G x (held peak - vref): +1 is the right sign and size (R1) | at least 0.5, at most 1.5 | 0.76788 | 1 | ff_hot | 0.76788 | 1.0122 | met |
-| the same with the held peak below vref: vth must rise (R1) | at least 0.5, at most 1.5 | 1.0856 | 1 | ff_hot | 0.95937 | 1.0856 | met |
-| comparator output low again after its input steps from the peak to 0 V (R2) | at most 500 | 28.777 | ns | tt | 27.416 | 28.777 | met |
-| shortest phase pulse after enable: one flip per ramp, no chatter (R2) | at least 100 | 3491.4 | ns | ff_hot code=254 | 3491.4 | 9449 | met on the schematic |
-| last half-period outside 1% of the final one, in a window of at least 80 periods: an alternating error that whole periods hide | at most 40 | 2.8818 | periods | ff_hot code=254 | 1.0287 | 2.8818 | met on the schematic |
-| the latch skips the integrator update at the first flip after en and makes it at the second (R6) | at least 1, at most 1 | 1 | 1 | tt | 1 | 1 | met on the schematic |
-| the psens bench's own resolution: two halves of one window at one supply, in %/V (R9) | at most 0.05 | 0.032937 | %/V | ff_hot | 0.00021358 | 0.032937 | met on the schematic |
-| DAC current at code 254 against vdd over the corner's psens window, the bench's 2 G to vdd included: the DAC's share of psens (D1) | at least -0.1, at most 0.1 | 0.072259 | %/V | ff_hot | 0.060029 | 0.072259 | met on the schematic |
-| the model's smallest frequency step f(N + 1) - f(N), N from 110 to 253, in nominal steps of 0.52 kHz: the DAC's linearity as the whole oscillator sees it | at least 0.5 | 0.92078 | 1 | ss_cold | 0.92078 | 1.0689 | met on the schematic |
-| the model's largest frequency step f(N + 1) - f(N), N from 110 to 253, in nominal steps of 0.52 kHz | at most 1.5 | 1.0708 | 1 | ff_hot | 0.92186 | 1.0708 | met on the schematic |
-| en tied to vdd, supply rising from 0 V in 20 us: the supply's 90% point to the first rising edge of phi2 (no lock-up) | at most 3 | 1.4334 | periods | ss_cold code=254 | 0.42515 | 1.4334 | met on the schematic |
+| frequency at code 254 (132 kHz nominal, within 20%, untrimmed), whole circuit on transistors | at least 105.6, at most 158.4 | 119.61 | kHz | ss_cold code=254 | 119.61 | 144.04 | met on the schematic |
+| frequency at code 254 under mismatch, untrimmed (integrator OTA offset included) | at least 105.6, at most 158.4 | 129.96 | kHz | tt code=254 sample 10 | 129.96 | 131.73 | met on the schematic |
+| frequency error against N x 0.52 kHz at codes 110, 182 and 254, typical corner | at least -5, at most 5 | -0.80232 | % | tt code=254 | -0.80232 | -0.76071 | met on the schematic |
+| dead time between the two phases at the charge-pump switch gates, codes 110 and 254 | at least 5 | 30.641 | ns | ss_cold code=110 | 30.641 | 34.908 | met on the schematic |
+| supply current at typical, 1.2 V, code 254, averaged over whole periods of a settled transient | at most 12 | 7.5885 | uA | tt code=254 | 7.5885 | 7.5885 | met on the schematic |
+| smallest code step from 110 to 254, as a share of the nominal step | at least 0.5 | 0.75677 | LSB | tt sample 26 | 0.75677 | 0.98901 | met on the schematic |
+| largest code step from 110 to 254, as a share of the nominal step | at most 1.5 | 1.1886 | LSB | tt sample 29 | 1.0164 | 1.1886 | met on the schematic |
+| frequency drift at code 182 over 0 to 70 C (box method), typical process, extracted core | at most 150 | 11.303 | ppm/C | tt | 11.303 | 11.303 | met on the schematic |
+| drift at code 182, stretch goal | at most 50 | 11.303 | ppm/C | tt | 11.303 | 11.303 | met on the schematic (stretch) |
+| supply sensitivity at code 254, between max(1.08, vdd - 0.06) and min(1.32, vdd + 0.06) V | at least -0.5, at most 0.5 | -0.42232 | %/V | ff_hot | -0.42232 | 0.18046 | met on the schematic |
+| period jitter at code 254, estimate from .noise of comparator and integrator, extracted core | at most 0.05 | 0.023679 | % rms | ss_cold | 0.021011 | 0.023679 | met on the schematic |
+| period jitter at code 254, stretch goal | at most 0.025 | 0.023679 | % rms | ss_cold | 0.021011 | 0.023679 | met on the schematic (stretch) |
+| enable to the first completed ramp (first rising edge of phi2), in nominal periods | at most 3 | 0.58431 | periods | ss_cold code=254 | 0.47906 | 0.58431 | met on the schematic |
+| last period outside 1% of the final frequency, in a window of at least 80 periods; shows the error loop stable | at most 40 | 3.3226 | periods | ff_hot code=254 | 1.5531 | 3.3226 | met on the schematic |
+| phase margin of the integrator OTA in its feedback configuration during charge transfer | at least 60 | 80.518 | deg | ss_cold | 80.518 | 83.553 | met |
+| real-number model against transistors, frequency error at codes 110, 182 and 254 | at least -1, at most 1 | -0.1904 | % | tt | -0.1904 | -0.05582 | met on the schematic |
+| integrator update against -G x (held peak - vref): +1 is the right sign and size (R1) | at least 0.5, at most 1.5 | 0.85218 | 1 | ff_hot | 0.85218 | 1.0197 | met |
+| the same with the held peak below vref: vth must rise (R1) | at least 0.5, at most 1.5 | 0.9387 | 1 | ss_cold | 0.9387 | 1.053 | met |
+| comparator output low again after its input steps from the peak to 0 V (R2) | at most 500 | 29.987 | ns | ss_cold | 28.285 | 29.987 | met |
+| shortest phase pulse after enable: one flip per ramp, no chatter (R2) | at least 100 | 3427.3 | ns | ff_hot code=254 | 3427.3 | 9606.7 | met on the schematic |
+| last half-period outside 1% of the final one, in a window of at least 80 periods: an alternating error that whole periods hide | at most 40 | 2.8611 | periods | ff_hot code=254 | 1.6958 | 2.8611 | met on the schematic |
+| the latch skips the integrator update at the first flip after en and makes it at the second (R6) | at least 1, at most 1 | 1 | 1 | tt | 1 | 1 | met |
+| the psens bench's own resolution: two halves of one window at one supply, in %/V (R9) | at most 0.05 | 0.036027 | %/V | ff_hot | 5.2594e-06 | 0.036027 | met on the schematic |
+| DAC current at code 254 against vdd over the corner's psens window, the bench's 2 G to vdd included: the DAC's share of psens (D1) | at least -0.1, at most 0.1 | 0.075956 | %/V | ff_hot | 0.064179 | 0.075956 | met on the schematic |
+| DAC current at code 182 over 0 to 70 C (box method, signed), the DAC's share of drift182 | at least -5, at most 5 | -3.8615 | ppm/C | tt | -3.8615 | -3.8615 | met on the schematic |
+| the model's smallest frequency step f(N + 1) - f(N), N from 110 to 253, in nominal steps of 0.52 kHz: the DAC's linearity as the whole oscillator sees it | at least 0.5 | 0.90362 | 1 | ss_cold | 0.90362 | 1.0867 | met on the schematic |
+| the model's largest frequency step f(N + 1) - f(N), N from 110 to 253, in nominal steps of 0.52 kHz | at most 1.5 | 1.0903 | 1 | ff_hot | 0.90443 | 1.0903 | met on the schematic |
+| the settled peak's offset from vref (V_OS) in the model bench's block run of the core, which has the loop's own steps at each flip (G2) | at least -2, at most 2 | 2.21 | mV | ff_hot | -0.6066 | 2.21 | missed on the schematic |
+| en tied to vdd, supply rising from 0 V in 20 us: the supply's 90% point to the first rising edge of phi2 (no lock-up) | at most 3 | 1.2569 | periods | ss_cold code=254 | 0.4729 | 1.2569 | met on the schematic |
 | en tied to vdd: rising edges of phi2 in the run's last 10 nominal periods (the clock keeps running) | at least 8 | 9 | edges | ss_cold code=254 | 9 | 10 | met on the schematic |
 <!-- end of results -->
 
