@@ -1489,6 +1489,10 @@ edge of sel.
   31% more (F28). The next lever is a netlist of our own for the extracted latch and, later, the DAC
   (the `extracted` key), and a comparator that recovers from the ramp's step without its tail
   collapsing (section "The threshold ripple (attempt 2 of 3)").
+- Measured by the sign-off run of commit a055273 (`bash .ci/run` on a fresh clone, 2026-12-23, latch
+  extracted): 601.7 core-minutes and 93m52s on 8 cores, of which the spec check of simrel.toml took
+  3,794 s and its faults 1,727 s. .ci/run now gives signoff three jobs a core, so cs_ci_swap's six
+  startup runs went in one round (all six started together and ran for about 30 minutes).
 
 ### Settled peak offset (attempt 1 of 3)
 - Row: settled_peak_offset, |V_OS| at most 2 mV at every corner (model_codes).
