@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-from kit import db  # the kit's PCells (library SG13_dev), loaded from a private temporary folder
+from kit import Sheet, db  # the kit's PCells (library SG13_dev), loaded from a private temporary folder
 
 # unit capacitors (um) and unit counts
 TCAP_UNIT = 28.45
@@ -211,61 +211,22 @@ def shielded(devices):
 
 # --- drawing ---
 
-class Drawing:
+class Drawing(Sheet):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("simrel_core")
-        self.cache = {}
+        super().__init__("simrel_core")
         self.stubs = []     # (layer, x, y_from, y_to, net)
         self.risers = []    # M4 stubs: (x, y_from, y_to, net)
 
     def layer(self, spec):
         return self.layout.layer(*spec)
 
-    def box(self, spec, x1, y1, x2, y2):
-        self.top.shapes(self.layer(spec)).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, spec, x, y, size):
-        self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
     def label(self, spec, x, y, text):
         self.top.shapes(self.layer(TEXT[spec])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-        self.square(PIN[spec], x, y, 0.2)
-
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cache:
-            self.cache[key] = self.layout.create_cell(name, "SG13_dev", params)
-        return self.cache[key]
-
-    def place(self, cell, x, y, mirror=False):
-        rot = db.DTrans.M0 if mirror else db.DTrans.R0
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rot, db.DVector(x, y))))
+        self.centred(PIN[spec], x, y, 0.2)
 
     def shapes_of(self, cell, spec):
         region = db.Region(cell.begin_shapes_rec(self.layer(spec)))
         return sorted((b.to_dtype(self.layout.dbu) for b in region.merged().each()), key=lambda b: b.bbox().left)
-
-    # vias with their metal pads
-    def via1(self, x, y):
-        self.square(METAL1, x, y, 0.31)
-        self.square(VIA1, x, y, 0.19)
-        self.square(METAL2, x, y, 0.29)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.19)
-        self.square(METAL2, x, y, 0.29)
-        self.square(METAL3, x, y, 0.29)
-
-    def via3(self, x, y):
-        self.square(VIA3, x, y, 0.19)
-        self.square(METAL3, x, y, 0.29)
-        self.square(METAL4, x, y, 0.29)
-
-    def stack(self, x, y, bottom, top):
-        self.place(self.pcell("via_stack", {"b_layer": bottom, "t_layer": top}), x, y)
 
 
 class Row:
@@ -281,10 +242,10 @@ class Row:
         return self.base - local if self.mirror else self.base + local
 
     def box(self, spec, x1, y1, x2, y2):
-        self.dw.box(spec, x1, self.y(y1), x2, self.y(y2))
+        self.dw.rect(spec, x1, self.y(y1), x2, self.y(y2))
 
     def terminal(self, x, local_y, net):
-        self.dw.via1(x, self.y(local_y))
+        self.dw.via12(x, self.y(local_y))
         self.terminals.append((x, self.y(local_y), net))
 
     def device(self, dev, x):
@@ -297,9 +258,8 @@ class Row:
 
     def drawn_device(self, dev, x):
         dw = self.dw
-        cell = dw.pcell("nmos" if dev.kind == "n" else "pmos",
-                        {"w": "%gu" % dev.w, "l": "%gu" % dev.l, "ng": 1})
-        dw.place(cell, x, self.base, self.mirror)
+        cell = dw.kit_cell("nmos" if dev.kind == "n" else "pmos", w="%gu" % dev.w, l="%gu" % dev.l, ng=1)
+        dw.put(cell, x, self.base, self.mirror)
         activ = dw.shapes_of(cell, ACTIV)[0].bbox()
         strips = dw.shapes_of(cell, METAL1)
         gate = dw.shapes_of(cell, GATPOLY)[0].bbox()
@@ -321,9 +281,9 @@ class Row:
             self.box(GATPOLY, x + gate.left, pad_y - 0.15, x + gate_x + 0.15, pad_y + 0.15)
             extra = GATE_SIDE + 0.45
         cy = self.y(pad_y)
-        dw.square(CONT, x + gate_x, cy, 0.16)
-        dw.square(METAL1, x + gate_x, cy, 0.36)
-        dw.via1(x + gate_x, cy)
+        dw.centred(CONT, x + gate_x, cy, 0.16)
+        dw.centred(METAL1, x + gate_x, cy, 0.36)
+        dw.via12(x + gate_x, cy)
         self.terminals.append((x + gate_x, cy, dev.g))
         return width + extra, self.height + 0.6
 
@@ -356,9 +316,9 @@ class Row:
         self.x = end = columns[-1] + 0.65
         # taps under the devices, on one rail
         if kind == "n":
-            tap, size, y0 = dw.pcell("ptap1", {}), 0.78, -1.5
+            tap, size, y0 = dw.kit_cell("ptap1", **{}), 0.78, -1.5
         else:
-            tap, size, y0 = dw.pcell("ntap1", {"w": "1u", "l": "1u"}), 1.0, -1.7
+            tap, size, y0 = dw.kit_cell("ntap1", **{"w": "1u", "l": "1u"}), 1.0, -1.7
         rails = [y0]
         well_top, buried_top = height + 0.4, height + 0.1
         if self.height > TIE_REACH:
@@ -368,13 +328,13 @@ class Row:
             self.extent = max(self.extent, well_top)
             self.box(METAL1, start, upper + size / 2 - 0.15, end, upper + size / 2 + 0.15)
             for c in columns:
-                dw.via1(c, self.y(upper + size / 2))
+                dw.via12(c, self.y(upper + size / 2))
         for rail in rails:
             pos = start + 0.5
             while pos + size <= end - 1.0:
                 ty = self.y(rail + size) if self.mirror else self.y(rail)
                 if all(pos + size + 0.3 < c - 0.15 or pos - 0.3 > c + 0.15 for c in columns):
-                    dw.place(tap, pos, ty)
+                    dw.put(tap, pos, ty)
                 pos += 3.0
         self.box(METAL1, start, -1.2, end, -0.9)
         if kind == "p":
@@ -444,7 +404,7 @@ def draw():
     # tracks, which its vss plates then shield, but no active unit does
     y_sci = max(channel_top + 5.0 - SCI_PITCH, tcap_top - (rows_in + 1) * SCI_PITCH - SCI_UNIT)
     y_sci = min(y_sci, channel_top + 5.0)
-    scell = dw.pcell("cmim", {"w": "%gu" % SCI_UNIT, "l": "%gu" % SCI_UNIT})
+    scell = dw.kit_cell("cmim", **{"w": "%gu" % SCI_UNIT, "l": "%gu" % SCI_UNIT})
     top_lines = {"q": 2.0, "vss": 6.2, "sum": 10.4, "vth": 14.6}
     bottom_lines = {"p": 4.1, "vth": 8.3, "vss": 12.5}
 
@@ -489,7 +449,7 @@ def draw():
         row2.group(group, kind)
 
     # timing capacitor array: 4 x 4 common centroid (rows ABBA, BAAB) in a ring of dummies
-    tcell = dw.pcell("cmim", {"w": "%gu" % TCAP_UNIT, "l": "%gu" % TCAP_UNIT})
+    tcell = dw.kit_cell("cmim", **{"w": "%gu" % TCAP_UNIT, "l": "%gu" % TCAP_UNIT})
     pattern = {}
     for r in range(side):
         for c in range(side):
@@ -497,27 +457,27 @@ def draw():
             pattern[(c + 1, r + 1)] = first
     for r in range(n):
         for c in range(n):
-            dw.place(tcell, X_TCAP + c * TCAP_PITCH, Y_TCAP + r * TCAP_PITCH)
-    dw.box(METAL5, X_TCAP - 0.6, Y_TCAP - 0.6, tcap_right + 0.6, tcap_top + 0.6)
+            dw.put(tcell, X_TCAP + c * TCAP_PITCH, Y_TCAP + r * TCAP_PITCH)
+    dw.rect(METAL5, X_TCAP - 0.6, Y_TCAP - 0.6, tcap_right + 0.6, tcap_top + 0.6)
     # vss shields on TopMetal1 in every gap, joined to the ring's top plates
     gap = TCAP_PITCH - TCAP_UNIT
     for k in range(n - 1):
         x = X_TCAP + k * TCAP_PITCH + TCAP_UNIT + gap / 2
-        dw.box(TOPMETAL1, x - 0.85, Y_TCAP + 0.54, x + 0.85, tcap_top - 0.54)
+        dw.rect(TOPMETAL1, x - 0.85, Y_TCAP + 0.54, x + 0.85, tcap_top - 0.54)
         y = Y_TCAP + k * TCAP_PITCH + TCAP_UNIT + gap / 2
-        dw.box(TOPMETAL1, X_TCAP + 0.54, y - 0.85, tcap_right - 0.54, y + 0.85)
+        dw.rect(TOPMETAL1, X_TCAP + 0.54, y - 0.85, tcap_right - 0.54, y + 0.85)
     # the ring's top plates joined on TopMetal1, down to the vss bottom plate beside the corners
     ring = [(c, r) for r in range(n) for c in range(n) if (c, r) not in pattern]
     for c, r in ring:
         x0, y0 = X_TCAP + c * TCAP_PITCH, Y_TCAP + r * TCAP_PITCH
         if (c + 1, r) in ring:
-            dw.box(TOPMETAL1, x0 + TCAP_UNIT - 1, y0 + 9, x0 + TCAP_PITCH + 1, y0 + TCAP_UNIT - 9)
+            dw.rect(TOPMETAL1, x0 + TCAP_UNIT - 1, y0 + 9, x0 + TCAP_PITCH + 1, y0 + TCAP_UNIT - 9)
         if (c, r + 1) in ring:
-            dw.box(TOPMETAL1, x0 + 9, y0 + TCAP_UNIT - 1, x0 + TCAP_UNIT - 9, y0 + TCAP_PITCH + 1)
+            dw.rect(TOPMETAL1, x0 + 9, y0 + TCAP_UNIT - 1, x0 + TCAP_UNIT - 9, y0 + TCAP_PITCH + 1)
     for r in (0, n - 1):
         y0 = Y_TCAP + r * TCAP_PITCH
-        dw.box(METAL5, X_TCAP, y0 - 0.6, X_TCAP - 3.6, y0 + TCAP_UNIT + 0.6)
-        dw.box(TOPMETAL1, X_TCAP + 1, y0 + 9, X_TCAP - 3.4, y0 + 19)
+        dw.rect(METAL5, X_TCAP, y0 - 0.6, X_TCAP - 3.6, y0 + TCAP_UNIT + 0.6)
+        dw.rect(TOPMETAL1, X_TCAP + 1, y0 + 9, X_TCAP - 3.4, y0 + 19)
         for k in range(3):
             dw.stack(X_TCAP - 2.4, y0 + 11 + 3 * k, "Metal5", "TopMetal1")
     # CA and CB top plates: TopMetal2 lines in the gaps between columns, CA and CB gaps alternating, so
@@ -528,13 +488,13 @@ def draw():
         x = X_TCAP + k * TCAP_PITCH + TCAP_UNIT + (TCAP_PITCH - TCAP_UNIT) / 2
         served = [(c, r) for (c, r), name in pattern.items() if name == net and c in (k, k + 1)]
         top_y = Y_TCAP + max(r for _, r in served) * TCAP_PITCH + TCAP_UNIT / 2 + 1.0
-        dw.box(TOPMETAL2, x - 1.0, descent_y - 1.0, x + 1.0, top_y)
+        dw.rect(TOPMETAL2, x - 1.0, descent_y - 1.0, x + 1.0, top_y)
         for c, r in served:
             unit_x = X_TCAP + c * TCAP_PITCH
             via_x = unit_x + 2.2 if c == k + 1 else unit_x + TCAP_UNIT - 2.2
             y = Y_TCAP + r * TCAP_PITCH + TCAP_UNIT / 2
-            dw.box(TOPMETAL2, x, y - 1.0, via_x + (0.95 if via_x > x else -0.95), y + 1.0)
-            dw.square(TOPVIA2, via_x, y, 0.9)
+            dw.rect(TOPMETAL2, x, y - 1.0, via_x + (0.95 if via_x > x else -0.95), y + 1.0)
+            dw.centred(TOPVIA2, via_x, y, 0.9)
         dw.stack(x, descent_y, "Metal4", "TopMetal2")
         dw.risers.append((x, descent_y, track_y[net], net))
     # vss bottom plate to the vss track
@@ -546,15 +506,15 @@ def draw():
     for c in range(cols):
         x0 = x_sci + c * SCI_PITCH
         for r in range(rows_in + 2):
-            dw.place(scell, x0, y_sci + r * SCI_PITCH)
+            dw.put(scell, x0, y_sci + r * SCI_PITCH)
         for net, offset in top_lines.items():
             rows = [r for r in range(rows_in + 2) if plates[unit[(c, r)]][0] == net]
             if not rows:
                 continue
             x = x0 + offset
-            dw.box(TOPMETAL2, x - 1.0, y_sci - 4.0, x + 1.0, y_sci + max(rows) * SCI_PITCH + SCI_UNIT / 2 + 1.5)
+            dw.rect(TOPMETAL2, x - 1.0, y_sci - 4.0, x + 1.0, y_sci + max(rows) * SCI_PITCH + SCI_UNIT / 2 + 1.5)
             for r in rows:
-                dw.square(TOPVIA2, x, y_sci + r * SCI_PITCH + SCI_UNIT / 2, 0.9)
+                dw.centred(TOPVIA2, x, y_sci + r * SCI_PITCH + SCI_UNIT / 2, 0.9)
             dw.stack(x, y_sci - 3.0, "Metal4", "TopMetal2")
             dw.risers.append((x, track_y[net], y_sci - 3.0, net))
         for net, offset in bottom_lines.items():
@@ -566,34 +526,34 @@ def draw():
             dw.risers.append((x, track_y[net], top_y, net))
             for r in rows:
                 for dy in (-1.5, 1.5):
-                    dw.square(VIA4, x, y_sci + r * SCI_PITCH + SCI_UNIT / 2 + dy, 0.19)
+                    dw.centred(VIA4, x, y_sci + r * SCI_PITCH + SCI_UNIT / 2 + dy, 0.19)
 
     # stubs down/up to the tracks, the tracks, and the risers on Metal4
     extent = {}
     for row, sign in ((row1, 1), (row2, -1)):
         for x, y, net in row.terminals:
             ty = track_y[net]
-            dw.box(METAL2, x - STUB_W / 2, y - sign * 0.145, x + STUB_W / 2, ty + sign * 0.15)
-            dw.via2(x, ty)
+            dw.rect(METAL2, x - STUB_W / 2, y - sign * 0.145, x + STUB_W / 2, ty + sign * 0.15)
+            dw.via23(x, ty)
             extent.setdefault(net, []).append(x)
     for x, y1, y2, net in dw.risers:
         ty = track_y[net]
-        dw.box(METAL4, x - RISER_W / 2, min(y1, y2) - 0.15, x + RISER_W / 2, max(y1, y2) + 0.15)
-        dw.via3(x, ty)
+        dw.rect(METAL4, x - RISER_W / 2, min(y1, y2) - 0.15, x + RISER_W / 2, max(y1, y2) + 0.15)
+        dw.via34(x, ty)
         extent.setdefault(net, []).append(x)
     for net, y in shields:
         x = SHIELD_RISER_X[net]
-        dw.box(METAL4, x - RISER_W / 2, min(y, track_y[net]) - 0.15, x + RISER_W / 2, max(y, track_y[net]) + 0.15)
-        dw.via3(x, y)
-        dw.via3(x, track_y[net])
+        dw.rect(METAL4, x - RISER_W / 2, min(y, track_y[net]) - 0.15, x + RISER_W / 2, max(y, track_y[net]) + 0.15)
+        dw.via34(x, y)
+        dw.via34(x, track_y[net])
         extent[net].append(x)
     left = min(min(xs) for xs in extent.values())
     right = max(max(xs) for xs in extent.values())
     for net, y in shields:
-        dw.box(METAL3, left - 0.3, y - TRACK_W / 2, right + 0.3, y + TRACK_W / 2)
+        dw.rect(METAL3, left - 0.3, y - TRACK_W / 2, right + 0.3, y + TRACK_W / 2)
     for net, xs in extent.items():
         ty = track_y[net]
-        dw.box(METAL3, min(xs) - 0.3, ty - TRACK_W / 2, max(xs) + 0.3, ty + TRACK_W / 2)
+        dw.rect(METAL3, min(xs) - 0.3, ty - TRACK_W / 2, max(xs) + 0.3, ty + TRACK_W / 2)
     for net in PORTS + PROBED:
         dw.label(METAL3, min(extent[net]) - 0.15, track_y[net], net)
     return dw
