@@ -63,7 +63,9 @@ LOWER_ROW = [
         XXN1  xn    ib    vss  0.5  4
         XXN1  xn    ib    vss  0.5  4
         XXD1n xd    x     vss  0.15 4
-        XXS1n sel   xd    vss  0.45 0.13
+        XXE1n xe    xd    vss  0.15 0.13
+        XXE2n xf    xe    vss  0.45 0.13
+        XXS1n sel   xf    vss  0.45 0.13
         XXS2n selb  sel   vss  0.45 0.13
     """),
     ("n", """
@@ -137,7 +139,9 @@ UPPER_ROW = [
         XXP1  xp    pb    vdd  0.5  4
         XXP2  x     qb    xp   0.3  0.13
         XXD1p xd    x     vdd  0.3  1.5
-        XXS1p sel   xd    vdd  0.9  0.13
+        XXE1p xe    xd    vdd  0.3  0.13
+        XXE2p xf    xe    vdd  0.9  0.13
+        XXS1p sel   xf    vdd  0.9  0.13
         XXS2p selb  sel   vdd  0.9  0.13
     """),
     ("p", """

@@ -112,8 +112,14 @@ XXN2 x qb xn vss sg13_lv_nmos w=0.3u l=0.13u
 XXN1 xn ib vss vss sg13_lv_nmos w=0.5u l=4u m=4 ; 0.4 uA pull-down (4 x XNB)
 XXD1p xd x vdd vdd sg13_lv_pmos w=0.3u l=1.5u    ; detector: trip near vdd/2, long L limits
 XXD1n xd x vss vss sg13_lv_nmos w=0.15u l=4u    ; the shoot-through on x's slow edge
-XXS1p sel xd vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; sel drives the steering and select switch gates and 20 fF
-XXS1n sel xd vss vss sg13_lv_nmos w=0.45u l=0.13u
+* xd falls over some 25 ns into its drawn wiring. Two small inverters square it before the sel
+* driver, so the stopping cap's NMOS switches open before the fresh cap's close.
+XXE1p xe xd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XXE1n xe xd vss vss sg13_lv_nmos w=0.15u l=0.13u
+XXE2p xf xe vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+XXE2n xf xe vss vss sg13_lv_nmos w=0.45u l=0.13u
+XXS1p sel xf vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; sel drives the steering and select switch gates and 20 fF
+XXS1n sel xf vss vss sg13_lv_nmos w=0.45u l=0.13u
 XXS2p selb sel vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; selb = /sel, one gate later (complementary)
 XXS2n selb sel vss vss sg13_lv_nmos w=0.45u l=0.13u
 

@@ -127,7 +127,7 @@ caps on the right, the transistor rows and their routing channel along the botto
 
 ![layout of the core](layout.png)
 
-The drawn latch, 396.4 x 53.9 um (`make layout`): the power-on hold's capacitor and its folded rppd on
+The drawn latch, 400.6 x 53.9 um (`make layout`): the power-on hold's capacitor and its folded rppd on
 the left, then two rows of transistors around one routing channel.
 
 ![layout of the latch](latch.png)
@@ -135,7 +135,7 @@ the left, then two rows of transistors around one routing channel.
 | Block | Drawn size | Area | Budget |
 |---|---|---|---|
 | simrel_core | 261.7 x 201.6 um | 0.0528 mm2 | 0.05 mm2 (over, listed) |
-| simrel_latch | 396.4 x 53.9 um | 0.0214 mm2 | 0.01 mm2 (over, listed) |
+| simrel_latch | 400.6 x 53.9 um | 0.0216 mm2 | 0.01 mm2 (over, listed) |
 | simrel_dac | not drawn | | 0.06 mm2 |
 | top cell | not assembled | | 0.13 mm2 |
 

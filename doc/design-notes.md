@@ -442,9 +442,9 @@ caps, kT/C_T at each ramp's start.
 - Cause: the drawn latch's dead-time detector output xd carries 18.8 fF of wiring and falls over
   25 ns, so sel, its inverter, rises in 3.65 ns against 1.48 ns, and for about 1.6 ns both caps' NMOS
   switches conduct at the rising flip. The stopping cap loses 3.45 mV into the fresh one.
-- Fix: not yet landed. Two inverters between xd and the sel driver bring V_OS to 0.12 mV at ff_hot in
-  a scratch netlist (section "The settled peak offset at ff_hot with the drawn latch"); they still
-  have to be drawn and run through the latch's checks. settled_peak_offset is listed at ff_hot.
+- Fix: two minimum inverters (XXE1, XXE2) between xd and the sel driver square sel's edge (section
+  "The settled peak offset at ff_hot with the drawn latch"). Drawn in the latch's lower and upper rows
+  and extracted, V_OS is 0.43 mV at ff_hot (attempt 3 in "Settled peak offset").
 
 ## Leakage and the usable code range
 
@@ -605,7 +605,7 @@ schematic.
 | integrator noise per update (C2) | w <= 0.26 mV with v_cmp = 0.15 mV and G_eff = 0.33 (from v_cmp^2 + w^2/G <= 0.42^2 mV^2) | w = 0.097 mV (w_s1 0.095, G v_cs 0.025; schematic, tt, 2026-12-22) | jitter tt | yes |
 | update window T_s | 0.5 to 1.2 us | 779 to 942 ns | latch_seq | yes |
 | dead time | 10 to 50 ns, >= 5 ns | 24 to 36 ns at the latch; 26 ns at the pump gates (osc tt) | latch_seq, osc | yes |
-| area | core <= 0.05, latch <= 0.01, DAC <= 0.06 mm2 | core 0.0528, latch 0.0214 mm2 as drawn; DAC not drawn (about 11,500 um2 of gate with the 64-unit reference) | make layout | no (listed) |
+| area | core <= 0.05, latch <= 0.01, DAC <= 0.06 mm2 | core 0.0528, latch 0.0216 mm2 as drawn; DAC not drawn (about 11,500 um2 of gate with the 64-unit reference) | make layout | no (listed) |
 
 The jitter bench now measures G_eff in its own deck with a one-update transient, so the update term
 uses the loop's real gain. Its DAC term (the reference path's current noise integrated over a period)
@@ -1319,7 +1319,7 @@ of 0.5 x 30 um joined on Metal1, which LVS merges into the schematic's one 0.5 x
 
 | item | value |
 |---|---|
-| size | 396.4 x 53.9 um, 21,368 um2 (the target of 10,000 um2 is not met) |
+| size | 400.6 x 53.9 um, 21,593 um2 (the target of 10,000 um2 is not met) |
 | DRC, LVS, extraction | pass (`signoff run signoff/simrel_latch.toml`) |
 | extracted wiring | 1.21 pF in 977 capacitors, 24 fF on r, 17 fF on x, 19 fF on ud |
 | layout fault | layout_latch_write: XD5n's gate on trb in place of tr, caught by lvs |
@@ -1494,7 +1494,7 @@ edge of sel.
   3,794 s and its faults 1,727 s. .ci/run now gives signoff three jobs a core, so cs_ci_swap's six
   startup runs went in one round (all six started together and ran for about 30 minutes).
 
-### Settled peak offset (attempt 1 of 3)
+### Settled peak offset (attempts 1 to 3 of 3)
 - Row: settled_peak_offset, |V_OS| at most 2 mV at every corner (model_codes).
 - Attempt 1 (2026-12-22 and 23): the held path through each cap's own s1 switch and the local
   complement selbn (F25). With the latch as it then was (schematic with wire loads) V_OS was -0.05,
@@ -1508,8 +1508,17 @@ edge of sel.
   between xd and the sel driver (candidate A) give -0.54, -0.91 and 0.12 mV at tt, ss_cold and
   ff_hot; a local buffer of sel and a local PMOS complement in simrel_tcap (candidate B) give -1.28,
   -1.36 and -0.60 mV. A is the one to take: four devices in the latch, the core and its ports
-  unchanged. It is not drawn yet, and latch_seq and the whole-circuit rows have not run on it, so the
-  design as landed keeps the 2.21 mV at ff_hot.
+  unchanged. It was not drawn then, so the design as landed kept the 2.21 mV at ff_hot.
+- Attempt 3 (2026-12-23): candidate A drawn. XXE1 (0.3/0.15 um) and XXE2 (0.9/0.45 um) sit in the
+  latch's two rows beside the dead-time detector, and DRC, LVS and extraction pass (`signoff run
+  signoff/simrel_latch.toml --only drc,lvs,pex`, latch 400.6 x 53.9 um). V_OS is -0.48, -0.82 and
+  0.43 mV at tt, ss_cold and ff_hot (`signoff sim signoff/simrel.toml model_codes --corner
+  ff_hot,tt,ss_cold --samples 0 -j 2 --out build/vos3`, extracted core and latch), so the row is met at
+  every corner. The latch's sequence is unchanged (latch_seq on the extracted latch alone at the three
+  corners: dead time 33.6 to 35.0 ns, T_s 780 to 944 ns, first_skip 1, `--out build/lseq3`), and osc at
+  tt, code 254 gives 131.11 kHz against 131.02 before, 7.54 uA, shortest phase 3,773 ns and 44,508
+  timepoints against 43,536 (`signoff sim signoff/simrel.toml osc --corner tt --at code=254 --samples 0
+  -j 1 --out build/osc3`, 474 s on a shared machine).
 
 ### Threshold ripple (attempt 1 of 3)
 - Budget: vth within 1 mV over a settled period. Measured in a scratch whole-circuit run at tt, code
