@@ -152,8 +152,9 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
      - The loop settled the held peak 2.9 to 8.2 mV above vref, which sci_update could not see.
      - major
      - Each cap reaches Cs through its own s1 switch (P, returned to vref, is the shared node), and a
-       local complement of sel cuts the stopping cap off first: V_OS -0.61 to 0.31 mV at ss_cold and
-       tt; 2.21 mV at ff_hot with the drawn latch, listed (F25, F29).
+       local complement of sel cuts the stopping cap off first (F25). The drawn latch's slow sel edge
+       raised V_OS to 2.21 mV at ff_hot, and two inverters before the sel driver brought it back: -0.82
+       to 0.43 mV over the corners (F29).
      - settled_peak_offset (model_codes), vth_span_mv (startup); the shares in the design notes
    * - G3
      - The OTA's input pair was drawn side by side, so a linear gradient went straight into its offset.
