@@ -3,7 +3,4 @@
 Xdac   vdd vss iref b7 b6 b5 b4 b3 b2 b1 b0 idac ibc ibo ibl simrel_dac
 Xcore  vdd vss idac vref ibc ibo sel selb rsta rstb s1 s2 pre cmp simrel_core
 Xlatch vdd vss en cmp ibl sel selb rsta rstb s1 s2 pre phi1 phi2 simrel_latch
-
-* route from the comparator to the latch: the core is extracted, this net is between blocks
-XWcmp cmp vss cparasitic c=20f
 .ends simrel
