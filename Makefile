@@ -6,6 +6,7 @@ PYTHON  ?= python3
 JOBS    ?= 8
 GDS     := build/gds/simrel_core.gds
 LATCH_GDS := build/gds/simrel_latch.gds
+DAC_GDS := build/gds/simrel_dac.gds
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -84,8 +85,10 @@ signoff:
 layout:
 	$(PYTHON_EXE) layout/simrel_core.py $(GDS)
 	$(PYTHON_EXE) layout/simrel_latch.py $(LATCH_GDS)
+	$(PYTHON_EXE) layout/simrel_dac.py $(DAC_GDS)
 	$(PYTHON_EXE) layout/picture.py $(GDS) doc/layout.png
 	$(PYTHON_EXE) layout/picture.py $(LATCH_GDS) doc/latch.png 1000 150
+	$(PYTHON_EXE) layout/picture.py $(DAC_GDS) doc/dac.png 900 300
 
 # The whole-circuit benches simulate the extracted core and latch, so they need their GDS.
 $(GDS): layout/simrel_core.py spice/simrel_core.spice spice/simrel_tcap.spice spice/simrel_cmp.spice spice/simrel_sci.spice spice/simrel_ota.spice
@@ -93,6 +96,9 @@ $(GDS): layout/simrel_core.py spice/simrel_core.spice spice/simrel_tcap.spice sp
 
 $(LATCH_GDS): layout/simrel_latch.py layout/kit.py spice/simrel_latch.spice
 	$(PYTHON_EXE) layout/simrel_latch.py $(LATCH_GDS)
+
+$(DAC_GDS): layout/simrel_dac.py layout/simrel_latch.py layout/kit.py spice/simrel_dac.spice
+	$(PYTHON_EXE) layout/simrel_dac.py $(DAC_GDS)
 
 # The drawn blocks' extracted netlists (build/extracted/CELL.spice).
 pex: $(GDS) $(LATCH_GDS)

@@ -137,51 +137,4 @@ XMO0 idac bn0 nd0 vdd sg13_lv_pmos w=1u l=0.3u
 XMD0 vss b0 nd0 vdd sg13_lv_pmos w=1u l=0.3u
 XMIP0 bn0 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMIN0 bn0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-* --- estimated wire loads: 5 fF on local nets, 20 fF on the pins to other blocks ---
-XW_nx1 nx1 vss cparasitic c=5f
-XW_nx2 nx2 vss cparasitic c=5f
-XW_ng2 ng2 vss cparasitic c=5f
-XW_na2 na2 vss cparasitic c=5f
-XW_nt2 nt2 vss cparasitic c=5f
-XW_nar nar vss cparasitic c=5f
-XW_ngd ngd vss cparasitic c=5f
-XW_ngo ngo vss cparasitic c=5f
-XW_nap nap vss cparasitic c=5f
-XW_nx3 nx3 vss cparasitic c=5f
-XW_vbp vbp vss cparasitic c=5f
-XW_vcp vcp vss cparasitic c=5f
-XW_npr npr vss cparasitic c=5f
-XW_nbc nbc vss cparasitic c=5f
-XW_nbo nbo vss cparasitic c=5f
-XW_nbl nbl vss cparasitic c=5f
-XW_ns0 ns0 vss cparasitic c=5f
-XW_nd0 nd0 vss cparasitic c=5f
-XW_bn0 bn0 vss cparasitic c=5f
-XW_ns1 ns1 vss cparasitic c=5f
-XW_nd1 nd1 vss cparasitic c=5f
-XW_bn1 bn1 vss cparasitic c=5f
-XW_ns2 ns2 vss cparasitic c=5f
-XW_nd2 nd2 vss cparasitic c=5f
-XW_bn2 bn2 vss cparasitic c=5f
-XW_ns3 ns3 vss cparasitic c=5f
-XW_nd3 nd3 vss cparasitic c=5f
-XW_bn3 bn3 vss cparasitic c=5f
-XW_ns4 ns4 vss cparasitic c=5f
-XW_nd4 nd4 vss cparasitic c=5f
-XW_bn4 bn4 vss cparasitic c=5f
-XW_ns5 ns5 vss cparasitic c=5f
-XW_nd5 nd5 vss cparasitic c=5f
-XW_bn5 bn5 vss cparasitic c=5f
-XW_ns6 ns6 vss cparasitic c=5f
-XW_nd6 nd6 vss cparasitic c=5f
-XW_bn6 bn6 vss cparasitic c=5f
-XW_ns7 ns7 vss cparasitic c=5f
-XW_nd7 nd7 vss cparasitic c=5f
-XW_bn7 bn7 vss cparasitic c=5f
-XW_iref iref vss cparasitic c=20f
-XW_idac idac vss cparasitic c=20f
-XW_ibc ibc vss cparasitic c=20f
-XW_ibo ibo vss cparasitic c=20f
-XW_ibl ibl vss cparasitic c=20f
 .ends simrel_dac
