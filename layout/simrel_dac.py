@@ -19,7 +19,7 @@ UNIT = (0.8, 40.0)
 CASCODE = (0.5, 1.0)
 ROW_PITCH = 2.0
 COLUMN_PITCH = 43.6
-TAP_ROWS = (-1, 12, 26, ROWS)   # an ntap strip above each of these rows (-1 and ROWS: the ring)
+TAP_ROWS = (12, 26)   # an ntap strip above each of these rows, and one below and above the ring
 TAP_ROW = 1.6
 CASCODE_X = 40.98     # cascode origin from the unit's origin
 TRACK_X = 2.0         # first column track from the unit's origin
@@ -243,8 +243,8 @@ class Array:
         self.bus_top = y0 + len(column_nets()) * BUS_PITCH + 0.6
         self.y0 = self.bus_top + 3.8               # origin of the ring's bottom row
         self.width = (COLUMNS + 2) * COLUMN_PITCH
-        self.height = (ROWS + 2) * ROW_PITCH + (len(TAP_ROWS) - 1) * TAP_ROW
-        self.top = self.y0 + self.height + 2.4
+        self.height = (ROWS + 2) * ROW_PITCH + len(TAP_ROWS) * TAP_ROW
+        self.top = self.y0 + self.height + 3.0
         self.bus = {net: self.bus_top - 0.3 - i * BUS_PITCH for i, net in enumerate(column_nets())}
         self.tracks = {}                           # (column, net) -> highest y that the track reaches
         self.bit = places()
@@ -288,11 +288,8 @@ class Array:
         right = self.origin(0, COLUMNS)[0] + CASCODE_X + CASCODE[1] + 1.2
         strip = sh.kit_cell("ntap1", w="%gu" % round(right - left - 0.8, 2), l="1u")
         rows = []
-        for r in TAP_ROWS:
-            if r == -1:
-                y = self.origin(-1, 0)[1] - 1.6
-            else:
-                y = self.origin(r, 0)[1] + 2.0
+        for r in (-2,) + TAP_ROWS + (ROWS,):
+            y = self.origin(r + 1, 0)[1] - 1.6 if r < 0 else self.origin(r, 0)[1] + 2.0
             sh.put(strip, left + 0.4, y)
             rows.append(y)
         bottom, top = rows[0] - 0.4, rows[-1] + 1.4
