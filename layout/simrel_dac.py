@@ -17,14 +17,14 @@ CODE_NETS = ["b%d" % k for k in BITS] + ["bn%d" % k for k in BITS]
 COLUMNS, ROWS = 8, 40
 UNIT = (0.8, 40.0)
 CASCODE = (0.5, 1.0)
-ROW_PITCH = 2.0
+ROW_PITCH = 1.8
 COLUMN_PITCH = 43.6
 TAP_ROWS = (12, 26)   # an ntap strip above each of these rows, and one below and above the ring
 TAP_ROW = 1.6
 CASCODE_X = 40.98     # cascode origin from the unit's origin
 TRACK_X = 2.0         # first column track from the unit's origin
 COLUMN_TRACK_PITCH = 0.8
-BUS_PITCH = 0.6
+BUS_PITCH = 0.5
 
 # lanes of a unit row (from the row's origin)
 LANE_DRAIN = 0.15     # cascode drain to its nd track
@@ -43,17 +43,14 @@ def fingers(name, d, g, s, w, l, count):
 
 
 def steering():
-    text = ""
+    # one slice a bit, so that each bit's code lines stay short and share tracks with the other bits'
+    groups = []
     for k in reversed(BITS):
-        text += fingers("XMO%d" % k, "idac", "bn%d" % k, "nd%d" % k, 1, 0.3, 1)
-        text += fingers("XMD%d" % k, "vss", "b%d" % k, "nd%d" % k, 1, 0.3, 1)
-    for k in reversed(BITS):
-        text += fingers("XMIP%d" % k, "bn%d" % k, "b%d" % k, "vdd", 0.3, 0.13, 1)
-    return text
-
-
-def inverters_n():
-    return "".join(fingers("XMIN%d" % k, "bn%d" % k, "b%d" % k, "vss", 0.15, 0.13, 1) for k in reversed(BITS))
+        groups.append(("p", fingers("XMO%d" % k, "idac", "bn%d" % k, "nd%d" % k, 1, 0.3, 1)
+                       + fingers("XMD%d" % k, "vss", "b%d" % k, "nd%d" % k, 1, 0.3, 1)
+                       + fingers("XMIP%d" % k, "bn%d" % k, "b%d" % k, "vdd", 0.3, 0.13, 1)))
+        groups.append(("n", fingers("XMIN%d" % k, "bn%d" % k, "b%d" % k, "vss", 0.15, 0.13, 1)))
+    return groups
 
 
 # MN1 and MN2 interdigitated over two rows, symmetric about the pair's middle
@@ -71,9 +68,7 @@ def mirror(part):
 
 
 LOWER_1 = [
-    ("n", fingers("XMN1C", "iref", "iref", "nx1", 4, 1, 10)
-     + fingers("XMN3C", "vcp", "iref", "nx3", 4, 1, 1)
-     + fingers("XMN3", "nx3", "nx1", "vss", 1, 160, 1)
+    ("n", fingers("XMN3", "nx3", "nx1", "vss", 1, 160, 1)
      + fingers("XMAS", "ngd", "nx1", "vss", 0.6, 160, 1)),
     ("n", fingers("XMAIN", "ngo", "ngd", "vss", 0.15, 0.5, 1)
      + fingers("XMAP", "vbp", "iref", "nap", 0.3, 1, 1)
@@ -83,9 +78,8 @@ LOWER_1 = [
      + fingers("XMN2C", "vbp", "ng2", "nx2", 1, 1, 16)),
 ]
 
-UPPER_1 = [
-    ("p", steering()),
-    ("n", inverters_n()),
+UPPER_1 = steering() + [
+    ("n", fingers("XMN1C", "iref", "iref", "nx1", 4, 1, 10) + fingers("XMN3C", "vcp", "iref", "nx3", 4, 1, 1)),
     ("p", fingers("XMBC", "nbc", "vbp", "vdd", 4.75, 10, 4)
      + fingers("XMBCC", "ibc", "vcp", "nbc", 4, 1, 10)
      + fingers("XMBO", "nbo", "vbp", "vdd", 4.75, 10, 2)
@@ -386,22 +380,20 @@ def place_lines(bands, array, width):
     obstacles += [(x0, x1, CHANNEL_2, ROW_2) for x0, x1 in bands[1].blocked()]
     obstacles += [(x0, x1, BUS, BUS) for x0, x1 in array.free_spans()]
 
-    # idac leaves left of the steering switches, the code lines right of them, so that no code line
-    # crosses the idac trunk
-    steering_end = max(x for x, _y, net in bands[0].upper.terminals if net == "idac")
-    steering_start = min(x for x, _y, net in bands[0].upper.terminals if net == "idac")
+    # A line that comes down through channel 1 to a track under the idac trunk keeps out of the
+    # steering block, where it would cross the code lines and the trunk.
+    steering = [x for x, _y, net in bands[0].upper.terminals if net in switched()]
+    start, end = min(steering) - 3.0, max(steering) + 3.0
     lines = {}
-    order = ["idac"] + [n for n in levels if n != "idac"]
-    for net in order:
+    for net in sorted(levels, key=lambda n: n not in switched()):
         if len(levels[net]) < 2:
             continue
         low, high = min(levels[net]), max(levels[net])
-        if net == "idac":
-            candidates = frange(steering_start - 1.0, EDGE - 0.6, -0.1)
-        elif net in CODE_NETS:
-            candidates = frange(steering_end + 2.0, width - 1.0, 0.1)
-        else:
-            candidates = frange(EDGE + 1.0, width - 1.0, 0.1)
+        terminals = [x for band in bands for x in band.reach.get(net, [])]
+        near = sum(terminals) / len(terminals)
+        candidates = sorted(frange(EDGE + 1.0, width - 1.0, 0.1), key=lambda x: abs(x - near))
+        if net not in switched() and low <= CHANNEL_1 < high:
+            candidates = [x for x in candidates if x < start or x > end]
         for x in candidates:
             if all(not (low <= hi and lo <= high) or x < x0 - 0.5 or x > x1 + 0.5
                    for x0, x1, lo, hi in obstacles):
@@ -411,6 +403,10 @@ def place_lines(bands, array, width):
         lines[net] = (x, low, high)
         obstacles.append((x - 0.15, x + 0.15, low, high))
     return lines, levels
+
+
+def switched():
+    return CODE_NETS + ["idac"] + ["nd%d" % k for k in BITS]
 
 
 def frange(start, stop, step):
@@ -507,8 +503,10 @@ def main():
         span = [0.5, first.width - 0.5]
         reach["vss"] = reach["vss"] + span
         reach["vdd"] = reach["vdd"] + span
-        rest = [n for n in band.nets if n not in CODE_NETS + ["idac", "vdd", "vss"] and not n.startswith("nd")]
-        code = [n for n in band.nets if n in CODE_NETS or n.startswith("nd")]
+        # the idac trunk right under the code lines' and nd tracks: the upper row's stubs to the code
+        # tracks end above it, and its own stubs and its way down cross no code line
+        rest = [n for n in band.nets if n not in switched() + ["vdd", "vss"]]
+        code = [n for n in band.nets if n in switched() and n != "idac"]
         order = [["vss"], ["vdd"], rest] + ([["idac"], code] if "idac" in band.nets else [])
         slots.append(pack(reach, order))
     sh = draw(slots)
