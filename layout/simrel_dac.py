@@ -4,7 +4,7 @@ import csv
 import os
 import sys
 
-from kit import ACTIV, GATPOLY, CONT, NWELL, NBULAY, M1, M2, M3, M4, Sheet
+from kit import GATPOLY, CONT, NWELL, NBULAY, M1, M2, M3, M4, Sheet
 from simrel_latch import Row, landing, devices, TRACK_PITCH, TRACK_W, STUB_W
 
 PORTS = ["vdd", "vss", "iref", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "idac", "ibc", "ibo", "ibl"]
@@ -459,6 +459,9 @@ def draw(slots=None):
             if NORTH in levels[net]:
                 sh.pin(M4, x, top - 0.2, net)
         supplies(sh, bands, array, width, top)
+        pinned = [net for net in lines if levels[net] & {SOUTH, NORTH}] + ["vss", "vdd"]
+        if sorted(pinned) != sorted(PORTS):
+            raise SystemExit("simrel_dac: pins %s, ports %s" % (sorted(pinned), sorted(PORTS)))
 
     sh.bands, sh.array, sh.width, sh.height = bands, array, width + 6.0, top
     return sh
