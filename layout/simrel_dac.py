@@ -33,7 +33,7 @@ LANE_GATE = 1.25      # vbp and vcp
 
 STRAP_W = 2.0
 EDGE = 6.0            # left of the rows and the array: the supply straps
-ROW_START = EDGE + 2.0
+ROW_START = EDGE + 4.0
 PIN_MARGIN = 0.4
 
 # The bands of rows below the array, bottom up. Lines as in the latch: name, drain, gate, source, w, l,
@@ -394,6 +394,9 @@ def place_lines(bands, array, width):
         candidates = sorted(frange(EDGE + 1.0, width - 1.0, 0.1), key=lambda x: abs(x - near))
         if net not in switched() and low <= CHANNEL_1 < high:
             candidates = [x for x in candidates if x < start or x > end]
+        if net == "iref":
+            # left of b7, so that the top edge has the schematic's port order
+            candidates = [x for x in candidates if x < start]
         for x in candidates:
             if all(not (low <= hi and lo <= high) or x < x0 - 0.5 or x > x1 + 0.5
                    for x0, x1, lo, hi in obstacles):
