@@ -109,13 +109,14 @@ Every port has exactly one label, on Metal4, with a pin shape as kit.Sheet.pin d
 
 | Port | Edge | x (um) |
 |---|---|---|
-| idac | bottom | 65.1 |
-| ibc, ibo, ibl | bottom | 228.8, 261.3, 277.4 |
-| b7 to b0 | top | 16.2, 32.0, 47.8, 69.4, 79.5, 86.7, 112.0, 127.1 |
-| iref | top | 159.3 |
+| idac | bottom | 67.1 |
+| ibc, ibo, ibl | bottom | 230.8, 263.3, 279.4 |
+| iref | top | 7.9 |
+| b7 to b0 | top | 18.2, 34.0, 49.8, 71.4, 81.5, 88.7, 114.0, 129.1 |
 | vss, vdd | both sides, full height | straps at x = 0 to 2 and 2.6 to 4.6 (labels), and at 443 to 445 and 447 to 449 |
 
-The pins' x positions follow from where each line finds room, so they move when the rows change.
+Along each edge the pins come in the schematic's port order. Their x positions follow from where each
+line finds room, so they move when the rows change.
 
 ## Checks and figures
 
