@@ -4,8 +4,8 @@ layout/simrel_dac.py draws simrel_dac from the kit's PCells, in the style of the
 coordinates, one PCell a finger, and the latch's `Row` class for the devices outside the array. The cell
 is 449.0 x 129.7 um, 58,249 um2 (0.058 mm2, within the 0.06 mm2 budget). DRC has no errors, LVS matches
 (77 devices and 15 ports after the dummies are dropped and parallel fingers merged) and extraction gives
-11.4 pF of wiring capacitance, most of it between vbp, vcp, vdd and the array's middle nodes. These
-figures come from `signoff run signoff/simrel_dac.toml --only drc,lvs,pex` on commit 7942c57
+10.7 pF of wiring capacitance, most of it between vbp, vcp, vdd and the array's middle nodes. These
+figures come from `signoff run signoff/simrel_dac.toml --only drc,lvs,pex` on commit d628d7b
 (2026-12-23), extracted layout.
 
 ![simrel_dac](dac.png)
@@ -82,7 +82,7 @@ Each bit's centroid against the array's centre (223.04, 86.43 um), from that tab
 | ref | 64 | 0.00 | 0.00 |
 
 The LSB is a single unit, so it cannot sit on the centre. Its mirror place is the spare (a dummy).
-The offsets come from the table of commit 7942c57 (`make layout`, then the short Python reading of the
+The offsets come from the table of commit d628d7b (`make layout`, then the short Python reading of the
 CSV given below).
 
 ```
@@ -101,7 +101,8 @@ and of nd7 to nd0. The upper row's stubs to the code tracks end above the trunk,
 way down to the idac pin only crosses bias and supply tracks, so no code line crosses the trunk. Every
 other line that comes down through channel 1 keeps at least 3 um clear of the steering block. Note
 that the XMO drain stubs still pass over the code tracks on their way down to the trunk. The
-extraction gives idac 31 fF in all, of which 2.1 fF to bn4 is the largest share to a code line.
+extraction of commit d628d7b gives idac 31 fF in all, of which 2.1 fF to bn4 is the largest share to a
+code line.
 
 ### Pins
 
@@ -125,29 +126,33 @@ signoff/simrel_dac.limits.toml, the bench dac_dc, parasitics = "c" and the layou
 layout_dac_open).
 
 dac_dc on the unit-level extraction, 4 mismatch samples at tt, `signoff sim signoff/simrel_dac.toml
-dac_dc --corner tt --samples 4 -j 2 --out build/dac_tt`, commit 7942c57, 2026-12-23, extracted DAC:
+dac_dc --corner tt --samples 4 -j 2 --out build/dac_tt`, commit d628d7b, 2026-12-23, extracted DAC:
 
 | Row | Limit | Worst | Samples 1 to 4 |
 |---|---|---|---|
-| step_min_dac | at least 0.5 LSB | 0.903 LSB (sample 4) | 0.903 to 0.981 |
-| step_max_dac | at most 1.5 LSB | 1.237 LSB (sample 1) | 1.034 to 1.237 |
+| step_min_dac | at least 0.5 LSB | 0.872 LSB (sample 3) | 0.872 to 0.961 |
+| step_max_dac | at most 1.5 LSB | 1.235 LSB (sample 2) | 1.098 to 1.235 |
+
+The same run on commit 7942c57, whose array is the same but whose rows sit 2 um further left, gave 0.903
+and 1.237 LSB. The extraction numbers the devices differently, so the four samples are other draws.
 
 Without mismatch the extracted DAC and its schematic agree closely, except in the drift at code 182.
-Both runs are at tt on 2026-12-23, commit 7942c57: `signoff sim signoff/simrel_dac.toml dac_dc --corner
-tt --samples 0 -j 1 --out build/dac_tt0` (extracted) and `signoff sim signoff/simrel.toml dac_dc --corner
-tt --samples 0 -j 1 --out build/dac_sch0` (schematic).
+Both runs are at tt on 2026-12-23: `signoff sim signoff/simrel_dac.toml dac_dc --corner tt --samples 0
+-j 1 --out build/dac_tt0` (extracted, commit d628d7b) and `signoff sim signoff/simrel.toml dac_dc --corner
+tt --samples 0 -j 1 --out build/dac_sch0` (schematic, commit 7942c57, the same schematic).
 
 | Figure | Extracted | Schematic | Unit |
 |---|---|---|---|
 | I_DAC(254) | 1.5676 | 1.5680 | uA |
 | ibc, ibo, ibl | 0.4921, 0.2461, 0.0999 | 0.4923, 0.2461, 0.0999 | uA |
 | supply current | 3.873 | 3.873 | uA |
-| dac_psens (limit 0.1 %/V) | 0.0680 | 0.0642 | %/V |
-| dac_drift182 (limit 5 ppm/C) | -5.05 | -3.85 | ppm/C |
+| dac_psens (limit 0.1 %/V) | 0.0675 | 0.0642 | %/V |
+| dac_drift182 (limit 5 ppm/C) | -5.02 | -3.85 | ppm/C |
 
 The drift at code 182 moves by -1.2 ppm/C on extraction, to just outside the 5 ppm/C of dac_drift182,
 a row of signoff/simrel.toml that runs on the DAC's schematic today and will see the drawn DAC once its
-merged netlist is in. We looked for the cause with copies of the extracted netlist given to a scratch
+merged netlist is in. We looked for the cause with copies of the extracted netlist of commit 7942c57
+(-5.05 ppm/C as it stands) given to a scratch
 configuration that differs from signoff/simrel_dac.toml only in its `extracted` key (`signoff sim
 build/scratch/X.toml dac_dc --corner tt --samples 0 -j 1`, same date):
 
@@ -165,8 +170,8 @@ So the drawn junction areas are not the cause, and the extraction's pre_layout=0
 the kit's model) makes the drift better, not worse. MN2's finger width is no smooth knob either. What
 is left is that the schematic's multi-finger devices (ng = 10, 4, 128 and so on) become single-finger
 devices in the extraction, which the kit's model may treat differently, but we have not shown that.
-Under mismatch the same figure spans -11.5 to 38.3 ppm/C over the four samples above, so the row's
-nominal figure says little about a single part.
+Under mismatch the same figure spans -20.7 to -7.2 ppm/C over the four samples above (and -11.5 to 38.3
+over the four of commit 7942c57), so the row's nominal figure says little about a single part.
 
 The locked rows ask for 40 samples at every corner. That run is left to the sign-off.
 
@@ -175,8 +180,8 @@ The locked rows ask for 40 samples at every corner. That run is left to the sign
 | Fault | What it changes | What catches it |
 |---|---|---|
 | layout_dac_open | the ns7 bus is left out, so each column's MSB units have their own middle node | lvs (and DRC's Metal2 minimum area at the via pads left behind) |
-| dac_centroid | the MSB's 64 units in the right half swap places with bits 6 to 0 in the left half: the MSB's centroid moves 87.2 um left, bits 6 to 0 move 65 to 153 um right | only the placement-gradient bench, since LVS still matches |
-| dac_bit_units | the spare place becomes a 129th MSB unit, in the layout script and the schematic together | dac_dc's step_max, and the model's model_step_max |
+| dac_centroid | the MSB's 64 units in the right half swap places with bits 6 to 0 in the left half: the MSB's centroid moves 87.2 um left, bits 6 to 0 move 65 to 153 um right | only the placement-gradient bench (not on this branch), since LVS still matches |
+| dac_bit_units | the spare place becomes a 129th MSB unit, in the layout script and the schematic together | dac_dc's step_max, and the model's model_step_max (the faults of signoff/simrel.toml, not rerun here) |
 
 Each was checked by applying it to a copy of the tree, running `make layout` and
 `signoff run signoff/simrel_dac.toml --only drc,lvs` there: layout_dac_open fails lvs and drc,
@@ -185,7 +190,8 @@ dac_centroid and dac_bit_units pass both.
 While checking dac_bit_units we found that LVS still matches when only the layout script is patched
 (129 MSB units drawn, 128 in the schematic): 103.2 um against 102.4 um of width is 0.8 %, inside the
 1 % that LVS allows after merging parallel devices. So LVS cannot see one unit too many or too few in
-the MSB, and in bit 6 it can see it only just (1.6 %). The step rows are what catch such a slip.
+the MSB. By the same arithmetic one unit is 1.6 % of bit 6 and more of the smaller bits, outside that
+tolerance. For the MSB the step rows are what catch such a slip.
 
 ## Attempts and failures
 
