@@ -167,13 +167,36 @@ build/scratch/X.toml dac_dc --corner tt --samples 0 -j 1`, same date):
 | MN2's fingers 1.0 um, as MN1's | -9.00 |
 
 So the drawn junction areas are not the cause, and the extraction's pre_layout=0 (shorter overlaps in
-the kit's model) makes the drift better, not worse. MN2's finger width is no smooth knob either. What
-is left is that the schematic's multi-finger devices (ng = 10, 4, 128 and so on) become single-finger
-devices in the extraction, which the kit's model may treat differently, but we have not shown that.
+the kit's model) makes the drift better, not worse. MN2's finger width is no smooth knob either. The
+cause is that the array's multi-finger devices become single-finger ones. We split the schematic's
+devices into ng = 1 copies of the same total width in scratch copies of spice/simrel_dac.spice
+(a configuration with only that schematic and dac_dc, tt, no mismatch, same date):
+
+| Schematic copy | dac_drift182 (ppm/C) |
+|---|---|
+| as it is | -3.85 |
+| every multi-finger device split | -8.33 |
+| only the array split (XMS7 to XMS0, XMC7 to XMC0, XMPR, XMPRC) | -8.13 |
+| everything but the array split | -4.45 |
+
+The kit's model gives the units' 255 single fingers (and the reference's 64) another temperature
+behaviour than one device of ng = 2^k, and the extraction's shorter overlaps take back about 3 ppm/C
+of the 4.3. Since the array has to be drawn unit by unit, the drift at code 182 will have to be centred
+again on the extracted DAC (as MN2's narrower fingers once centred it on the schematic).
 Under mismatch the same figure spans -20.7 to -7.2 ppm/C over the four samples above (and -11.5 to 38.3
 over the four of commit 7942c57), so the row's nominal figure says little about a single part.
 
 The locked rows ask for 40 samples at every corner. That run is left to the sign-off.
+
+### Simulation cost
+
+The unit-level extraction has 990 devices, 202 of them dummies, which the sign-off simulates like the
+rest. One dac_dc run at tt without mismatch took 98.7 CPU-s on it (about 6 s of it the extraction)
+against 9.3 CPU-s on the schematic (`time signoff sim signoff/simrel_dac.toml dac_dc --corner tt
+--samples 0 -j 1` and the same with signoff/simrel.toml, commit ebd662d, 2026-12-23). The four mismatch
+samples above took 5 min 3 s of CPU in all. So step_min_dac and step_max_dac, 40 samples at three
+corners, will cost about 120 x 75 to 90 CPU-s, 150 to 180 core-minutes, close to the whole 200
+core-minute CI budget (ci-time in signoff/pending).
 
 ## Faults
 
