@@ -193,8 +193,8 @@ The locked rows ask for 40 samples at every corner. That run is left to the sign
 The unit-level extraction has 990 devices, 202 of them dummies, which the sign-off simulates like the
 rest. One dac_dc run at tt without mismatch took 98.7 CPU-s on it (about 6 s of it the extraction)
 against 9.3 CPU-s on the schematic (`time signoff sim signoff/simrel_dac.toml dac_dc --corner tt
---samples 0 -j 1` and the same with signoff/simrel.toml, commit ebd662d, 2026-12-23). The four mismatch
-samples above took 5 min 3 s of CPU in all. So step_min_dac and step_max_dac, 40 samples at three
+--samples 0 -j 1` and the same with signoff/simrel.toml, commit a0ac6c5, 2026-12-23). Four mismatch
+samples took 5 min 3 s of CPU in all (the run of commit 7942c57). So step_min_dac and step_max_dac, 40 samples at three
 corners, will cost about 120 x 75 to 90 CPU-s, 150 to 180 core-minutes, close to the whole 200
 core-minute CI budget (ci-time in signoff/pending).
 
