@@ -267,11 +267,14 @@ class Array:
                 bit = self.bit.get((r, c), "dummy")
                 x, y = self.origin(r, c)
                 sh.put(unit, x, y)
-                sh.put(cascode, x + CASCODE_X, y)
                 self.heads(x, y)
+                # A dummy gets no cascode: the sign-off simulates every extracted device, dummies
+                # included, and the cascodes' own matching does not matter.
                 if bit == "dummy":
                     self.tie_dummy(x, y)
                 else:
+                    sh.put(cascode, x + CASCODE_X, y)
+                    self.cascode_head(x, y)
                     self.connect(r, c, x, y, bit)
                 self.table.append((number, bit, x + 0.34 + UNIT[1] / 2, y + UNIT[0] / 2))
                 number += 1
@@ -318,6 +321,9 @@ class Array:
         for k in range(int(UNIT[1] / 2)):
             sh.centred(CONT, x + 1.34 + 2 * k, y + LANE_GATE, 0.16)
         sh.rect(M1, x + 0.6, y + 1.11, x + UNIT[1] + 0.08, y + 1.39)
+
+    def cascode_head(self, x, y):
+        sh = self.sh
         gx = x + CASCODE_X + 0.34
         sh.rect(GATPOLY, gx, y + 0.6, gx + CASCODE[1], y + 1.4)
         sh.centred(CONT, gx + CASCODE[1] / 2, y + LANE_GATE, 0.16)
@@ -327,9 +333,8 @@ class Array:
 
     def tie_dummy(self, x, y):
         sh = self.sh
-        sh.rect(M1, x + 0.07, y + 1.11, x + CASCODE_X + 1.61, y + 1.39)
+        sh.rect(M1, x + 0.07, y + 1.11, x + 40.61, y + 1.39)
         sh.rect(M1, x + 40.45, y + 0.5, x + 40.61, y + 1.2)
-        sh.rect(M1, x + CASCODE_X + 1.45, y + 0.4, x + CASCODE_X + 1.61, y + 1.2)
 
     def connect(self, r, c, x, y, bit):
         sh = self.sh
