@@ -5,7 +5,7 @@ coordinates, one PCell a finger, and the latch's `Row` class for the devices out
 is 449.0 x 129.7 um, 58,249 um2 (0.058 mm2, within the 0.06 mm2 budget). DRC has no errors, LVS matches
 (77 devices and 15 ports after the dummies are dropped and parallel fingers merged) and extraction gives
 10.7 pF of wiring capacitance, most of it between vbp, vcp, vdd and the array's middle nodes. These
-figures come from `signoff run signoff/simrel_dac.toml --only drc,lvs,pex` on commit d628d7b
+figures come from `signoff run signoff/simrel_dac.toml --only drc,lvs,pex` on commit 1e39d28
 (2026-12-23), extracted layout.
 
 ![simrel_dac](dac.png)
@@ -40,8 +40,9 @@ through the ring to the bus band, where the buses join the columns. The ns and n
 that make one middle node of each bit (H2). The reference's cascode drains land on the vbp track,
 since its diode is vbp.
 
-The dummies (the ring and the spare place) have gate, source, drain, cascode and bulk on vdd, so LVS
-drops them. The sources of every column sit on one Metal1 supply bar. Because P+ active must lie within
+The dummies (the ring and the spare place) have gate, source, drain and bulk on vdd, so LVS drops
+them. They have no cascode: the sign-off simulates every extracted device, and the cascodes' matching
+does not matter. The sources of every column sit on one Metal1 supply bar. Because P+ active must lie within
 20 um of an n-well tie (LU.a) and a unit is 40 um long, the ties are horizontal ntap strips across the
 whole array: below and above the ring and above rows 12 and 26. That spacing is symmetric about the
 array's centre, so it does not move any bit's centroid.
@@ -82,7 +83,7 @@ Each bit's centroid against the array's centre (223.04, 86.43 um), from that tab
 | ref | 64 | 0.00 | 0.00 |
 
 The LSB is a single unit, so it cannot sit on the centre. Its mirror place is the spare (a dummy).
-The offsets come from the table of commit d628d7b (`make layout`, then the short Python reading of the
+The offsets come from the table of commit 1e39d28 (`make layout`, then the short Python reading of the
 CSV given below).
 
 ```
@@ -101,7 +102,7 @@ and of nd7 to nd0. The upper row's stubs to the code tracks end above the trunk,
 way down to the idac pin only crosses bias and supply tracks, so no code line crosses the trunk. Every
 other line that comes down through channel 1 keeps at least 3 um clear of the steering block. Note
 that the XMO drain stubs still pass over the code tracks on their way down to the trunk. The
-extraction of commit d628d7b gives idac 31 fF in all, of which 2.1 fF to bn4 is the largest share to a
+extraction of commit 1e39d28 gives idac 31 fF in all, of which 2.1 fF to bn4 is the largest share to a
 code line.
 
 ### Pins
@@ -126,19 +127,20 @@ signoff/simrel_dac.limits.toml, the bench dac_dc, parasitics = "c" and the layou
 layout_dac_open).
 
 dac_dc on the unit-level extraction, 4 mismatch samples at tt, `signoff sim signoff/simrel_dac.toml
-dac_dc --corner tt --samples 4 -j 2 --out build/dac_tt`, commit d628d7b, 2026-12-23, extracted DAC:
+dac_dc --corner tt --samples 4 -j 2 --out build/dac_tt`, commit 1e39d28, 2026-12-23, extracted DAC:
 
 | Row | Limit | Worst | Samples 1 to 4 |
 |---|---|---|---|
-| step_min_dac | at least 0.5 LSB | 0.872 LSB (sample 3) | 0.872 to 0.961 |
-| step_max_dac | at most 1.5 LSB | 1.235 LSB (sample 2) | 1.098 to 1.235 |
+| step_min_dac | at least 0.5 LSB | 0.852 LSB (sample 3) | 0.852 to 0.931 |
+| step_max_dac | at most 1.5 LSB | 1.259 LSB (sample 3) | 1.022 to 1.259 |
 
-The same run on commit 7942c57, whose array is the same but whose rows sit 2 um further left, gave 0.903
-and 1.237 LSB. The extraction numbers the devices differently, so the four samples are other draws.
+The same run on earlier commits with the same units gave 0.903 and 1.237 LSB (7942c57) and 0.872 and
+1.235 LSB (d628d7b). Each change of the drawing numbers the extracted devices differently, so the four
+samples are other draws each time.
 
 Without mismatch the extracted DAC and its schematic agree closely, except in the drift at code 182.
 Both runs are at tt on 2026-12-23: `signoff sim signoff/simrel_dac.toml dac_dc --corner tt --samples 0
--j 1 --out build/dac_tt0` (extracted, commit d628d7b) and `signoff sim signoff/simrel.toml dac_dc --corner
+-j 1 --out build/dac_tt0` (extracted, commit 1e39d28) and `signoff sim signoff/simrel.toml dac_dc --corner
 tt --samples 0 -j 1 --out build/dac_sch0` (schematic, commit 7942c57, the same schematic).
 
 | Figure | Extracted | Schematic | Unit |
@@ -147,14 +149,14 @@ tt --samples 0 -j 1 --out build/dac_sch0` (schematic, commit 7942c57, the same s
 | ibc, ibo, ibl | 0.4921, 0.2461, 0.0999 | 0.4923, 0.2461, 0.0999 | uA |
 | supply current | 3.873 | 3.873 | uA |
 | dac_psens (limit 0.1 %/V) | 0.0675 | 0.0642 | %/V |
-| dac_drift182 (limit 5 ppm/C) | -5.02 | -3.85 | ppm/C |
+| dac_drift182 (limit 5 ppm/C) | -4.98 | -3.85 | ppm/C |
 
-The drift at code 182 moves by -1.2 ppm/C on extraction, to just outside the 5 ppm/C of dac_drift182,
-a row of signoff/simrel.toml that runs on the DAC's schematic today and will see the drawn DAC once its
-merged netlist is in. We looked for the cause with copies of the extracted netlist of commit 7942c57
-(-5.05 ppm/C as it stands) given to a scratch
-configuration that differs from signoff/simrel_dac.toml only in its `extracted` key (`signoff sim
-build/scratch/X.toml dac_dc --corner tt --samples 0 -j 1`, same date):
+The drift at code 182 moves by -1.1 ppm/C on extraction, to the edge of the 5 ppm/C of dac_drift182
+(-5.05 and -5.02 on the earlier commits 7942c57 and d628d7b). That row of signoff/simrel.toml runs on
+the DAC's schematic today and will see the drawn DAC once its merged netlist is in. We looked for the
+cause with copies of the extracted netlist of commit 7942c57 (-5.05 ppm/C as it stands), each given to
+a scratch configuration that differs from signoff/simrel_dac.toml only in its `extracted` key
+(`signoff sim build/scratch/X.toml dac_dc --corner tt --samples 0 -j 1`, same date):
 
 | Copy of the extracted netlist | dac_drift182 (ppm/C) |
 |---|---|
@@ -183,19 +185,20 @@ The kit's model gives the units' 255 single fingers (and the reference's 64) ano
 behaviour than one device of ng = 2^k, and the extraction's shorter overlaps take back about 3 ppm/C
 of the 4.3. Since the array has to be drawn unit by unit, the drift at code 182 will have to be centred
 again on the extracted DAC (as MN2's narrower fingers once centred it on the schematic).
-Under mismatch the same figure spans -20.7 to -7.2 ppm/C over the four samples above (and -11.5 to 38.3
-over the four of commit 7942c57), so the row's nominal figure says little about a single part.
+Under mismatch the same figure spans -37.2 to 11.0 ppm/C over the four samples above (-11.5 to 38.3 and
+-20.7 to -7.2 over the four of the earlier commits), so the row's nominal figure says little about a
+single part.
 
 The locked rows ask for 40 samples at every corner. That run is left to the sign-off.
 
 ### Simulation cost
 
-The unit-level extraction has 990 devices, 202 of them dummies, which the sign-off simulates like the
-rest. One dac_dc run at tt without mismatch took 98.7 CPU-s on it (about 6 s of it the extraction)
+The unit-level extraction has 889 devices, 101 of them dummies, which the sign-off simulates like the
+rest. One dac_dc run at tt without mismatch took 90.7 CPU-s on it (about 6 s of it the extraction)
 against 9.3 CPU-s on the schematic (`time signoff sim signoff/simrel_dac.toml dac_dc --corner tt
---samples 0 -j 1` and the same with signoff/simrel.toml, commit a0ac6c5, 2026-12-23). Four mismatch
-samples took 5 min 3 s of CPU in all (the run of commit 7942c57). So step_min_dac and step_max_dac, 40 samples at three
-corners, will cost about 120 x 75 to 90 CPU-s, 150 to 180 core-minutes, close to the whole 200
+--samples 0 -j 1`, commit 1e39d28, and the same with signoff/simrel.toml, commit a0ac6c5, 2026-12-23).
+With the dummies' cascodes, at 990 devices, it took 98.7 CPU-s. So step_min_dac and step_max_dac, 40
+samples at three corners, will cost about 120 x 90 CPU-s, some 180 core-minutes, nearly the whole 200
 core-minute CI budget (ci-time in signoff/pending).
 
 ## Faults
@@ -233,3 +236,5 @@ tolerance. For the MSB the step rows are what catch such a slip.
    went from 2.0 to 1.8 um and the bus pitch from 0.6 to 0.5 um (61,054 um2), and MN1C and MN3C moved
    to band 1's upper row so that band 1's lower row is 1 um deep and no longer sets the width
    (58,249 um2).
+5. The dummies first had cascodes as well. Without them the extraction has 889 devices in place of
+   990, with the same area.
