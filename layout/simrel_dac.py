@@ -133,7 +133,6 @@ class Band:
 
         if slot is None:
             slot = {net: k for k, net in enumerate(self.nets)}
-        self.slot = slot
         self.low = self.lower.edge + 1.2
         self.track = {net: self.low + slot[net] * TRACK_PITCH for net in self.nets}
         self.high = self.low + max(slot[n] for n in self.nets) * TRACK_PITCH
@@ -515,7 +514,7 @@ def main():
         reach["vss"] = reach["vss"] + span
         reach["vdd"] = reach["vdd"] + span
         # the idac trunk right under the code lines' and nd tracks: the upper row's stubs to the code
-        # tracks end above it, and its own stubs and its way down cross no code line
+        # tracks end above it, and its way down to the pin crosses no code line
         rest = [n for n in band.nets if n not in switched() + ["vdd", "vss"]]
         code = [n for n in band.nets if n in switched() and n != "idac"]
         order = [["vss"], ["vdd"], rest] + ([["idac"], code] if "idac" in band.nets else [])
