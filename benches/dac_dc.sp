@@ -1,11 +1,12 @@
 dac_dc: simrel_dac bit currents at idac = 0.3 V, code steps 110 to 254, bias legs, compliance
-* One run is one mismatch sample: every bit is measured alone in the same run (alterparam and reset
-* keep the sample's draws), the current of each code is built from the bit currents, and the steps
-* are given in units of the DAC's own average step over 110..254, (I(254) - I(110)) / 144.
+* One run is one mismatch sample: every bit is measured alone in the same run (the sources are
+* altered, never the netlist, so the sample's draws stay), the current of each code is built from the
+* bit currents, and the steps are given in units of the DAC's own average step over 110..254, (I(254) - I(110)) / 144.
 * The supply sensitivity of I_DAC(254) is taken at both ends of the corner's psens window, and
 * I_DAC(182)'s drift from 0 to 70 C at the corner's supply (box method, signed by I(70) - I(0)).
-.options method=gear reltol=1e-4 abstol=1e-15
-.param c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 vo=0.3
+* Direct Newton never converges from zero on the drawn DAC's 900 devices, so every op goes straight to
+* gmin stepping (noopiter): the same solution at half the iterations.
+.options method=gear reltol=1e-4 abstol=1e-15 noopiter
 
 vdd vdd 0 {vdd}
 * reference current: 1 uA from vdd, 2 G (a cascoded reference) and 1 pF at the pin
@@ -13,24 +14,24 @@ iref vdd iref 1u
 rref vdd iref 2G
 cref iref 0 1p
 * code pins: 0 or vdd through 1 k
-vb7 b7s 0 {c7*vdd}
+vb7 b7s 0 0
 rb7 b7s b7 1k
-vb6 b6s 0 {c6*vdd}
+vb6 b6s 0 0
 rb6 b6s b6 1k
-vb5 b5s 0 {c5*vdd}
+vb5 b5s 0 0
 rb5 b5s b5 1k
-vb4 b4s 0 {c4*vdd}
+vb4 b4s 0 0
 rb4 b4s b4 1k
-vb3 b3s 0 {c3*vdd}
+vb3 b3s 0 0
 rb3 b3s b3 1k
-vb2 b2s 0 {c2*vdd}
+vb2 b2s 0 0
 rb2 b2s b2 1k
-vb1 b1s 0 {c1*vdd}
+vb1 b1s 0 0
 rb1 b1s b1 1k
-vb0 b0s 0 {c0*vdd}
+vb0 b0s 0 0
 rb0 b0s b0 1k
 * output held by a source (the timing caps' voltage), bias legs held near 0.5 V (the diodes they feed)
-vout idac 0 {vo}
+vout idac 0 0.3
 vbc ibc 0 0.5
 vbo ibo 0 0.5
 vbl ibl 0 0.5
@@ -69,24 +70,19 @@ end
 * code 0: the off-state current (leakage) common to every single-bit point, nA
 op
 let const.ioff = i(vout)*1e9
-* one bit at a time, nA
+let const.vnom = v(vdd)
 foreach k 0 1 2 3 4 5 6 7
-  alterparam c$k=1
-  reset
+  setplot const
+  alter vb$k dc = $&vnom
   destroy all
   op
   let const.ib$k = i(vout)*1e9
-  alterparam c$k=0
+  alter vb$k dc = 0
 end
-* code 254 at 0.3 V: direct current (nA), supply current, bias legs (uA)
-alterparam c7=1
-alterparam c6=1
-alterparam c5=1
-alterparam c4=1
-alterparam c3=1
-alterparam c2=1
-alterparam c1=1
-reset
+setplot const
+foreach src vb7 vb6 vb5 vb4 vb3 vb2 vb1
+  alter $src dc = $&vnom
+end
 destroy all
 op
 let const.i254d = i(vout)*1e9
@@ -94,20 +90,11 @@ let const.idd = -i(vdd)*1e6
 let const.ibc = i(vbc)*1e6
 let const.ibo = i(vbo)*1e6
 let const.ibl = i(vbl)*1e6
-* code 254 at 0.7 V: compliance, nA
-alterparam vo=0.7
-reset
+alter vout dc = 0.7
 destroy all
 op
 let const.i254h = i(vout)*1e9
-* code 254 at 0.3 V, both ends of the psens window, max(1.08, vdd - 0.06) and min(1.32, vdd + 0.06):
-* current (nA) and its slope against vdd (nA/V). The figure comes from the slopes: two operating
-* points at reltol 1e-4 do not resolve 0.01 %/V over a 60 mV window.
-alterparam vo=0.3
-reset
-destroy all
-op
-let const.vnom = v(vdd)
+alter vout dc = 0.3
 setplot const
 let vlo = (1.08 + vnom - 0.06 + abs(1.08 - vnom + 0.06))/2
 let vhi = (1.32 + vnom + 0.06 - abs(1.32 - vnom - 0.06))/2
