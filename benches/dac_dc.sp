@@ -1,7 +1,8 @@
 dac_dc: simrel_dac bit currents at idac = 0.3 V, code steps 110 to 254, bias legs, compliance
 * One run is one mismatch sample: every bit is measured alone in the same run (the sources are
 * altered, never the netlist, so the sample's draws stay), the current of each code is built from the
-* bit currents, and the steps are given in units of the DAC's own average step over 110..254, (I(254) - I(110)) / 144.
+* bit currents, and the steps are given in units of the DAC's own average step over 110..254,
+* (I(254) - I(110)) / 144.
 * The supply sensitivity of I_DAC(254) is taken at both ends of the corner's psens window, and
 * I_DAC(182)'s drift from 0 to 70 C at the corner's supply (box method, signed by I(70) - I(0)).
 * Direct Newton never converges from zero on the drawn DAC's 900 devices, so every op goes straight to
