@@ -10,7 +10,7 @@ DAC_GDS := build/gds/simrel_dac.gds
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typ sweep sweep-spice corners mc crossings heldout plots test signoff layout pex model-check model-params clean
+.PHONY: all typ sweep sweep-spice corners mc crossings heldout plots test signoff layout pex pex-top model-check model-params clean
 
 all: test
 
@@ -100,10 +100,23 @@ $(LATCH_GDS): layout/simrel_latch.py layout/kit.py spice/simrel_latch.spice
 $(DAC_GDS): layout/simrel_dac.py layout/simrel_latch.py layout/kit.py spice/simrel_dac.spice
 	$(PYTHON_EXE) layout/simrel_dac.py $(DAC_GDS)
 
-# The drawn blocks' extracted netlists (build/extracted/CELL.spice).
-pex: $(GDS) $(LATCH_GDS)
+# The drawn blocks' extracted netlists (build/extracted/CELL.spice), and the DAC's again with each
+# bit's units merged into one device of 2^k fingers (simrel_dac_merged.spice, for simrel.toml).
+TOP_GDS := build/gds/simrel.gds
+MERGE   := $(PYTHON) layout/merge_units.py
+
+pex: $(GDS) $(LATCH_GDS) $(DAC_GDS)
 	$(SIGNOFF) extract signoff/simrel_core.toml simrel_core
 	$(SIGNOFF) extract signoff/simrel_latch.toml simrel_latch
+	$(SIGNOFF) extract signoff/simrel_dac.toml simrel_dac
+	$(MERGE) build/extracted/simrel_dac.spice build/extracted/simrel_dac_merged.spice
+
+# The assembled top cell, extracted and merged the same way (simrel_merged.spice). A separate target,
+# because only make layout draws the top and its GDS needs all three blocks.
+pex-top:
+	@test -f $(TOP_GDS) || { echo "make pex-top: no $(TOP_GDS); make layout draws it"; exit 1; }
+	$(SIGNOFF) extract signoff/simrel_top.toml simrel
+	$(MERGE) build/extracted/simrel.spice build/extracted/simrel_merged.spice
 
 # The model bench at typical: block runs, the model, and the whole circuit at codes 110, 182 and 254
 # (about 8 CPU-minutes). Prints both frequencies and the error, and writes model/params/tt.svh again.
