@@ -84,11 +84,12 @@ def code_steps(bits, first=FIRST, last=LAST):
 
 
 def worst_steps(cases):
-    """The smallest and the largest step over every case's list of steps."""
+    """The smallest and the largest step over every case's list of steps, and the largest departure
+    of any step from the nominal one."""
     every = [step for steps in cases for step in steps]
     if not every:
         raise BenchError("no code steps")
-    return min(every), max(every)
+    return min(every), max(every), max(abs(step - 1) for step in every)
 
 
 def read_op(text):
@@ -130,7 +131,7 @@ def main(argv):
                                   env["SIGNOFF_NETLIST"], []))
         found = read_op(log)
         cases = [code_steps(bit_currents(units, found["gm_id_per_v"], axis, sign)) for axis, sign in CASES]
-        low, high = worst_steps(cases)
+        low, high, shift = worst_steps(cases)
     except BenchError as error:
         print(f"dac_gradient: {error}", file=sys.stderr)
         return 1
@@ -140,6 +141,7 @@ def main(argv):
         print(f"case {'+' if sign > 0 else '-'}{axis}: steps {min(steps):.6f} to {max(steps):.6f}")
     print(f"step_min = {low:.6g}")
     print(f"step_max = {high:.6g}")
+    print(f"step_shift = {shift:.6g}")
     return 0
 
 

@@ -86,16 +86,20 @@ def test_worst_over_the_four_cases_in_either_order(tmp_path, mirror):
     units = dac_gradient.read_placement(write(tmp_path, lines))
     cases = [dac_gradient.code_steps(dac_gradient.bit_currents(units, GM_ID, axis, sign))
              for axis, sign in dac_gradient.CASES]
-    low, high = dac_gradient.worst_steps(cases)
+    low, high, shift = dac_gradient.worst_steps(cases)
     assert low == pytest.approx(STEP_127_PLUS_X, abs=1e-9)
     assert high == pytest.approx(STEP_127_MINUS_X, abs=1e-9)
+    assert shift == pytest.approx(1 - STEP_127_PLUS_X, abs=1e-9)
 
 
 def test_worst_steps_picks_across_cases_and_codes():
     first = [1.0, 0.8, 1.1]
     second = [0.9, 1.3]
-    assert dac_gradient.worst_steps([first, second]) == (0.8, 1.3)
-    assert dac_gradient.worst_steps([second[::-1], first[::-1]]) == (0.8, 1.3)
+    assert dac_gradient.worst_steps([first, second]) == pytest.approx((0.8, 1.3, 0.3))
+    assert dac_gradient.worst_steps([second[::-1], first[::-1]]) == pytest.approx((0.8, 1.3, 0.3))
+    # the departure below nominal is the larger one here
+    assert dac_gradient.worst_steps([[0.6, 1.2]])[2] == pytest.approx(0.4)
+    assert dac_gradient.worst_steps([[1.2, 0.6]])[2] == pytest.approx(0.4)
     with pytest.raises(BenchError):
         dac_gradient.worst_steps([[], []])
 
