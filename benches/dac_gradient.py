@@ -36,6 +36,8 @@ def read_placement(path):
         raise BenchError(f"{path}: the header is {rows[0]}, not {HEADER}")
     units, names, places = {label: [] for label in UNITS}, set(), set()
     for number, row in enumerate(rows[1:], 2):
+        if not row:
+            continue
         if len(row) != 4:
             raise BenchError(f"{path} line {number}: {len(row)} fields, not 4")
         name, label = row[0].strip(), row[1].strip()

@@ -47,6 +47,12 @@ def test_msb_on_one_side_gives_the_step_worked_by_hand():
     assert len(plus) == 144
 
 
+def test_blank_lines_are_no_units(tmp_path):
+    lines = placement_lines()
+    units = dac_gradient.read_placement(write(tmp_path, lines[:5] + [""] + lines[5:] + ["", ""]))
+    assert len(units["7"]) == 128 and len(units["ref"]) == 64
+
+
 def test_no_gradient_gives_unit_steps():
     units = dac_gradient.read_placement(MSB_RIGHT)
     steps = dac_gradient.code_steps(dac_gradient.bit_currents(units, GM_ID, "x", 1, gradient=0.0))
