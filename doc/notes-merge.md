@@ -35,18 +35,19 @@ extracts `build/gds/simrel.gds` with `signoff/simrel_top.toml` and writes
 |---|---|---|---|---|---|
 | ac8ee49 | 990 transistors, 1 MIM | 202 | 788 into 76 | 752 | 11,371.9 fF |
 | 7942c57 | 990 transistors, 1 MIM | 202 | 788 into 76 | 544 | 10,625.3 fF |
+| 1e39d28 | 889 transistors, 1 MIM | 101 | 788 into 76 | 535 | 10,657.2 fF |
 
-Both rows come from `make pex` on 2026-12-23. The sign-off accepts the merged netlist in place of
+Every row comes from `make pex` on 2026-12-23. The sign-off accepts the merged netlist in place of
 Magic's. A scratch copy of `signoff/simrel_dac.toml` with `extracted =
 "build/extracted/simrel_dac_merged.spice"`, run as `signoff run build/scratch/dac_merged.toml --only
-lvs,pex -v` (2026-12-23, layout 7942c57), gives:
+lvs,pex -v` (2026-12-23, layout 1e39d28), gives:
 
 ```
-PASS  pex   pass simrel_dac: 1.063e+04 fF and 0 resistors of wiring
+PASS  pex   pass simrel_dac: 1.066e+04 fF and 0 resistors of wiring
 PASS  lvs   pass simrel_dac: 77 devices and 15 ports match
 ```
 
-The same check passed on layout ac8ee49 with 1.137e+04 fF. As a check of the script on other cells,
+The same check passed on layouts ac8ee49 (1.137e+04 fF) and 7942c57 (1.063e+04 fF). As a check of the script on other cells,
 the extracted core merges from 63 transistors into 58 (41 dummies dropped) and passes the same LVS and
 pex check, and the latch merges from 136 transistors into 126.
 
@@ -100,20 +101,20 @@ other, gm/Id = 20 /V gives 0.99746 for each MSB unit and 1.00256 for each lower 
 ### Results
 
 `signoff sim signoff/simrel_dac.toml dac_gradient --corner tt,ss_cold,ff_hot --samples 0 -j 1`
-(2026-12-23, layout 7942c57, Magic's extracted DAC):
+(2026-12-23, layout 1e39d28, Magic's extracted DAC; layout 7942c57 gave the same figures):
 
-| corner | gm/Id | step_min | step_max |
-|---|---|---|---|
-| tt | 17.895 /V | 0.99961 | 1.0004 |
-| ss_cold | 18.954 /V | 0.99959 | 1.0004 |
-| ff_hot | 16.408 /V | 0.99964 | 1.0004 |
+| corner | gm/Id | step_min | step_max | step_shift |
+|---|---|---|---|---|
+| tt | 17.895 /V | 0.99961 | 1.0004 | 0.00039 |
+| ss_cold | 18.954 /V | 0.99959 | 1.0004 | 0.00041 |
+| ff_hot | 16.408 /V | 0.99964 | 1.0004 | 0.00036 |
 
 Every bit except the LSB has its centroid exactly at the array's centre, so only the single LSB
 unit moves, by 0.0004 LSB per mV/mm.
 
 With `tests/faults/dac_centroid.patch` applied to a copy of the project (all 128 MSB units in the
-left half) and the same command there, the steps are 0.60093 to 1.3991 at tt, 0.5773 to 1.4227 at
-ss_cold and 0.63407 to 1.3659 at ff_hot. Both rows are still met, so at 1 mV/mm the rows grad_step_min
+left half, layout 1e39d28) and the same command there, the steps are 0.60093 to 1.3991 at tt, 0.5773
+to 1.4227 at ss_cold and 0.63407 to 1.3659 at ff_hot (step_shift 0.399, 0.423 and 0.366). Both rows are still met, so at 1 mV/mm the rows grad_step_min
 (at least 0.5) and grad_step_max (at most 1.5) do not catch this fault. The broken centroid moves the
 MSB step by 0.40 to 0.42 LSB, as the review's estimate of 0.38 LSB said, and the rows would catch it
 only from about 1.2 mV/mm. What the 0.4 LSB must be compared with is the margin that mismatch leaves
