@@ -61,14 +61,29 @@ as schematic, and the same with `cost_merged.toml`, where the DAC's `[[cell]]` h
 extracted core and latch and the DAC's layout ac8ee49, on 2026-12-23 from 05:40. The figures are
 ngspice's transient analysis, divided by the 21 periods.
 
-| DAC | CPU-s a period | accepted a period | rejected a period | iterations a period | matrix factor |
-|---|---|---|---|---|---|
-| schematic | 19.4 | 2,078 | 884 | 9,160 | 38.5 s |
-| extracted, merged | 20.5 | 2,069 | 877 | 9,096 | 45.7 s |
+| DAC | CPU-s a period | accepted a period | rejected a period | iterations a period | matrix factor | f |
+|---|---|---|---|---|---|---|
+| schematic | 19.4 | 2,078 | 884 | 9,160 | 38.5 s | 131.02 kHz |
+| extracted, merged | 20.5 | 2,069 | 877 | 9,096 | 45.7 s | 131.02 kHz |
+| extracted unit by unit | 102.4 | 2,070 | 878 | 9,099 | 141.3 s | 130.97 kHz |
 
-The merged DAC costs about 6% more than the schematic one, all of it in the matrix work of the 544 to
-752 coupling capacitors, and takes the same number of timepoints. Both runs give 131.02 kHz
-(freq_err_pct -0.80119 with the schematic, -0.80233 merged) and 7.59 and 7.61 uA of supply current.
+The merged DAC costs about 6% more than the schematic one, all of it in the matrix work of its 752
+coupling capacitors, and takes the same number of timepoints. Unit by unit the same extraction costs
+5.3 times the schematic's period (`cost_units.toml`, the DAC's `[[cell]]` without the `extracted` key,
+run from 05:49 to 06:25 while other runs shared the machine), more than the review's estimate of 3.4.
+All three runs take the same timepoints, so the difference is the cost of loading 990 PSP instances
+in place of 76 at every iteration (1,908 s of matrix load against 360 s merged).
+
+The merged DAC and the schematic agree: freq_err_pct is -0.80233 merged and -0.80119 with the
+schematic, and the supply current 7.61 and 7.59 uA. The unit-by-unit extraction runs 0.037% slower
+(-0.83929). dac_dc at tt on layout 1e39d28 shows the same in the DAC alone: I_DAC(254) is 1.5682 uA
+merged and 1.5676 uA unit by unit, and the single LSB unit, which is never merged, gives 6.1735 against
+6.1714 nA, so vbp differs. Merging only the NMOS devices, or only the PMOS devices shorter than 40 um,
+leaves 1.5676 uA, and merging only the 40 um PMOS units (the bits, the reference and their replicas)
+gives 1.5682 uA. Merging the leakage replica's fingers alone (31 of them have as = 0) changes
+nothing. We have not found which property of the kit's model makes 2^k fingers in one device differ
+from 2^k single-finger devices by this much, and the difference is far inside every row that the
+merged netlist would serve.
 
 ## Placement gradient
 
