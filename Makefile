@@ -112,10 +112,12 @@ pex: $(GDS) $(LATCH_GDS) $(DAC_GDS)
 	$(MERGE) build/extracted/simrel_dac.spice build/extracted/simrel_dac_merged.spice
 
 # The assembled top cell, extracted and merged the same way (simrel_merged.spice). A separate target,
-# because only make layout draws the top and its GDS needs all three blocks.
+# because only make layout draws the top and its GDS needs all three blocks. simrel_top.toml names the
+# merged file through its `merged` entry, and signoff extract writes the file that a cell's extracted key
+# names, so we clear the entry to get Magic's netlist.
 pex-top:
 	@test -f $(TOP_GDS) || { echo "make pex-top: no $(TOP_GDS); make layout draws it"; exit 1; }
-	$(SIGNOFF) extract signoff/simrel_top.toml simrel
+	$(SIGNOFF) extract signoff/simrel_top.toml simrel -D merged=
 	$(MERGE) build/extracted/simrel.spice build/extracted/simrel_merged.spice
 
 # The model bench at typical: block runs, the model, and the whole circuit at codes 110, 182 and 254
