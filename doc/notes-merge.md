@@ -51,6 +51,15 @@ The same check passed on layouts ac8ee49 (1.137e+04 fF) and 7942c57 (1.063e+04 f
 the extracted core merges from 63 transistors into 58 (41 dummies dropped) and passes the same LVS and
 pex check, and the latch merges from 136 transistors into 126.
 
+### The top cell
+
+`make pex-top` was tried in a scratch copy of the top cell's work (88374c8) with this Makefile and
+script, after drawing build/gds/simrel.gds. Magic's netlist of the top holds 1,176 instances. The merge
+drops 142 dummies, merges 987 transistors into 260 and keeps 1,844 capacitors (14,081.7 fF). `signoff run
+signoff/simrel_top.toml --only lvs,pex -v` there passes pex (1.408e+04 fF and 16 resistors) and, once
+the schematic's ideal XWcmp load is taken out of that copy of spice/simrel.spice, LVS (294 devices and
+15 ports match). With XWcmp in place LVS refuses the schematic, as the top's own pending row says.
+
 ### What a period costs
 
 We ran osc at tt, code 254 (21 nominal periods) twice side by side, from a scratch copy of
