@@ -53,8 +53,8 @@ pex check, and the latch merges from 136 transistors into 126.
 
 ### The top cell
 
-`make pex-top` was tried in a scratch copy of the top cell's work (88374c8) with this Makefile and
-script, after drawing build/gds/simrel.gds. Magic's netlist of the top holds 1,176 instances. The merge
+`make pex-top` was tried in a scratch copy of commit 88374c8, which draws the top cell, with this
+Makefile and script, after drawing build/gds/simrel.gds. Magic's netlist of the top holds 1,176 instances. The merge
 drops 142 dummies, merges 987 transistors into 260 and keeps 1,844 capacitors (14,081.7 fF). `signoff run
 signoff/simrel_top.toml --only lvs,pex -v` there passes pex (1.408e+04 fF and 16 resistors) and, once
 the schematic's ideal XWcmp load is taken out of that copy of spice/simrel.spice, LVS (294 devices and
