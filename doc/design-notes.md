@@ -1352,6 +1352,406 @@ where each was checked (the latch at ss_cold, the DAC at ss_cold and tt, the cor
 met, but it is the first thing to trace next, together with candidate A of F29, which changes the same
 edge of sel.
 
+## The drawn DAC
+
+layout/simrel_dac.py draws simrel_dac from the kit's PCells, in the style of the latch: explicit
+coordinates, one PCell a finger, and the latch's `Row` class for the devices outside the array. The cell
+is 449.0 x 129.7 um, 58,249 um2 (0.058 mm2, within the 0.06 mm2 budget). DRC has no errors, LVS matches
+(77 devices and 15 ports after the dummies are dropped and parallel fingers merged) and extraction gives
+10.7 pF of wiring capacitance, most of it between vbp, vcp, vdd and the array's middle nodes. These
+figures come from `signoff run signoff/simrel_dac.toml --only drc,lvs,pex` on commit 1e39d28
+(2026-12-23), extracted layout.
+
+### Floorplan
+
+From the bottom (the edge that faces the core) to the top:
+
+| Region | Contents |
+|---|---|
+| band 1, lower row | MN3, MAS (both l = 160 um), MAIN, MAP, MAQ, MN2M, MN2N, MN2C |
+| channel 1 | Metal3 tracks: vss, vdd, the bias nets, the idac trunk, then the code lines and nd0 to nd7 |
+| band 1, upper row | one steering slice a bit (XMO, XMD, XMIP, then XMIN), MN1C and MN3C, the bias legs (ibc, ibo, ibl), MPB, the start-up aid's PMOS, MN2P, MN2Q, the leakage replica MLD and MN2K's cap |
+| band 2 | MN1 and MN2 interdigitated as AABAABAABA in the lower row and ABAA in the upper row (symmetric about the pair's middle), then MN2L and MAR |
+| bus band | one Metal2 bus a column net (vbp, vcp, npr, ns7 to ns0, nd7 to nd0) |
+| array | 8 columns of 40 unit rows inside a ring of dummies, with ntap strips |
+
+Nets that have to reach more than one level (a channel, the bus band, a pin) get one vertical Metal4
+line each, at an x that no stub of an upper row blocks. vss and vdd run as 2 um Metal4 straps down both
+sides of the cell, from the bottom edge to the top edge, and every channel's supply tracks and the
+array's Metal1 supply bars end on them.
+
+#### The unit array
+
+A unit is a PMOS of 0.8/40 um with its cascode (0.5/1 um) beside its drain end, so the 40 um of poly
+runs in x and a row is only 1.8 um high. The columns are 43.6 um apart. Each unit's gate poly is
+extended above its active and contacted every 2 um, and the unit's drain and the cascode's source are
+joined on Metal1. Each row has three Metal2 lanes: the cascode drain (nd), the unit drain (ns or npr)
+and the gates (vbp, vcp). Over the first 17 um of each column's poly run 19 vertical Metal3 tracks, one
+for each column net, so every lane is a short Metal2 stub to its own track. The tracks come down
+through the ring to the bus band, where the buses join the columns. The ns and npr buses are the straps
+that make one middle node of each bit (H2). The reference's cascode drains land on the vbp track,
+since its diode is vbp.
+
+The dummies (the ring and the spare place) have gate, source, drain and bulk on vdd, so LVS drops
+them. They have no cascode: the sign-off simulates every extracted device, and the cascodes' matching
+does not matter. The sources of every column sit on one Metal1 supply bar. Because P+ active must lie within
+20 um of an n-well tie (LU.a) and a unit is 40 um long, the ties are horizontal ntap strips across the
+whole array: below and above the ring and above rows 12 and 26. That spacing is symmetric about the
+array's centre, so it does not move any bit's centroid.
+
+#### Placement
+
+Every bit's units come in pairs that are point-symmetric about the array's centre, so a linear
+gradient cancels in each bit's sum. The MSB sits on the checkerboard (row + column even) outside the
+eight central rows. The reference fills the other squares of rows 8 to 15 and 24 to 31, and bit 6 those
+of rows 0 to 7 and 32 to 39. Bits 5 to 0 fill the central rows 16 to 23, the smaller bits nearer the
+centre. This is the centre of the array (row 0 at the bottom, column 0 on the left, S the spare place):
+
+```
+23  5 5 4 3 3 4 5 5
+22  5 5 4 3 3 4 5 5
+21  5 5 4 2 2 4 5 5
+20  5 5 4 1 S 4 5 5
+19  5 5 4 0 1 4 5 5
+18  5 5 4 2 2 4 5 5
+17  5 5 4 3 3 4 5 5
+16  5 5 4 3 3 4 5 5
+```
+
+The script writes the placement to build/simrel_dac_placement.csv (`unit,bit,x_um,y_um`, one line a
+unit source, bit 0 to 7, `ref` or `dummy`, the centre of the unit's gate in the cell's coordinates).
+Each bit's centroid against the array's centre (223.04, 86.43 um), from that table:
+
+| Bit | Units | x offset (um) | y offset (um) |
+|---|---|---|---|
+| 7 | 128 | 0.00 | 0.00 |
+| 6 | 64 | 0.00 | 0.00 |
+| 5 | 32 | 0.00 | 0.00 |
+| 4 | 16 | 0.00 | 0.00 |
+| 3 | 8 | 0.00 | 0.00 |
+| 2 | 4 | 0.00 | 0.00 |
+| 1 | 2 | 0.00 | 0.00 |
+| 0 | 1 | -21.80 | -0.90 |
+| ref | 64 | 0.00 | 0.00 |
+
+The LSB is a single unit, so it cannot sit on the centre. Its mirror place is the spare (a dummy).
+The offsets come from the table of commit 1e39d28 (`make layout`, then the short Python reading of the
+CSV given below).
+
+```
+python3 -c "
+import csv; r = list(csv.DictReader(open('build/simrel_dac_placement.csv'))); x = [float(u['x_um']) for u in r]; y = [float(u['y_um']) for u in r]
+cx, cy = (min(x) + max(x)) / 2, (min(y) + max(y)) / 2
+for b in ['7', '6', '5', '4', '3', '2', '1', '0', 'ref']:
+    s = [u for u in r if u['bit'] == b]; print(b, len(s), '%.2f %.2f' % (sum(float(u['x_um']) for u in s) / len(s) - cx, sum(float(u['y_um']) for u in s) / len(s) - cy))"
+```
+
+#### Steering and the idac trunk
+
+The steering switches and the inverters are drawn one slice a bit at the left end of band 1's upper
+row. In channel 1 the idac trunk lies right under the tracks of the code lines (b7 to b0, bn7 to bn0)
+and of nd7 to nd0. The upper row's stubs to the code tracks end above the trunk, and the trunk's own
+way down to the idac pin only crosses bias and supply tracks, so no code line crosses the trunk. Every
+other line that comes down through channel 1 keeps at least 3 um clear of the steering block. Note
+that the XMO drain stubs still pass over the code tracks on their way down to the trunk. The
+extraction of commit 1e39d28 gives idac 31 fF in all, of which 2.1 fF to bn4 is the largest share to a
+code line.
+
+#### Pins
+
+Every port has exactly one label, on Metal4, with a pin shape as kit.Sheet.pin draws it.
+
+| Port | Edge | x (um) |
+|---|---|---|
+| idac | bottom | 67.1 |
+| ibc, ibo, ibl | bottom | 230.8, 263.3, 279.4 |
+| iref | top | 7.9 |
+| b7 to b0 | top | 18.2, 34.0, 49.8, 71.4, 81.5, 88.7, 114.0, 129.1 |
+| vss, vdd | both sides, full height | straps at x = 0 to 2 and 2.6 to 4.6 (labels), and at 443 to 445 and 447 to 449 |
+
+Along each edge the pins come in the schematic's port order. Their x positions follow from where each
+line finds room, so they move when the rows change.
+
+### Checks and figures
+
+Configuration: signoff/simrel_dac.toml (kind analog, the locked rows of
+signoff/simrel_dac.limits.toml, the bench dac_dc, parasitics = "c" and the layout fault
+layout_dac_open).
+
+dac_dc on the unit-level extraction, 4 mismatch samples at tt, `signoff sim signoff/simrel_dac.toml
+dac_dc --corner tt --samples 4 -j 2 --out build/dac_tt`, commit 1e39d28, 2026-12-23, extracted DAC:
+
+| Row | Limit | Worst | Samples 1 to 4 |
+|---|---|---|---|
+| step_min_dac | at least 0.5 LSB | 0.852 LSB (sample 3) | 0.852 to 0.931 |
+| step_max_dac | at most 1.5 LSB | 1.259 LSB (sample 3) | 1.022 to 1.259 |
+
+The same run on earlier commits with the same units gave 0.903 and 1.237 LSB (7942c57) and 0.872 and
+1.235 LSB (d628d7b). Each change of the drawing numbers the extracted devices differently, so the four
+samples are other draws each time.
+
+Without mismatch the extracted DAC and its schematic agree closely, except in the drift at code 182.
+Both runs are at tt on 2026-12-23: `signoff sim signoff/simrel_dac.toml dac_dc --corner tt --samples 0
+-j 1 --out build/dac_tt0` (extracted, commit 1e39d28) and `signoff sim signoff/simrel.toml dac_dc --corner
+tt --samples 0 -j 1 --out build/dac_sch0` (schematic, commit 7942c57, the same schematic).
+
+| Figure | Extracted | Schematic | Unit |
+|---|---|---|---|
+| I_DAC(254) | 1.5676 | 1.5680 | uA |
+| ibc, ibo, ibl | 0.4921, 0.2461, 0.0999 | 0.4923, 0.2461, 0.0999 | uA |
+| supply current | 3.873 | 3.873 | uA |
+| dac_psens (limit 0.1 %/V) | 0.0675 | 0.0642 | %/V |
+| dac_drift182 (limit 5 ppm/C) | -4.98 | -3.85 | ppm/C |
+
+The drift at code 182 moves by -1.1 ppm/C on extraction, to the edge of the 5 ppm/C of dac_drift182
+(-5.05 and -5.02 on the earlier commits 7942c57 and d628d7b). signoff/simrel.toml's row runs on the merged
+extraction (next section), where each bit is one device of 2^k fingers again, and gives -3.71 ppm/C at tt
+(`signoff sim signoff/simrel.toml dac_dc --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out
+build/dacdc_m`, 2026-12-23, merged extraction of layout 5f0e0b5). The unit-level figure, -4.98, is the
+one the drawn DAC has. We looked for the
+cause with copies of the extracted netlist of commit 7942c57 (-5.05 ppm/C as it stands), each given to
+a scratch configuration that differs from signoff/simrel_dac.toml only in its `extracted` key
+(`signoff sim build/scratch/X.toml dac_dc --corner tt --samples 0 -j 1`, same date):
+
+| Copy of the extracted netlist | dac_drift182 (ppm/C) |
+|---|---|
+| as extracted | -5.05 |
+| the leakage replica MLD's junction area and perimeter halved | -5.05 |
+| every device's as, ad, ps, pd removed (the model's own for one finger) | -5.02 |
+| only the lumped areas removed (MLD's 12.4 pm2 on nx2 and the dummies') | -5.06 |
+| pre_layout=1 on every device, as in the schematic | -7.20 |
+| MN2's fingers 0.99 um in place of 0.995 um | -6.58 |
+| MN2's fingers 1.0 um, as MN1's | -9.00 |
+
+So the drawn junction areas are not the cause, and the extraction's pre_layout=0 (shorter overlaps in
+the kit's model) makes the drift better, not worse. MN2's finger width is no smooth knob either. The
+cause is that the array's multi-finger devices become single-finger ones. We split the schematic's
+devices into ng = 1 copies of the same total width in scratch copies of spice/simrel_dac.spice
+(a configuration with only that schematic and dac_dc, tt, no mismatch, same date):
+
+| Schematic copy | dac_drift182 (ppm/C) |
+|---|---|
+| as it is | -3.85 |
+| every multi-finger device split | -8.33 |
+| only the array split (XMS7 to XMS0, XMC7 to XMC0, XMPR, XMPRC) | -8.13 |
+| everything but the array split | -4.45 |
+
+The kit's model gives the units' 255 single fingers (and the reference's 64) another temperature
+behaviour than one device of ng = 2^k, and the extraction's shorter overlaps take back about 3 ppm/C
+of the 4.3. Since the array has to be drawn unit by unit, the drift at code 182 will have to be centred
+again on the extracted DAC (as MN2's narrower fingers once centred it on the schematic).
+Under mismatch the same figure spans -37.2 to 11.0 ppm/C over the four samples above (-11.5 to 38.3 and
+-20.7 to -7.2 over the four of the earlier commits), so the row's nominal figure says little about a
+single part.
+
+The locked rows ask for 40 samples at every corner. That run is left to the sign-off.
+
+#### Simulation cost
+
+The unit-level extraction has 889 devices, 101 of them dummies, which the sign-off simulates like the
+rest. One dac_dc run at tt without mismatch took 90.7 CPU-s on it (about 6 s of it the extraction)
+against 9.3 CPU-s on the schematic (`time signoff sim signoff/simrel_dac.toml dac_dc --corner tt
+--samples 0 -j 1`, commit 1e39d28, and the same with signoff/simrel.toml, commit a0ac6c5, 2026-12-23).
+With the dummies' cascodes, at 990 devices, it took 98.7 CPU-s. At that cost step_min_dac and step_max_dac, 40
+samples at three corners, would take about 180 core-minutes.
+
+Most of it was not the devices. dac_dc changed its bit sources with alterparam and reset, which parses
+the 900-device netlist again each time (2.8 s), and no operating point converged by direct Newton from
+zero: each ran its 100 iterations and then dynamic gmin stepping. The deck now alters the sources
+(the mismatch draws stay, since the netlist is not parsed again) and starts every op with gmin stepping
+(noopiter). ngspice alone then takes 19.1 s for the run against 55.7 s, with the same figures to every
+printed digit at tt (a copy of the run's deck with `rusage all`, `ngspice -b`, 2026-12-23), and the
+schematic's figures at the three corners move by no more than 0.0003 LSB in the steps and 0.02 ppm/C in
+the drift (`signoff sim signoff/simrel.toml dac_dc --corner tt,ss_cold,ff_hot --samples 0`, before and
+after). The locked rows' 120 runs come to about 40 core-minutes.
+
+### Faults
+
+| Fault | What it changes | What catches it |
+|---|---|---|
+| layout_dac_open | the ns7 bus is left out, so each column's MSB units have their own middle node | lvs (and DRC's Metal2 minimum area at the via pads left behind) |
+| dac_centroid | the MSB's 64 units in the right half swap places with bits 6 to 0 in the left half: the MSB's centroid moves 87.2 um left, bits 6 to 0 move 65 to 153 um right | grad_step_shift of the placement-gradient bench (next section), since LVS still matches |
+| dac_bit_units | the spare place becomes a 129th MSB unit, in the layout script and the schematic together | dac_dc's step_max, and the model's model_step_max (the faults of signoff/simrel.toml, not rerun here) |
+
+Each was first checked by applying it to a copy of the tree, running `make layout` and
+`signoff run signoff/simrel_dac.toml --only drc,lvs` there: layout_dac_open fails lvs and drc,
+dac_centroid and dac_bit_units pass both. The sign-off runs them as faults of signoff/simrel_dac.toml
+and signoff/simrel.toml.
+
+While checking dac_bit_units we found that LVS still matches when only the layout script is patched
+(129 MSB units drawn, 128 in the schematic): 103.2 um against 102.4 um of width is 0.8 %, inside the
+1 % that LVS allows after merging parallel devices. So LVS cannot see one unit too many or too few in
+the MSB. By the same arithmetic one unit is 1.6 % of bit 6 and more of the smaller bits, outside that
+tolerance. For the MSB the step rows are what catch such a slip.
+
+### Attempts and failures
+
+1. First drawing (columns 45 um apart, rows 2.0 um, an ntap column left of each column): LVS matched at
+   once, DRC failed on three rules. Metal2 and Metal3 minimum area (0.144 um2) at lone via pads (the
+   gate vias on the vbp track, the via stacks of the supply straps), fixed by wider pads. LU.a
+   (P+ active more than 20 um from an n-well tie) over the far half of every 40 um unit, fixed by the
+   horizontal ntap strips, which also let the columns close up to 43.6 um.
+2. With the strips, LVS found the array's well and sources apart from vdd: the Metal1 supply bars
+   above and below the array stopped 0.2 um short of the column bars. Fixed by overlapping them.
+3. The first strips made the placement 0.8 um off centre in y for every bit (a strip below the ring
+   was drawn, and a gap above it was left as well). Fixed by drawing the ring's strips outside the
+   rows and counting only the two inner strips in the row positions.
+4. Area: 72,232 um2 at first, with 39 tracks in channel 1 because the 24 code and nd nets all spanned
+   the whole steering block. One steering slice a bit let them share tracks (15 in all), the row pitch
+   went from 2.0 to 1.8 um and the bus pitch from 0.6 to 0.5 um (61,054 um2), and MN1C and MN3C moved
+   to band 1's upper row so that band 1's lower row is 1 um deep and no longer sets the width
+   (58,249 um2).
+5. The dummies first had cascodes as well. Without them the extraction has 889 devices in place of
+   990, with the same area.
+
+## The DAC's merged netlist and its placement gradient
+
+### Merged extracted netlist
+
+The drawn DAC is an array of unit transistors, and Magic extracts every unit as its own device. A
+whole-circuit timepoint then loads about 750 more PSP instances than the schematic's 76 (H1).
+`layout/merge_units.py` reads a flat extraction and writes it again with every set of parallel
+transistors merged into one device, which is the schematic's form: a bit of 2^k units becomes one
+device of 2^k fingers.
+
+Two transistors are parallel when they have the same model, gate and bulk nets, the same pair of
+drain and source nets (in either order), the same l, the same width per finger (w / ng) and the same
+other parameters. The merged device keeps the first unit's name and orientation. Its w and ng are the
+sums over the units, and so are ad, as, pd and ps, with a unit drawn the other way round contributing
+its as to ad. Magic gives as = 0 to a unit whose source diffusion is counted on its neighbour, and
+these zeros are summed like any other value. Note that the kit's subcircuit computes its own areas
+whenever as is 0, so a lone unit with as = 0 is simulated with the kit's areas in place of the drawn
+ones, while a merged device carries the drawn totals. Devices whose terminals are all on one net are dropped (the
+array's dummies, shorted MIM dummies). Every capacitor, resistor and other line is kept as it is, so the
+merged netlist holds all of the extraction's wiring capacitance.
+
+A line that can't be read stops the script with its line number and writes no output: an instance
+without nodes, a parameter without a value, a transistor without four nodes or without w and l, a
+size that is not a number, a fractional ng, a capacitor without a value, a line that is no SPICE
+element, or a file cut off before `.ends`.
+
+`make pex` extracts the core, the latch and the DAC and then writes
+`build/extracted/simrel_dac_merged.spice`. The top cell has its own target, `make pex-top`, which
+extracts `build/gds/simrel.gds` with `signoff/simrel_top.toml` and writes
+`build/extracted/simrel_merged.spice`. It stops with a message when that GDS has not been drawn.
+
+#### The DAC as drawn
+
+| layout | devices extracted | dummies dropped | transistors merged | capacitors kept | wiring kept |
+|---|---|---|---|---|---|
+| ac8ee49 | 990 transistors, 1 MIM | 202 | 788 into 76 | 752 | 11,371.9 fF |
+| 7942c57 | 990 transistors, 1 MIM | 202 | 788 into 76 | 544 | 10,625.3 fF |
+| 1e39d28 | 889 transistors, 1 MIM | 101 | 788 into 76 | 535 | 10,657.2 fF |
+
+Every row comes from `make pex` on 2026-12-23. The sign-off accepts the merged netlist in place of
+Magic's. A scratch copy of `signoff/simrel_dac.toml` with `extracted =
+"build/extracted/simrel_dac_merged.spice"`, run as `signoff run build/scratch/dac_merged.toml --only
+lvs,pex -v` (2026-12-23, layout 1e39d28), gives:
+
+```
+PASS  pex   pass simrel_dac: 1.066e+04 fF and 0 resistors of wiring
+PASS  lvs   pass simrel_dac: 77 devices and 15 ports match
+```
+
+The same check passed on layouts ac8ee49 (1.137e+04 fF) and 7942c57 (1.063e+04 fF). As a check of the script on other cells,
+the extracted core merges from 63 transistors into 58 (41 dummies dropped) and passes the same LVS and
+pex check, and the latch merges from 136 transistors into 126.
+
+#### The top cell's merged netlist
+
+`make pex-top` was tried in a scratch copy of commit 88374c8, which draws the top cell, with this
+Makefile and script, after drawing build/gds/simrel.gds. Magic's netlist of the top holds 1,176 instances. The merge
+drops 142 dummies, merges 987 transistors into 260 and keeps 1,844 capacitors (14,081.7 fF). `signoff run
+signoff/simrel_top.toml --only lvs,pex -v` there passes pex (1.408e+04 fF and 16 resistors) and, once
+the schematic's ideal XWcmp load is taken out of that copy of spice/simrel.spice, LVS (294 devices and
+15 ports match). With XWcmp in place LVS refused the schematic, so spice/simrel.spice no longer has it (F32).
+
+#### What a period costs
+
+We ran osc at tt, code 254 (21 nominal periods) twice side by side, from a scratch copy of
+`signoff/simrel.toml` whose osc deck has `rusage all` after `run`:
+`signoff sim build/scratch/cost_sch.toml osc --corner tt --at code=254 --samples 0 -j 1` with the DAC
+as schematic, and the same with `cost_merged.toml`, where the DAC's `[[cell]]` has its layout,
+`parasitics = "c"` and `extracted = "build/extracted/simrel_dac_merged.spice"`. Both runs used the
+extracted core and latch and the DAC's layout ac8ee49, on 2026-12-23 from 05:40. The figures are
+ngspice's transient analysis, divided by the 21 periods.
+
+| DAC | CPU-s a period | accepted a period | rejected a period | iterations a period | matrix factor | f |
+|---|---|---|---|---|---|---|
+| schematic | 19.4 | 2,078 | 884 | 9,160 | 38.5 s | 131.02 kHz |
+| extracted, merged | 20.5 | 2,069 | 877 | 9,096 | 45.7 s | 131.02 kHz |
+| extracted unit by unit | 102.4 | 2,070 | 878 | 9,099 | 141.3 s | 130.97 kHz |
+
+The merged DAC costs about 6% more than the schematic one, all of it in the matrix work of its 752
+coupling capacitors, and takes the same number of timepoints. Unit by unit the same extraction costs
+5.3 times the schematic's period (`cost_units.toml`, the DAC's `[[cell]]` without the `extracted` key,
+run from 05:49 to 06:25 while other runs shared the machine), more than the review's estimate of 3.4.
+All three runs take the same timepoints, so the difference is the cost of loading 990 PSP instances
+in place of 76 at every iteration (1,908 s of matrix load against 360 s merged).
+
+The merged DAC and the schematic agree: freq_err_pct is -0.80233 merged and -0.80119 with the
+schematic, and the supply current 7.61 and 7.59 uA. The unit-by-unit extraction runs 0.037% slower
+(-0.83929). dac_dc at tt on layout 1e39d28 shows the same in the DAC alone: I_DAC(254) is 1.5682 uA
+merged and 1.5676 uA unit by unit, and the single LSB unit, which is never merged, gives 6.1735 against
+6.1714 nA, so vbp differs. Merging only the NMOS devices, or only the PMOS devices shorter than 40 um,
+leaves 1.5676 uA, and merging only the 40 um PMOS units (the bits, the reference and their replicas)
+gives 1.5682 uA. Merging the leakage replica's fingers alone (31 of them have as = 0) changes
+nothing. We have not found which property of the kit's model makes 2^k fingers in one device differ
+from 2^k single-finger devices by this much, and the difference is far inside every row that the
+merged netlist would serve.
+
+### Placement gradient
+
+The locked step rows are DC operating points, which see W and L but not where the units sit, so a
+common-centroid array and one with every MSB unit in one half give the same figures there (H5).
+`benches/dac_gradient.py` is a command bench of `signoff/simrel_dac.toml` that puts the placement under a
+stated linear threshold gradient of 1 mV/mm, along x and along y, in both signs.
+
+The layout script writes the placement table `build/simrel_dac_placement.csv` (`unit,bit,x_um,y_um`, the
+bit being 0 to 7, `ref` or `dummy`). The bench first checks it: 2^k units for bit k, 64 for the
+reference, no repeated unit or position, and every line readable. A missing, empty or garbled table
+ends the bench with a non-zero exit and no figure.
+
+A short operating point then gives the unit's gm/Id at the corner. The DAC runs at code 254 with idac
+held at 0.3 V, as in dac_dc, and a lone unit (w=0.8u l=40u) gets the DAC's vbp on its gate and ns7 on
+its drain. Its current must agree with the array's own I_DAC(254) / 254 within 5%, or the bench stops.
+
+Each unit's current is I_unit (1 - gm/Id d|Vth|). Here d|Vth| is the rise of the PMOS threshold's
+magnitude at the unit, that is, the gradient times the unit's distance from the centroid of all 319
+bit and reference units, so a unit where |Vth| is higher gives less current. The reference sets vbp,
+so each bit's sum is scaled by 64 over the reference's own sum. From the bits we build I_DAC(N) for N
+from 110 to 254 and every step I(N + 1) - I(N) in nominal steps (I_ref / 64). The bench prints the
+smallest and largest step over the four gradients (step_min, step_max) and the largest departure of
+any step from 1 (step_shift).
+
+For example, with bit 7's units 127 um to one side of the centroid and bits 0 to 6 128 um to the
+other, gm/Id = 20 /V gives 0.99746 for each MSB unit and 1.00256 for each lower one, so the step from
+127 to 128 is 0.350 in one sign and 1.650 in the other. The tests check this case.
+
+#### Results
+
+`signoff sim signoff/simrel_dac.toml dac_gradient --corner tt,ss_cold,ff_hot --samples 0 -j 1`
+(2026-12-23, layout 1e39d28, Magic's extracted DAC; layout 7942c57 gave the same figures):
+
+| corner | gm/Id | step_min | step_max | step_shift |
+|---|---|---|---|---|
+| tt | 17.895 /V | 0.99961 | 1.0004 | 0.00039 |
+| ss_cold | 18.954 /V | 0.99959 | 1.0004 | 0.00041 |
+| ff_hot | 16.408 /V | 0.99964 | 1.0004 | 0.00036 |
+
+Every bit except the LSB has its centroid exactly at the array's centre, so only the single LSB
+unit moves, by 0.0004 LSB per mV/mm.
+
+With `tests/faults/dac_centroid.patch` applied to a copy of the project (all 128 MSB units in the
+left half, layout 1e39d28) and the same command there, the steps are 0.60093 to 1.3991 at tt, 0.5773
+to 1.4227 at ss_cold and 0.63407 to 1.3659 at ff_hot (step_shift 0.399, 0.423 and 0.366). Both rows are still met, so at 1 mV/mm the rows grad_step_min
+(at least 0.5) and grad_step_max (at most 1.5) do not catch this fault. The broken centroid moves the
+MSB step by 0.40 to 0.42 LSB, as the review's estimate of 0.38 LSB said, and the rows would catch it
+only from about 1.2 mV/mm. What the 0.4 LSB must be compared with is the margin that mismatch leaves
+to the locked step rows (0.26 and 0.31 LSB in the sign-off run of a055273, schematic DAC). So
+signoff/simrel_dac.toml holds step_shift to 0.25 LSB as well (grad_step_shift), which catches the fault
+with room on both sides, since the drawn placement gives 0.0004 (F31).
+
 ## Rows and budgets that took several attempts
 
 ### psens (met at attempt 2)
