@@ -446,6 +446,31 @@ caps, kT/C_T at each ramp's start.
   "The settled peak offset at ff_hot with the drawn latch"). Drawn in the latch's lower and upper rows
   and extracted, V_OS is 0.43 mV at ff_hot (attempt 3 in "Settled peak offset").
 
+### F30. dac_dc cost 90 CPU-s a run on the drawn DAC
+- Seen: one dac_dc run took 90.7 CPU-s on the unit-level extraction (889 devices) against 9.3 on the
+  schematic, so the locked rows' 120 runs would have cost about 180 core-minutes.
+- Cause: the deck changed its bit sources with alterparam and reset, which parses the netlist again
+  (2.8 s a time), and no operating point converged by direct Newton from zero, so each spent 100
+  iterations before gmin stepping.
+- Fix: the deck alters the sources and starts each op with gmin stepping (noopiter). The same figures,
+  19.1 s of ngspice a run (section "The drawn DAC", Simulation cost).
+
+### F31. The placement rows could not see a broken centroid
+- Seen: with every MSB unit in one half (the fault dac_centroid) the steps under 1 mV/mm are 0.58 to
+  1.42 LSB, inside grad_step_min's 0.5 and grad_step_max's 1.5.
+- Cause: in an array 349 um wide no placement moves a step by 0.5 LSB at 1 mV/mm. What the shift must
+  fit in is the margin that mismatch leaves to those limits, about a quarter LSB.
+- Fix: a third row, grad_step_shift, holds the largest departure of a step to 0.25 LSB. The drawn
+  placement gives 0.0004 and the fault 0.37 to 0.42.
+
+### F32. The top cell's LVS refused the estimated comparator wire
+- Seen: `signoff run signoff/simrel_top.toml --only lvs` failed with "the schematic holds ideal
+  elements, which can't be drawn: XWcmp".
+- Cause: spice/simrel.spice carried XWcmp (20 fF on cmp), the estimate of the route between the core
+  and the latch, and the top cell's schematic is that file.
+- Fix: XWcmp is removed. simrel.toml's whole-circuit rows now have no wire between blocks, and
+  simrel_top.toml's f254_top runs on the drawn wires (15 fF on cmp, section "The top cell").
+
 ## Leakage and the usable code range
 
 The leak bench holds the core at DC at each corner and prints what leaves the ramp node (CA with its
