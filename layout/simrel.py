@@ -11,14 +11,13 @@ TEXT = 25
 # the latch's controls to the core, and the comparator back
 BUS = ["sel", "selb", "rsta", "rstb", "s1", "s2", "pre", "cmp"]
 # channel tracks between the latch and the blocks above it, from the latch up; "vss*" is a shield
-CHANNEL = ["ibl", "vss*", "en", "cmp", "sel", "selb", "rsta", "rstb", "s1", "s2", "pre", "vss*", "phi1", "phi2"]
+CHANNEL = ["ibl", "vss*", "en", "cmp", "sel", "selb", "rsta", "rstb", "s1", "s2", "pre", "vss*", "phi1", "phi2",
+           "vss*", "idac", "vss*", "ibc", "ibo"]
 # the latch's own name of a net
 LATCH_NET = {"ibl": "ib", "en": "enp"}
-# the DAC's outputs to the core, in gap columns from the core outward
-DAC_TO_CORE = ["ibo", "ibc", "idac"]
-# the DAC beside the core, on the side where the latch's far end lies under the channel
-DAC_SIDE = "left"
-AWAY = {"left": "right", "right": "left"}
+# the DAC's outputs to the core; each has a column in the gap between the two, idac nearest the core
+DAC_TO_CORE = ["idac", "ibc", "ibo"]
+CODE = ["iref", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
 
 WIRE = 0.3
 PITCH = 0.6
@@ -167,7 +166,7 @@ def extend(top, block, net, side):
 
 def place(top, dac, core, latch):
     """The latch at the bottom, the channel over it, the core above with its controls over the
-    latch's, and the DAC beside the core."""
+    latch's, and the DAC left of the core over the latch's other end."""
     core_box, latch_box = core.local_box(), latch.local_box()
     shift = core.track("sel")[1].center().x - core_box.left - latch.track("sel")[1].center().x
     # mirrored, so that the latch's lower row (no Metal4) faces the channel
@@ -182,32 +181,31 @@ def place(top, dac, core, latch):
     channel_top = latch.box().top + 2 * MARGIN + (len(CHANNEL) - 1) * PITCH
     core.place(db.DTrans(db.DVector(-core_box.left, channel_top - core_box.bottom)))
 
-    # the DAC's outputs to the core on the edge facing it, its idac level with the core's idac
-    turn = facing(dac, AWAY[DAC_SIDE])
+    # the DAC's outputs on its lower edge, at the end next to the core
+    turn = facing(dac)
     box = dac.local_box().transformed(turn)
-    nets = DAC_TO_CORE + ["ibl"]
-    if DAC_SIDE == "left":
-        gap = {net: round(core.box().left - 0.3 - MARGIN - k * PITCH, 3) for k, net in enumerate(nets)}
-        x = min(gap.values()) - GAP - box.right
-    else:
-        gap = {net: round(core.box().right + 0.3 + MARGIN + k * PITCH, 3) for k, net in enumerate(nets)}
-        x = max(gap.values()) + GAP - box.left
-    y = max(core.track("idac")[1].center().y - (turn * dac.pins["idac"][1]).y, channel_top - box.bottom)
-    dac.place(db.DTrans(db.DVector(x, y)) * turn)
+    gap = {"idac": -MARGIN - PITCH}
+    for k, net in enumerate(DAC_TO_CORE[1:]):
+        gap[net] = gap["idac"] - (k + 2) * PITCH
+    gap = {net: round(core.box().left + x, 3) for net, x in gap.items()}
+    dac.place(db.DTrans(db.DVector(min(gap.values()) - GAP - box.right, channel_top - box.bottom)) * turn)
     return channel, shields, gap
 
 
-def facing(block, side):
-    """The orientation that turns the edge nearest the DAC's outputs to the core toward side."""
+def facing(block):
+    """The orientation that puts the edge nearest the DAC's outputs at the bottom, outputs at the right."""
     box = block.local_box()
     points = [block.pins[net][1] for net in DAC_TO_CORE + ["ibl"]]
-    cx = sum(p.x for p in points) / len(points)
-    cy = sum(p.y for p in points) / len(points)
-    distances = {"left": cx - box.left, "right": box.right - cx, "bottom": cy - box.bottom, "top": box.top - cy}
+    centre = db.DPoint(sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
+    distances = {"left": centre.x - box.left, "right": box.right - centre.x,
+                 "bottom": centre.y - box.bottom, "top": box.top - centre.y}
     nearest = min(distances, key=distances.get)
-    to_left = {"left": db.DTrans.R0, "right": db.DTrans.M90, "bottom": db.DTrans.R270, "top": db.DTrans.R90}
-    turn = db.DTrans(to_left[nearest])
-    return turn if side == "left" else db.DTrans(db.DTrans.M90) * turn
+    turn = db.DTrans({"bottom": db.DTrans.R0, "top": db.DTrans.R180,
+                      "left": db.DTrans.R90, "right": db.DTrans.R270}[nearest])
+    moved = box.transformed(turn)
+    if (turn * centre).x < moved.center().x:
+        turn = db.DTrans(db.DTrans.M90) * turn
+    return turn
 
 
 def wire_bus(top, core, latch, channel):
@@ -223,45 +221,53 @@ def wire_bus(top, core, latch, channel):
 
 
 def wire_dac(top, dac, core, latch, channel, gap):
-    # each core track continued to the core's edge, a column in the gap to the DAC pin's level, and
-    # a line into the pin; idac needs no column
+    # each output from the DAC's edge down into the channel, across to the gap, and up the gap to
+    # the core's track continued to its left edge
     for net in DAC_TO_CORE:
-        end, y_core = extend(top, core, net, DAC_SIDE)
-        pin_end, y_dac = extend(top, dac, net, AWAY[DAC_SIDE])
+        x_dac = dac_pin(top, dac, net, channel[net])
         x = gap[net]
-        top.hline(M3, min(end, x) - 0.15, max(end, x) + 0.15, y_core)
-        top.hline(M3, min(pin_end, x) - 0.15, max(pin_end, x) + 0.15, y_dac)
-        if abs(y_dac - y_core) > 0.01:
-            top.column(x, y_core, y_dac)
-    shield_idac(top, core, dac)
+        top.hline(M3, x_dac - 0.15, x + 0.15, channel[net])
+        end, y_core = extend(top, core, net, "left")
+        top.hline(M3, x - 0.15, end, y_core)
+        top.column(x, channel[net], y_core)
+    shield_idac(top, core, channel, gap["idac"])
 
-    # ibl down the gap into the channel, and up from the latch's ib
-    pin_end, y_dac = extend(top, dac, "ibl", AWAY[DAC_SIDE])
-    x = gap["ibl"]
-    top.hline(M3, min(pin_end, x) - 0.15, max(pin_end, x) + 0.15, y_dac)
-    top.column(x, y_dac, channel["ibl"])
-    x_latch, y_latch = drop(top, latch, "ib", channel["ibl"], x)
+    # ibl down into the channel and up from the latch's ib
+    x_dac = dac_pin(top, dac, "ibl", channel["ibl"])
+    x_latch, y_latch = drop(top, latch, "ib", channel["ibl"], x_dac)
     top.column(x_latch, y_latch, channel["ibl"])
-    top.hline(M3, min(x, x_latch) - 0.15, max(x, x_latch) + 0.15, channel["ibl"])
+    top.hline(M3, min(x_dac, x_latch) - 0.15, max(x_dac, x_latch) + 0.15, channel["ibl"])
 
 
-def shield_idac(top, core, dac):
-    # the core's vss shields beside idac continued across the gap to the DAC
+def dac_pin(top, dac, net, y):
+    """An M4 line from a DAC pin on the DAC's lower edge down to a channel track; returns its x."""
+    layer, stub = dac.track(net)
+    if layer != M4 or abs(stub.bottom - dac.box().bottom) > 0.5:
+        raise SystemExit("simrel_dac: pin %s is not on Metal4 at the edge facing the channel" % net)
+    x = stub.center().x
+    for cx, low, high in top.columns:
+        if abs(cx - x) < PITCH - 0.01 and low < stub.bottom + SPACE and y < high + SPACE:
+            raise SystemExit("simrel_dac: the line from %s meets a column at x %.2f" % (net, cx))
+    top.columns.append((x, y, stub.bottom))
+    top.vline(M4, x, y - 0.145, stub.bottom + 0.3, stub.width())
+    top.via34(x, y)
+    return x
+
+
+def shield_idac(top, core, channel, x):
+    # vss beside idac all the way: the core's shield tracks continued to the gap, a vss column on
+    # each side of idac's, each down to the channel's shields next to idac's track
     track = core.track("idac")[1]
     y = track.center().y
     box, dbu = core.box(), top.layout.dbu
-    for side in (-PITCH, PITCH):
-        if DAC_SIDE == "left":
-            line = db.DBox(box.left - 1.0, y + side - 0.05, track.left, y + side + 0.05)
-        else:
-            line = db.DBox(track.right, y + side - 0.05, box.right + 1.0, y + side + 0.05)
+    for side, column_x in ((-PITCH, x + PITCH), (PITCH, x - PITCH)):
+        line = db.DBox(box.left - 1.0, y + side - 0.05, track.left, y + side + 0.05)
         ends = [p.bbox().to_dtype(dbu) for p in core.shapes(M3).each() if p.bbox().to_dtype(dbu).overlaps(line)]
         if not ends:
             raise SystemExit("simrel_core: no shield beside idac")
-        if DAC_SIDE == "left":
-            top.hline(M3, dac.box().right + 0.6, min(e.left for e in ends) + 0.3, y + side)
-        else:
-            top.hline(M3, max(e.right for e in ends) - 0.3, dac.box().left - 0.6, y + side)
+        top.hline(M3, column_x - 0.15, min(e.left for e in ends) + 0.3, y + side)
+        below = channel["idac"] - PITCH if side < 0 else channel["idac"] + PITCH
+        top.column(column_x, below, y + side)
 
 
 def wire_supplies(top, dac, core, latch, shields):
@@ -270,22 +276,25 @@ def wire_supplies(top, dac, core, latch, shields):
     outer = inner.enlarged(RING_W + RING_GAP, RING_W + RING_GAP)
     rings = {"vdd": ring(top, inner), "vss": ring(top, outer)}
 
-    for block, side in ((core, AWAY[DAC_SIDE]), (latch, "left"), (dac, DAC_SIDE)):
+    # the core and the latch on Metal3 to the right, the DAC on Metal4 up
+    for block in (core, latch):
         for net, centre in rings.items():
-            end, y = extend(top, block, net, side)
-            x = centre.left if side == "left" else centre.right
-            top.hline(M3, min(x, end), max(x, end), y)
-            top.stack(x, y, "Metal3", "Metal5")
+            end, y = extend(top, block, net, "right")
+            top.hline(M3, end, centre.right, y)
+            top.stack(centre.right, y, "Metal3", "Metal5")
+    for net, centre in rings.items():
+        layer, stub = dac.track(net)
+        if layer != M4 or abs(stub.top - dac.box().top) > 0.5:
+            raise SystemExit("simrel_dac: %s is not on Metal4 at the edge away from the channel" % net)
+        x = stub.center().x
+        top.vline(M4, x, stub.top - 0.3, centre.top + 0.305)
+        top.stack(x, centre.top, "Metal4", "Metal5")
 
-    # the channel's shields to vss
-    xs = [x for x, _, _ in top.columns]
+    # the channel's shields to vss on the left
+    right = max(x for x, _, _ in top.columns) + 1.0
     for y in shields:
-        if DAC_SIDE == "left":
-            top.hline(M3, rings["vss"].left, max(xs) + 1.0, y)
-            top.stack(rings["vss"].left, y, "Metal3", "Metal5")
-        else:
-            top.hline(M3, min(xs) - 1.0, rings["vss"].right, y)
-            top.stack(rings["vss"].right, y, "Metal3", "Metal5")
+        top.hline(M3, rings["vss"].left, right, y)
+        top.stack(rings["vss"].left, y, "Metal3", "Metal5")
     return rings, outer.enlarged(PIN_STUB, PIN_STUB)
 
 
@@ -300,33 +309,32 @@ def ring(top, box):
 
 
 def wire_pins(top, dac, core, latch, channel, rings, edge):
-    # the top's pins, each on an M3 stub at the edge: the code and iref beside the DAC, the rest opposite
+    # the top's pins at its edge: the code and iref straight up from the DAC on Metal4, the rest on
+    # Metal3 at the right
     pins = {}
-    side = AWAY[DAC_SIDE]
-    outside = {"left": edge.left, "right": edge.right}
-    end, y = extend(top, core, "vref", side)
-    top.hline(M3, min(end, outside[side]), max(end, outside[side]), y)
-    pins["vref"] = (side, y)
+    end, y = extend(top, core, "vref", "right")
+    top.hline(M3, end, edge.right, y)
+    pins["vref"] = (M3, edge.right - 0.15, y)
     for net, centre in rings.items():
         y = centre.top - 2 * RING_W
-        x = centre.left if side == "left" else centre.right
-        top.stack(x, y, "Metal3", "Metal5")
-        top.hline(M3, min(x, outside[side]), max(x, outside[side]), y)
-        pins[net] = (side, y)
+        top.stack(centre.right, y, "Metal3", "Metal5")
+        top.hline(M3, centre.right, edge.right, y)
+        pins[net] = (M3, edge.right - 0.15, y)
     for net in ("en", "phi1", "phi2"):
         own = LATCH_NET.get(net, net)
-        track = latch.track(own)[1]
-        x, y = drop(top, latch, own, channel[net], track.left if side == "left" else track.right)
+        x, y = drop(top, latch, own, channel[net], latch.track(own)[1].right)
         top.column(x, y, channel[net])
-        top.hline(M3, min(x, outside[side]) - 0.15, max(x, outside[side]) + 0.15, channel[net])
-        pins[net] = (side, channel[net])
-    for net in ["iref", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]:
-        end, y = extend(top, dac, net, DAC_SIDE)
-        top.hline(M3, min(end, outside[DAC_SIDE]), max(end, outside[DAC_SIDE]), y)
-        pins[net] = (DAC_SIDE, y)
+        top.hline(M3, x - 0.15, edge.right, channel[net])
+        pins[net] = (M3, edge.right - 0.15, channel[net])
+    for net in CODE:
+        layer, stub = dac.track(net)
+        if layer != M4 or abs(stub.top - dac.box().top) > 0.5:
+            raise SystemExit("simrel_dac: %s is not on Metal4 at the edge away from the channel" % net)
+        x = stub.center().x
+        top.vline(M4, x, stub.top - 0.3, edge.top, stub.width())
+        pins[net] = (M4, x, edge.top - 0.15)
     for net in PORTS:
-        where, y = pins[net]
-        top.label(M3, outside[where] + (0.15 if where == "left" else -0.15), y, net)
+        top.label(*pins[net], net)
 
 
 def main():
