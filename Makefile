@@ -86,11 +86,11 @@ layout:
 	$(PYTHON_EXE) layout/simrel_core.py $(GDS)
 	$(PYTHON_EXE) layout/simrel_latch.py $(LATCH_GDS)
 	$(PYTHON_EXE) layout/simrel_dac.py $(DAC_GDS)
-	$(PYTHON_EXE) layout/simrel.py build/gds/simrel.gds
+	$(PYTHON_EXE) layout/simrel.py $(TOP_GDS)
 	$(PYTHON_EXE) layout/picture.py $(GDS) doc/layout.png
 	$(PYTHON_EXE) layout/picture.py $(LATCH_GDS) doc/latch.png 1000 150
 	$(PYTHON_EXE) layout/picture.py $(DAC_GDS) doc/dac.png 900 300
-	$(PYTHON_EXE) layout/picture.py build/gds/simrel.gds doc/top.png 1100 420
+	$(PYTHON_EXE) layout/picture.py $(TOP_GDS) doc/top.png 1100 420
 
 # The whole-circuit benches simulate the extracted core and latch, so they need their GDS.
 $(GDS): layout/simrel_core.py spice/simrel_core.spice spice/simrel_tcap.spice spice/simrel_cmp.spice spice/simrel_sci.spice spice/simrel_ota.spice
