@@ -23,7 +23,7 @@ WIRE = 0.3
 PITCH = 0.6
 SPACE = 0.22         # from any other shape on the same layer (Mx.b: 0.21)
 MARGIN = 1.5         # a channel's first track from a block's edge
-GAP = 4.0            # between the core and the DAC
+GAP = 4.0            # from the gap's last column to the DAC
 RING_W = 3.0
 RING_GAP = 1.5
 RING_MARGIN = 3.0    # from the blocks and the channel to the vdd ring
@@ -84,9 +84,9 @@ class Block:
         """The drawn shape under a pin's label, in top coordinates."""
         layer, point = self.pin(net)
         dbu = self.sheet.layout.dbu
-        spot = db.Box(db.Point.from_dpoint(point * (1 / dbu)), db.Point.from_dpoint(point * (1 / dbu)))
+        spot = db.Point(round(point.x / dbu), round(point.y / dbu))
         for polygon in self.shapes(layer).each():
-            if polygon.bbox().enlarged(1, 1).contains(spot.center()):
+            if polygon.bbox().enlarged(1, 1).contains(spot):
                 return layer, polygon.bbox().to_dtype(dbu)
         raise SystemExit("%s: label %s is on no %d/%d shape" % (self.name, net, layer[0], layer[1]))
 
@@ -351,6 +351,9 @@ def main():
     rings, edge = wire_supplies(top, dac, core, latch, shields)
     wire_pins(top, dac, core, latch, channel, rings, edge)
 
+    # origin at the lower left corner
+    box = top.top.dbbox()
+    top.top.transform(db.DTrans(db.DVector(-box.left, -box.bottom)))
     top.write(out)
     box = top.top.dbbox()
     print("simrel: %.1f x %.1f um, %.0f um2 -> %s" % (box.width(), box.height(), box.width() * box.height(), out))
