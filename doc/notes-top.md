@@ -1,0 +1,149 @@
+# Top cell notes
+
+The top cell `simrel` (layout/simrel.py, build/gds/simrel.gds) holds the three drawn blocks as instances of
+their own GDS and wires them by explicit coordinates. The script reads every block's size and pins from its
+GDS (the labels on metal and the shape under each label), so a block may change its outline or move a pin
+without an edit here. `make layout` draws it after the blocks, and doc/top.png is its picture.
+
+## Floorplan
+
+The latch lies at the bottom, mirrored top to bottom, so that its lower row, which has no Metal4, faces up
+into a routing channel of 19 Metal3 tracks. The core sits above the channel. The latch is shifted so that
+its sel track lies under the core's sel track, and then six of the eight bus nets drop straight from one
+block to the other. The latch is 135 um longer than the core, and its far end sticks out to the left, so
+the DAC sits there, left of the core and over the latch's far end. The DAC is mirrored left to right
+because its outputs are on its lower edge at one end, and that end must face the core.
+
+The sizes are as built at the top's commit, with the DAC of dac-2 at 7942c57 (`make layout`, 2026-12-23).
+
+| Cell | Size (um) | Area (mm2) | Lower left corner in the top (um) | Orientation |
+|---|---|---|---|---|
+| simrel (top) | 741.6 x 292.3 | 0.2168 | (0, 0) | |
+| simrel_dac | 449.0 x 129.7 | 0.0582 | (10.5, 78.2) | mirrored in x |
+| simrel_core | 261.7 x 201.6 | 0.0528 | (467.4, 78.2) | as drawn |
+| simrel_latch | 396.4 x 53.9 | 0.0214 | (318.1, 10.5) | mirrored in y |
+
+The top misses its 0.13 mm2 budget by 67%. The three blocks alone take 0.132 mm2, and the rest is the
+rings (25 um on each side), the channel, a 72 um band above the DAC (it is 72 um lower than the core) and
+the corner left of the latch under the DAC. We kept this arrangement for its short bus and comparator
+line. A more compact one puts the latch and the DAC in one column right of the core (about 0.175 mm2
+by hand), but then every control runs along the core's own channel to its right edge and on to the latch,
+and cmp would be about 270 um long.
+
+## Wiring between blocks
+
+**The bus.** The core takes seven controls from the latch (sel, selb, rsta, rstb, s1, s2, pre; it makes
+s1b, s2b and preb itself) and returns cmp. Each of the eight leaves the core on a Metal4 column that runs
+from its own track down through the core's lower band, which is empty right of the OTA row, into the
+channel. It then runs on its channel track and rises into the latch on a second column. The core's control
+tracks are its lowest, so a column crosses only other controls, and no bus wire runs beside or across a
+quiet net of the core (vth, sum, p, q, ramp, ca, cb, idac, vref). A column's x is the first free place
+along the block's track, nearest its partner, where no Metal4 of the block lies within 0.22 um.
+
+**idac.** The core's own idac track, which lies between two vss shield tracks across the whole core, is
+continued to the core's left edge. It then turns down a Metal4 column in the gap between the core and the
+DAC, with a vss column on each side, and runs along a channel track between two vss tracks to a short
+column that rises into the DAC's pin. The vss lines of the gap join the core's shield tracks and the
+channel's. ibc and ibo take the same way without shields. ibl drops from the DAC straight to the
+channel's lowest track, which has a vss track between it and the bus, and rises into the latch's ib.
+
+**Supplies.** vdd and vss run in two Metal5 rings, 3 um wide, vdd inside. The core's and the latch's
+supply tracks run out on Metal3 to the rings' right side, and the DAC's supply straps rise on Metal4 to
+their top side. The channel's four vss tracks join the vss ring on the left.
+
+**Pins.** Every pin of spice/simrel.spice has exactly one label, at the top's edge. The code and iref rise
+from the DAC straight to the top edge on Metal4, and the rest leave on Metal3 at the right edge.
+
+| Pin | Layer | x (um) | y (um) |
+|---|---|---|---|
+| vdd | Metal3 | 741.44 | 278.30 |
+| vss | Metal3 | 741.44 | 282.80 |
+| iref | Metal4 | 300.20 | 292.15 |
+| vref | Metal3 | 741.44 | 152.70 |
+| b7 | Metal4 | 443.30 | 292.15 |
+| b6 | Metal4 | 427.50 | 292.15 |
+| b5 | Metal4 | 411.70 | 292.15 |
+| b4 | Metal4 | 390.10 | 292.15 |
+| b3 | Metal4 | 380.00 | 292.15 |
+| b2 | Metal4 | 372.80 | 292.15 |
+| b1 | Metal4 | 347.50 | 292.15 |
+| b0 | Metal4 | 332.40 | 292.15 |
+| en | Metal3 | 741.44 | 67.10 |
+| phi1 | Metal3 | 741.44 | 73.10 |
+| phi2 | Metal3 | 741.44 | 73.70 |
+
+## Checks
+
+`signoff run signoff/simrel_top.toml --only drc,lvs,pex` (2026-12-23) gives zero DRC errors and a
+passing extraction (14,156 fF of wiring in the merged netlist), but lvs fails on one line of the schematic:
+
+    fail simrel: the schematic holds ideal elements, which can't be drawn: XWcmp
+
+spice/simrel.spice keeps `XWcmp cmp vss cparasitic c=20f`, the estimated route from the comparator to the
+latch, for simrel.toml, where the blocks are wired by the netlist. The sign-off refuses a cparasitic in a
+schematic that LVS compares. The same GDS matches a copy of the top netlist without that line (a scratch
+configuration with the same cells and `--only lvs`: "Circuits match uniquely"). The proposed change is to
+delete XWcmp and its comment from spice/simrel.spice. The drawn route is 15.0 fF (below), which is close
+to the estimate, and the loop trims the comparator's delay out of the period anyway, so simrel.toml loses
+little. `signoff sim` on this configuration is not affected, because its own match of the extraction
+passes and the extracted netlist replaces the schematic.
+
+The layout fault layout_top_open leaves rstb out of the bus list, which opens rstb between the latch and the
+core. On the scratch configuration without XWcmp, lvs reports rstb unmatched. In simrel_top.toml it cannot
+be caught while lvs already fails on the clean copy (`signoff run signoff/simrel_top.toml --only faults`:
+"no item of lvs went from pass to fail").
+
+The configuration signs off on the merged extraction, build/extracted/simrel_merged.spice, which
+`make pex-top` writes from `signoff extract signoff/simrel_top.toml simrel` (1,277 devices merged into 307,
+1,851 capacitors kept). CI runs `make layout` and not `make pex-top`, so the file must be made before
+`signoff run` there.
+
+## Wires between blocks, extracted
+
+Each figure is the total capacitance on the net in the top's extraction less the totals on the same net in
+the blocks' own extractions, so it is the drawn wire between blocks with its coupling to everything nearby.
+The extractions come from `signoff extract signoff/simrel_top.toml simrel` and `make pex` (capacitance only,
+2026-12-23), summed per net with
+
+    awk '/^C/ { c[$2] += $4; c[$3] += $4 } END { for (n in c) printf "%s %.3f\n", n, c[n] * 1e15 }' FILE
+
+The estimates are those the schematics carried before each block was drawn: XWcmp in spice/simrel.spice,
+20 fF on each of the latch's outputs to the core, 5 fF on its ib, and 20 fF on each DAC output.
+
+| Net | Top (fF) | Blocks (fF) | Wire (fF) | Estimate (fF) |
+|---|---|---|---|---|
+| cmp | 53.69 | 38.71 | 14.98 | 20 (XWcmp) |
+| sel | 91.86 | 81.72 | 10.14 | 20 |
+| selb | 52.91 | 43.65 | 9.26 | 20 |
+| rsta | 51.94 | 42.01 | 9.93 | 20 |
+| rstb | 43.83 | 32.99 | 10.84 | 20 |
+| s1 | 64.69 | 57.96 | 6.74 | 20 |
+| s2 | 52.22 | 47.36 | 4.86 | 20 |
+| pre | 86.15 | 59.52 | 26.62 | 20 |
+| idac | 153.38 | 58.13 | 95.26 | 20 |
+| ibc | 173.56 | 50.93 | 122.63 | 20 |
+| ibo | 94.42 | 32.93 | 61.49 | 20 |
+| ibl (the latch's ib) | 141.76 | 98.01 | 43.75 | 20 and 5 |
+
+The switching controls come out at half their estimates or less. pre takes the long run in the channel,
+because its track in the latch is far from its track in the core. It switches only at en, so its load does
+not reach the running oscillator. idac is almost five times its estimate, most of it the 157 um of the core's
+shielded track that now reaches the core's left edge. The idac node hands its charge over from one cap to
+the next at each flip, so it drops out of the period (R5). Its share shows only in the first half-period
+after en, where 95 fF against the 10 pF timing cap is about 1%. The bias lines ibc, ibo and ibl carry DC.
+
+## f254_top at typical
+
+`signoff sim signoff/simrel_top.toml osc --corner tt --at code=254 --samples 0 -j 1 --out build/top_tt`
+ran on the merged extraction of the whole top. The same run of signoff/simrel.toml (DAC as schematic, core
+and latch extracted, blocks wired by the netlist) is the reference. CPU is the user time of the whole
+command, extraction included, on the shared machine. Timepoints are the rows of the run's data, over the
+bench's 21.1 periods (2 us of start and 21 nominal periods, 2026-12-23).
+
+| Configuration | f (kHz) | CPU (s) | Timepoints | CPU a period (s) | Timepoints a period |
+|---|---|---|---|---|---|
+| simrel_top.toml, extracted top | 131.03 | 396.9 | 44,701 | 18.8 | 2,119 |
+| simrel.toml | 131.02 | 415.4 | 43,536 | 19.7 | 2,064 |
+
+The frequency moves by 0.01 kHz. The extracted top costs about the same as simrel.toml's circuit, because
+the DAC in the merged netlist has as many devices as its schematic (77).
