@@ -147,3 +147,8 @@ bench's 21.1 periods (2 us of start and 21 nominal periods, 2026-12-23).
 
 The frequency moves by 0.01 kHz. The extracted top costs about the same as simrel.toml's circuit, because
 the DAC in the merged netlist has as many devices as its schematic (77).
+
+At the other two corners, `signoff sim signoff/simrel_top.toml osc --corner ss_cold,ff_hot --at code=254
+--samples 0 -j 2 --out build/top_corners` (extracted top, 2026-12-23) gives 119.63 kHz at ss_cold (40,043
+timepoints) and 144.05 kHz at ff_hot (47,912), so f254_top is met at all three corners. simrel.toml's
+sign-off run of a055273 had 119.61 and 144.04 kHz there.
