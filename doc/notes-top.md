@@ -72,6 +72,28 @@ from the DAC straight to the top edge on Metal4, and the rest leave on Metal3 at
 | phi1 | Metal3 | 741.44 | 73.10 |
 | phi2 | Metal3 | 741.44 | 73.70 |
 
+## Attempts and failures
+
+Before the DAC was drawn we placed a stand-in for it (a box with labelled Metal3 pads, 180 x 230 um) and
+checked the rest with a scratch configuration whose netlist left the DAC out. The figures below come from
+`signoff extract` on those scratch layouts (capacitance only, 2026-12-23), summed per net as in the
+wire table further down.
+
+1. The latch under the core with their left edges aligned, the DAC right of the core. The channel then
+   ran 100 to 130 um from the core's controls to the latch's, and the wires between blocks came out at
+   27.3 fF (sel), 38.4 (selb), 42.7 (rsta), 37.2 (rstb), 29.5 (s1), 27.5 (s2), 5.4 (pre) and 14.1 (cmp),
+   more than the latch's former 20 fF estimates on every switching control. The latch's controls sit at
+   its far end, so we shifted the latch to put its sel track under the core's.
+2. With the latch shifted the same nets came to 9.9, 9.0, 9.7, 10.6, 6.5, 4.5, 26.4 and 14.7 fF.
+3. The first supply ring had its inner edge on the blocks' outline, and lvs reported vdd and vss shorted:
+   the latch's hold capacitor, whose vss plate reaches the latch's outline, touched the vdd ring. The
+   rings now keep 3 um from every block.
+4. The channel's shields first joined the vss ring on the same side as the en pin's line, and the via
+   stack on a shield came 0.15 um from it (M3.b). en now leaves on the other side with phi1 and phi2.
+5. The drawn DAC has its pins on Metal4 at its edges, the outputs at one end of its lower edge. We moved
+   it left of the core over the latch's far end, mirrored so that its outputs lie next to the core, and
+   brought idac and the bias lines down through the channel and up a gap column each.
+
 ## Checks
 
 `signoff run signoff/simrel_top.toml --only drc,lvs,pex` (2026-12-23) gives zero DRC errors and a
