@@ -36,6 +36,8 @@ def read_placement(path):
         raise BenchError(f"{path}: the header is {rows[0]}, not {HEADER}")
     units, names, places = {label: [] for label in UNITS}, set(), set()
     for number, row in enumerate(rows[1:], 2):
+        if not row:
+            continue
         if len(row) != 4:
             raise BenchError(f"{path} line {number}: {len(row)} fields, not 4")
         name, label = row[0].strip(), row[1].strip()
@@ -84,11 +86,12 @@ def code_steps(bits, first=FIRST, last=LAST):
 
 
 def worst_steps(cases):
-    """The smallest and the largest step over every case's list of steps."""
+    """The smallest and the largest step over every case's list of steps, and the largest departure
+    of any step from the nominal one."""
     every = [step for steps in cases for step in steps]
     if not every:
         raise BenchError("no code steps")
-    return min(every), max(every)
+    return min(every), max(every), max(abs(step - 1) for step in every)
 
 
 def read_op(text):
@@ -130,7 +133,7 @@ def main(argv):
                                   env["SIGNOFF_NETLIST"], []))
         found = read_op(log)
         cases = [code_steps(bit_currents(units, found["gm_id_per_v"], axis, sign)) for axis, sign in CASES]
-        low, high = worst_steps(cases)
+        low, high, shift = worst_steps(cases)
     except BenchError as error:
         print(f"dac_gradient: {error}", file=sys.stderr)
         return 1
@@ -140,6 +143,7 @@ def main(argv):
         print(f"case {'+' if sign > 0 else '-'}{axis}: steps {min(steps):.6f} to {max(steps):.6f}")
     print(f"step_min = {low:.6g}")
     print(f"step_max = {high:.6g}")
+    print(f"step_shift = {shift:.6g}")
     return 0
 
 
