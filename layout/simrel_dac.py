@@ -4,7 +4,7 @@ import csv
 import os
 import sys
 
-from kit import ACTIV, GATPOLY, CONT, NWELL, NBULAY, M1, M2, M3, M4, Sheet
+from kit import GATPOLY, CONT, NWELL, NBULAY, M1, M2, M3, M4, Sheet
 from simrel_latch import Row, landing, devices, TRACK_PITCH, TRACK_W, STUB_W
 
 PORTS = ["vdd", "vss", "iref", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "idac", "ibc", "ibo", "ibl"]
@@ -33,7 +33,7 @@ LANE_GATE = 1.25      # vbp and vcp
 
 STRAP_W = 2.0
 EDGE = 6.0            # left of the rows and the array: the supply straps
-ROW_START = EDGE + 2.0
+ROW_START = EDGE + 4.0
 PIN_MARGIN = 0.4
 
 # The bands of rows below the array, bottom up. Lines as in the latch: name, drain, gate, source, w, l,
@@ -394,6 +394,9 @@ def place_lines(bands, array, width):
         candidates = sorted(frange(EDGE + 1.0, width - 1.0, 0.1), key=lambda x: abs(x - near))
         if net not in switched() and low <= CHANNEL_1 < high:
             candidates = [x for x in candidates if x < start or x > end]
+        if net == "iref":
+            # left of b7, so that the top edge has the schematic's port order
+            candidates = [x for x in candidates if x < start]
         for x in candidates:
             if all(not (low <= hi and lo <= high) or x < x0 - 0.5 or x > x1 + 0.5
                    for x0, x1, lo, hi in obstacles):
@@ -459,6 +462,9 @@ def draw(slots=None):
             if NORTH in levels[net]:
                 sh.pin(M4, x, top - 0.2, net)
         supplies(sh, bands, array, width, top)
+        pinned = [net for net in lines if levels[net] & {SOUTH, NORTH}] + ["vss", "vdd"]
+        if sorted(pinned) != sorted(PORTS):
+            raise SystemExit("simrel_dac: pins %s, ports %s" % (sorted(pinned), sorted(PORTS)))
 
     sh.bands, sh.array, sh.width, sh.height = bands, array, width + 6.0, top
     return sh
