@@ -115,10 +115,17 @@ core. On the scratch configuration without XWcmp, lvs reports rstb unmatched. In
 be caught while lvs already fails on the clean copy (`signoff run signoff/simrel_top.toml --only faults`:
 "no item of lvs went from pass to fail").
 
-The configuration signs off on the merged extraction, build/extracted/simrel_merged.spice, which
-`make pex-top` writes from `signoff extract signoff/simrel_top.toml simrel` (1,277 devices merged into 307,
-1,851 capacitors kept). CI runs `make layout` and not `make pex-top`, so the file must be made before
-`signoff run` there.
+The configuration signs off on the merged extraction, build/extracted/simrel_merged.spice, in which each
+DAC bit's units are one device (1,277 devices merged into 307, every capacitor kept). Note that with
+`extracted` set, `signoff extract` on this configuration hands back that file instead of running Magic, and
+fails when it is missing. The path therefore comes from [vars], and the extraction that feeds the merge must
+set it empty:
+
+    signoff extract signoff/simrel_top.toml simrel -D merged=
+    python3 layout/merge_units.py build/extracted/simrel.spice build/extracted/simrel_merged.spice
+
+CI runs `make layout` and not `make pex-top`, so the merged file must also be made before `signoff run`
+there.
 
 ## Wires between blocks, extracted
 
