@@ -11,11 +11,10 @@ TEXT = 25
 # the latch's controls to the core, and the comparator back
 BUS = ["sel", "selb", "rsta", "rstb", "s1", "s2", "pre", "cmp"]
 # channel tracks between the latch and the blocks above it, from the latch up; "vss*" is a shield
-CHANNEL = ["ibl", "vss*", "en", "cmp", "sel", "selb", "rsta", "rstb", "s1", "s2", "pre", "vss*", "phi1", "phi2",
-           "vss*", "idac", "vss*", "ibc", "ibo"]
+CHANNEL = ["ibl", "vss*", "en", "cmp", "sel", "selb", "rsta", "rstb", "s1", "s2", "pre", "vss*", "phi1", "phi2"]
 # the latch's own name of a net
 LATCH_NET = {"ibl": "ib", "en": "enp"}
-# the DAC's outputs to the core; each has a column in the gap between the two, idac nearest the core
+# the DAC's outputs to the core, which run along the core's own tracks
 DAC_TO_CORE = ["idac", "ibc", "ibo"]
 CODE = ["iref", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
 
@@ -23,7 +22,7 @@ WIRE = 0.3
 PITCH = 0.6
 SPACE = 0.22         # from any other shape on the same layer (Mx.b: 0.21)
 MARGIN = 1.5         # a channel's first track from a block's edge
-GAP = 4.0            # from the gap's last column to the DAC
+GAP = 4.0            # between the DAC and the core
 RING_W = 3.0
 RING_GAP = 1.5
 RING_MARGIN = 3.0    # from the blocks and the channel to the vdd ring
@@ -166,7 +165,7 @@ def extend(top, block, net, side):
 
 def place(top, dac, core, latch):
     """The latch at the bottom, the channel over it, the core above with its controls over the
-    latch's, and the DAC left of the core over the latch's other end."""
+    latch's, and the DAC left of the core."""
     core_box, latch_box = core.local_box(), latch.local_box()
     shift = core.track("sel")[1].center().x - core_box.left - latch.track("sel")[1].center().x
     # mirrored, so that the latch's lower row (no Metal4) faces the channel
@@ -181,15 +180,13 @@ def place(top, dac, core, latch):
     channel_top = latch.box().top + 2 * MARGIN + (len(CHANNEL) - 1) * PITCH
     core.place(db.DTrans(db.DVector(-core_box.left, channel_top - core_box.bottom)))
 
-    # the DAC's outputs on its lower edge, at the end next to the core
+    # the DAC left of the core, its outputs on its lower edge at the end next to the core, that edge
+    # just above the level of the core's idac track and its shields
     turn = facing(dac)
     box = dac.local_box().transformed(turn)
-    gap = {"idac": -MARGIN - PITCH}
-    for k, net in enumerate(DAC_TO_CORE[1:]):
-        gap[net] = gap["idac"] - (k + 2) * PITCH
-    gap = {net: round(core.box().left + x, 3) for net, x in gap.items()}
-    dac.place(db.DTrans(db.DVector(min(gap.values()) - GAP - box.right, channel_top - box.bottom)) * turn)
-    return channel, shields, gap
+    level = core.track("idac")[1].center().y + PITCH + WIRE / 2 + MARGIN
+    dac.place(db.DTrans(db.DVector(core.box().left - GAP - box.right, level - box.bottom)) * turn)
+    return channel, shields
 
 
 def facing(block):
@@ -220,17 +217,13 @@ def wire_bus(top, core, latch, channel):
         top.hline(M3, min(x_core, x_latch) - 0.15, max(x_core, x_latch) + 0.15, y)
 
 
-def wire_dac(top, dac, core, latch, channel, gap):
-    # each output from the DAC's edge down into the channel, across to the gap, and up the gap to
-    # the core's track continued to its left edge
+def wire_dac(top, dac, core, latch, channel):
+    # each output on its core track continued under the DAC's edge and up into the DAC's pin
     for net in DAC_TO_CORE:
-        x_dac = dac_pin(top, dac, net, channel[net])
-        x = gap[net]
-        top.hline(M3, x_dac - 0.15, x + 0.15, channel[net])
-        end, y_core = extend(top, core, net, "left")
-        top.hline(M3, x - 0.15, end, y_core)
-        top.column(x, channel[net], y_core)
-    shield_idac(top, core, channel, gap["idac"])
+        end, y = extend(top, core, net, "left")
+        x = dac_pin(top, dac, net, y)
+        top.hline(M3, x - 0.15, end, y)
+    shield_idac(top, core, dac)
 
     # ibl down into the channel and up from the latch's ib
     x_dac = dac_pin(top, dac, "ibl", channel["ibl"])
@@ -240,10 +233,10 @@ def wire_dac(top, dac, core, latch, channel, gap):
 
 
 def dac_pin(top, dac, net, y):
-    """An M4 line from a DAC pin on the DAC's lower edge down to a channel track; returns its x."""
+    """An M4 line from a DAC pin on the DAC's lower edge down to an M3 line at y; returns its x."""
     layer, stub = dac.track(net)
     if layer != M4 or abs(stub.bottom - dac.box().bottom) > 0.5:
-        raise SystemExit("simrel_dac: pin %s is not on Metal4 at the edge facing the channel" % net)
+        raise SystemExit("simrel_dac: pin %s is not on Metal4 at its lower edge" % net)
     x = stub.center().x
     for cx, low, high in top.columns:
         if abs(cx - x) < PITCH - 0.01 and low < stub.bottom + SPACE and y < high + SPACE:
@@ -254,20 +247,18 @@ def dac_pin(top, dac, net, y):
     return x
 
 
-def shield_idac(top, core, channel, x):
-    # vss beside idac all the way: the core's shield tracks continued to the gap, a vss column on
-    # each side of idac's, each down to the channel's shields next to idac's track
+def shield_idac(top, core, dac):
+    # the core's vss shield tracks beside idac continued past the DAC's idac pin
     track = core.track("idac")[1]
     y = track.center().y
+    stop = dac.track("idac")[1].center().x - PITCH
     box, dbu = core.box(), top.layout.dbu
-    for side, column_x in ((-PITCH, x + PITCH), (PITCH, x - PITCH)):
+    for side in (-PITCH, PITCH):
         line = db.DBox(box.left - 1.0, y + side - 0.05, track.left, y + side + 0.05)
         ends = [p.bbox().to_dtype(dbu) for p in core.shapes(M3).each() if p.bbox().to_dtype(dbu).overlaps(line)]
         if not ends:
             raise SystemExit("simrel_core: no shield beside idac")
-        top.hline(M3, column_x - 0.15, min(e.left for e in ends) + 0.3, y + side)
-        below = channel["idac"] - PITCH if side < 0 else channel["idac"] + PITCH
-        top.column(column_x, below, y + side)
+        top.hline(M3, stop - 0.15, min(e.left for e in ends) + 0.3, y + side)
 
 
 def wire_supplies(top, dac, core, latch, shields):
@@ -345,9 +336,9 @@ def main():
     core = Block(top, "simrel_core", os.path.join(folder, "simrel_core.gds"))
     latch = Block(top, "simrel_latch", os.path.join(folder, "simrel_latch.gds"))
 
-    channel, shields, gap = place(top, dac, core, latch)
+    channel, shields = place(top, dac, core, latch)
     wire_bus(top, core, latch, channel)
-    wire_dac(top, dac, core, latch, channel, gap)
+    wire_dac(top, dac, core, latch, channel)
     rings, edge = wire_supplies(top, dac, core, latch, shields)
     wire_pins(top, dac, core, latch, channel, rings, edge)
 
