@@ -8,27 +8,28 @@ without an edit here. `make layout` draws it after the blocks, and doc/top.png i
 ## Floorplan
 
 The latch lies at the bottom, mirrored top to bottom, so that its lower row, which has no Metal4, faces up
-into a routing channel of 19 Metal3 tracks. The core sits above the channel. The latch is shifted so that
+into a routing channel of 14 Metal3 tracks. The core sits above the channel. The latch is shifted so that
 its sel track lies under the core's sel track, and then six of the eight bus nets drop straight from one
-block to the other. The latch is 135 um longer than the core, and its far end sticks out to the left, so
-the DAC sits there, left of the core and over the latch's far end. The DAC is mirrored left to right
-because its outputs are on its lower edge at one end, and that end must face the core.
+block to the other. The latch is 135 um longer than the core, and its far end sticks out to the left. The
+DAC sits left of the core, mirrored left to right because its outputs are on its lower edge at one end and
+that end must face the core. Its lower edge lies just above the core's idac track, so that idac, ibc and
+ibo run straight along the core's own tracks and under that edge into the DAC's pins.
 
-The sizes are as built at the top's commit, with the DAC of dac-2 at 7942c57 (`make layout`, 2026-12-23).
+The sizes are as built by `make layout` at the top's commit with the DAC of dac-2 at a0ac6c5 (2026-12-23).
 
 | Cell | Size (um) | Area (mm2) | Lower left corner in the top (um) | Orientation |
 |---|---|---|---|---|
-| simrel (top) | 741.6 x 292.3 | 0.2168 | (0, 0) | |
-| simrel_dac | 449.0 x 129.7 | 0.0582 | (10.5, 78.2) | mirrored in x |
-| simrel_core | 261.7 x 201.6 | 0.0528 | (467.4, 78.2) | as drawn |
-| simrel_latch | 396.4 x 53.9 | 0.0214 | (318.1, 10.5) | mirrored in y |
+| simrel (top) | 737.7 x 289.3 | 0.2134 | (0, 0) | |
+| simrel_dac | 449.0 x 129.7 | 0.0582 | (10.5, 143.0) | mirrored in x |
+| simrel_core | 261.7 x 201.6 | 0.0528 | (463.5, 75.2) | as drawn |
+| simrel_latch | 396.4 x 53.9 | 0.0214 | (314.2, 10.5) | mirrored in y |
 
-The top misses its 0.13 mm2 budget by 67%. The three blocks alone take 0.132 mm2, and the rest is the
-rings (25 um on each side), the channel, a 72 um band above the DAC (it is 72 um lower than the core) and
-the corner left of the latch under the DAC. We kept this arrangement for its short bus and comparator
-line. A more compact one puts the latch and the DAC in one column right of the core (about 0.175 mm2
-by hand), but then every control runs along the core's own channel to its right edge and on to the latch,
-and cmp would be about 270 um long.
+The top misses its 0.13 mm2 budget by 64%. The three blocks alone take 0.132 mm2. The rest is the rings
+(12.5 um on each side), the channel, and the space under the DAC, which is 72 um shorter than the core and
+hangs at the core's idac level. We kept this arrangement for its short bus and comparator line. A more
+compact one puts the latch and the DAC in one column right of the core (about 0.175 mm2 by hand), but
+then every control runs along the core's own channel to its right edge and on to the latch, and cmp would
+be about 270 um long.
 
 ## Wiring between blocks
 
@@ -41,36 +42,36 @@ quiet net of the core (vth, sum, p, q, ramp, ca, cb, idac, vref). A column's x i
 along the block's track, nearest its partner, where no Metal4 of the block lies within 0.22 um.
 
 **idac.** The core's own idac track, which lies between two vss shield tracks across the whole core, is
-continued to the core's left edge. It then turns down a Metal4 column in the gap between the core and the
-DAC, with a vss column on each side, and runs along a channel track between two vss tracks to a short
-column that rises into the DAC's pin. The vss lines of the gap join the core's shield tracks and the
-channel's. ibc and ibo take the same way without shields. ibl drops from the DAC straight to the
-channel's lowest track, which has a vss track between it and the bus, and rises into the latch's ib.
+continued on Metal3 to the core's left edge, across the 4 um gap and under the DAC's lower edge to the DAC's
+pin, where a short Metal4 riser meets the pin. The two shield tracks run along with it to 0.6 um past the
+riser. ibc and ibo take the same way on their own core tracks, without shields. ibl drops from the DAC on a
+Metal4 column to the channel's lowest track, which has a vss track between it and the bus, and rises into
+the latch's ib.
 
 **Supplies.** vdd and vss run in two Metal5 rings, 3 um wide, vdd inside. The core's and the latch's
 supply tracks run out on Metal3 to the rings' right side, and the DAC's supply straps rise on Metal4 to
-their top side. The channel's four vss tracks join the vss ring on the left.
+their top side. The channel's two vss tracks join the vss ring on the left.
 
 **Pins.** Every pin of spice/simrel.spice has exactly one label, at the top's edge. The code and iref rise
 from the DAC straight to the top edge on Metal4, and the rest leave on Metal3 at the right edge.
 
 | Pin | Layer | x (um) | y (um) |
 |---|---|---|---|
-| vdd | Metal3 | 741.44 | 278.30 |
-| vss | Metal3 | 741.44 | 282.80 |
-| iref | Metal4 | 300.20 | 292.15 |
-| vref | Metal3 | 741.44 | 152.70 |
-| b7 | Metal4 | 443.30 | 292.15 |
-| b6 | Metal4 | 427.50 | 292.15 |
-| b5 | Metal4 | 411.70 | 292.15 |
-| b4 | Metal4 | 390.10 | 292.15 |
-| b3 | Metal4 | 380.00 | 292.15 |
-| b2 | Metal4 | 372.80 | 292.15 |
-| b1 | Metal4 | 347.50 | 292.15 |
-| b0 | Metal4 | 332.40 | 292.15 |
-| en | Metal3 | 741.44 | 67.10 |
-| phi1 | Metal3 | 741.44 | 73.10 |
-| phi2 | Metal3 | 741.44 | 73.70 |
+| vdd | Metal3 | 737.54 | 275.30 |
+| vss | Metal3 | 737.54 | 279.80 |
+| iref | Metal4 | 451.60 | 289.15 |
+| vref | Metal3 | 737.54 | 149.70 |
+| b7 | Metal4 | 441.30 | 289.15 |
+| b6 | Metal4 | 425.50 | 289.15 |
+| b5 | Metal4 | 409.70 | 289.15 |
+| b4 | Metal4 | 388.10 | 289.15 |
+| b3 | Metal4 | 378.00 | 289.15 |
+| b2 | Metal4 | 370.80 | 289.15 |
+| b1 | Metal4 | 345.50 | 289.15 |
+| b0 | Metal4 | 330.40 | 289.15 |
+| en | Metal3 | 737.54 | 67.10 |
+| phi1 | Metal3 | 737.54 | 73.10 |
+| phi2 | Metal3 | 737.54 | 73.70 |
 
 ## Attempts and failures
 
@@ -91,8 +92,13 @@ wire table further down.
 4. The channel's shields first joined the vss ring on the same side as the en pin's line, and the via
    stack on a shield came 0.15 um from it (M3.b). en now leaves on the other side with phi1 and phi2.
 5. The drawn DAC has its pins on Metal4 at its edges, the outputs at one end of its lower edge. We moved
-   it left of the core over the latch's far end, mirrored so that its outputs lie next to the core, and
-   brought idac and the bias lines down through the channel and up a gap column each.
+   it left of the core over the latch's far end, mirrored so that its outputs lie next to the core, with
+   its lower edge on the channel. idac then ran from the core's left edge down a column in the gap, with
+   a vss column on each side, along a channel track between vss tracks and up into the pin: 95.8 fF of
+   wire on idac, 123.2 on ibc and 61.8 on ibo (DAC of a0ac6c5, extracted top).
+6. With the DAC raised until its lower edge is just above the core's idac track, the three lines run
+   straight under it, and the wires came to 71.3, 81.0 and 49.1 fF. The top shrank from 741.6 x 292.3 to
+   737.7 x 289.3 um, because the gap columns and five channel tracks went.
 
 ## Checks
 
@@ -105,7 +111,7 @@ spice/simrel.spice keeps `XWcmp cmp vss cparasitic c=20f`, the estimated route f
 latch, for simrel.toml, where the blocks are wired by the netlist. The sign-off refuses a cparasitic in a
 schematic that LVS compares. The same GDS matches a copy of the top netlist without that line (a scratch
 configuration with the same cells and `--only lvs`: "Circuits match uniquely"). The proposed change is to
-delete XWcmp and its comment from spice/simrel.spice. The drawn route is 15.0 fF (below), which is close
+delete XWcmp and its comment from spice/simrel.spice. The drawn route is 14.7 fF (below), which is close
 to the estimate, and the loop trims the comparator's delay out of the period anyway, so simrel.toml loses
 little. `signoff sim` on this configuration is not affected, because its own match of the extraction
 passes and the extracted netlist replaces the schematic.
@@ -141,25 +147,25 @@ The estimates are those the schematics carried before each block was drawn: XWcm
 
 | Net | Top (fF) | Blocks (fF) | Wire (fF) | Estimate (fF) |
 |---|---|---|---|---|
-| cmp | 53.69 | 38.71 | 14.98 | 20 (XWcmp) |
-| sel | 91.86 | 81.72 | 10.14 | 20 |
-| selb | 52.91 | 43.65 | 9.26 | 20 |
-| rsta | 51.94 | 42.01 | 9.93 | 20 |
-| rstb | 43.83 | 32.99 | 10.84 | 20 |
-| s1 | 64.69 | 57.96 | 6.74 | 20 |
-| s2 | 52.22 | 47.36 | 4.86 | 20 |
-| pre | 86.15 | 59.52 | 26.62 | 20 |
-| idac | 153.38 | 58.13 | 95.26 | 20 |
-| ibc | 173.56 | 50.93 | 122.63 | 20 |
-| ibo | 94.42 | 32.93 | 61.49 | 20 |
-| ibl (the latch's ib) | 141.76 | 98.01 | 43.75 | 20 and 5 |
+| cmp | 53.43 | 38.71 | 14.72 | 20 (XWcmp) |
+| sel | 91.61 | 81.72 | 9.90 | 20 |
+| selb | 52.65 | 43.65 | 9.00 | 20 |
+| rsta | 51.69 | 42.01 | 9.69 | 20 |
+| rstb | 43.57 | 32.99 | 10.58 | 20 |
+| s1 | 64.47 | 57.96 | 6.51 | 20 |
+| s2 | 51.99 | 47.36 | 4.63 | 20 |
+| pre | 85.90 | 59.52 | 26.38 | 20 |
+| idac | 129.46 | 58.12 | 71.33 | 20 |
+| ibc | 131.96 | 50.93 | 81.03 | 20 |
+| ibo | 82.07 | 32.93 | 49.14 | 20 |
+| ibl (the latch's ib) | 145.27 | 98.01 | 47.26 | 20 and 5 |
 
 The switching controls come out at half their estimates or less. pre takes the long run in the channel,
 because its track in the latch is far from its track in the core. It switches only at en, so its load does
-not reach the running oscillator. idac is almost five times its estimate, most of it the 157 um of the core's
+not reach the running oscillator. idac is 3.6 times its estimate, most of it the 157 um of the core's
 shielded track that now reaches the core's left edge. The idac node hands its charge over from one cap to
 the next at each flip, so it drops out of the period (R5). Its share shows only in the first half-period
-after en, where 95 fF against the 10 pF timing cap is about 1%. The bias lines ibc, ibo and ibl carry DC.
+after en, where 71 fF against the 10 pF timing cap is 0.7%. The bias lines ibc, ibo and ibl carry DC.
 
 ## f254_top at typical
 
