@@ -278,7 +278,7 @@ def wire_supplies(top, dac, core, latch, shields):
         if layer != M4 or abs(stub.top - dac.box().top) > 0.5:
             raise SystemExit("simrel_dac: %s is not on Metal4 at the edge away from the channel" % net)
         x = stub.center().x
-        top.vline(M4, x, stub.top - 0.3, centre.top + 0.305)
+        top.vline(M4, x, stub.top - 0.3, centre.top + 0.305, stub.width())
         top.stack(x, centre.top, "Metal4", "Metal5")
 
     # the channel's shields to vss on the left
