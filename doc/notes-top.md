@@ -15,7 +15,7 @@ DAC sits left of the core, mirrored left to right because its outputs are on its
 that end must face the core. Its lower edge lies just above the core's idac track, so that idac, ibc and
 ibo run straight along the core's own tracks and under that edge into the DAC's pins.
 
-The sizes are as built by `make layout` at the top's commit with the DAC of dac-2 at a0ac6c5 (2026-12-23).
+The sizes are as built by `make layout` at the top's commit with the DAC of dac-2 at 5f0e0b5 (2026-12-23).
 
 | Cell | Size (um) | Area (mm2) | Lower left corner in the top (um) | Orientation |
 |---|---|---|---|---|
@@ -102,8 +102,9 @@ wire table further down.
 
 ## Checks
 
-`signoff run signoff/simrel_top.toml --only drc,lvs,pex` (2026-12-23) gives zero DRC errors and a
-passing extraction (14,156 fF of wiring in the merged netlist), but lvs fails on one line of the schematic:
+`signoff run signoff/simrel_top.toml --only drc,lvs,pex` (DAC of 5f0e0b5, 2026-12-23) gives zero DRC
+errors and a passing extraction (14,082 fF of wiring in the merged netlist), but lvs fails on one line of
+the schematic:
 
     fail simrel: the schematic holds ideal elements, which can't be drawn: XWcmp
 
@@ -117,12 +118,12 @@ little. `signoff sim` on this configuration is not affected, because its own mat
 passes and the extracted netlist replaces the schematic.
 
 The layout fault layout_top_open leaves rstb out of the bus list, which opens rstb between the latch and the
-core. On the scratch configuration without XWcmp, lvs reports rstb unmatched. In simrel_top.toml it cannot
+core. On the scratch configuration without XWcmp, lvs fails on the patched layout with rstb unmatched. In simrel_top.toml it cannot
 be caught while lvs already fails on the clean copy (`signoff run signoff/simrel_top.toml --only faults`:
 "no item of lvs went from pass to fail").
 
 The configuration signs off on the merged extraction, build/extracted/simrel_merged.spice, in which each
-DAC bit's units are one device (1,277 devices merged into 307, every capacitor kept). Note that with
+DAC bit's units are one device (1,176 devices merged into 307, every capacitor kept). Note that with
 `extracted` set, `signoff extract` on this configuration hands back that file instead of running Magic, and
 fails when it is missing. The path therefore comes from [vars], and the extraction that feeds the merge must
 set it empty:
@@ -137,8 +138,8 @@ there.
 
 Each figure is the total capacitance on the net in the top's extraction less the totals on the same net in
 the blocks' own extractions, so it is the drawn wire between blocks with its coupling to everything nearby.
-The extractions come from `signoff extract signoff/simrel_top.toml simrel` and `make pex` (capacitance only,
-2026-12-23), summed per net with
+The extractions come from `signoff extract signoff/simrel_top.toml simrel -D merged=` and `make pex`
+(capacitance only, DAC of 5f0e0b5, 2026-12-23), summed per net with
 
     awk '/^C/ { c[$2] += $4; c[$3] += $4 } END { for (n in c) printf "%s %.3f\n", n, c[n] * 1e15 }' FILE
 
@@ -170,18 +171,20 @@ after en, where 71 fF against the 10 pF timing cap is 0.7%. The bias lines ibc, 
 ## f254_top at typical
 
 `signoff sim signoff/simrel_top.toml osc --corner tt --at code=254 --samples 0 -j 1 --out build/top_tt`
-ran on the merged extraction of the whole top. The same run of signoff/simrel.toml (DAC as schematic, core
-and latch extracted, blocks wired by the netlist) is the reference. CPU is the user time of the whole
-command, extraction included, on the shared machine. Timepoints are the rows of the run's data, over the
-bench's 21.1 periods (2 us of start and 21 nominal periods, 2026-12-23).
+ran on the merged extraction of the whole top (DAC of 5f0e0b5, 2026-12-23). The reference is the same run
+of signoff/simrel.toml (`--out build/ref_tt2`), with the DAC as its schematic, the core and the latch
+extracted and the blocks wired by the netlist. The two ran side by side, because on this shared machine the
+CPU time of one netlist varied by a third between runs at other times (397 to 542 s). CPU is the user time
+of the whole command, extraction included. Timepoints are the rows of the run's data, and the bench covers
+21.1 periods (2 us of start and 21 nominal periods).
 
 | Configuration | f (kHz) | CPU (s) | Timepoints | CPU a period (s) | Timepoints a period |
 |---|---|---|---|---|---|
-| simrel_top.toml, extracted top | 131.03 | 396.9 | 44,701 | 18.8 | 2,119 |
-| simrel.toml | 131.02 | 415.4 | 43,536 | 19.7 | 2,064 |
+| simrel_top.toml, extracted top | 131.03 | 422.3 | 44,706 | 20.0 | 2,120 |
+| simrel.toml | 131.02 | 421.6 | 43,644 | 20.0 | 2,069 |
 
-The frequency moves by 0.01 kHz. The extracted top costs about the same as simrel.toml's circuit, because
-the DAC in the merged netlist has as many devices as its schematic (77).
+The frequency moves by 0.01 kHz. The extracted top costs the same as simrel.toml's circuit, with 2.4% more
+timepoints, because the DAC in the merged netlist has as many devices as its schematic (77).
 
 At the other two corners, `signoff sim signoff/simrel_top.toml osc --corner ss_cold,ff_hot --at code=254
 --samples 0 -j 2 --out build/top_corners` (extracted top, 2026-12-23) gives 119.63 kHz at ss_cold (40,043
