@@ -118,9 +118,9 @@ little. `signoff sim` on this configuration is not affected, because its own mat
 passes and the extracted netlist replaces the schematic.
 
 The layout fault layout_top_open leaves rstb out of the bus list, which opens rstb between the latch and the
-core. On the scratch configuration without XWcmp, lvs fails on the patched layout with rstb unmatched. In simrel_top.toml it cannot
-be caught while lvs already fails on the clean copy (`signoff run signoff/simrel_top.toml --only faults`:
-"no item of lvs went from pass to fail").
+core. On the scratch configuration without XWcmp, lvs fails on the patched layout with rstb unmatched. In
+simrel_top.toml it cannot be caught while lvs already fails on the clean copy (`signoff run
+signoff/simrel_top.toml --only faults`: "no item of lvs went from pass to fail").
 
 The configuration signs off on the merged extraction, build/extracted/simrel_merged.spice, in which each
 DAC bit's units are one device (1,176 devices merged into 307, every capacitor kept). Note that with
@@ -173,9 +173,9 @@ after en, where 71 fF against the 10 pF timing cap is 0.7%. The bias lines ibc, 
 `signoff sim signoff/simrel_top.toml osc --corner tt --at code=254 --samples 0 -j 1 --out build/top_tt`
 ran on the merged extraction of the whole top (DAC of 5f0e0b5, 2026-12-23). The reference is the same run
 of signoff/simrel.toml (`--out build/ref_tt2`), with the DAC as its schematic, the core and the latch
-extracted and the blocks wired by the netlist. The two ran side by side, because on this shared machine the
-CPU time of one netlist varied by a third between runs at other times (397 to 542 s). CPU is the user time
-of the whole command, extraction included. Timepoints are the rows of the run's data, and the bench covers
+extracted and the blocks wired by the netlist. The two ran side by side, because CPU time on this shared
+machine moves with the load: two earlier runs of the top with 44,701 and 44,704 timepoints took 397 and
+542 s. CPU is the user time of the whole command, extraction included. Timepoints are the rows of the run's data, and the bench covers
 21.1 periods (2 us of start and 21 nominal periods).
 
 | Configuration | f (kHz) | CPU (s) | Timepoints | CPU a period (s) | Timepoints a period |
