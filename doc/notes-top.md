@@ -187,6 +187,6 @@ The frequency moves by 0.01 kHz. The extracted top costs the same as simrel.toml
 timepoints, because the DAC in the merged netlist has as many devices as its schematic (77).
 
 At the other two corners, `signoff sim signoff/simrel_top.toml osc --corner ss_cold,ff_hot --at code=254
---samples 0 -j 2 --out build/top_corners` (extracted top, 2026-12-23) gives 119.63 kHz at ss_cold (40,043
-timepoints) and 144.05 kHz at ff_hot (47,912), so f254_top is met at all three corners. simrel.toml's
-sign-off run of a055273 had 119.61 and 144.04 kHz there.
+--samples 0 -j 2 --out build/top_corners` (extracted top, DAC of 5f0e0b5, 2026-12-23) gives 119.63 kHz at
+ss_cold (39,988 timepoints) and 144.05 kHz at ff_hot (47,868), so f254_top is met at all three corners.
+simrel.toml's sign-off run of a055273 had 119.61 and 144.04 kHz there.
