@@ -125,8 +125,8 @@ signoff/simrel_top.toml --only faults`: "no item of lvs went from pass to fail")
 The configuration signs off on the merged extraction, build/extracted/simrel_merged.spice, in which each
 DAC bit's units are one device (1,176 devices merged into 307, every capacitor kept). Note that with
 `extracted` set, `signoff extract` on this configuration hands back that file instead of running Magic, and
-fails when it is missing. The path therefore comes from [vars], and the extraction that feeds the merge must
-set it empty:
+fails when it is missing. The path therefore comes from [vars], and `make pex-top` sets it empty for the
+extraction that feeds the merge:
 
     signoff extract signoff/simrel_top.toml simrel -D merged=
     python3 layout/merge_units.py build/extracted/simrel.spice build/extracted/simrel_merged.spice
