@@ -168,6 +168,17 @@ shielded track that now reaches the core's left edge. The idac node hands its ch
 the next at each flip, so it drops out of the period (R5). Its share shows only in the first half-period
 after en, where 71 fF against the 10 pF timing cap is 0.7%. The bias lines ibc, ibo and ibl carry DC.
 
+The top's wiring adds almost no coupling between the bus and the core's quiet nets. Summed pair by pair
+from the same extractions with
+
+    awk '/^C/ { c[$2 " " $3] += $4; c[$3 " " $2] += $4 } END { for (k in c) printf "%s %.4f\n", k, c[k] * 1e15 }' FILE
+
+(the top names the core's inner nets with the prefix xcore_), the largest increase over the core alone is
+0.038 fF between idac and cmp, then 0.002 fF between pre and each of ca and cb. Every other pair of a bus
+net (sel, selb, rsta, rstb, s1, s2, pre, cmp, en, phi1, phi2) and a quiet net (vth, sum, p, q, ramp, ca,
+cb, idac, vref) has the coupling it has in the core alone. The 2.1 fF between idac and sel is the core's
+own, and the 1.7 fF between idac and each of b5, b6 and b7 is the DAC's own.
+
 ## f254_top at typical
 
 `signoff sim signoff/simrel_top.toml osc --corner tt --at code=254 --samples 0 -j 1 --out build/top_tt`
