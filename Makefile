@@ -7,6 +7,10 @@ JOBS    ?= 8
 GDS     := build/gds/simrel_core.gds
 LATCH_GDS := build/gds/simrel_latch.gds
 DAC_GDS := build/gds/simrel_dac.gds
+DAC_MERGED := build/extracted/simrel_dac_merged.spice
+TOP_GDS := build/gds/simrel.gds
+MERGE   := $(PYTHON) layout/merge_units.py
+BLOCKS  := $(GDS) $(LATCH_GDS) $(DAC_MERGED)
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -17,7 +21,7 @@ all: test
 # The main job: the whole circuit at typical, codes 110, 182 and 254, printing each frequency. signoff
 # sim judges every row of the bench at every code given (f254 at 110 too), so its exit status is not
 # ours: we pass when all three frequencies are measured and func_typ is met.
-typ: $(GDS) $(LATCH_GDS)
+typ: $(BLOCKS)
 	@mkdir -p build
 	@$(SIGNOFF) sim $(CFG) osc --corner tt --at code=110,182,254 --samples 0 -j $(JOBS) --out build/typ > build/typ.log 2>&1; \
 	  grep -E '^osc tt code=' build/typ.log | sed -E 's/^(osc tt code=[0-9]+)[^:]*:.*(freq_khz=[^,]*).*(freq_err_pct=[^,]*).*/\1: \2, \3/'; \
@@ -41,7 +45,7 @@ sweep:
 # The whole circuit at typical at a few codes from 64 to 255 (extracted core). As with typ, we pass
 # when every code's frequency is measured.
 SWEEP_CODES := 64,110,146,182,218,254,255
-sweep-spice: $(GDS) $(LATCH_GDS)
+sweep-spice: $(BLOCKS)
 	@mkdir -p build
 	@$(SIGNOFF) sim $(CFG) osc --corner tt --at code=$(SWEEP_CODES) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1; \
 	  grep -E '^osc tt code=' build/sweep.log | sed -E 's/^(osc tt code=[0-9]+)[^:]*:.*(freq_khz=[^,]*).*(freq_err_pct=[^,]*).*/\1: \2, \3/'; \
@@ -49,22 +53,22 @@ sweep-spice: $(GDS) $(LATCH_GDS)
 	  || { echo "make sweep-spice: a frequency is missing (build/sweep.log)"; exit 1; }
 
 # Every whole-circuit bench at the three corners of the specification.
-corners: $(GDS) $(LATCH_GDS)
+corners: $(BLOCKS)
 	$(SIGNOFF) sim $(CFG) osc startup psens powerup ota_loop jitter --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/corners
 
 # Mismatch: the DAC's steps over 40 samples and the frequency at code 254 over 10, at typical.
-mc: $(GDS) $(LATCH_GDS)
+mc: $(BLOCKS)
 	$(SIGNOFF) sim $(CFG) dac_dc --corner tt --samples 40 -j $(JOBS) --out build/mc_dac
 	$(SIGNOFF) sim $(CFG) osc --corner tt --at code=254 --samples 10 -j $(JOBS) --out build/mc_osc
 
 # Each block's shortest bench once at the crossings of supply, temperature and passives (not in CI).
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
-crossings: $(GDS) $(LATCH_GDS)
+crossings: $(BLOCKS)
 	$(SIGNOFF) sim benches/crossings.toml dac_dc cmp_step sci_update ota_loop latch_seq leak --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # Held-out whole-circuit cases at typical that no row judges: code 0 for 1 ms, and the code stepping
 # from 127 to 128 with b7 10 ns late (not in CI).
-heldout: $(GDS)
+heldout: $(BLOCKS)
 	$(SIGNOFF) sim benches/heldout.toml code0 codestep --corner tt --samples 0 -j $(JOBS) --out build/heldout
 
 # The datasheet's start-up plot from the waveforms of the last sign-off run (make signoff first).
@@ -99,19 +103,21 @@ $(GDS): layout/simrel_core.py spice/simrel_core.spice spice/simrel_tcap.spice sp
 $(LATCH_GDS): layout/simrel_latch.py layout/kit.py spice/simrel_latch.spice
 	$(PYTHON_EXE) layout/simrel_latch.py $(LATCH_GDS)
 
+# The whole-circuit benches simulate the DAC's extraction with each bit's units merged.
+$(DAC_MERGED): $(DAC_GDS) layout/merge_units.py
+	$(SIGNOFF) extract signoff/simrel_dac.toml simrel_dac
+	$(MERGE) build/extracted/simrel_dac.spice $(DAC_MERGED)
+
 $(DAC_GDS): layout/simrel_dac.py layout/simrel_latch.py layout/kit.py spice/simrel_dac.spice
 	$(PYTHON_EXE) layout/simrel_dac.py $(DAC_GDS)
 
 # The drawn blocks' extracted netlists (build/extracted/CELL.spice), and the DAC's again with each
 # bit's units merged into one device of 2^k fingers (simrel_dac_merged.spice, for simrel.toml).
-TOP_GDS := build/gds/simrel.gds
-MERGE   := $(PYTHON) layout/merge_units.py
-
 pex: $(GDS) $(LATCH_GDS) $(DAC_GDS)
 	$(SIGNOFF) extract signoff/simrel_core.toml simrel_core
 	$(SIGNOFF) extract signoff/simrel_latch.toml simrel_latch
 	$(SIGNOFF) extract signoff/simrel_dac.toml simrel_dac
-	$(MERGE) build/extracted/simrel_dac.spice build/extracted/simrel_dac_merged.spice
+	$(MERGE) build/extracted/simrel_dac.spice $(DAC_MERGED)
 
 # The assembled top cell, extracted and merged the same way (simrel_merged.spice). A separate target,
 # because only make layout draws the top and its GDS needs all three blocks. simrel_top.toml names the
@@ -124,7 +130,7 @@ pex-top:
 
 # The model bench at typical: block runs, the model, and the whole circuit at codes 110, 182 and 254
 # (about 8 CPU-minutes). Prints both frequencies and the error, and writes model/params/tt.svh again.
-model-check: $(GDS) $(LATCH_GDS)
+model-check: $(BLOCKS)
 	@mkdir -p build model/params
 	@$(SIGNOFF) sim $(CFG) model --corner tt --samples 0 -j $(JOBS) --out build/model-check > build/model-check.log 2>&1; \
 	  line=$$(grep -E '^model tt: .*err_pct=' build/model-check.log) \
@@ -139,7 +145,7 @@ model-check: $(GDS) $(LATCH_GDS)
 
 # The model's parameters at every corner from its block runs (model_codes, no whole-circuit run),
 # written to model/params/CORNER.svh.
-model-params: $(GDS) $(LATCH_GDS)
+model-params: $(BLOCKS)
 	@mkdir -p build model/params
 	$(SIGNOFF) sim $(CFG) model_codes --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/model-params > build/model-params.log 2>&1 \
 	  || grep -q '^row model_step' build/model-params.log
