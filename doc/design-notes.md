@@ -459,9 +459,11 @@ caps, kT/C_T at each ramp's start.
 - Seen: with every MSB unit in one half (the fault dac_centroid) the steps under 1 mV/mm are 0.58 to
   1.42 LSB, inside grad_step_min's 0.5 and grad_step_max's 1.5.
 - Cause: in an array 349 um wide no placement moves a step by 0.5 LSB at 1 mV/mm. What the shift must
-  fit in is the margin that mismatch leaves to those limits, about a quarter LSB.
-- Fix: a third row, grad_step_shift, holds the largest departure of a step to 0.25 LSB. The drawn
-  placement gives 0.0004 and the fault 0.37 to 0.42.
+  fit in is the margin that mismatch leaves to those limits: the drawn DAC's 40 samples at tt give
+  steps from 0.682 to 1.259 LSB, margins of 0.18 and 0.24 (`signoff run signoff/simrel_dac.toml --only
+  lvs,faults -j 4`, whose clean run covers the spec group, 2026-12-23, unit-level extraction).
+- Fix: a third row, grad_step_shift, holds the largest departure of a step to 0.15 LSB. The drawn
+  placement gives 0.0004 and the fault 0.37 to 0.42, which it catches (same run).
 
 ### F32. The top cell's LVS refused the estimated comparator wire
 - Seen: `signoff run signoff/simrel_top.toml --only lvs` failed with "the schematic holds ideal
@@ -1774,8 +1776,9 @@ to 1.4227 at ss_cold and 0.63407 to 1.3659 at ff_hot (step_shift 0.399, 0.423 an
 MSB step by 0.40 to 0.42 LSB, as the review's estimate of 0.38 LSB said, and the rows would catch it
 only from about 1.2 mV/mm. What the 0.4 LSB must be compared with is the margin that mismatch leaves
 to the locked step rows (0.26 and 0.31 LSB in the sign-off run of a055273, schematic DAC). So
-signoff/simrel_dac.toml holds step_shift to 0.25 LSB as well (grad_step_shift), which catches the fault
-with room on both sides, since the drawn placement gives 0.0004 (F31).
+signoff/simrel_dac.toml holds step_shift to 0.15 LSB as well (grad_step_shift), inside the drawn DAC's
+own mismatch margin, which catches the fault with room on both sides, since the drawn placement gives
+0.0004 (F31).
 
 ## Rows and budgets that took several attempts
 
