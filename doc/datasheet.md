@@ -5,9 +5,9 @@ charge pump of a piezoelectric harvester. An 8-bit code N sets f = N x 0.52 kHz 
 132 kHz at code 254). Integrated error feedback trims the comparator's delay and offset out of the
 period, so T = 2 C_T vref / I_DAC(N). The integrator OTA's offset stays in the period, untrimmed.
 
-Each figure says where it comes from: **extracted** (the drawn core's and latch's extracted netlists
-with the DAC as schematic, since the DAC is not drawn yet), **schematic** (every block as written in
-SPICE, the undrawn DAC with estimated wire loads) or
+Each figure says where it comes from: **extracted** (the drawn blocks' extracted netlists, the DAC's
+with each bit's units merged into one device; **extracted top** where the whole top cell is extracted
+with its wires between blocks), **schematic** (every block as written in SPICE) or
 **model** (the real-number SystemVerilog model, model/simrel.sv, with the parameters of
 model/params/CORNER.svh). The run that made a figure is named beside it.
 
@@ -21,6 +21,30 @@ model/params/CORNER.svh). The run that made a figure is named beside it.
 | b7 ... b0 | in | code N, b7 the MSB, CMOS levels; static, or changed as under Integration notes |
 | en | in | high runs; low stops with both phases low, caps reset and the integrator preset |
 | phi1, phi2 | out | non-overlapping phases to the pump's switch gates; phi1 is high while CA charges |
+
+The top cell `simrel` (build/gds/simrel.gds from `make layout`, 737.7 x 289.3 um) has one labelled pin a
+port, at its edge. Positions are the label points in um from the cell's lower left corner (read from the GDS of
+`make layout` on 2026-12-23). The code pins
+and iref leave at the top edge, the rest at the right edge. vdd and vss also run as 3 um Metal5 rings
+around the cell, which a supply grid can join anywhere.
+
+| Pin | Layer | x | y |
+|---|---|---|---|
+| vdd | Metal3 | 737.54 | 275.30 |
+| vss | Metal3 | 737.54 | 279.80 |
+| iref | Metal4 | 451.60 | 289.15 |
+| vref | Metal3 | 737.54 | 149.70 |
+| b7 | Metal4 | 441.30 | 289.15 |
+| b6 | Metal4 | 425.50 | 289.15 |
+| b5 | Metal4 | 409.70 | 289.15 |
+| b4 | Metal4 | 388.10 | 289.15 |
+| b3 | Metal4 | 378.00 | 289.15 |
+| b2 | Metal4 | 370.80 | 289.15 |
+| b1 | Metal4 | 345.50 | 289.15 |
+| b0 | Metal4 | 330.40 | 289.15 |
+| en | Metal3 | 737.54 | 67.10 |
+| phi1 | Metal3 | 737.54 | 73.10 |
+| phi2 | Metal3 | 737.54 | 73.70 |
 
 ## Conditions
 
@@ -132,12 +156,24 @@ the left, then two rows of transistors around one routing channel.
 
 ![layout of the latch](latch.png)
 
+The drawn DAC, 449.0 x 129.7 um (`make layout`): 319 unit sources and their cascodes in an 8 x 40
+common-centroid array inside a ring of dummies, and below it the steering switches, the input mirror, the
+regulated reference leg and the bias legs. The outputs leave at the lower left, the code pins at the top.
+
+![layout of the DAC](dac.png)
+
+The top cell, 737.7 x 289.3 um (`make layout`): the DAC at the upper left (mirrored), the core at the
+right, the latch along the bottom (mirrored), a routing channel between the latch and the core, and the
+vdd and vss rings.
+
+![layout of the top cell](top.png)
+
 | Block | Drawn size | Area | Budget |
 |---|---|---|---|
 | simrel_core | 261.7 x 201.6 um | 0.0528 mm2 | 0.05 mm2 (over, listed) |
 | simrel_latch | 400.6 x 53.9 um | 0.0216 mm2 | 0.01 mm2 (over, listed) |
-| simrel_dac | not drawn | | 0.06 mm2 |
-| top cell | not assembled | | 0.13 mm2 |
+| simrel_dac | 449.0 x 129.7 um | 0.0582 mm2 | 0.06 mm2 |
+| simrel (top cell) | 737.7 x 289.3 um | 0.2134 mm2 | 0.13 mm2 (over, listed) |
 
 ## Jitter budget
 
