@@ -23,10 +23,9 @@ model/params/CORNER.svh). The run that made a figure is named beside it.
 | phi1, phi2 | out | non-overlapping phases to the pump's switch gates; phi1 is high while CA charges |
 
 The top cell `simrel` (build/gds/simrel.gds from `make layout`, 737.7 x 289.3 um) has one labelled pin a
-port, at its edge. Positions are the label points in um from the cell's lower left corner (read from the GDS of
-`make layout` on 2026-12-23). The code pins
-and iref leave at the top edge, the rest at the right edge. vdd and vss also run as 3 um Metal5 rings
-around the cell, which a supply grid can join anywhere.
+port, at its edge. Positions are the label points in um from the cell's lower left corner, read from the
+GDS of `make layout` on 2026-12-23. The code pins and iref leave at the top edge, the rest at the right
+edge. vdd and vss also run as 3 um Metal5 rings around the cell, which a supply grid can join anywhere.
 
 | Pin | Layer | x | y |
 |---|---|---|---|
