@@ -32,7 +32,11 @@ devices, cap_cmim and rppd, supply 1.08 to 1.32 V, 0 to 70 C.
 One half-period: the DAC charges one cap (the ramp) while the other holds the peak it reached; the
 comparator fires when the ramp crosses vth; the latch flips, and for the update window T_s the
 integrator moves G (V_pk - vref) from the held cap onto its integration cap, lowering vth when the peak
-was high; then the held cap is reset until the next flip. The datasheet (`doc/datasheet.md`) gives pins,
+was high; then the held cap is reset until the next flip.
+
+Every block is drawn and the three are assembled in one top cell, 737.7 x 289.3 um (layout/simrel.py):
+the DAC, a common-centroid array of 319 unit sources, at the upper left, the core at the right, the latch
+along the bottom, with the latch's controls to the core in one channel and idac between vss shields. The datasheet (`doc/datasheet.md`) gives pins,
 conditions and curves; `doc/design-notes.md` explains the design and records each failure with its fix;
 `doc/design_review.rst` lists the review findings and what covers each.
 
@@ -78,8 +82,8 @@ Sign-off run of commit a055273, 2026-12-23: `bash .ci/run` on a fresh clone with
 ## Tools this project needs
 
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the
-  specification at each corner, runs DRC, LVS and extraction of the drawn core (KLayout, Magic and
-  netgen), and plants the faults; the project writes no runner or judge of its own. Only a last line of
+  specification at each corner, runs DRC, LVS and extraction of the drawn blocks and the top cell
+  (KLayout, Magic and netgen), and plants the faults; the project writes no runner or judge of its own. Only a last line of
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice).
 - KLayout's Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3) for `make layout`.
@@ -93,8 +97,9 @@ Sign-off run of commit a055273, 2026-12-23: `bash .ci/run` on a fresh clone with
 ```
 make typ        # the whole circuit at typical, codes 110, 182 and 254: each frequency
 make test       # the project's own tests (measurement code)
-make layout     # draws the core and the latch into build/gds/ and renews doc/layout.png, doc/latch.png
-make pex        # extracts the drawn core and latch (build/extracted/)
+make layout     # draws the core, the latch, the DAC and the top cell into build/gds/, and their pictures in doc/
+make pex        # extracts the drawn blocks (build/extracted/) and merges the DAC's units (simrel_dac_merged.spice)
+make pex-top    # extracts the top cell and merges its DAC units (simrel_merged.spice, for simrel_top.toml)
 make corners    # every whole-circuit bench at tt, ss_cold and ff_hot
 make mc         # DAC steps over 40 mismatch samples, f(254) over 10
 make sweep      # the real-number model's frequency at every code (CORNER=tt, ss_cold or ff_hot)
@@ -107,10 +112,11 @@ make plots      # the datasheet's plots from the last sign-off run (make signoff
 make signoff    # signoff run signoff/simrel.toml, as CI runs it
 ```
 
-The simulations run on the extracted core and latch; the targets that simulate draw them first when
-their GDS is missing (`make layout`). `make sweep` needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs.
-CI (`.ci/run`) installs what it uses, runs `make test` and `make layout`, then `signoff run` whole on
-each configuration in `signoff/`, and prints the CPU time of everything it ran.
+The simulations run on the extracted core, latch and DAC; the targets that simulate draw and extract
+them first when they are missing. `make sweep` needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs.
+CI (`.ci/run`) installs what it uses, runs `make test`, `make layout` and `make pex pex-top`, then
+`signoff run` whole on each configuration in `signoff/` (the smaller ones beside simrel.toml), and prints
+the CPU time of everything it ran.
 
 ## Files
 
@@ -119,14 +125,19 @@ each configuration in `signoff/`, and prints the CPU time of everything it ran.
 - `benches/`: plain ngspice decks, one a bench; `frame.inc` is the whole-circuit frame (sources, code pins,
   pump-gate load); `oscmeas.py` measures the whole-circuit transients; `model.py` is the model bench
   (block runs, parameters, the model and the short whole-circuit runs, decks `model_core.sp` and
-  `model_osc.sp`); `crossings.toml` adds the crossing corners for `make crossings`; `heldout.toml` (code 0
+  `model_osc.sp`); `dac_gradient.py` puts the DAC's placement table under a 1 mV/mm threshold gradient
+  (deck `dac_gradient.sp`); `crossings.toml` adds the crossing corners for `make crossings`; `heldout.toml` (code 0
   and a code step) and `dac_checks.toml` (the DAC reference's DC states and a start from a starved
   reference) are runs outside CI.
-- `layout/`: `simrel_core.py` and `simrel_latch.py` draw the core and the latch from the kit's PCells
-  (`kit.py` loads them); `picture.py` makes doc/layout.png and doc/latch.png.
-- `signoff/`: `simrel.toml` (kind models), `simrel_core.toml` and `simrel_latch.toml` (kind analog: each
-  drawn block's DRC, LVS, extraction, its own locked row and its layout fault), the `*.limits.toml` files (unchanged copies of the
-  locked limits), `pending` (every figure not yet met and every part not yet built).
+- `layout/`: `simrel_core.py`, `simrel_latch.py` and `simrel_dac.py` draw the blocks from the kit's PCells
+  (`kit.py` loads them; the DAC's script also writes its placement table,
+  build/simrel_dac_placement.csv); `simrel.py` assembles the top cell from the three GDS;
+  `merge_units.py` merges parallel unit devices in an extraction; `picture.py` makes the PNG pictures.
+- `signoff/`: `simrel.toml` (kind models: every row on the three drawn blocks, extracted),
+  `simrel_core.toml`, `simrel_latch.toml`, `simrel_dac.toml` and `simrel_top.toml` (kind analog: each drawn
+  cell's DRC, LVS, extraction, its own locked rows and its layout faults), the `*.limits.toml` files
+  (unchanged copies of the locked limits), `pending` (every figure not yet met and every part not yet
+  built).
 - `model/`: the real-number SystemVerilog model (`simrel.sv`), its testbenches (`tb_simrel.sv`, which
   checks itself, and `tb_codes.sv`, the frequency of every code), the parameter writer (`params.py`) and
   the parameters it wrote for each corner (`params/CORNER.svh`, generated; `make model-params`).
