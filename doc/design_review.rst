@@ -6,7 +6,8 @@ review of the first circuit (D1 to D6), the review of the revised plan (E1 to E5
 the built design (G1 to G7) and the review of the drawing phase (H1 to H5). Each row gives the
 failing case, how bad it is, what we did, and the row or run that shows it. Rows named in the last
 column are rows of ``signoff/simrel.toml`` (the specification's and our own) or of
-``signoff/simrel_core.toml`` and ``signoff/simrel_latch.toml``; their figures are in the README's results table.
+``signoff/simrel_core.toml``, ``signoff/simrel_latch.toml``, ``signoff/simrel_dac.toml`` and
+``signoff/simrel_top.toml``; their figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -187,14 +188,17 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
    * - H1
      - The DAC extracted unit by unit would make every timepoint about 3.4 times dearer.
      - major (CI)
-     - Measured before the DAC is drawn: 53.0 against 12.0 CPU-s a period (4.4 times each timepoint), so the DAC will need a merged
-       netlist of its own.
-     - the design notes (DAC extraction cost)
+     - Measured before the DAC was drawn (53.0 against 12.0 CPU-s a period) and again on the drawn DAC
+       (102.4 against 19.4). Every whole-circuit row now simulates the extraction with each bit's units
+       merged into one device (layout/merge_units.py, ``make pex``), 20.5 CPU-s a period, all its
+       capacitance kept; simrel_dac.toml keeps the unit-level extraction.
+     - the DAC's ``extracted`` key in simrel.toml and simrel_top.toml; tests/test_merge_units.py
    * - H2
      - A cascode drawn above its unit makes 2^k middle nodes where the schematic has one.
      - major
-     - Not yet drawn: each bit's middle nodes are to be strapped.
-     - listed in signoff/pending (simrel_dac)
+     - Each bit's middle nodes (ns0 to ns7, npr) and cascode drains are joined by Metal2 buses under the
+       array. The DAC is 449.0 x 129.7 um, 0.058 mm2, within its 0.06 mm2; the areas are in the datasheet.
+     - lvs of simrel_dac.toml and simrel_top.toml
    * - H3
      - A code-0 detector turns a skewed code step into an en-low glitch.
      - major
@@ -209,5 +213,7 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
    * - H5
      - The DAC's locked rows cannot see the placement.
      - major
-     - Not yet drawn: a gradient bench on the placement table is planned with the DAC layout.
-     - listed in signoff/pending (simrel_dac)
+     - benches/dac_gradient.py reads the layout's placement table and puts it under 1 mV/mm in x and y.
+       The drawn placement moves a step by 0.0004 LSB. Since no placement in this array moves a step by
+       0.5 LSB, a third row holds the shift to 0.15 LSB, inside the margin that mismatch leaves (F31).
+     - grad_step_min, grad_step_max, grad_step_shift (simrel_dac.toml); the fault dac_centroid
