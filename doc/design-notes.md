@@ -632,7 +632,7 @@ schematic.
 | integrator noise per update (C2) | w <= 0.26 mV with v_cmp = 0.15 mV and G_eff = 0.33 (from v_cmp^2 + w^2/G <= 0.42^2 mV^2) | w = 0.097 mV (w_s1 0.095, G v_cs 0.025; schematic, tt, 2026-12-22) | jitter tt | yes |
 | update window T_s | 0.5 to 1.2 us | 779 to 942 ns | latch_seq | yes |
 | dead time | 10 to 50 ns, >= 5 ns | 24 to 36 ns at the latch; 26 ns at the pump gates (osc tt) | latch_seq, osc | yes |
-| area | core <= 0.05, latch <= 0.01, DAC <= 0.06 mm2 | core 0.0528, latch 0.0216 mm2 as drawn; DAC not drawn (about 11,500 um2 of gate with the 64-unit reference) | make layout | no (listed) |
+| area | core <= 0.05, latch <= 0.01, DAC <= 0.06, top <= 0.13 mm2 | core 0.0528, latch 0.0216, DAC 0.0582, top cell 0.2134 mm2 as drawn | make layout, 2026-12-23 | DAC yes; core, latch and top no (listed) |
 
 The jitter bench now measures G_eff in its own deck with a one-update transient, so the update term
 uses the loop's real gain. Its DAC term (the reference path's current noise integrated over a period)
