@@ -110,6 +110,10 @@ set w_s1 = $&tmp
 * transient cannot hold (timestep too small at the first step at tt and at the s2 edge at ss_cold), so
 * its preset is released first and it leaves the trip point. Only the second core is measured here.
 alter Vpre dc = 0
+* With the static core and the drawn DAC in the deck, the default sparse solver stops the transfer run at
+* its first switch edge at ss_cold ("timestep too small"); KLU solves it, but has no noise analysis, so it
+* takes over only here
+option klu
 tran 2n 18u 0 10n
 meas tran gvth0 find v(xg.vth) at=5u
 meas tran gheld find v(xg.cb) at=5u
