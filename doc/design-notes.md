@@ -473,6 +473,19 @@ caps, kT/C_T at each ramp's start.
 - Fix: XWcmp is removed. simrel.toml's whole-circuit rows now have no wire between blocks, and
   simrel_top.toml's f254_top runs on the drawn wires (15 fF on cmp, section "The top cell").
 
+### F33. The jitter bench's transfer run stopped at ss_cold with the DAC drawn
+- Seen: jitter at ss_cold gave no figure in simrel.toml and simrel_core.toml ("timestep too small",
+  trouble with node ibc) at the first switch edge of the transfer run, after the DAC lost its wire loads
+  and simrel.toml took its merged extraction.
+- Cause: a pivoting failure of ngspice's default sparse solver. The run passed with the static core or
+  the DAC taken out of a copy of the deck, and with any of several small netlist changes, and failed
+  with the edge moved to 1.3 us or made 10 ns long, with a smaller step, gmin 1e-10 or 1e-11,
+  itl4 = 100, vntol 1e-5, abstol 1e-11 and maxord 1 (scratch copies of the sign-off's own decks at
+  ss_cold, `ngspice -b`, 2026-12-23).
+- Fix: the deck switches to the KLU solver just before the transfer run (KLU has no noise analysis, so
+  the noise runs keep the default). G_eff and the jitter figures agree with the last passing run to four
+  digits (ss_cold: 0.299056 and 0.0236782 % against 0.0236786 %; tt: 0.34015 and 0.0210106 %).
+
 ## Leakage and the usable code range
 
 The leak bench holds the core at DC at each corner and prints what leaves the ramp node (CA with its
