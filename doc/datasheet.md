@@ -108,9 +108,9 @@ DAC and the latch at that corner (benches/model.py, doc/design-notes.md "The rea
 
 | Corner | C_T | V_OS | G_EFF | T_CMP | T_DEAD | I_DAC(254) | ramp leakage at 0.3 V |
 |---|---|---|---|---|---|---|---|
-| tt | 9.98 pF | 0.31 mV | 0.35 | 164 ns | 35 ns | 1.568 uA | 28 pA |
-| ss_cold | 10.97 pF | -0.61 mV | 0.32 | 156 ns | 35 ns | 1.572 uA | -0.9 pA |
-| ff_hot | 9.00 pF | 2.21 mV | 0.34 | 186 ns | 42 ns | 1.561 uA | 1.67 nA |
+| tt | 9.99 pF | -0.48 mV | 0.34 | 164 ns | 37 ns | 1.568 uA | 28 pA |
+| ss_cold | 10.97 pF | -0.82 mV | 0.31 | 156 ns | 37 ns | 1.572 uA | -0.9 pA |
+| ff_hot | 9.01 pF | 0.42 mV | 0.33 | 186 ns | 44 ns | 1.561 uA | 1.67 nA |
 
 Model against transistors, the same whole periods of phi2 (four after the first rising edge, then the
 mean of four), model bench of the sign-off run named under Results (transistors: extracted core and
