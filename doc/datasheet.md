@@ -59,20 +59,19 @@ edge. vdd and vss also run as 3 um Metal5 rings around the cell, which a supply 
 ## Results
 
 Every row of the specification at every corner is in the README's results table, from the sign-off run
-of commit a055273 (`bash .ci/run` on a fresh clone, 2026-12-23). The whole-circuit figures below come
-from the same run, with the core and the latch extracted and the DAC as schematic; block figures name
-their bench.
+of commit a367d11 (`bash .ci/run` on a fresh clone, 2026-12-23). The whole-circuit figures below come
+from the same run, with the core, the latch and the DAC extracted; block figures name their bench.
 
 | Code | Corner | f | Error against N x 0.52 kHz | Dead time | Supply current |
 |---|---|---|---|---|---|
-| 110 | tt | 56.76 kHz | -0.76% | 33.1 ns | 7.22 uA |
-| 182 | tt | 93.90 kHz | -0.78% | 33.1 ns | 7.40 uA |
-| 254 | tt | 131.02 kHz | -0.80% | 33.1 ns | 7.59 uA |
-| 110 | ss_cold | 51.81 kHz | -9.43% | 30.6 ns | 7.16 uA |
-| 254 | ss_cold | 119.61 kHz | -9.44% | 30.7 ns | 7.37 uA |
-| 110 | ff_hot | 62.36 kHz | +9.03% | 34.8 ns | 7.52 uA |
-| 254 | ff_hot | 144.05 kHz | +9.06% | 34.9 ns | 8.26 uA |
-| 254 | tt, 10 mismatch samples | 129.96 to 131.73 kHz | -1.61 to -0.27% | 31.1 to 36.4 ns | 7.47 to 7.76 uA |
+| 110 | tt | 56.81 kHz | -0.68% | 35.6 ns | 7.21 uA |
+| 182 | tt | 93.97 kHz | -0.71% | 35.7 ns | 7.38 uA |
+| 254 | tt | 131.11 kHz | -0.74% | 35.9 ns | 7.55 uA |
+| 110 | ss_cold | 51.82 kHz | -9.40% | 33.4 ns | 7.16 uA |
+| 254 | ss_cold | 119.64 kHz | -9.42% | 33.4 ns | 7.37 uA |
+| 110 | ff_hot | 62.43 kHz | +9.15% | 37.5 ns | 7.48 uA |
+| 254 | ff_hot | 144.17 kHz | +9.15% | 37.9 ns | 8.14 uA |
+| 254 | tt, 10 mismatch samples | 129.98 to 132.17 kHz | -1.59 to +0.07% | 33.1 to 38.9 ns | 7.39 to 7.67 uA |
 
 The corner spread comes from cap_cmim (0.9x and 1.1x of its typical capacitance at bcs and wcs) and the
 DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which stays in the period.
@@ -82,14 +81,14 @@ DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which 
 | supply sensitivity at code 254 | -0.291 %/V | +0.180 %/V | -0.422 %/V | psens |
 | first phase edge after en, code 254 | 0.54 periods | 0.58 periods | 0.49 periods | startup |
 | last period outside 1%, code 254 | 2.61 periods | 2.86 periods | 3.32 periods | startup |
-| first edge after the supply, en tied to vdd | 0.47 periods | 1.26 periods | 0.57 periods | powerup |
+| first edge after the supply, en tied to vdd | 0.56 periods | 1.39 periods | 0.55 periods | powerup |
 | DAC current at code 254 | 1.568 uA | 1.572 uA | 1.561 uA | dac_dc |
-| DAC supply slope, 2 G included | 0.064 %/V | 0.069 %/V | 0.076 %/V | dac_dc |
-| DAC current at code 182 over 0 to 70 C | -3.9 ppm/C | | | dac_dc |
+| DAC supply slope, 2 G included | 0.064 %/V | 0.069 %/V | 0.073 %/V | dac_dc |
+| DAC current at code 182 over 0 to 70 C | -3.7 ppm/C (unit-level extraction: -5.0) | | | dac_dc |
 | comparator delay at code 254's slope | 116 ns | 113 ns | 123 ns | cmp_step |
 | OTA DC gain, phase margin | 60.0 dB, 84 deg | 58.8 dB, 81 deg | 57.2 dB, 83 deg | ota_loop |
-| update moved in a 1 us window | 0.98 | 0.91 | 0.94 | sci_update |
-| update window T_s, dead time at the latch | 873 ns, 31.9 ns | 944 ns, 30.0 ns | 780 ns, 32.2 ns | latch_seq (latch extracted) |
+| update moved in a 1 us window | 0.92 | 0.77 | 1.02 | sci_update |
+| update window T_s, dead time at the latch | 873 ns, 35.0 ns | 944 ns, 33.6 ns | 780 ns, 34.9 ns | latch_seq (latch extracted) |
 | frequency drift at code 182, 0 to 70 C | 11.3 ppm/C | | | drift |
 
 ## The real-number model
@@ -118,8 +117,8 @@ latch):
 
 | Corner | code 110, model / transistors | code 182 | code 254 | worst error (model_match, limit 1%) |
 |---|---|---|---|---|
-| tt | 56.636 / 56.744 kHz | 93.695 / 93.852 kHz | 130.74 / 130.93 kHz | -0.190% |
-| ss_cold | 51.748 / 51.777 kHz | 85.602 / 85.634 kHz | 119.44 / 119.47 kHz | -0.056% |
+| tt | 56.691 / 56.791 kHz | 93.784 / 93.924 kHz | 130.86 / 131.02 kHz | -0.176% |
+| ss_cold | 51.784 / 51.794 kHz | 85.658 / 85.665 kHz | 119.52 / 119.51 kHz | -0.020% |
 | ff_hot | 62.217 / 62.333 kHz | 103.02 / 103.15 kHz | 143.80 / 143.90 kHz | -0.186% |
 
 Linearity from the model (model_codes): every step f(N + 1) - f(N) from 110 to 254 is 0.90 to 1.09 of
