@@ -2124,6 +2124,12 @@ simrel.toml's sign-off run of a055273 had 119.61 and 144.04 kHz there.
   extracted): 601.7 core-minutes and 93m52s on 8 cores, of which the spec check of simrel.toml took
   3,794 s and its faults 1,727 s. .ci/run now gives signoff three jobs a core, so cs_ci_swap's six
   startup runs went in one round (all six started together and ran for about 30 minutes).
+- With every block drawn (the sign-off run of a367d11, 2026-12-23, from 08:26, three jobs a core and
+  the four smaller configurations beside simrel.toml), those configurations were done by 09:00
+  (simrel_dac.toml's spec 489 s, simrel_top.toml's 1,909 s), but three of simrel.toml's six startup runs
+  only started at 08:56, 30 minutes in, behind the short runs that filled the 24 slots, and its spec
+  check was still running at 09:35. .ci/run now gives signoff six jobs a core, so every run starts at
+  once and the long ones share the cores from the beginning. That run is not rehearsed yet.
 
 ### Settled peak offset (attempts 1 to 3 of 3)
 - Row: settled_peak_offset, |V_OS| at most 2 mV at every corner (model_codes).
