@@ -43,40 +43,71 @@ conditions and curves; `doc/design-notes.md` explains the design and records eac
 ## Results
 
 <!-- results: written by doc/results.py; do not edit by hand -->
-Sign-off run of commit a055273, 2026-12-23: `bash .ci/run` on a fresh clone with an empty HOME, exit 0 (`signoff run signoff/simrel.toml`: SIGNOFF OPEN, its failures the listed miss cs_ci_swap and settled_peak_offset at ff_hot, both on signoff/pending; `signoff/simrel_core.toml` and `signoff/simrel_latch.toml`: SIGNOFF PASS, each with DRC, LVS, extraction, its own locked row and its layout fault). Every whole-circuit row ran on the extracted core and the extracted latch with the DAC as schematic (it is not drawn yet), which signoff marks "on the schematic"; rows marked "met" alone ran on drawn blocks only, extracted. model_match compares the real-number model, whose parameters come from block runs at each corner, with those transistors; model_step_min, model_step_max and settled_peak_offset come from the block runs and the model. Worst values over tt, ss_cold and ff_hot and the mismatch samples the rows name. The whole .ci/run took 93m52s on 8 cores, which other runs shared for part of it, and 601.7 core-minutes of CPU, over the 200 that a 2-core machine allows (ci-time in signoff/pending).
+Sign-off run of commit a367d11, 2026-12-23: `bash .ci/run` on a fresh clone with an empty HOME, from 08:26, three jobs a core. `signoff/simrel_dac.toml`, `signoff/simrel_top.toml`, `signoff/simrel_core.toml` and `signoff/simrel_latch.toml`: SIGNOFF PASS, each with DRC, LVS, extraction, its locked rows and its layout faults. `signoff/simrel.toml`: its spec check took 4,748 s with two failures, psens and r9_psens_resolution at ff_hot (and the resolution at ss_cold), which signoff/pending now lists; its faults were still running when this table was written, so that run's verdict and CPU sum are not given here. Every whole-circuit row of simrel.toml ran on the extracted core, latch and DAC (the DAC's units merged into one device a bit, all its capacitance kept), which signoff marks "met"; f254_top ran on the extracted top cell with its wires between blocks, and step_min_dac and step_max_dac on the DAC's unit-level extraction. model_match compares the real-number model, whose parameters come from block runs at each corner, with those transistors; model_step_min, model_step_max and settled_peak_offset come from the block runs and the model; grad_step_* from the DAC's placement table and the unit's gm/Id. Worst values over tt, ss_cold and ff_hot and the mismatch samples the rows name.
+
+`signoff/simrel.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| frequency at code 254 (132 kHz nominal, within 20%, untrimmed), whole circuit on transistors | at least 105.6, at most 158.4 | 119.61 | kHz | ss_cold code=254 | 119.61 | 144.04 | met on the schematic |
-| frequency at code 254 under mismatch, untrimmed (integrator OTA offset included) | at least 105.6, at most 158.4 | 129.96 | kHz | tt code=254 sample 10 | 129.96 | 131.73 | met on the schematic |
-| frequency error against N x 0.52 kHz at codes 110, 182 and 254, typical corner | at least -5, at most 5 | -0.80232 | % | tt code=254 | -0.80232 | -0.76071 | met on the schematic |
-| dead time between the two phases at the charge-pump switch gates, codes 110 and 254 | at least 5 | 30.641 | ns | ss_cold code=110 | 30.641 | 34.908 | met on the schematic |
-| supply current at typical, 1.2 V, code 254, averaged over whole periods of a settled transient | at most 12 | 7.5885 | uA | tt code=254 | 7.5885 | 7.5885 | met on the schematic |
-| smallest code step from 110 to 254, as a share of the nominal step | at least 0.5 | 0.75677 | LSB | tt sample 26 | 0.75677 | 0.98901 | met on the schematic |
-| largest code step from 110 to 254, as a share of the nominal step | at most 1.5 | 1.1886 | LSB | tt sample 29 | 1.0164 | 1.1886 | met on the schematic |
-| frequency drift at code 182 over 0 to 70 C (box method), typical process, extracted core | at most 150 | 11.303 | ppm/C | tt | 11.303 | 11.303 | met on the schematic |
-| drift at code 182, stretch goal | at most 50 | 11.303 | ppm/C | tt | 11.303 | 11.303 | met on the schematic (stretch) |
-| supply sensitivity at code 254, between max(1.08, vdd - 0.06) and min(1.32, vdd + 0.06) V | at least -0.5, at most 0.5 | -0.42232 | %/V | ff_hot | -0.42232 | 0.18046 | met on the schematic |
-| period jitter at code 254, estimate from .noise of comparator and integrator, extracted core | at most 0.05 | 0.023679 | % rms | ss_cold | 0.021011 | 0.023679 | met on the schematic |
-| period jitter at code 254, stretch goal | at most 0.025 | 0.023679 | % rms | ss_cold | 0.021011 | 0.023679 | met on the schematic (stretch) |
-| enable to the first completed ramp (first rising edge of phi2), in nominal periods | at most 3 | 0.58431 | periods | ss_cold code=254 | 0.47906 | 0.58431 | met on the schematic |
-| last period outside 1% of the final frequency, in a window of at least 80 periods; shows the error loop stable | at most 40 | 3.3226 | periods | ff_hot code=254 | 1.5531 | 3.3226 | met on the schematic |
+| frequency at code 254 (132 kHz nominal, within 20%, untrimmed), whole circuit on transistors | at least 105.6, at most 158.4 | 119.64 | kHz | ss_cold code=254 | 119.64 | 144.17 | met |
+| frequency at code 254 under mismatch, untrimmed (integrator OTA offset included) | at least 105.6, at most 158.4 | 129.98 | kHz | tt code=254 sample 6 | 129.98 | 132.17 | met |
+| frequency error against N x 0.52 kHz at codes 110, 182 and 254, typical corner | at least -5, at most 5 | -0.73712 | % | tt code=254 | -0.73712 | -0.68036 | met |
+| dead time between the two phases at the charge-pump switch gates, codes 110 and 254 | at least 5 | 33.368 | ns | ss_cold code=110 | 33.368 | 37.896 | met |
+| supply current at typical, 1.2 V, code 254, averaged over whole periods of a settled transient | at most 12 | 7.5535 | uA | tt code=254 | 7.5535 | 7.5535 | met |
+| smallest code step from 110 to 254, as a share of the nominal step | at least 0.5 | 0.72832 | LSB | tt sample 39 | 0.72832 | 0.99322 | met |
+| largest code step from 110 to 254, as a share of the nominal step | at most 1.5 | 1.2236 | LSB | tt sample 26 | 1.0139 | 1.2236 | met |
+| frequency drift at code 182 over 0 to 70 C (box method), typical process, extracted core | at most 150 | 10.473 | ppm/C | tt | 10.473 | 10.473 | met |
+| drift at code 182, stretch goal | at most 50 | 10.473 | ppm/C | tt | 10.473 | 10.473 | met (stretch) |
+| supply sensitivity at code 254, between max(1.08, vdd - 0.06) and min(1.32, vdd + 0.06) V | at least -0.5, at most 0.5 | -0.58364 | %/V | ff_hot | -0.58364 | 0.14476 | missed |
+| period jitter at code 254, estimate from .noise of comparator and integrator, extracted core | at most 0.05 | 0.023678 | % rms | ss_cold | 0.021011 | 0.023678 | met |
+| period jitter at code 254, stretch goal | at most 0.025 | 0.023678 | % rms | ss_cold | 0.021011 | 0.023678 | met (stretch) |
+| enable to the first completed ramp (first rising edge of phi2), in nominal periods | at most 3 | 0.59433 | periods | ss_cold code=254 | 0.49137 | 0.59433 | met |
+| last period outside 1% of the final frequency, in a window of at least 80 periods; shows the error loop stable | at most 40 | 2.8638 | periods | ss_cold code=254 | 1.5607 | 2.8638 | met |
 | phase margin of the integrator OTA in its feedback configuration during charge transfer | at least 60 | 80.518 | deg | ss_cold | 80.518 | 83.553 | met |
-| real-number model against transistors, frequency error at codes 110, 182 and 254 | at least -1, at most 1 | -0.1904 | % | tt | -0.1904 | -0.05582 | met on the schematic |
+| real-number model against transistors, frequency error at codes 110, 182 and 254 | at least -1, at most 1 | -0.1757 | % | tt | -0.1757 | -0.01979 | met |
 | integrator update against -G x (held peak - vref): +1 is the right sign and size (R1) | at least 0.5, at most 1.5 | 0.85218 | 1 | ff_hot | 0.85218 | 1.0197 | met |
 | the same with the held peak below vref: vth must rise (R1) | at least 0.5, at most 1.5 | 0.9387 | 1 | ss_cold | 0.9387 | 1.053 | met |
 | comparator output low again after its input steps from the peak to 0 V (R2) | at most 500 | 29.987 | ns | ss_cold | 28.285 | 29.987 | met |
-| shortest phase pulse after enable: one flip per ramp, no chatter (R2) | at least 100 | 3427.3 | ns | ff_hot code=254 | 3427.3 | 9606.7 | met on the schematic |
-| last half-period outside 1% of the final one, in a window of at least 80 periods: an alternating error that whole periods hide | at most 40 | 2.8611 | periods | ff_hot code=254 | 1.6958 | 2.8611 | met on the schematic |
+| shortest phase pulse after enable: one flip per ramp, no chatter (R2) | at least 100 | 3422.1 | ns | ff_hot code=254 | 3422.1 | 9600.8 | met |
+| last half-period outside 1% of the final one, in a window of at least 80 periods: an alternating error that whole periods hide | at most 40 | 2.8741 | periods | ff_hot code=254 | 1.7015 | 2.8741 | met |
 | the latch skips the integrator update at the first flip after en and makes it at the second (R6) | at least 1, at most 1 | 1 | 1 | tt | 1 | 1 | met |
-| the psens bench's own resolution: two halves of one window at one supply, in %/V (R9) | at most 0.05 | 0.036027 | %/V | ff_hot | 5.2594e-06 | 0.036027 | met on the schematic |
-| DAC current at code 254 against vdd over the corner's psens window, the bench's 2 G to vdd included: the DAC's share of psens (D1) | at least -0.1, at most 0.1 | 0.075956 | %/V | ff_hot | 0.064179 | 0.075956 | met on the schematic |
-| DAC current at code 182 over 0 to 70 C (box method, signed), the DAC's share of drift182 | at least -5, at most 5 | -3.8615 | ppm/C | tt | -3.8615 | -3.8615 | met on the schematic |
-| the model's smallest frequency step f(N + 1) - f(N), N from 110 to 253, in nominal steps of 0.52 kHz: the DAC's linearity as the whole oscillator sees it | at least 0.5 | 0.90362 | 1 | ss_cold | 0.90362 | 1.0867 | met on the schematic |
-| the model's largest frequency step f(N + 1) - f(N), N from 110 to 253, in nominal steps of 0.52 kHz | at most 1.5 | 1.0903 | 1 | ff_hot | 0.90443 | 1.0903 | met on the schematic |
-| the settled peak's offset from vref (V_OS) in the model bench's block run of the core, which has the loop's own steps at each flip (G2) | at least -2, at most 2 | 2.21 | mV | ff_hot | -0.6066 | 2.21 | missed on the schematic |
-| en tied to vdd, supply rising from 0 V in 20 us: the supply's 90% point to the first rising edge of phi2 (no lock-up) | at most 3 | 1.2569 | periods | ss_cold code=254 | 0.4729 | 1.2569 | met on the schematic |
-| en tied to vdd: rising edges of phi2 in the run's last 10 nominal periods (the clock keeps running) | at least 8 | 9 | edges | ss_cold code=254 | 9 | 10 | met on the schematic |
+| the psens bench's own resolution: two halves of one window at one supply, in %/V (R9) | at most 0.05 | 0.26772 | %/V | ff_hot | 0.00018531 | 0.26772 | missed |
+| DAC current at code 254 against vdd over the corner's psens window, the bench's 2 G to vdd included: the DAC's share of psens (D1) | at least -0.1, at most 0.1 | 0.072539 | %/V | ff_hot | 0.063695 | 0.072539 | met |
+| DAC current at code 182 over 0 to 70 C (box method, signed), the DAC's share of drift182 | at least -5, at most 5 | -3.7122 | ppm/C | tt | -3.7122 | -3.7122 | met |
+| the model's smallest frequency step f(N + 1) - f(N), N from 110 to 253, in nominal steps of 0.52 kHz: the DAC's linearity as the whole oscillator sees it | at least 0.5 | 0.90409 | 1 | ss_cold | 0.90409 | 1.0883 | met |
+| the model's largest frequency step f(N + 1) - f(N), N from 110 to 253, in nominal steps of 0.52 kHz | at most 1.5 | 1.092 | 1 | ff_hot | 0.90502 | 1.092 | met |
+| the settled peak's offset from vref (V_OS) in the model bench's block run of the core, which has the loop's own steps at each flip (G2) | at least -2, at most 2 | -0.8219 | mV | ss_cold | -0.8219 | 0.4248 | met |
+| en tied to vdd, supply rising from 0 V in 20 us: the supply's 90% point to the first rising edge of phi2 (no lock-up) | at most 3 | 1.3899 | periods | ss_cold code=254 | 0.54815 | 1.3899 | met |
+| en tied to vdd: rising edges of phi2 in the run's last 10 nominal periods (the clock keeps running) | at least 8 | 9 | edges | tt code=254 | 9 | 11 | met |
+
+`signoff/simrel_dac.toml`:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| smallest code step from 110 to 254 of the extracted DAC, as a share of the nominal step | at least 0.5 | 0.68238 | LSB | tt sample 13 | 0.68238 | 0.99136 | met |
+| largest code step from 110 to 254 of the extracted DAC, as a share of the nominal step | at most 1.5 | 1.2589 | LSB | tt sample 3 | 1.0224 | 1.2589 | met |
+| smallest code step from 110 to 254 under a 1 mV/mm threshold gradient in x or y, either sign, from the drawn placement and the unit's gm/Id (H5) | at least 0.5 | 0.99959 | LSB | ss_cold | 0.99959 | 0.99964 | met |
+| largest code step from 110 to 254 under the same gradients (H5) | at most 1.5 | 1.0004 | LSB | ss_cold | 1.0004 | 1.0004 | met |
+| largest departure of a code step from the nominal one under the same gradients, against the margin that mismatch leaves (H5) | at most 0.15 | 0.0004132 | LSB | ss_cold | 0.0003577 | 0.0004132 | met |
+
+`signoff/simrel_top.toml`:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| frequency at code 254 (132 kHz nominal, within 20%, untrimmed), the whole oscillator drawn and extracted | at least 105.6, at most 158.4 | 119.65 | kHz | ss_cold code=254 | 119.65 | 144.15 | met |
+
+`signoff/simrel_core.toml`:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| period jitter at code 254, estimate from .noise of the extracted core's comparator and integrator | at most 0.05 | 0.023679 | % rms | ss_cold | 0.021011 | 0.023679 | met |
+| period jitter at code 254 on the extracted core, stretch goal | at most 0.025 | 0.023679 | % rms | ss_cold | 0.021011 | 0.023679 | met (stretch) |
+
+`signoff/simrel_latch.toml`:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| dead time between phi1 and phi2 at the pump's switch gates, both edges, from the extracted latch alone | at least 5 | 33.577 | ns | ss_cold | 33.577 | 35.02 | met |
 <!-- end of results -->
 
 ## Tools this project needs

@@ -78,9 +78,9 @@ DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which 
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| supply sensitivity at code 254 | -0.291 %/V | +0.180 %/V | -0.422 %/V | psens |
-| first phase edge after en, code 254 | 0.54 periods | 0.58 periods | 0.49 periods | startup |
-| last period outside 1%, code 254 | 2.61 periods | 2.86 periods | 3.32 periods | startup |
+| supply sensitivity at code 254 | -0.226 %/V | +0.145 %/V | -0.584 %/V (missed, listed: the window holds the recovery from the step; settled -0.005) | psens |
+| first phase edge after en, code 254 | 0.55 periods | 0.59 periods | 0.51 periods | startup |
+| last period outside 1%, code 254 | 2.62 periods | 2.86 periods | 2.41 periods | startup |
 | first edge after the supply, en tied to vdd | 0.56 periods | 1.39 periods | 0.55 periods | powerup |
 | DAC current at code 254 | 1.568 uA | 1.572 uA | 1.561 uA | dac_dc |
 | DAC supply slope, 2 G included | 0.064 %/V | 0.069 %/V | 0.073 %/V | dac_dc |
@@ -89,7 +89,7 @@ DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which 
 | OTA DC gain, phase margin | 60.0 dB, 84 deg | 58.8 dB, 81 deg | 57.2 dB, 83 deg | ota_loop |
 | update moved in a 1 us window | 0.92 | 0.77 | 1.02 | sci_update |
 | update window T_s, dead time at the latch | 873 ns, 35.0 ns | 944 ns, 33.6 ns | 780 ns, 34.9 ns | latch_seq (latch extracted) |
-| frequency drift at code 182, 0 to 70 C | 11.3 ppm/C | | | drift |
+| frequency drift at code 182, 0 to 70 C | 10.5 ppm/C | | | drift |
 
 ## The real-number model
 
@@ -119,7 +119,7 @@ latch):
 |---|---|---|---|---|
 | tt | 56.691 / 56.791 kHz | 93.784 / 93.924 kHz | 130.86 / 131.02 kHz | -0.176% |
 | ss_cold | 51.784 / 51.794 kHz | 85.658 / 85.665 kHz | 119.52 / 119.51 kHz | -0.020% |
-| ff_hot | 62.217 / 62.333 kHz | 103.02 / 103.15 kHz | 143.80 / 143.90 kHz | -0.186% |
+| ff_hot | 62.311 / 62.402 kHz | 103.17 / 103.26 kHz | 144.01 / 144.06 kHz | -0.145% |
 
 Linearity from the model (model_codes): every step f(N + 1) - f(N) from 110 to 254 is 0.90 to 1.09 of
 the nominal 0.52 kHz over the three corners (model_step_min, model_step_max, limits 0.5 and 1.5). The
