@@ -112,8 +112,8 @@ DAC and the latch at that corner (benches/model.py, doc/design-notes.md "The rea
 | ff_hot | 9.01 pF | 0.42 mV | 0.33 | 186 ns | 44 ns | 1.561 uA | 1.67 nA |
 
 Model against transistors, the same whole periods of phi2 (four after the first rising edge, then the
-mean of four), model bench of the sign-off run named under Results (transistors: extracted core and
-latch):
+mean of four), model bench of the sign-off run named under Results (transistors: extracted core, latch
+and DAC):
 
 | Corner | code 110, model / transistors | code 182 | code 254 | worst error (model_match, limit 1%) |
 |---|---|---|---|---|
