@@ -43,7 +43,7 @@ conditions and curves; `doc/design-notes.md` explains the design and records eac
 ## Results
 
 <!-- results: written by doc/results.py; do not edit by hand -->
-Sign-off run of commit a367d11, 2026-12-23: `bash .ci/run` on a fresh clone with an empty HOME, from 08:26, three jobs a core. `signoff/simrel_dac.toml`, `signoff/simrel_top.toml`, `signoff/simrel_core.toml` and `signoff/simrel_latch.toml`: SIGNOFF PASS, each with DRC, LVS, extraction, its locked rows and its layout faults. `signoff/simrel.toml`: its spec check took 4,748 s with two failures, psens and r9_psens_resolution at ff_hot (and the resolution at ss_cold), which signoff/pending now lists; its faults were still running when this table was written, so that run's verdict and CPU sum are not given here. Every whole-circuit row of simrel.toml ran on the extracted core, latch and DAC (the DAC's units merged into one device a bit, all its capacitance kept), which signoff marks "met"; f254_top ran on the extracted top cell with its wires between blocks, and step_min_dac and step_max_dac on the DAC's unit-level extraction. model_match compares the real-number model, whose parameters come from block runs at each corner, with those transistors; model_step_min, model_step_max and settled_peak_offset come from the block runs and the model; grad_step_* from the DAC's placement table and the unit's gm/Id. Worst values over tt, ss_cold and ff_hot and the mismatch samples the rows name.
+Sign-off run of commit a367d11, 2026-12-23: `bash .ci/run` on a fresh clone with an empty HOME, from 08:26, three jobs a core. `signoff/simrel_dac.toml`, `signoff/simrel_top.toml`, `signoff/simrel_core.toml` and `signoff/simrel_latch.toml`: SIGNOFF PASS, each with DRC, LVS, extraction, its locked rows and its layout faults. `signoff/simrel.toml`: its spec check took 4,748 s with two failures, psens and r9_psens_resolution at ff_hot (and the resolution at ss_cold), which signoff/pending now lists; its faults caught 3 of 4 (cs_ci_swap is the listed miss), and its verdict was SIGNOFF FAIL, because the two psens rows were not yet on pending at that commit. The whole .ci/run took 104m28s on 8 cores and 728.4 core-minutes of CPU, over the 200 that a 2-core machine allows (ci-time in signoff/pending). Every whole-circuit row of simrel.toml ran on the extracted core, latch and DAC (the DAC's units merged into one device a bit, all its capacitance kept), which signoff marks "met"; f254_top ran on the extracted top cell with its wires between blocks, and step_min_dac and step_max_dac on the DAC's unit-level extraction. model_match compares the real-number model, whose parameters come from block runs at each corner, with those transistors; model_step_min, model_step_max and settled_peak_offset come from the block runs and the model; grad_step_* from the DAC's placement table and the unit's gm/Id. Worst values over tt, ss_cold and ff_hot and the mismatch samples the rows name.
 
 `signoff/simrel.toml`:
 
