@@ -273,25 +273,29 @@ def settle_half(table, vdd, t_en, tnom):
 def measure_psens(table, settle=20, resettle=12, count=20):
     """Supply sensitivity from one run whose supply steps from a low to a high value.
 
-    Window A: the `count` whole periods that end at the last phi2 edge before the step, after at least
-    `settle` periods from en at the low supply; window B: the `count` periods that end the run, after
-    at least `resettle` periods at the high supply (the loop only re-settles from the step's small
-    disturbance). The resolution is the difference between the two halves of window A at one supply,
-    expressed as the same %/V.
+    Window A: the `count` whole periods that end at the last phi2 edge before the supply starts to
+    move (1% of the step), after at least `settle` periods from en at the low supply; window B: the
+    `count` periods that end the run, after at least `resettle` periods from the supply's arrival
+    within 1% of the high level (the loop only re-settles from the step's small disturbance). No
+    period that overlaps the supply's ramp is in either window: the periods around the ramp move by
+    up to 0.8% while the loop follows it. The resolution is the difference between the two halves of
+    window A at one supply, expressed as the same %/V.
     """
     time = time_of(table)
     vdd_trace = column(table, "v(vdd)")
     lo, hi = vdd_trace[0], vdd_trace[-1]
     if hi - lo < 0.01:
         raise MeasureError(f"the supply does not step up ({lo} V to {hi} V)")
-    step = crossings(time, vdd_trace, 0.5 * (lo + hi), True)
-    if len(step) != 1:
+    # the supply's ramp: from 1% of the step above the low level to 1% below the high one
+    moves = crossings(time, vdd_trace, lo + 0.01 * (hi - lo), True)
+    arrives = crossings(time, vdd_trace, hi - 0.01 * (hi - lo), True)
+    if len(moves) != 1 or len(arrives) != 1:
         raise MeasureError("the supply must step once")
-    t_step = step[0]
+    t_move, t_arrive = moves[0], arrives[0]
     t_en = enable_time(table, lo)
     # edges at half of the supply of each window
-    edges_a = [t for t in crossings(time, column(table, "v(phi2)"), lo / 2, True) if t_en < t < t_step]
-    edges_b = [t for t in crossings(time, column(table, "v(phi2)"), hi / 2, True) if t > t_step]
+    edges_a = [t for t in crossings(time, column(table, "v(phi2)"), lo / 2, True) if t_en < t < t_move]
+    edges_b = [t for t in crossings(time, column(table, "v(phi2)"), hi / 2, True) if t > t_arrive]
     for name, edges, wait in (("low", edges_a, settle), ("high", edges_b, resettle)):
         if len(edges) < wait + count + 1:
             raise MeasureError(f"{len(edges)} phi2 edges at the {name} supply; {wait + count + 1} needed")

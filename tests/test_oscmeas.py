@@ -162,12 +162,15 @@ def test_startup_settled_from_the_start_and_short_window():
         oscmeas.measure_startup(lower(table))
 
 
-def psens_table(rise, after=66):
+def psens_table(rise, after=66, kick=None):
     """65 periods at 1.14 V, then the supply steps to 1.26 V over 5 us and `after` periods follow,
-    faster by `rise`."""
+    faster by `rise`. kick: the length of the first period after the supply starts to move, which then
+    ends inside the supply's ramp (the loop's disturbance)."""
     nominal = 1 / (254 * 520.0)
     t_step = 2e-6 + 2e-6 + 65 * nominal
     periods = [nominal] * 65 + [nominal / (1 + rise)] * after
+    if kick is not None:
+        periods[65] = kick
 
     def supply(t):
         if t <= t_step:
@@ -185,6 +188,14 @@ def test_psens_sign_and_size():
     down = oscmeas.measure_psens(psens_table(-0.003))
     assert down["psens_pct_per_v"] == pytest.approx(-0.3 / 0.12, rel=1e-3)
     assert up["psens_res_pct_per_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_psens_leaves_out_the_periods_of_the_supply_ramp():
+    # a 2 us period ends 2 us into the 5 us ramp, before its midpoint: in neither window
+    for rise in (+0.003, -0.003):
+        kicked = oscmeas.measure_psens(psens_table(rise, kick=2e-6))
+        assert kicked["psens_pct_per_v"] == pytest.approx(rise * 100 / 0.12, rel=1e-3)
+        assert kicked["psens_res_pct_per_v"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_drift_box_method_both_orders():

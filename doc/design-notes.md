@@ -486,6 +486,34 @@ caps, kT/C_T at each ramp's start.
   the noise runs keep the default). G_eff and the jitter figures agree with the last passing run to four
   digits (ss_cold: 0.299056 and 0.0236782 % against 0.0236786 %; tt: 0.34015 and 0.0210106 %).
 
+### F34. psens took a period that overlaps the supply's ramp into its low window
+- Seen: in the sign-off run of a367d11 (every block extracted) psens read -0.584 %/V at ff_hot and
+  r9_psens_resolution 0.268 %/V at ff_hot and 0.191 %/V at ss_cold, against 0.5 and 0.05.
+- Run: psens at ss_cold and ff_hot with 80 periods before the step and 60 after, every phi2 period
+  read one by one (scratch copy of the bench, `signoff sim signoff/simrel.toml psens --corner
+  ss_cold,ff_hot --samples 0 -j 2`, 2026-12-23, commit 48ed257, extracted core, latch and DAC). The
+  frequency is within 1 ppm of its settled value from period 15 after en at both corners, and within
+  2 ppm again 10 (ss_cold) and 15 (ff_hot) periods after the supply has stepped; the bench's 48 and 39
+  periods hold both. But the period that ends during the first half of the supply's 5 us ramp runs
+  +1,185 ppm (ss_cold) and +1,979 ppm (ff_hot) fast, and the one after it +11,121 and +8,369 ppm, while
+  the loop follows the step.
+- Cause: oscmeas.py ended the low window at the last phi2 edge before the supply's midpoint, so that
+  first period was the last of window A and of its second half: it moved f_lo by about 100 ppm and the
+  halves apart by twice that. With the schematic DAC the same period moved less and the figure
+  stayed inside its limits.
+- Fix: window A ends at the last edge before the supply has moved 1% of its step, and window B starts
+  after it is within 1% of the high level, so no period that overlaps the ramp is in either window. A
+  test plants a 2 us period ending inside the ramp (tests/test_oscmeas.py; it fails on the old code).
+  Read again with the new code, the same long runs give +0.241 %/V at ss_cold (119.640 to 119.657 kHz)
+  and -0.449 %/V at ff_hot (144.211 to 144.172 kHz), with a resolution of 0.0006 and 0.00005 %/V.
+- The bench as it stands, with the new windows (`signoff sim signoff/simrel.toml psens --corner
+  tt,ss_cold,ff_hot --samples 0 -j 3`, 2026-12-23, extracted core, latch and DAC): psens -0.226 %/V at
+  tt, +0.240 at ss_cold and -0.449 at ff_hot (limit 0.5); r9_psens_resolution 0.0002, 0.0004 and
+  0.0006 %/V (limit 0.05). Both rows are met and left signoff/pending. ff_hot keeps 0.05 %/V of
+  margin; it moved from -0.04 to -0.42 %/V with the drawn latch and the DAC's new reference leg
+  (section "The sign-off run with the drawn latch") and to -0.45 with the drawn DAC. Its cause is not
+  traced: dac_dc gives the drawn DAC alone +0.073 %/V at ff_hot at a fixed 0.3 V on idac.
+
 ## Leakage and the usable code range
 
 The leak bench holds the core at DC at each corner and prints what leaves the ramp node (CA with its
