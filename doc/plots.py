@@ -4,12 +4,12 @@
     python3 doc/plots.py RUN_FOLDER [LABEL]     e.g. build/signoff/simrel/spec "commit abc1234"
 
 - doc/startup.png: from the startup bench's waveforms (startup.dat in each startup run folder), the
-  length of each period after en against the final one, per code and corner (extracted core).
+  length of each period after en against the final one, per code and corner (core, latch and DAC extracted).
 - doc/code.png: the model's frequency at every code (model_codes.csv of each model_codes run) with the
   transistors' frequencies at 110, 182 and 254 (the model bench's f_spice_N_khz), and the error of each
   against N x 0.52 kHz.
 - doc/supply_temp.png: the frequency at code 254 at both ends of each corner's psens window (psens:
-  f_lo_khz, f_hi_khz at v_lo, v_hi) and at code 182 at 0, 27 and 70 C (drift at tt), extracted core.
+  f_lo_khz, f_hi_khz at v_lo, v_hi) and at code 182 at 0, 27 and 70 C (drift at tt), core, latch and DAC extracted.
 Each plot's title names the run (LABEL, or the run folder). A missing run folder or figure stops it.
 """
 import csv
@@ -49,7 +49,7 @@ def startup_plot(run_folder, out, label):
     ax.axvline(40, color="0.5", linestyle="--", linewidth=0.8)
     ax.set_xlabel("period after en")
     ax.set_ylabel("period against the final one (%)")
-    ax.set_title(f"SIMREL start-up from en, extracted core and latch ({label})", fontsize=9)
+    ax.set_title(f"SIMREL start-up from en, core, latch and DAC extracted ({label})", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
@@ -136,7 +136,7 @@ def supply_temp_plot(run_folder, out, label):
     right.set_xlabel("temperature (C)")
     right.set_ylabel("f at code 182, tt (kHz)")
     fig.suptitle(f"SIMREL frequency against supply (each corner's psens window) and temperature,\n"
-                 f"extracted core and latch ({label})", fontsize=9)
+                 f"core, latch and DAC extracted ({label})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

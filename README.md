@@ -43,7 +43,7 @@ conditions and curves; `doc/design-notes.md` explains the design and records eac
 ## Results
 
 <!-- results: written by doc/results.py; do not edit by hand -->
-Sign-off run of commit a367d11, 2026-12-23: `bash .ci/run` on a fresh clone with an empty HOME, from 08:26, three jobs a core. `signoff/simrel_dac.toml`, `signoff/simrel_top.toml`, `signoff/simrel_core.toml` and `signoff/simrel_latch.toml`: SIGNOFF PASS, each with DRC, LVS, extraction, its locked rows and its layout faults. `signoff/simrel.toml`: its spec check took 4,748 s with two failures, psens and r9_psens_resolution at ff_hot (and the resolution at ss_cold), which signoff/pending now lists; its faults caught 3 of 4 (cs_ci_swap is the listed miss), and its verdict was SIGNOFF FAIL, because the two psens rows were not yet on pending at that commit. The whole .ci/run took 104m28s on 8 cores and 728.4 core-minutes of CPU, over the 200 that a 2-core machine allows (ci-time in signoff/pending). Every whole-circuit row of simrel.toml ran on the extracted core, latch and DAC (the DAC's units merged into one device a bit, all its capacitance kept), which signoff marks "met"; f254_top ran on the extracted top cell with its wires between blocks, and step_min_dac and step_max_dac on the DAC's unit-level extraction. model_match compares the real-number model, whose parameters come from block runs at each corner, with those transistors; model_step_min, model_step_max and settled_peak_offset come from the block runs and the model; grad_step_* from the DAC's placement table and the unit's gm/Id. Worst values over tt, ss_cold and ff_hot and the mismatch samples the rows name.
+Sign-off run of commit 344798d, 2026-12-23: `bash .ci/run` on a fresh clone with an empty HOME, from 13:27, six jobs a core. `signoff/simrel_dac.toml`, `signoff/simrel_top.toml`, `signoff/simrel_core.toml` and `signoff/simrel_latch.toml`: SIGNOFF PASS, each with DRC, LVS, extraction, its locked rows and its layout faults. `signoff/simrel.toml`: spec 28 of 28 met (3,066 s), faults 3 of 4 caught (cs_ci_swap is the listed miss, 1,329 s), verdict SIGNOFF OPEN; .ci/run exit 0. The whole .ci/run took 73m36s on 8 cores and 520.0 core-minutes of CPU, over the 200 that a 2-core machine allows (ci-time in signoff/pending). Every whole-circuit row of simrel.toml ran on the extracted core, latch and DAC (the DAC's units merged into one device a bit, all its capacitance kept), which signoff marks "met"; f254_top ran on the extracted top cell with its wires between blocks, and step_min_dac and step_max_dac on the DAC's unit-level extraction. model_match compares the real-number model, whose parameters come from block runs at each corner, with those transistors; model_step_min, model_step_max and settled_peak_offset come from the block runs and the model; grad_step_* from the DAC's placement table and the unit's gm/Id. Worst values over tt, ss_cold and ff_hot and the mismatch samples the rows name.
 
 `signoff/simrel.toml`:
 
@@ -58,7 +58,7 @@ Sign-off run of commit a367d11, 2026-12-23: `bash .ci/run` on a fresh clone with
 | largest code step from 110 to 254, as a share of the nominal step | at most 1.5 | 1.2236 | LSB | tt sample 26 | 1.0139 | 1.2236 | met |
 | frequency drift at code 182 over 0 to 70 C (box method), typical process, extracted core | at most 150 | 10.473 | ppm/C | tt | 10.473 | 10.473 | met |
 | drift at code 182, stretch goal | at most 50 | 10.473 | ppm/C | tt | 10.473 | 10.473 | met (stretch) |
-| supply sensitivity at code 254, between max(1.08, vdd - 0.06) and min(1.32, vdd + 0.06) V | at least -0.5, at most 0.5 | -0.58364 | %/V | ff_hot | -0.58364 | 0.14476 | missed |
+| supply sensitivity at code 254, between max(1.08, vdd - 0.06) and min(1.32, vdd + 0.06) V | at least -0.5, at most 0.5 | -0.44916 | %/V | ff_hot | -0.44916 | 0.24021 | met |
 | period jitter at code 254, estimate from .noise of comparator and integrator, extracted core | at most 0.05 | 0.023678 | % rms | ss_cold | 0.021011 | 0.023678 | met |
 | period jitter at code 254, stretch goal | at most 0.025 | 0.023678 | % rms | ss_cold | 0.021011 | 0.023678 | met (stretch) |
 | enable to the first completed ramp (first rising edge of phi2), in nominal periods | at most 3 | 0.59433 | periods | ss_cold code=254 | 0.49137 | 0.59433 | met |
@@ -71,7 +71,7 @@ Sign-off run of commit a367d11, 2026-12-23: `bash .ci/run` on a fresh clone with
 | shortest phase pulse after enable: one flip per ramp, no chatter (R2) | at least 100 | 3422.1 | ns | ff_hot code=254 | 3422.1 | 9600.8 | met |
 | last half-period outside 1% of the final one, in a window of at least 80 periods: an alternating error that whole periods hide | at most 40 | 2.8741 | periods | ff_hot code=254 | 1.7015 | 2.8741 | met |
 | the latch skips the integrator update at the first flip after en and makes it at the second (R6) | at least 1, at most 1 | 1 | 1 | tt | 1 | 1 | met |
-| the psens bench's own resolution: two halves of one window at one supply, in %/V (R9) | at most 0.05 | 0.26772 | %/V | ff_hot | 0.00018531 | 0.26772 | missed |
+| the psens bench's own resolution: two halves of one window at one supply, in %/V (R9) | at most 0.05 | 0.00059442 | %/V | ff_hot | 0.00018531 | 0.00059442 | met |
 | DAC current at code 254 against vdd over the corner's psens window, the bench's 2 G to vdd included: the DAC's share of psens (D1) | at least -0.1, at most 0.1 | 0.072539 | %/V | ff_hot | 0.063695 | 0.072539 | met |
 | DAC current at code 182 over 0 to 70 C (box method, signed), the DAC's share of drift182 | at least -5, at most 5 | -3.7122 | ppm/C | tt | -3.7122 | -3.7122 | met |
 | the model's smallest frequency step f(N + 1) - f(N), N from 110 to 253, in nominal steps of 0.52 kHz: the DAC's linearity as the whole oscillator sees it | at least 0.5 | 0.90409 | 1 | ss_cold | 0.90409 | 1.0883 | met |

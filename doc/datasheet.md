@@ -59,7 +59,7 @@ edge. vdd and vss also run as 3 um Metal5 rings around the cell, which a supply 
 ## Results
 
 Every row of the specification at every corner is in the README's results table, from the sign-off run
-of commit a367d11 (`bash .ci/run` on a fresh clone, 2026-12-23). The whole-circuit figures below come
+of commit 344798d (`bash .ci/run` on a fresh clone, 2026-12-23). The whole-circuit figures below come
 from the same run, with the core, the latch and the DAC extracted; block figures name their bench.
 
 | Code | Corner | f | Error against N x 0.52 kHz | Dead time | Supply current |
@@ -78,7 +78,7 @@ DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which 
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| supply sensitivity at code 254 | -0.226 %/V | +0.145 %/V | -0.584 %/V (missed, listed: the window holds the recovery from the step; settled -0.005) | psens |
+| supply sensitivity at code 254 | -0.226 %/V | +0.240 %/V | -0.449 %/V | psens |
 | first phase edge after en, code 254 | 0.55 periods | 0.59 periods | 0.51 periods | startup |
 | last period outside 1%, code 254 | 2.62 periods | 2.86 periods | 2.41 periods | startup |
 | first edge after the supply, en tied to vdd | 0.56 periods | 1.39 periods | 0.55 periods | powerup |
@@ -177,15 +177,15 @@ vdd and vss rings.
 
 The period jitter is an estimate from .noise at the blocks' operating points (benches/jitter.sp, the
 derivation is in the design notes). The row's figure counts the comparator and the integrator; the
-DAC's current noise and the timing caps' reset noise are printed beside it. Extracted core, from the
-sign-off run named under Results:
+DAC's current noise and the timing caps' reset noise are printed beside it. Core, latch and DAC
+extracted, from the sign-off run named under Results:
 
 | Term | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | comparator and integrator (row jitter254) | 0.0210% | 0.0237% | 0.0229% |
-| DAC current noise over one period | 0.0228% | 0.0228% | 0.0227% |
+| DAC current noise over one period | 0.0224% | 0.0225% | 0.0224% |
 | reset noise of the timing caps | 0.0024% | 0.0023% | 0.0026% |
-| total, root sum of squares | 0.0311% | 0.0329% | 0.0323% |
+| total, root sum of squares | 0.0308% | 0.0327% | 0.0321% |
 | G_eff against G by sizes, in the 0.74 us update | 0.938 | 0.825 | 0.899 |
 
 The limit is 0.05% rms (stretch 0.025%).

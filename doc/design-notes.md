@@ -2047,6 +2047,11 @@ simrel.toml's sign-off run of a055273 had 119.61 and 144.04 kHz there.
   extracted core's higher figure of F11 (0.68 %/V at ss_cold) was measured with the first DAC; with the
   regulated reference leg it is gone, and F11's own cause was not isolated.
 
+- With every block drawn (F34): the bench's low window took the period that overlaps the supply's
+  ramp, and psens read -0.584 %/V at ff_hot in the sign-off run of a367d11. With that period left out,
+  the sign-off run of 344798d gives -0.226 %/V at tt, +0.240 at ss_cold and -0.449 at ff_hot, and
+  r9_psens_resolution 0.0006 %/V at most: met at every corner, with 0.05 %/V of margin at ff_hot.
+
 ### c1_powerup (met at attempt 2)
 - Figure: with en tied to vdd and the supply rising from 0 in 20 us, the first phi2 edge comes 5.1
   nominal periods after the supply's 90% point at tt, 8.1 at ss_cold and 2.8 at ff_hot, against the
@@ -2157,7 +2162,17 @@ simrel.toml's sign-off run of a055273 had 119.61 and 144.04 kHz there.
   (simrel_dac.toml's spec 489 s, simrel_top.toml's 1,909 s), but three of simrel.toml's six startup runs
   only started at 08:56, 30 minutes in, behind the short runs that filled the 24 slots, and its spec
   check was still running at 09:35. .ci/run now gives signoff six jobs a core, so every run starts at
-  once and the long ones share the cores from the beginning. That run is not rehearsed yet.
+  once and the long ones share the cores from the beginning.
+- The sign-off run of commit 344798d (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-23,
+  from 13:27, six jobs a core, the same circuits as a367d11 and psens' windows of F34): 520.0
+  core-minutes and 73m36s on 8 cores, exit 0. simrel.toml's spec check took 3,066 s (4,748 s at
+  a367d11) and its faults 1,329 s, in which cs_ci_swap's six startup runs went in one round;
+  simrel_top.toml took 1,765 s beside it, simrel_latch.toml 555 s, simrel_dac.toml 373 s and
+  simrel_core.toml 197 s. The CPU sum is 208 core-minutes under a367d11's with the same circuits and
+  the same runs; that difference is not traced (the two runs differ in jobs a core and in what else ran
+  on the machine). `make typ` on a fresh clone with an empty HOME (2026-12-23, commit 48ed257) took
+  16.3 CPU-minutes for its three osc runs, 63 periods, about 15.5 CPU-s a period. Both the wall time
+  and the CPU sum stay over their aims; ci-time stays in signoff/pending with this run's figures.
 
 ### Settled peak offset (attempts 1 to 3 of 3)
 - Row: settled_peak_offset, |V_OS| at most 2 mV at every corner (model_codes).
