@@ -278,7 +278,7 @@ def measure_psens(table, settle=20, resettle=12, count=20):
     `count` periods that end the run, after at least `resettle` periods from the supply's arrival
     within 1% of the high level (the loop only re-settles from the step's small disturbance). No
     period that overlaps the supply's ramp is in either window: the periods around the ramp move by
-    up to 0.8% while the loop follows it. The resolution is the difference between the two halves of
+    up to 1.1% while the loop follows it (F34). The resolution is the difference between the two halves of
     window A at one supply, expressed as the same %/V.
     """
     time = time_of(table)
