@@ -1,7 +1,7 @@
 SIMREL design review
 ====================
 
-Five reviews found these faults: the plan review (R1 to R9, with the cases C1 and C2 found later), the
+Five reviews found these faults: the plan review (R1 to R9, with the cases C1 to C3 found later), the
 review of the first circuit (D1 to D6), the review of the revised plan (E1 to E5), the review of
 the built design (G1 to G7) and the review of the drawing phase (H1 to H5). Each row gives the
 failing case, how bad it is, what we did, and the row or run that shows it. Rows named in the last
@@ -76,6 +76,12 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
      - minor
      - The estimate sums the loop's impulse response: 2 v_cmp^2 + 2 w^2 / G_eff.
      - jitter254, jitter254_core
+   * - C3
+     - The datasheet's psens and tied-en power-up figures lacked their conditions.
+     - minor
+     - The datasheet names them; en tied to vdd needs a supply rising in 20 us or longer, with iref
+       following it.
+     - psens, c1_powerup (powerup)
    * - D1
      - The DAC reference's mirror cascode passed vdd into I_DAC: 0.57 %/V at ss_cold.
      - major

@@ -11,8 +11,8 @@ XCPB vdd pb cap_cmim w=8u l=8u              ; 96 fF: holds pb (about 1.5 MOhm) a
 * ---------------- power-on hold: en = enp . /hold ----------------
 * The pin enp is gated here, so en tied to vdd starts like an en edge. hs is pulled to vdd by a
 * weak PMOS (gate at vss, 10 to 25 nA) and follows vdd through XHC while the supply rises; a
-* mirror of ib (about 50 nA) pulls it low once the bias current, and with it the DAC reference,
-* has arrived. hr then rises through the rppd RC (about 0.5 us) and releases en.
+* mirror of ib (about 50 nA) pulls it low once the latch's bias current has arrived (the DAC's
+* vbp may still be settling). hr then rises through the rppd RC (about 0.5 us) and releases en.
 XHP1 hs vss hsm vdd sg13_lv_pmos w=0.15u l=80u ; 160 um in two halves, one in each row of the layout
 XHP2 hsm vss vdd vdd sg13_lv_pmos w=0.15u l=80u
 XHN  hs ib vss vss sg13_lv_nmos w=0.5u l=8u

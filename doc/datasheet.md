@@ -78,10 +78,10 @@ DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which 
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| supply sensitivity at code 254 | -0.226 %/V | +0.240 %/V | -0.449 %/V | psens |
+| supply sensitivity at code 254, over the corner's supply +-0.06 V within 1.08 to 1.32 V | -0.226 %/V (1.14 to 1.26 V) | +0.240 %/V (1.08 to 1.14 V) | -0.449 %/V (1.26 to 1.32 V) | psens |
 | first phase edge after en, code 254 | 0.55 periods | 0.59 periods | 0.51 periods | startup |
 | last period outside 1%, code 254 | 2.62 periods | 2.86 periods | 2.41 periods | startup |
-| first edge after the supply, en tied to vdd | 0.56 periods | 1.39 periods | 0.55 periods | powerup |
+| first edge after the supply, en tied to vdd; supply from 0 V in 20 us, the 1 uA reference present from the start | 0.56 periods | 1.39 periods | 0.55 periods | powerup |
 | DAC current at code 254 | 1.568 uA | 1.572 uA | 1.561 uA | dac_dc |
 | DAC supply slope, 2 G included | 0.064 %/V | 0.069 %/V | 0.073 %/V | dac_dc |
 | DAC current at code 182 over 0 to 70 C | -3.7 ppm/C (unit-level extraction: -5.0) | | | dac_dc |
@@ -90,6 +90,10 @@ DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which 
 | update moved in a 1 us window | 0.92 | 0.77 | 1.02 | sci_update |
 | update window T_s, dead time at the latch | 873 ns, 35.0 ns | 944 ns, 33.6 ns | 780 ns, 34.9 ns | latch_seq (latch extracted) |
 | frequency drift at code 182, 0 to 70 C | 10.5 ppm/C | | | drift |
+
+The supply sensitivity's slope is steeper between the windows of its row: at ss_cold it is over
+0.5 %/V between 1.14 and 1.20 V (whole-circuit runs at code 254 on the circuits of 344798d, with the
+core, the latch and the DAC extracted and the supply held at 1.14 and at 1.20 V).
 
 ## The real-number model
 
@@ -217,7 +221,11 @@ The limit is 0.05% rms (stretch 0.025%).
   after b6 to b0 (the same run) left no runt phase (shortest pulse 7.53 us, dead time 33.1 ns), and the
   first whole period after the step was within 0.01% of the settled 66.05 kHz. Avoid passing through
   code 0 for longer than a ramp, which stops the clock as above.
-- **Enable and power-up.** en low stops the clock with both phases low. en may be tied to vdd: a
-  power-on hold in the latch keeps the en-low state until the DAC's reference current has arrived.
+- **Enable and power-up.** en low stops the clock with both phases low. A power-on hold in the latch
+  keeps the en-low state until the latch's bias current has arrived. en may be tied to vdd where the
+  supply rises from 0 V in 20 us or longer and the reference current rises with it. With a faster
+  supply, or a reference current that arrives after the supply, the first edge can come later than 3
+  nominal periods at ss_cold, because the DAC's reference line is still settling when the hold lets
+  go; there, drive en high once the supply and iref have settled.
 - **Untrimmed errors.** The OTA's offset and the corners of the timing caps and the DAC stay in f;
   there is no trim. Their spread is in the results (f254 over corners, f254_mismatch over 10 samples).
