@@ -8,9 +8,13 @@ GDS     := build/gds/simrel_core.gds
 LATCH_GDS := build/gds/simrel_latch.gds
 DAC_GDS := build/gds/simrel_dac.gds
 DAC_MERGED := build/extracted/simrel_dac_merged.spice
+CORE_MERGED := build/extracted/simrel_core_merged.spice
+LATCH_MERGED := build/extracted/simrel_latch_merged.spice
 TOP_GDS := build/gds/simrel.gds
-MERGE   := $(PYTHON) layout/merge_units.py
-BLOCKS  := $(GDS) $(LATCH_GDS) $(DAC_MERGED)
+# Each whole-circuit netlist: parallel units merged, dummies dropped, and couplings under 0.5 fF between
+# signal nets lumped to vss at both ends (design notes, "Simulation cost", attempt 5)
+MERGE   := $(PYTHON) layout/merge_units.py --lump 0.5
+BLOCKS  := $(CORE_MERGED) $(LATCH_MERGED) $(DAC_MERGED)
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -103,7 +107,15 @@ $(GDS): layout/simrel_core.py spice/simrel_core.spice spice/simrel_tcap.spice sp
 $(LATCH_GDS): layout/simrel_latch.py layout/kit.py spice/simrel_latch.spice
 	$(PYTHON_EXE) layout/simrel_latch.py $(LATCH_GDS)
 
-# The whole-circuit benches simulate the DAC's extraction with each bit's units merged.
+# The whole-circuit benches simulate each block's extraction through layout/merge_units.py (MERGE above).
+$(CORE_MERGED): $(GDS) layout/merge_units.py
+	$(SIGNOFF) extract signoff/simrel_core.toml simrel_core
+	$(MERGE) build/extracted/simrel_core.spice $(CORE_MERGED)
+
+$(LATCH_MERGED): $(LATCH_GDS) layout/merge_units.py
+	$(SIGNOFF) extract signoff/simrel_latch.toml simrel_latch
+	$(MERGE) build/extracted/simrel_latch.spice $(LATCH_MERGED)
+
 $(DAC_MERGED): $(DAC_GDS) layout/merge_units.py
 	$(SIGNOFF) extract signoff/simrel_dac.toml simrel_dac
 	$(MERGE) build/extracted/simrel_dac.spice $(DAC_MERGED)
@@ -111,12 +123,15 @@ $(DAC_MERGED): $(DAC_GDS) layout/merge_units.py
 $(DAC_GDS): layout/simrel_dac.py layout/simrel_latch.py layout/kit.py spice/simrel_dac.spice
 	$(PYTHON_EXE) layout/simrel_dac.py $(DAC_GDS)
 
-# The drawn blocks' extracted netlists (build/extracted/CELL.spice), and the DAC's again with each
-# bit's units merged into one device of 2^k fingers (simrel_dac_merged.spice, for simrel.toml).
+# The drawn blocks' extracted netlists (build/extracted/CELL.spice, Magic's, which the block
+# configurations sign off), and each again through merge_units.py (CELL_merged.spice, which every
+# whole-circuit run of simrel.toml takes): in the DAC each bit's units become one device of 2^k fingers.
 pex: $(GDS) $(LATCH_GDS) $(DAC_GDS)
 	$(SIGNOFF) extract signoff/simrel_core.toml simrel_core
 	$(SIGNOFF) extract signoff/simrel_latch.toml simrel_latch
 	$(SIGNOFF) extract signoff/simrel_dac.toml simrel_dac
+	$(MERGE) build/extracted/simrel_core.spice $(CORE_MERGED)
+	$(MERGE) build/extracted/simrel_latch.spice $(LATCH_MERGED)
 	$(MERGE) build/extracted/simrel_dac.spice $(DAC_MERGED)
 
 # The assembled top cell, extracted and merged the same way (simrel_merged.spice). A separate target,

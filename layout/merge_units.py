@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
-# Parallel unit transistors of a flat Magic extraction merged into one device each, as in the schematic.
+# Parallel unit transistors of a flat Magic extraction merged into one device each, as in the schematic,
+# and dummies (every terminal on one net) dropped. With --lump FF, a coupling capacitor of less than FF
+# femtofarads between two signal nets (neither vdd nor vss) becomes a capacitor of the same value from
+# each of its nets to vss, and all capacitors from one net to vss are merged into one: the netlist keeps
+# every net's capacitance (the lumped couplings count once at each end) with far fewer elements. Caps
+# to vdd stay as drawn, because the supply moves in the psens and powerup benches.
 #
-#     python3 layout/merge_units.py build/extracted/simrel_dac.spice build/extracted/simrel_dac_merged.spice
+#     python3 layout/merge_units.py [--lump 0.5] build/extracted/simrel_dac.spice build/extracted/simrel_dac_merged.spice
 import re
 import sys
 
@@ -130,11 +135,14 @@ def logical_lines(raw):
     return found
 
 
-def merge(text):
-    """The merged netlist and a summary of what was done."""
-    entries = []          # raw lines kept, or a Device
+def merge(text, lump_below=None, ground="vss", supply="vdd"):
+    """The merged netlist and a summary of what was done. lump_below (farads), if given, lumps the small
+    couplings between signal nets (neither `supply` nor `ground`) to `ground`, a port of the cell."""
+    entries = []          # raw lines kept, a Device, or "lumped" where the caps to ground are written
     groups = {}
-    depth, ends, dropped, capacitors, capacitance = 0, 0, 0, 0, 0.0
+    ports = set()
+    to_ground = {}        # net -> capacitance to ground, in the order the nets first appear
+    depth, ends, dropped, capacitors, capacitance, lumped = 0, 0, 0, 0, 0.0, 0
     for number, lines, line in logical_lines(text.split("\n")):
         word = line.split()[0].lower() if line else ""
         if not line or line.startswith("*"):
@@ -144,9 +152,14 @@ def merge(text):
             raise NetlistError(f"line {number}: a continuation with nothing to continue")
         if word == ".subckt":
             depth += 1
+            ports = set(line.split()[2:])
+            if lump_below is not None and ground not in ports:
+                raise NetlistError(f"line {number}: the cell has no port {ground} to lump capacitors to")
         elif word == ".ends":
             depth -= 1
             ends += 1
+            if lump_below is not None:
+                entries.append("lumped")
         if depth < 0 or depth > 1:
             raise NetlistError(f"line {number}: .subckt and .ends do not pair up")
         if word.startswith("."):
@@ -169,19 +182,44 @@ def merge(text):
         fields = line.split()
         if word[0] == "c":
             try:
-                capacitance += spice_number(fields[3])
+                value = spice_number(fields[3])
             except (IndexError, ValueError):
                 raise NetlistError(f"line {number}: can't read the capacitor {line!r}") from None
+            capacitance += value
             capacitors += 1
+            if lump_below is not None:
+                one, other = fields[1], fields[2]
+                if ground in (one, other) and one != other:
+                    net = other if one == ground else one
+                    to_ground[net] = to_ground.get(net, 0.0) + value
+                    continue
+                if value < lump_below and one != other and supply not in (one, other):
+                    for net in (one, other):
+                        to_ground[net] = to_ground.get(net, 0.0) + value
+                    lumped += 1
+                    continue
         elif len(fields) < 4:
             raise NetlistError(f"line {number}: too few fields: {line!r}")
         entries.append(lines)
     if depth != 0 or ends == 0:
         raise NetlistError("no complete .subckt ... .ends: the file is cut short")
+    if lump_below is not None and ends != 1:
+        raise NetlistError("--lump takes one flat cell, and this file has more")
 
-    out, transistors = [], 0
+    out, transistors, written, written_farads = [], 0, 0, 0.0
     for entry in entries:
+        if isinstance(entry, str):
+            for k, (net, value) in enumerate(to_ground.items()):
+                out.append(f"Clump{k} {net} {ground} {value:.6g}")
+                written += 1
+                written_farads += value
+            continue
         if not isinstance(entry, Device):
+            for line in entry:
+                fields = line.split()
+                if fields and fields[0][0] in "cC":
+                    written += 1
+                    written_farads += spice_number(fields[3])
             out += entry
             continue
         group = groups[entry.key()]
@@ -191,27 +229,46 @@ def merge(text):
         elif entry is group[0]:
             out.append(merged_line(group))
     if out and out[0].startswith("*"):
-        out.insert(1, "* parallel units merged into one device each, dummies dropped (layout/merge_units.py)")
+        what = "parallel units merged into one device each, dummies dropped"
+        if lump_below is not None:
+            what += f", couplings under {lump_below * 1e15:g} fF between signal nets lumped to {ground}"
+        out.insert(1, f"* {what} (layout/merge_units.py)")
     kept = sum(len(group) for group in groups.values())
-    summary = (f"{dropped} dummies dropped, {kept} transistors merged into {transistors}, "
-               f"{capacitors} capacitors ({capacitance * 1e15:.6g} fF) kept")
+    summary = f"{dropped} dummies dropped, {kept} transistors merged into {transistors}, "
+    if lump_below is None:
+        summary += f"{capacitors} capacitors ({capacitance * 1e15:.6g} fF) kept"
+    else:
+        summary += (f"{capacitors} capacitors ({capacitance * 1e15:.6g} fF) written as {written} "
+                    f"({written_farads * 1e15:.6g} fF): {lumped} couplings under {lump_below * 1e15:g} fF "
+                    f"lumped to {ground} at both ends, and each net's capacitors to {ground} merged")
     return "\n".join(out), summary
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: merge_units.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+    args = argv[1:]
+    lump_below = None
+    if args[:1] == ["--lump"]:
+        try:
+            lump_below = float(args[1]) * 1e-15
+        except (IndexError, ValueError):
+            lump_below = -1.0
+        args = args[2:]
+        if not lump_below > 0:
+            print("merge_units: --lump takes a positive number of femtofarads", file=sys.stderr)
+            return 2
+    if len(args) != 2:
+        print("usage: merge_units.py [--lump FF] EXTRACTED.spice MERGED.spice", file=sys.stderr)
         return 2
     try:
-        with open(argv[1]) as handle:
+        with open(args[0]) as handle:
             text = handle.read()
-        merged, summary = merge(text)
+        merged, summary = merge(text, lump_below)
     except (OSError, NetlistError) as error:
-        print(f"merge_units: {argv[1]}: {error}", file=sys.stderr)
+        print(f"merge_units: {args[0]}: {error}", file=sys.stderr)
         return 1
-    with open(argv[2], "w") as handle:
+    with open(args[1], "w") as handle:
         handle.write(merged)
-    print(f"merge_units: {argv[1]}: {summary} -> {argv[2]}")
+    print(f"merge_units: {args[0]}: {summary} -> {args[1]}")
     return 0
 
 

@@ -122,3 +122,83 @@ def test_missing_or_garbled_file_fails_and_writes_nothing(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT, str(garbled), str(out)], capture_output=True, text=True)
     assert done.returncode == 1 and "line 3" in done.stderr
     assert not out.exists()
+
+
+# --- --lump: small couplings between signal nets to vss, and the caps to vss merged one a net ---
+LUMP_CASE = os.path.join(HERE, "cases", "merge_units_lump.spice")
+
+
+def lump_text():
+    with open(LUMP_CASE) as handle:
+        return handle.read()
+
+
+def capacitors(text):
+    """{(net, net): farads} of the C lines, each pair sorted."""
+    found = {}
+    for line in text.split("\n"):
+        if line[:1] in ("C", "c"):
+            _, one, other, value = line.split()
+            key = tuple(sorted((one, other)))
+            found[key] = found.get(key, 0.0) + merge_units.spice_number(value)
+    return found
+
+
+def test_lump_known_answer():
+    merged, summary = merge_units.merge(lump_text(), 0.5e-15)
+    caps = capacitors(merged)
+    # a: 2 + 0.5 to vss, and 0.2 + 0.3 from its two small couplings to b; b: 1 to vss, the same 0.5 and
+    # 0.1 from its coupling to the port out, which gets 0.1 to vss
+    assert caps[("a", "vss")] == pytest.approx(3.0e-15, rel=1e-6)
+    assert caps[("b", "vss")] == pytest.approx(1.6e-15, rel=1e-6)
+    assert caps[("out", "vss")] == pytest.approx(0.1e-15, rel=1e-6)
+    # kept as written: at the threshold (C8), above it (C4), and to the supply (C6 to vdd)
+    assert caps[("b", "b2")] == pytest.approx(0.5e-15, rel=1e-6)
+    assert caps[("a", "b2")] == pytest.approx(0.8e-15, rel=1e-6)
+    assert caps[("a", "vdd")] == pytest.approx(0.05e-15, rel=1e-6)
+    assert ("a", "b") not in caps and ("b", "out") not in caps
+    assert len(caps) == 6 and sum(1 for line in merged.split("\n") if line[:1] == "C") == 6
+    assert "9 capacitors (5.45 fF) written as 6 (6.05 fF): 3 couplings under 0.5 fF" in summary
+    assert "1 dummies dropped" in summary and "X4 " not in merged
+
+
+def test_lump_does_not_depend_on_the_order_of_a_capacitor_nets():
+    swapped = lump_text().replace("C2 a b 0.2f", "C2 b a 0.2f").replace("C1 vss a 0.5f", "C1 a vss 0.5f")
+    assert capacitors(merge_units.merge(swapped, 0.5e-15)[0]) == capacitors(merge_units.merge(lump_text(), 0.5e-15)[0])
+
+
+def test_unequal_couplings_both_orders_reach_the_right_nets():
+    text = lump_text().replace("C3 b a 0.3e-15", "C3 b b2 0.3e-15")
+    caps = capacitors(merge_units.merge(text, 0.5e-15)[0])
+    assert caps[("a", "vss")] == pytest.approx(2.7e-15, rel=1e-6)
+    assert caps[("b", "vss")] == pytest.approx(1.6e-15, rel=1e-6)
+    assert caps[("b2", "vss")] == pytest.approx(0.3e-15, rel=1e-6)
+
+
+def test_without_lump_every_capacitor_is_kept():
+    merged, summary = merge_units.merge(lump_text())
+    for line in lump_text().split("\n"):
+        if line[:1] == "C":
+            assert line in merged.split("\n")
+    assert "9 capacitors (5.45 fF) kept" in summary
+
+
+@pytest.mark.parametrize("old, new", [
+    (".subckt lump4 vdd vss in out", ".subckt lump4 vdd gnd in out"),
+    ("C2 a b 0.2f", "C2 a b small"),
+    (".ends lump4", ".ends lump4\n.subckt two vdd vss\nC9 p vss 1f\n.ends two"),
+])
+def test_lump_garbled_or_unsuited_netlist_fails(old, new):
+    assert old in lump_text()
+    with pytest.raises(merge_units.NetlistError):
+        merge_units.merge(lump_text().replace(old, new, 1), 0.5e-15)
+
+
+def test_lump_command(tmp_path):
+    out = tmp_path / "lumped.spice"
+    done = subprocess.run([sys.executable, SCRIPT, "--lump", "0.5", LUMP_CASE, str(out)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert capacitors(out.read_text())[("a", "vss")] == pytest.approx(3.0e-15, rel=1e-6)
+    for bad in (["--lump", "0"], ["--lump", "half"], ["--lump"]):
+        done = subprocess.run([sys.executable, SCRIPT, *bad, LUMP_CASE, str(out)], capture_output=True, text=True)
+        assert done.returncode == 2
