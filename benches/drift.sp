@@ -1,5 +1,5 @@
 SIMREL drift: the whole circuit at code 182, at 0, 27 and 70 C in one run
-* Each temperature: 12 periods to settle from en and 5 measured, as in the osc bench.
+* Each temperature: 12 periods to settle from en and 5 measured.
 * benches/oscmeas.py drift prints the box-method drift, (f_max - f_min) / f(27 C) / 70 C, and the three
 * frequencies.
 .param code = 182

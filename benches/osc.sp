@@ -1,9 +1,9 @@
-SIMREL osc: the whole circuit at one code, 12 periods to settle, then 5 measured
-* The run lasts 21 nominal periods, so the 18 edges that oscmeas.py needs come even 12% below nominal.
+SIMREL osc: the whole circuit at one code, 8 periods to settle, then 5 measured
+* The run lasts 16 nominal periods, so the 14 edges that oscmeas.py needs come even 12% below nominal.
 .param code = 254
 .param ten = 2u
 .param tnom = {1/(code*520)}
-.param tstop = {ten + 21*tnom}
+.param tstop = {ten + 16*tnom}
 .include benches/frame.inc
 Vsup vdd 0 {vdd}
 Ven ens 0 pwl(0 0 {ten} 0 {ten+5n} {vdd})

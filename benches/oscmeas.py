@@ -11,8 +11,8 @@ ends the script with a message and exit status 1: a figure that can't be measure
 
 Definitions (all edges at half of the supply, linear interpolation between the simulator's points):
 - period: from one rising edge of phi2 to the next (a whole period: CA and CB each charge once).
-- freq_khz: 5 whole periods, from the 13th rising edge of phi2 after en to the 18th (drift: the
-  same edges at each temperature).
+- freq_khz: 5 whole periods, from the 9th rising edge of phi2 after en to the 14th (drift: from the
+  13th to the 18th at each temperature).
 - freq_err_pct: freq against N x 0.52 kHz.
 - nonoverlap_ns: dead time at the switch gates, the smaller of phi1 falling below 10% of vdd to phi2
   rising above 10%, and phi2 falling below 10% to phi1 rising above 10%, over the measured periods.
@@ -31,11 +31,13 @@ import os
 import sys
 
 F_LSB_HZ = 520.0          # f = N x 0.52 kHz
-# The settle row's worst figure is 2.8 periods (ss_cold, code 254). On the extracted core, 12 periods of
-# settling and 5 measured read within 3.2 ppm of 16 and 10 at every corner, codes 110 and 254 (ss_cold,
-# code 254, is the slowest; doc/design-notes.md, "Simulation cost"), below the 5 digits the figures
-# are given to.
-SETTLE_EDGES = 12         # periods allowed to settle before the measured ones (osc, drift)
+# The settle row's worst figure is 2.9 periods (ss_cold, code 254). In the startup runs of the sign-off
+# run of 0458cad, 5 periods measured after 8 of settling read within 62 ppm of the final frequency at
+# every corner, codes 110 and 254 (ss_cold, code 254, is the slowest; 12 periods: within 3 ppm), far
+# inside every osc row's limit. drift, whose figure is a difference of a few hundred ppm, keeps 12
+# (doc/design-notes.md, "Simulation cost (attempts 1 to 5)").
+OSC_SETTLE = 8            # periods allowed to settle before the measured ones (osc)
+DRIFT_SETTLE = 12         # the same at each temperature (drift)
 OSC_MEASURED = 5          # whole periods measured (osc, drift)
 MEASURED = 10             # whole periods that make the final one (startup, settle_half)
 
@@ -178,7 +180,7 @@ def pulses(table, name, vdd, after):
     return widths
 
 
-def settled_frequency(edges, first_edge_index=SETTLE_EDGES, count=OSC_MEASURED):
+def settled_frequency(edges, first_edge_index=OSC_SETTLE, count=OSC_MEASURED):
     """Frequency over `count` whole periods starting at rising edge number first_edge_index + 1."""
     if len(edges) < first_edge_index + count + 1:
         raise MeasureError(
@@ -270,7 +272,7 @@ def settle_half(table, vdd, t_en, tnom):
     return settle
 
 
-def measure_psens(table, settle=20, resettle=12, count=20):
+def measure_psens(table, settle=20, resettle=16, count=10):
     """Supply sensitivity from one run whose supply steps from a low to a high value.
 
     Window A: the `count` whole periods that end at the last phi2 edge before the supply starts to
@@ -279,7 +281,9 @@ def measure_psens(table, settle=20, resettle=12, count=20):
     within 1% of the high level (the loop only re-settles from the step's small disturbance). No
     period that overlaps the supply's ramp is in either window: the periods around the ramp move by
     up to 1.1% while the loop follows it (F34). The resolution is the difference between the two halves of
-    window A at one supply, expressed as the same %/V.
+    window A at one supply, expressed as the same %/V. In the psens runs of the sign-off run of 0458cad,
+    windows of 10 periods moved psens by at most 0.0004 %/V against 20, and from the 16th period after
+    the supply's arrival on every period is within 2 ppm of the final one.
     """
     time = time_of(table)
     vdd_trace = column(table, "v(vdd)")
@@ -322,9 +326,9 @@ def measure_psens(table, settle=20, resettle=12, count=20):
     return result
 
 
-def measure_drift(tables, settle=SETTLE_EDGES):
+def measure_drift(tables, settle=DRIFT_SETTLE):
     """Box-method drift from runs at several temperatures: {temp_c: table}, each measured over the
-    10 whole periods after `settle`."""
+    OSC_MEASURED whole periods after `settle`."""
     if len(tables) < 2:
         raise MeasureError("drift needs runs at two temperatures at least")
     freqs = {}

@@ -196,7 +196,7 @@ column are rows of ``signoff/simrel.toml`` (the specification's and our own) or 
      - major (CI)
      - Measured before the DAC was drawn (53.0 against 12.0 CPU-s a period) and again on the drawn DAC
        (102.4 against 19.4). Every whole-circuit row now simulates the extraction with each bit's units
-       merged into one device (layout/merge_units.py, ``make pex``), 20.5 CPU-s a period, all its
+       merged into one device (layout/merge_units.py, ``make pex``), 20.5 CPU-s a period, each net's
        capacitance kept; simrel_dac.toml keeps the unit-level extraction.
      - the DAC's ``extracted`` key in simrel.toml and simrel_top.toml; tests/test_merge_units.py
    * - H2

@@ -115,20 +115,20 @@ def test_osc_dead_time_other_order_and_current_sign():
     assert figures["idd_ua"] == pytest.approx(-3.0, rel=1e-9)
 
 
-def test_osc_measures_periods_13_to_18_not_the_start():
+def test_osc_measures_periods_9_to_14_not_the_start():
     nominal = 1 / (254 * 520.0)
-    periods = [nominal * 1.5] * 12 + [nominal] * 8
+    periods = [nominal * 1.5] * 8 + [nominal] * 8
     table, _ = clock(periods, t_en=2e-6)
     assert oscmeas.measure_osc(lower(table))["freq_err_pct"] == pytest.approx(0.0, abs=1e-4)
     # one slow period more, and it is the first measured one: 5 periods of which one is 1.5x
-    periods = [nominal * 1.5] * 13 + [nominal] * 7
+    periods = [nominal * 1.5] * 9 + [nominal] * 7
     table, _ = clock(periods, t_en=2e-6)
     assert oscmeas.measure_osc(lower(table))["freq_err_pct"] == pytest.approx((5 / 5.5 - 1) * 100, abs=1e-4)
 
 
 def test_osc_fails_with_too_few_periods_and_on_overlap():
     nominal = 1 / (254 * 520.0)
-    table, _ = clock([nominal] * 16, t_en=2e-6)
+    table, _ = clock([nominal] * 12, t_en=2e-6)
     with pytest.raises(oscmeas.MeasureError):
         oscmeas.measure_osc(lower(table))
     table, _ = clock([nominal] * 55, t_en=2e-6, dead12=-10e-9)
@@ -198,6 +198,17 @@ def test_psens_leaves_out_the_periods_of_the_supply_ramp():
         assert kicked["psens_res_pct_per_v"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_drift_settles_12_periods_at_each_temperature():
+    nominal = 1 / (182 * 520.0)
+    def table(slow):
+        return lower(clock([nominal * 1.5] * slow + [nominal] * 20, t_en=2e-6, code=182)[0])
+    # 12 slow periods are all left out; with a 13th the first measured period is 1.5x long
+    flat = oscmeas.measure_drift({0: table(12), 27: table(12), 70: table(12)})
+    assert flat["drift_ppm_per_c"] == pytest.approx(0.0, abs=1e-3)
+    hot_slow = oscmeas.measure_drift({0: table(12), 27: table(12), 70: table(13)})
+    assert hot_slow["drift_ppm_per_c"] == pytest.approx((1 - 5 / 5.5) * 1e6 / 70, rel=1e-3)
+
+
 def test_drift_box_method_both_orders():
     nominal = 1 / (182 * 520.0)
     def table(f_rel):
@@ -242,7 +253,7 @@ def test_script_fails_on_missing_file_garbled_line_and_missing_column(tmp_path):
 
 def test_psens_fails_without_enough_periods_after_the_step():
     with pytest.raises(oscmeas.MeasureError, match="high supply"):
-        oscmeas.measure_psens(psens_table(0.0, after=31))
+        oscmeas.measure_psens(psens_table(0.0, after=25))
 
 
 def test_powerup_first_edge_and_running_tail():

@@ -1690,8 +1690,13 @@ its as to ad. Magic gives as = 0 to a unit whose source diffusion is counted on 
 these zeros are summed like any other value. Note that the kit's subcircuit computes its own areas
 whenever as is 0, so a lone unit with as = 0 is simulated with the kit's areas in place of the drawn
 ones, while a merged device carries the drawn totals. Devices whose terminals are all on one net are dropped (the
-array's dummies, shorted MIM dummies). Every capacitor, resistor and other line is kept as it is, so the
-merged netlist holds all of the extraction's wiring capacitance.
+array's dummies, shorted MIM dummies). Resistors and other lines are kept as they are. With `--lump
+0.5`, which every `make pex` and `make pex-top` now gives (attempt 5 in "Simulation cost (attempts 1
+to 5)"), a coupling capacitor under 0.5 fF between two signal nets (neither vdd nor vss) becomes a
+capacitor of the same value from each of its nets to vss, and each net's capacitors to vss are merged
+into one. Every net keeps its total capacitance, so the netlist holds slightly more than Magic's (each
+lumped coupling counts at both ends); caps to vdd stay as drawn, because the supply moves in the psens
+and powerup benches. Without `--lump` every capacitor is kept as it is.
 
 A line that can't be read stops the script with its line number and writes no output: an instance
 without nodes, a parameter without a value, a transistor without four nodes or without w and l, a
@@ -1699,7 +1704,8 @@ size that is not a number, a fractional ng, a capacitor without a value, a line 
 element, or a file cut off before `.ends`.
 
 `make pex` extracts the core, the latch and the DAC and then writes
-`build/extracted/simrel_dac_merged.spice`. The top cell has its own target, `make pex-top`, which
+`build/extracted/simrel_core_merged.spice`, `simrel_latch_merged.spice` and `simrel_dac_merged.spice`,
+which simrel.toml names as the three cells' extracted netlists. The top cell has its own target, `make pex-top`, which
 extracts `build/gds/simrel.gds` with `signoff/simrel_top.toml` and writes
 `build/extracted/simrel_merged.spice`. It stops with a message when that GDS has not been drawn.
 
@@ -2109,7 +2115,7 @@ simrel.toml's sign-off run of a055273 had 119.61 and 144.04 kHz there.
 - Next: none planned for this entry. A fault entry on settle_half would catch it, but it reruns the
   84-period startup bench at every corner, which the CI budget cannot carry.
 
-### Simulation cost (attempts 1 to 4)
+### Simulation cost (attempts 1 to 5)
 - Attempt 1: settle windows sized from the settle row, which took osc from 58 to 31 periods a run and
   psens from 108 to 87 (section "Simulation cost" above).
 - Attempt 2: a leaner latch with fewer edges at each flip (F12). It cut a fifth of each period's cost
@@ -2173,6 +2179,60 @@ simrel.toml's sign-off run of a055273 had 119.61 and 144.04 kHz there.
   on the machine). `make typ` on a fresh clone with an empty HOME (2026-12-23, commit 48ed257) took
   16.3 CPU-minutes for its three osc runs, 63 periods, about 15.5 CPU-s a period. Both the wall time
   and the CPU sum stay over their aims; ci-time stays in signoff/pending with this run's figures.
+- Attempt 5 (2026-12-24): the extracted netlists made leaner. The CI run of 0458cad did not finish
+  within CI's 7,200 s (its spec check alone took 5,222 s there, 3,990 s on this machine). Each figure
+  below is a 10-period osc run at tt, code 254 (a copy of the `signoff sim` deck of commit 0458cad with
+  its tstop cut to 10 nominal periods after en and `rusage all` after `run`, `ngspice -b`, one run a core,
+  at most seven at once on the 8 cores). CPU-s is ngspice's transient analysis time, load is the
+  device-loading part of it.
+
+  | netlist or option | CPU-s | accepted | rejected | iterations | load (s) |
+  |---|---|---|---|---|---|
+  | as signed off at 0458cad: core and latch Magic's, DAC merged | 245.3 | 20,491 | 8,576 | 90,163 | 204.5 |
+  | every block as schematic | 148.7 | 16,735 | 6,978 | 80,518 | 136.0 |
+  | extracted, every parasitic capacitor deleted (a diagnostic only) | 153.4 | 15,751 | 6,536 | 80,099 | 139.7 |
+  | latch as schematic, the rest extracted | 190.0 | 18,564 | 7,534 | 86,023 | 168.5 |
+  | core as schematic, the rest extracted | 217.0 | 19,700 | 8,359 | 90,549 | 181.2 |
+  | couplings under 0.5 fF lumped to vss, nothing merged | 195.1 | 20,831 | 8,658 | 91,054 | 173.9 |
+  | merged and lumped (`merge_units.py --lump 0.5`, as committed) | 159.5 | 21,174 | 8,790 | 92,238 | 141.7 |
+  | as at 0458cad with KLU | 227.6 | 20,494 | 8,563 | 90,172 | 199.1 |
+  | as at 0458cad with trtol=1 | 211.6 | 16,739 | 7,050 | 76,994 | 176.9 |
+  | as at 0458cad with trtol=2 | 173.6 | 13,653 | 5,684 | 65,490 | 145.1 |
+  | as at 0458cad with reltol=1e-3 | 141.1 | 10,558 | 4,325 | 53,506 | 118.4 |
+
+  The extraction's cost was its 1,860 capacitors, about 0.5 ms of each iteration's 2.3 ms of loading,
+  and 41 tied-off dummies in the core and 10 m-devices drawn as separate devices in the latch. Merged
+  and lumped, the core has 58 transistors and 148 capacitors (was 104 with the dummies, and 320), the
+  latch 130 and 326 (140 and 1,005), the DAC 76 and 284 (76 and 535); each net keeps its capacitance
+  (core 1,688 fF against Magic's 1,666, latch 1,312 against 1,242, DAC 10,691 against 10,657), and a
+  scratch copy of each block's configuration with the merged netlist as its `extracted` key passes
+  `signoff run ... --only lvs,pex` (core: 85 devices and 14 ports match; latch 136 and 14; DAC 77 and
+  15). Timepoints rise by 3%, but each iteration loads 1.54 ms in place of 2.27.
+  The looser tolerances were not taken: with reltol=1e-3 (and KLU) in the startup bench, the run at
+  ff_hot, code 254 stopped at 9.5 us with "Timestep too small" (F6), and trtol=1 and 2 stopped in F6.
+  KLU saves 7% on Magic's netlist but only 4% on the lean one, and is left out.
+
+  On the whole 21-period osc run at tt, code 254 (`signoff sim signoff/simrel.toml osc --corner tt --at
+  code=254 --samples 0 -j 1`, 2026-12-24), before (0458cad) and after: 559 and 368 CPU-s, freq_err_pct
+  -0.73712 and -0.73388 % (33 ppm of frequency), nonoverlap_ns 35.853 and 36.891, idd_ua 7.5535 and
+  7.5506, pulse_min_ns 3773.4 and 3772.9. The dead time grew by 1 ns, which was not traced to a net
+  (a coupling to a net that moves the same way loads less than the same cap to vss); it stays far
+  above the row's 5 ns. osc at ss_cold and ff_hot, codes 110 and 254, completed on the new netlists.
+
+  The windows were cut as well. osc settles 8 periods in place of 12 and runs 16 nominal periods in
+  place of 21 (17 runs in simrel.toml, 3 in simrel_top.toml): in the six startup runs of 0458cad's
+  sign-off, 5 periods measured after 8 read within 62 ppm of the final frequency (ss_cold, code 254;
+  21 ppm at tt, code 254), after 12 within 3 ppm. psens measures 10 periods a window in place of 20
+  and re-settles 16 periods in place of 12 after the supply's arrival, in 68 nominal periods in place
+  of 87: on 0458cad's psens waveforms, windows of 10 move psens by at most 0.0004 %/V (ff_hot -0.44946
+  against -0.44916 %/V; resolution 0.00044 against 0.00059), and from the 16th period after the
+  arrival every period is within 2 ppm of the final one. drift keeps 12 and 5, because its figure is a
+  difference of a few hundred ppm. Together that is about 160 of the sign-off's 1,950 whole-circuit
+  periods.
+
+  .ci/run now starts the four smaller configurations once simrel.toml's spec check has printed its
+  line: during the spec check its own runs fill the cores, and during its faults check the cs_ci_swap
+  fault's six startup runs leave two cores idle for about the length of one startup run.
 
 ### Settled peak offset (attempts 1 to 3 of 3)
 - Row: settled_peak_offset, |V_OS| at most 2 mV at every corner (model_codes).
