@@ -514,6 +514,20 @@ caps, kT/C_T at each ramp's start.
   (section "The sign-off run with the drawn latch") and to -0.45 with the drawn DAC. Its cause is not
   traced: dac_dc gives the drawn DAC alone +0.073 %/V at ff_hot at a fixed 0.3 V on idac.
 
+### F35. With the merged core, three block operating points need the transient fallback again
+- Seen: in the sign-off run of f102e7c (merged and lumped netlists, "Simulation cost (attempts 1 to
+  5)"), sci_update at ss_cold and the jitter bench's last operating point at tt and ff_hot failed
+  dynamic and true gmin stepping and source stepping and converged by ngspice's transient fallback;
+  signoff notes it for both benches. On Magic's netlist (the run of 0458cad) none did.
+- Figures: they moved no more than elsewhere. sci_update's ratio 1.0013 -> 0.9994 (tt), 1.0197 ->
+  1.0044 (ss_cold), 0.8522 -> 0.8507 (ff_hot); jitter254 0.02368 -> 0.02396 % rms at ss_cold, the
+  worst corner, against 0.05 (stretch 0.025).
+- Cause: not traced. The merge changes no DC equation (dummies with every terminal on one net carry
+  no current, and capacitors none at DC), so the Newton path alone differs; F22's .nodeset no longer
+  carries ss_cold through gmin stepping.
+- Not fixed in this change: the notes stay in the sign-off's output, and signoff/pending lists them
+  (op-fallback).
+
 ## Leakage and the usable code range
 
 The leak bench holds the core at DC at each corner and prints what leaves the ramp node (CA with its
@@ -2233,6 +2247,23 @@ simrel.toml's sign-off run of a055273 had 119.61 and 144.04 kHz there.
   .ci/run now starts the four smaller configurations once simrel.toml's spec check has printed its
   line: during the spec check its own runs fill the cores, and during its faults check the cs_ci_swap
   fault's six startup runs leave two cores idle for about the length of one startup run.
+
+  Measured: the sign-off run of commit bad6edd (merged netlists only, `bash .ci/run` on a fresh clone,
+  2026-12-24 from 06:29) passed the spec check, 28 of 28, in 4,288 s, against 3,990 s for 0458cad at
+  02:04 the same day; it was stopped in its faults check, which shared the machine with the sixteen
+  copies below (its smaller configurations ran on, and simrel_top.toml passed on the merged top cell).
+  The machine itself was slower than in the early morning: under the sign-off's load a startup run
+  took about 2,100 CPU-s (25 CPU-s a period), where the same netlist takes about 16 CPU-s a period
+  with seven runs on the 8 cores. Sixteen copies of the 10-period deck on the merged netlists, started
+  together beside about 50 sign-off runs, took 200 CPU-s each under the default policy (eight copies)
+  and 196 under SCHED_BATCH with 100 ms slices (the other eight); seven runs alone on the 8 cores take
+  161. The extra CPU comes from the shared caches and memory, not from the time slices, so .ci/run keeps
+  six jobs a core.
+  The sign-off run of commit f102e7c (merged netlists and the shorter windows, `bash .ci/run` on a
+  fresh clone with an empty HOME, 2026-12-24 from 07:59): exit 0 in 83m41s and 581.3 core-minutes;
+  simrel.toml's spec check 2,990 s, its faults 2,001 s (cs_ci_swap's six startup runs from about 08:52
+  to 09:22), simrel_top.toml 669 s, simrel_latch.toml 443 s, simrel_dac.toml 360 s and simrel_core.toml
+  236 s after it. Both figures stay over their aims: ci-time stays in signoff/pending.
 
 ### Settled peak offset (attempts 1 to 3 of 3)
 - Row: settled_peak_offset, |V_OS| at most 2 mV at every corner (model_codes).
