@@ -18,7 +18,7 @@ BLOCKS  := $(CORE_MERGED) $(LATCH_MERGED) $(DAC_MERGED)
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all typ sweep sweep-spice corners mc crossings heldout plots test signoff layout pex pex-top model-check model-params clean
+.PHONY: all typ sweep sweep-spice corners mc crossings heldout plots test signoff layout latchup pex pex-top model-check model-params clean
 
 all: test
 
@@ -99,6 +99,14 @@ layout:
 	$(PYTHON_EXE) layout/picture.py $(LATCH_GDS) doc/latch.png 1000 150
 	$(PYTHON_EXE) layout/picture.py $(DAC_GDS) doc/dac.png 900 300
 	$(PYTHON_EXE) layout/picture.py $(TOP_GDS) doc/top.png 1100 420
+
+# LU.b for each part of every drawn cell's N+ active: within 20 um of a substrate tie. signoff's DRC runs
+# the kit's deck, whose LU.b passes an N+ active polygon once any part of it is in reach of a tie; this
+# check measures every part, and fails on any out of reach.
+LAYOUTS := $(GDS) $(LATCH_GDS) $(DAC_GDS) $(TOP_GDS)
+latchup:
+	@for gds in $(LAYOUTS); do test -f $$gds || { echo "make latchup: no $$gds; make layout draws it"; exit 1; }; done
+	$(PYTHON_EXE) layout/latchup.py $(LAYOUTS)
 
 # The whole-circuit benches simulate the extracted core and latch, so they need their GDS.
 $(GDS): layout/simrel_core.py spice/simrel_core.spice spice/simrel_tcap.spice spice/simrel_cmp.spice spice/simrel_sci.spice spice/simrel_ota.spice

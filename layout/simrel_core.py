@@ -82,9 +82,16 @@ ROW1_BASE = 2.6
 GROUP_GAP = 2.0
 # a row taller than this gets a second tap rail on its channel side (LU.a, LU.b: 20 um to a tie)
 TIE_REACH = 15.0
+# a tie column's active lies this far from its neighbours' active; its pSD, 0.03 um beyond its active, then
+# keeps pSD.d (0.18 um to N+ active) and pSD.j (0.3 um to a gate) with room
+TIE_SPACE = 0.7
 
 
 SHIELD = "shield"
+# a substrate tie as tall as the row, between two NMOS devices: at its middle a device of 40 um is
+# 20.7 um from the lower rail and 21.4 um from the upper one, beyond LU.b's 20 um, so a group of devices
+# taller than 2 x TIE_REACH has a tie column at its centre
+TIE = "tie"
 
 
 class Device:
@@ -119,14 +126,20 @@ def abba(kind, size, a, b, names):
             Device(names[0] + "b", kind, half, *a), dummy(names[0] + "_dr", kind, half)]
 
 
+def tied(devices):
+    # a tie column at the centre of a matched group, as far from each side of the pair
+    half = len(devices) // 2
+    return devices[:half] + [TIE] + devices[half:]
+
+
 # --- netlist as drawn (nets of the children prefixed by the child's name) ---
 
 def ota_devices():
     # the input pair next to its cascodes and the mirror
     nmos = (matched("n", OTA_BIAS, ("ibo", "ibo", "vss"), ("ota_tail", "ibo", "vss"), ("ota_m6", "ota_m5"),
                     OTA_TAIL)
-            + matched("n", OTA_PAIR_CASCODE, ("ota_x", "vref", "ota_m1"), ("vth", "sum", "ota_m2"),
-                      ("ota_m1c", "ota_m2c"))
+            + tied(matched("n", OTA_PAIR_CASCODE, ("ota_x", "vref", "ota_m1"), ("vth", "sum", "ota_m2"),
+                           ("ota_m1c", "ota_m2c")))
             + abba("n", OTA_PAIR, ("ota_m1", "vref", "ota_tail"), ("ota_m2", "sum", "ota_tail"),
                    ("ota_m1", "ota_m2")))
     pmos = (matched("p", OTA_MIRROR, ("ota_m3", "ota_x", "vdd"), ("ota_m4", "ota_x", "vdd"), ("ota_m3", "ota_m4"))
@@ -294,6 +307,14 @@ class Row:
         self.terminal(x, 0.15, net)
         return x
 
+    def tie_column(self, x):
+        # a ptap as tall as the row, its Metal1 taken down to the lower rail (and up to the upper rail,
+        # once the group has drawn it); returns its Metal1's centre
+        tap = self.dw.kit_cell("ptap1", w="0.78u", l="%gu" % self.height)
+        self.dw.put(tap, x, self.y(self.height) if self.mirror else self.y(0.0))
+        self.box(METAL1, x + 0.14, -1.2, x + 0.64, 0.3)
+        return x + 0.39
+
     def legal(self, x, offsets):
         return x
 
@@ -303,7 +324,13 @@ class Row:
         columns = [self.tap_column(self.x + 0.15, supply(kind))]
         self.x = columns[-1] + 0.65
         height = 0.0
+        ties = []
         for dev in devices:
+            if dev == TIE:
+                assert kind == "n"
+                ties.append(self.tie_column(self.x - 0.4 + TIE_SPACE))
+                self.x = ties[-1] + 0.39 + TIE_SPACE
+                continue
             if dev == SHIELD:
                 columns.append(self.tap_column(self.x + 0.15, supply(kind)))
                 self.x = columns[-1] + 0.65
@@ -329,13 +356,23 @@ class Row:
             self.box(METAL1, start, upper + size / 2 - 0.15, end, upper + size / 2 + 0.15)
             for c in columns:
                 dw.via12(c, self.y(upper + size / 2))
+            for t in ties:
+                self.box(METAL1, t - 0.25, self.height - 0.3, t + 0.25, upper + size / 2 + 0.15)
+        def fits(pos):
+            return start + 0.5 <= pos and pos + size <= end - 1.0 and \
+                all(pos + size + 0.3 < c - 0.15 or pos - 0.3 > c + 0.15 for c in columns)
+        # taps on a 3 um pitch; a gap between two columns that the pitch leaves empty gets one at its
+        # centre, so that the devices between close shield columns have a tie under them too (LU.b)
+        taps = [start + 0.5 + 3.0 * k for k in range(int((end - start) / 3.0) + 1)]
+        taps = [pos for pos in taps if fits(pos)]
+        for a, b in zip(columns, columns[1:]):
+            mid = (a + b - size) / 2
+            if not any(a < pos < b for pos in taps) and fits(mid):
+                taps.append(mid)
         for rail in rails:
-            pos = start + 0.5
-            while pos + size <= end - 1.0:
-                ty = self.y(rail + size) if self.mirror else self.y(rail)
-                if all(pos + size + 0.3 < c - 0.15 or pos - 0.3 > c + 0.15 for c in columns):
-                    dw.put(tap, pos, ty)
-                pos += 3.0
+            ty = self.y(rail + size) if self.mirror else self.y(rail)
+            for pos in taps:
+                dw.put(tap, pos, ty)
         self.box(METAL1, start, -1.2, end, -0.9)
         if kind == "p":
             self.box(NWELL, start - 0.5, y0 - 0.5, end + 0.5, well_top)
@@ -362,7 +399,7 @@ def draw():
     tcap_n, tcap_p, (reset_a, reset_b), (update_n, update_p) = tcap_devices()
     sci_n, sci_p = sci_devices()
 
-    row1 = Row(dw, ROW1_BASE, False, max(d.w for d in ota_n + ota_p))
+    row1 = Row(dw, ROW1_BASE, False, max(d.w for d in ota_n + ota_p if d not in (SHIELD, TIE)))
     row1.x = 0.5
     row1.group(ota_n, "n")
     row1.group(ota_p, "p")
@@ -412,7 +449,7 @@ def draw():
     # the integrator's switches sit next to its array, and each reset switch next to a feed of its cap
     row2_groups = [(cmp_p, "p"), (cmp_n + [reset_b] + tcap_n + [reset_a] + update_n, "n"),
                    (update_p + tcap_p + sci_p, "p"), (sci_n, "n")]
-    row2_height = max(d.w for group, _ in row2_groups for d in group if d != SHIELD)
+    row2_height = max(d.w for group, _ in row2_groups for d in group if d not in (SHIELD, TIE))
     row2_base = channel_top + 0.6 + row2_height + 0.7
     row2 = Row(dw, row2_base, True, row2_height)
     row2.x = 0.5

@@ -117,7 +117,8 @@ Sign-off run of commit f102e7c, 2026-12-24: `bash .ci/run` on a fresh clone with
   (KLayout, Magic and netgen), and plants the faults; the project writes no runner or judge of its own. Only a last line of
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice).
-- KLayout's Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3) for `make layout`.
+- KLayout's Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3) for `make layout` and `make
+  latchup`, and in the Python 3 that runs `make test`.
 - Icarus Verilog (`iverilog -g2012`, `vvp`) for the real-number model (installed by `.ci/run` when
   missing).
 - Python 3 with pytest (installed by `make test` and `.ci/run` when missing), matplotlib for `make
@@ -129,6 +130,7 @@ Sign-off run of commit f102e7c, 2026-12-24: `bash .ci/run` on a fresh clone with
 make typ        # the whole circuit at typical, codes 110, 182 and 254: each frequency
 make test       # the project's own tests (measurement code)
 make layout     # draws the core, the latch, the DAC and the top cell into build/gds/, and their pictures in doc/
+make latchup    # LU.b for every part of each drawn cell's N+ active: within 20 um of a substrate tie
 make pex        # extracts the drawn blocks (build/extracted/) and merges the DAC's units (simrel_dac_merged.spice)
 make pex-top    # extracts the top cell and merges its DAC units (simrel_merged.spice, for simrel_top.toml)
 make corners    # every whole-circuit bench at tt, ss_cold and ff_hot
@@ -145,9 +147,20 @@ make signoff    # signoff run signoff/simrel.toml, as CI runs it
 
 The simulations run on the extracted core, latch and DAC; the targets that simulate draw and extract
 them first when they are missing. `make sweep` needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs.
-CI (`.ci/run`) installs what it uses, runs `make test`, `make layout` and `make pex pex-top`, then
+CI (`.ci/run`) installs what it uses, runs `make test`, `make layout`, `make latchup` and `make pex pex-top`, then
 `signoff run` whole on each configuration in `signoff/` (the smaller ones once simrel.toml's spec check
 has ended), and prints the CPU time of everything it ran.
+
+## Known issues
+
+- signoff's DRC does not show every LU.b miss (N+ active outside the n-wells farther than 20 um from a
+  substrate tie). The kit's KLayout deck that it runs tests LU.b for each N+ active polygon as a whole,
+  so a polygon passes once any part of it is in reach, and grows the ties as octagons, which reach
+  21.6 um off the axes. `make latchup` (`layout/latchup.py`), which CI runs after `make layout`,
+  measures every part in straight lines. It finds no part out of reach in simrel_core, simrel_latch,
+  simrel_dac or the top cell simrel, so simrel_core:drc:simrel_core/LU.b and simrel_top:drc:simrel/LU.b
+  are met. LU.a (P+ active in an n-well) is measured for each part by the kit's full deck, which
+  signoff also runs.
 
 ## Files
 
@@ -164,7 +177,8 @@ has ended), and prints the CPU time of everything it ran.
   (`kit.py` loads them; the DAC's script also writes its placement table,
   build/simrel_dac_placement.csv); `simrel.py` assembles the top cell from the three GDS;
   `merge_units.py` merges parallel unit devices in an extraction, drops dummies and, with `--lump`, lumps
-  couplings under 0.5 fF to vss (the netlists that simrel.toml simulates); `picture.py` makes the PNG pictures.
+  couplings under 0.5 fF to vss (the netlists that simrel.toml simulates); `latchup.py` measures how far
+  each part of a cell's N+ active lies from a substrate tie (`make latchup`); `picture.py` makes the PNG pictures.
 - `signoff/`: `simrel.toml` (kind models: every row on the three drawn blocks, extracted and merged),
   `simrel_core.toml`, `simrel_latch.toml`, `simrel_dac.toml` and `simrel_top.toml` (kind analog: each drawn
   cell's DRC, LVS, extraction, its own locked rows and its layout faults), the `*.limits.toml` files

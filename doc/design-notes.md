@@ -528,6 +528,24 @@ caps, kT/C_T at each ramp's start.
 - Not fixed in this change: the notes stay in the sign-off's output, and signoff/pending lists them
   (op-fallback).
 
+### F36. N+ active more than 20 um from a substrate tie (LU.b)
+- Seen: `make latchup` (layout/latchup.py, every part of each cell's N+ active measured in straight
+  lines) on the GDS of 9f36797: in simrel_core, a 2.2 um band across the middle of the four 40 um OTA
+  cascodes (M1c, M2c and their dummies) lay up to 21.14 um from the nearest tie, and a corner of
+  sci_i1n's active up to 20.48 um.
+  The same parts in the top cell. signoff's DRC passed both: the kit's deck tests LU.b for each N+
+  active polygon as a whole, and grows ties as octagons, which reach 21.6 um off the axes.
+- Causes: a 40 um device between the row's two tap rails has its middle 20.7 um from the lower rail
+  and 21.4 um from the upper one. In the integrator's NMOS switch group the supply columns stand 2.9
+  um apart, and the 3 um tap pitch, which skips a place within 0.3 um of a column, left the group's
+  first seven gaps with no tap.
+- Fixes: a ptap column (0.78 um wide, the row's height) between M1c and M2c, 0.7 um from each, its
+  Metal1 joined to both rails; no part of the four devices is now more than 6.5 um from it. In every
+  group, a gap between supply columns that the 3 um pitch leaves empty gets one tap at its centre. The
+  lower row grew by 1.78 um and some upper-row groups moved by about as much to keep off its stubs, but the
+  core's outline is unchanged (261.7 x 201.6 um). `make latchup` finds no part out of reach in the
+  core, the latch, the DAC or the top cell; CI runs it after `make layout`.
+
 ## Leakage and the usable code range
 
 The leak bench holds the core at DC at each corner and prints what leaves the ramp node (CA with its
@@ -587,7 +605,9 @@ side in the same way, each with a dummy of its own width. The comparator's bias 
 twice, M6 twice, all 1/2) sit in one common-centroid line M6 MT MB MT M6 between dummies. End dummies
 have their neighbour's width, at most L = 2 um, and all their terminals on their supply, so LVS drops
 them and the schematic is unchanged. Substrate taps (ptap1) lie every 3 um under the NMOS groups and
-well taps (ntap1, 1 x 1 um) under the PMOS groups, on rails tied to the channel.
+well taps (ntap1, 1 x 1 um) under the PMOS groups, on rails tied to the channel; a gap between two
+supply columns that this pitch leaves empty gets a tap at its centre. The OTA's 40 um cascodes have a
+ptap column as tall as the row between M1c and M2c, tied to both rails (F36).
 
 Integrator nodes. The tracks of q, p and sum lie next to the upper row, each between vss shields,
 with vref above q; the switch clocks have their tracks at the bottom of the channel, so a clock stub
