@@ -358,6 +358,7 @@ class Row:
                 dw.via12(c, self.y(upper + size / 2))
             for t in ties:
                 self.box(METAL1, t - 0.25, self.height - 0.3, t + 0.25, upper + size / 2 + 0.15)
+
         def fits(pos):
             return start + 0.5 <= pos and pos + size <= end - 1.0 and \
                 all(pos + size + 0.3 < c - 0.15 or pos - 0.3 > c + 0.15 for c in columns)

@@ -59,37 +59,37 @@ edge. vdd and vss also run as 3 um Metal5 rings around the cell, which a supply 
 ## Results
 
 Every row of the specification at every corner is in the README's results table, from the sign-off run
-of commit f102e7c (`bash .ci/run` on a fresh clone, 2026-12-24). The whole-circuit figures below come
+of commit 56aa565 (`bash .ci/run` on a fresh clone, 2026-12-25). The whole-circuit figures below come
 from the same run, with the core, the latch and the DAC extracted (each extraction merged, with
 couplings under 0.5 fF lumped to vss, `make pex`); block figures name their bench.
 
 | Code | Corner | f | Error against N x 0.52 kHz | Dead time | Supply current |
 |---|---|---|---|---|---|
-| 110 | tt | 56.81 kHz | -0.68% | 36.6 ns | 7.21 uA |
+| 110 | tt | 56.81 kHz | -0.68% | 36.7 ns | 7.21 uA |
 | 182 | tt | 93.97 kHz | -0.70% | 36.7 ns | 7.38 uA |
-| 254 | tt | 131.11 kHz | -0.74% | 36.9 ns | 7.55 uA |
+| 254 | tt | 131.10 kHz | -0.74% | 36.9 ns | 7.55 uA |
 | 110 | ss_cold | 51.82 kHz | -9.41% | 33.6 ns | 7.16 uA |
-| 254 | ss_cold | 119.63 kHz | -9.43% | 33.6 ns | 7.37 uA |
-| 110 | ff_hot | 62.44 kHz | +9.15% | 38.9 ns | 7.48 uA |
+| 254 | ss_cold | 119.62 kHz | -9.43% | 33.6 ns | 7.37 uA |
+| 110 | ff_hot | 62.43 kHz | +9.15% | 38.9 ns | 7.48 uA |
 | 254 | ff_hot | 144.18 kHz | +9.16% | 39.3 ns | 8.14 uA |
-| 254 | tt, 10 mismatch samples | 129.84 to 132.31 kHz | -1.70 to +0.18% | 33.8 to 42.1 ns | 7.32 to 7.65 uA |
+| 254 | tt, 10 mismatch samples | 129.52 to 132.35 kHz | -1.94 to +0.20% | 33.8 to 42.1 ns | 7.48 to 7.66 uA |
 
 The corner spread comes from cap_cmim (0.9x and 1.1x of its typical capacitance at bcs and wcs) and the
 DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which stays in the period.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| supply sensitivity at code 254, over the corner's supply +-0.06 V within 1.08 to 1.32 V | -0.202 %/V (1.14 to 1.26 V) | +0.238 %/V (1.08 to 1.14 V) | -0.448 %/V (1.26 to 1.32 V) | psens |
+| supply sensitivity at code 254, over the corner's supply +-0.06 V within 1.08 to 1.32 V | -0.203 %/V (1.14 to 1.26 V) | +0.240 %/V (1.08 to 1.14 V) | -0.453 %/V (1.26 to 1.32 V) | psens |
 | first phase edge after en, code 254 | 0.55 periods | 0.59 periods | 0.51 periods | startup |
 | last period outside 1%, code 254 | 2.62 periods | 2.86 periods | 2.41 periods | startup |
 | first edge after the supply, en tied to vdd; supply from 0 V in 20 us, the 1 uA reference present from the start | 0.56 periods | 1.39 periods | 0.55 periods | powerup |
 | DAC current at code 254 | 1.568 uA | 1.572 uA | 1.561 uA | dac_dc |
-| DAC supply slope, 2 G included | 0.064 %/V | 0.069 %/V | 0.073 %/V | dac_dc |
+| DAC supply slope, 2 G included | 0.064 %/V | 0.069 %/V | 0.072 %/V | dac_dc |
 | DAC current at code 182 over 0 to 70 C | -3.7 ppm/C (unit-level extraction: -5.0) | | | dac_dc |
 | comparator delay at code 254's slope | 116 ns | 112 ns | 123 ns | cmp_step |
 | OTA DC gain, phase margin | 60.0 dB, 84 deg | 58.8 dB, 81 deg | 57.2 dB, 83 deg | ota_loop |
 | update moved in a 1 us window | 0.92 | 0.77 | 1.02 | sci_update |
-| update window T_s, dead time at the latch | 873 ns, 35.0 ns | 944 ns, 33.6 ns | 780 ns, 34.9 ns | latch_seq (latch extracted) |
+| update window T_s, dead time at the latch | 868 ns, 36.1 ns | 940 ns, 33.8 ns | 776 ns, 36.1 ns | latch_seq (latch extracted) |
 | frequency drift at code 182, 0 to 70 C | 10.3 ppm/C | | | drift |
 
 The supply sensitivity's slope is steeper between the windows of its row: at ss_cold it is over
@@ -112,9 +112,9 @@ DAC and the latch at that corner (benches/model.py, doc/design-notes.md "The rea
 
 | Corner | C_T | V_OS | G_EFF | T_CMP | T_DEAD | I_DAC(254) | ramp leakage at 0.3 V |
 |---|---|---|---|---|---|---|---|
-| tt | 9.99 pF | -0.48 mV | 0.34 | 164 ns | 37 ns | 1.568 uA | 28 pA |
-| ss_cold | 10.97 pF | -0.82 mV | 0.31 | 156 ns | 37 ns | 1.572 uA | -0.9 pA |
-| ff_hot | 9.01 pF | 0.42 mV | 0.33 | 186 ns | 44 ns | 1.561 uA | 1.67 nA |
+| tt | 9.99 pF | -0.17 mV | 0.35 | 165 ns | 38 ns | 1.568 uA | 28 pA |
+| ss_cold | 10.97 pF | -0.44 mV | 0.32 | 156 ns | 38 ns | 1.572 uA | -0.9 pA |
+| ff_hot | 9.01 pF | 0.78 mV | 0.34 | 186 ns | 45 ns | 1.561 uA | 1.67 nA |
 
 Model against transistors, the same whole periods of phi2 (four after the first rising edge, then the
 mean of four), model bench of the sign-off run named under Results (transistors: extracted core, latch
@@ -122,9 +122,9 @@ and DAC, merged as in that run):
 
 | Corner | code 110, model / transistors | code 182 | code 254 | worst error (model_match, limit 1%) |
 |---|---|---|---|---|
-| tt | 56.690 / 56.794 kHz | 93.782 / 93.927 kHz | 130.86 / 131.03 kHz | -0.183% |
-| ss_cold | 51.772 / 51.792 kHz | 85.640 / 85.661 kHz | 119.49 / 119.50 kHz | -0.038% |
-| ff_hot | 62.314 / 62.406 kHz | 103.17 / 103.27 kHz | 144.01 / 144.07 kHz | -0.148% |
+| tt | 56.663 / 56.791 kHz | 93.739 / 93.924 kHz | 130.80 / 131.02 kHz | -0.226% |
+| ss_cold | 51.749 / 51.790 kHz | 85.603 / 85.658 kHz | 119.44 / 119.50 kHz | -0.079% |
+| ff_hot | 62.277 / 62.403 kHz | 103.12 / 103.27 kHz | 143.94 / 144.06 kHz | -0.202% |
 
 Linearity from the model (model_codes): every step f(N + 1) - f(N) from 110 to 254 is 0.90 to 1.09 of
 the nominal 0.52 kHz over the three corners (model_step_min, model_step_max, limits 0.5 and 1.5). The
@@ -191,7 +191,7 @@ extracted, from the sign-off run named under Results:
 | DAC current noise over one period | 0.0224% | 0.0225% | 0.0224% |
 | reset noise of the timing caps | 0.0024% | 0.0023% | 0.0026% |
 | total, root sum of squares | 0.0311% | 0.0329% | 0.0325% |
-| G_eff against G by sizes, in the 0.74 us update | 0.936 | 0.827 | 0.899 |
+| G_eff against G by sizes, in the 0.74 us update | 0.936 | 0.826 | 0.899 |
 
 The limit is 0.05% rms (stretch 0.025%).
 
@@ -207,10 +207,11 @@ The limit is 0.05% rms (stretch 0.025%).
   benches do (2 k, 2 pF).
 - **Load.** The phases drive the charge pump's ten switch gates and 20 fF of route each. More load
   slows the phase edges but not the period; the dead time shrinks by the extra edge time.
-- **Code range.** f = N x 0.52 kHz holds from code 1 to 255 at tt and ss_cold (the model at ss_cold:
-  -7.96% at code 1 against -7.82% at 254, the corner's scale). At 70 C the ramp node leaks about
-  1.8 nA at 0.3 V (fast corner), which takes 3.6% off f at code 8 and 0.9% at code 30 against the
-  corner's scale (`make sweep CORNER=ff_hot`, model); use codes 40 to 255 there for an error from
+- **Code range.** f = N x 0.52 kHz holds from code 1 to 255 at tt and ss_cold (the model at ss_cold,
+  `make sweep CORNER=ss_cold`: -9.69% at code 1 against -9.50% at 254, the corner's scale). At 70 C the
+  ramp node leaks about 1.7 nA at 0.3 V (fast corner), which takes 3.6% off f at code 8 and 0.9% at
+  code 30 against the corner's scale (`make sweep CORNER=ff_hot`, model); both with the parameters in
+  model/params from the sign-off run named under Results. Use codes 40 to 255 there for an error from
   leakage under 1% with margin. Code 0 steers every DAC bit to the dump, so the ramp never reaches
   vth and the clock stops with phi1 high and phi2 low until the code changes. In a whole-circuit run
   at tt (`make heldout`, extracted core and latch, commit a055273, 2026-12-23) phi1 stays at 1.2 V and

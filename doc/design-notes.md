@@ -525,8 +525,10 @@ caps, kT/C_T at each ramp's start.
 - Cause: not traced. The merge changes no DC equation (dummies with every terminal on one net carry
   no current, and capacitors none at DC), so the Newton path alone differs; F22's .nodeset no longer
   carries ss_cold through gmin stepping.
-- Not fixed in this change: the notes stay in the sign-off's output, and signoff/pending lists them
-  (op-fallback).
+- Now: in the sign-off run of 56aa565 (the core with F36's tie column and taps) none of the three needs
+  the fallback: the jitter bench's operating point at tt and ff_hot converges by source stepping and
+  sci_update's at ss_cold by dynamic gmin stepping, and signoff notes nothing. The cause is still not
+  traced, so a small change to the netlists may bring the fallback back.
 
 ### F36. N+ active more than 20 um from a substrate tie (LU.b)
 - Seen: `make latchup` (layout/latchup.py, every part of each cell's N+ active measured in straight
