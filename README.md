@@ -157,9 +157,9 @@ has ended), and prints the CPU time of everything it ran.
   substrate tie). The kit's KLayout deck that it runs tests LU.b for each N+ active polygon as a whole,
   so a polygon passes once any part of it is in reach, and grows the ties as octagons, which reach
   21.6 um off the axes. `make latchup` (`layout/latchup.py`), which CI runs after `make layout`,
-  measures every part in straight lines. It finds no part out of reach in simrel_core, simrel_latch,
-  simrel_dac or the top cell simrel, so simrel_core:drc:simrel_core/LU.b and simrel_top:drc:simrel/LU.b
-  are met. LU.a (P+ active in an n-well) is measured for each part by the kit's full deck, which
+  measures every part in straight lines. In the .ci/run of 56aa565 (2026-12-25) it found no part out of
+  reach in simrel_core, simrel_latch, simrel_dac or the top cell simrel, so
+  simrel_core:drc:simrel_core/LU.b and simrel_top:drc:simrel/LU.b are met. LU.a (P+ active in an n-well) is measured for each part by the kit's full deck, which
   signoff also runs.
 
 ## Files

@@ -545,8 +545,9 @@ caps, kT/C_T at each ramp's start.
   Metal1 joined to both rails; no part of the four devices is now more than 6.5 um from it. In every
   group, a gap between supply columns that the 3 um pitch leaves empty gets one tap at its centre. The
   lower row grew by 1.78 um and some upper-row groups moved by about as much to keep off its stubs, but the
-  core's outline is unchanged (261.7 x 201.6 um). `make latchup` finds no part out of reach in the
-  core, the latch, the DAC or the top cell; CI runs it after `make layout`.
+  core's outline is unchanged (261.7 x 201.6 um). `make latchup` in the .ci/run of 56aa565
+  (2026-12-25) found no part out of reach in the core, the latch, the DAC or the top cell; CI runs it
+  after `make layout`.
 
 ## Leakage and the usable code range
 
