@@ -35,7 +35,7 @@ F_LSB_HZ = 520.0          # f = N x 0.52 kHz
 # run of 0458cad, 5 periods measured after 8 of settling read within 62 ppm of the final frequency at
 # every corner, codes 110 and 254 (ss_cold, code 254, is the slowest; 12 periods: within 3 ppm), far
 # inside every osc row's limit. drift, whose figure is a difference of a few hundred ppm, keeps 12
-# (doc/design-notes.md, "Simulation cost (attempts 1 to 5)").
+# (doc/design-notes.md, "Simulation cost (attempts 1 to 6)").
 OSC_SETTLE = 8            # periods allowed to settle before the measured ones (osc)
 DRIFT_SETTLE = 12         # the same at each temperature (drift)
 OSC_MEASURED = 5          # whole periods measured (osc, drift)

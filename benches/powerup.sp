@@ -8,6 +8,10 @@ SIMREL powerup: en tied to vdd, the supply rising from 0 V; the clock must start
 Vsup vdd 0 pwl(0 0 {tramp} {vdd})
 Ven ens 0 pwl(0 0 {tramp} {vdd})
 .save v(phi1) v(phi2) v(en) v(vdd) v(ncode)
+* reltol 3e-4 in place of the configuration's 1e-4: this bench's rows count edges and periods, and
+* its first edge moves by under 0.001 of a period, with a quarter fewer timepoints (design notes,
+* "Simulation cost", attempt 6)
+.options reltol=3e-4
 .tran 10n {tstop} 0 40n
 .control
 run

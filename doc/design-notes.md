@@ -168,6 +168,9 @@ caps, kT/C_T at each ramp's start.
   periods), but trtol=1 still stopped once at ss_cold 254 (osc bench, 43.7 us) and trtol=2 at ff_hot
   254 at the comparator's edge, and that latch is not taken. The comparator's output stage and the
   timer's detector chain remain the places where a looser trtol stops.
+- reltol: with trtol=0.5 kept, the startup deck at ss_cold, code 254 stopped at 75 us with
+  reltol=1e-3 and at 438 us with 5e-4, and completed with 3e-4, which osc, startup and powerup now
+  set in their decks ("Simulation cost", attempt 6; 2026-12-25, merged netlists of 80c17f2).
 
 ### F7. The first latch was too heavy to simulate
 - Seen: about 200 transistors and many slow analog nodes; latch_seq took 114 s at tt and the latch
@@ -2152,7 +2155,7 @@ simrel.toml's sign-off run of a055273 had 119.61 and 144.04 kHz there.
 - Next: none planned for this entry. A fault entry on settle_half would catch it, but it reruns the
   84-period startup bench at every corner, which the CI budget cannot carry.
 
-### Simulation cost (attempts 1 to 5)
+### Simulation cost (attempts 1 to 6)
 - Attempt 1: settle windows sized from the settle row, which took osc from 58 to 31 periods a run and
   psens from 108 to 87 (section "Simulation cost" above).
 - Attempt 2: a leaner latch with fewer edges at each flip (F12). It cut a fifth of each period's cost
@@ -2287,6 +2290,38 @@ simrel.toml's sign-off run of a055273 had 119.61 and 144.04 kHz there.
   simrel.toml's spec check 2,990 s, its faults 2,001 s (cs_ci_swap's six startup runs from about 08:52
   to 09:22), simrel_top.toml 669 s, simrel_latch.toml 443 s, simrel_dac.toml 360 s and simrel_core.toml
   236 s after it. Both figures stay over their aims: ci-time stays in signoff/pending.
+
+- Attempt 6 (2026-12-25): each whole-circuit deck's tolerance matched to its rows. The CI run of
+  80c17f2 did not finish within CI's 7,200 s; on this machine the same .ci/run took 131m27s (simrel.toml
+  spec check 5,140 s, faults 2,688 s, 929.1 core-minutes). The global reltol=1e-4 serves figures of a
+  few ppm (psens, drift, the DAC's steps and drift), but osc, startup and powerup judge frequency to
+  percents, periods to 1%, the dead time against 5 ns and edges by count. Each figure below is a
+  `signoff sim` run on the netlists of 80c17f2 against the sign-off run of 80c17f2, with
+  `.options reltol=...` added to a scratch copy of the deck (2026-12-25):
+
+  | deck, reltol | runs | completed | accepted timepoints | largest move of a figure |
+  |---|---|---|---|---|
+  | startup, 1e-3 | ss_cold, code 254 | stopped at 75 us, "timestep too small" (F6) | | |
+  | startup, 5e-4 | ss_cold, code 254 | stopped at 438 us of 638 (F6) | | |
+  | startup, 3e-4 | codes 110 and 254 at tt, ss_cold, ff_hot | 6 of 6 | 25 to 28% fewer (tt, 254: 184,503 to 133,721) | settle 2e-5 periods, first edge 2e-5 periods, final frequency 4 ppm, vth span 0.005 mV |
+  | startup, 3e-4, cs_ci_swap planted (`make layout pex` on the patched copy) | the same six | 6 of 6 | 24 to 28% fewer | settle the same to 5e-5 periods (0 at code 110, 1.45 to 1.72 at 254, so the fault is still not caught), final frequency 15 ppm |
+  | osc, 3e-4 | the 17 of simrel.toml (10 mismatch samples) | 17 of 17 | 25 to 28% fewer | frequency 8 ppm, freq_err_pct 0.0008 points, dead time 0.034 ns, idd 6e-5 of itself, shortest phase 0.07 ns |
+  | osc, 3e-4, simrel_top.toml | 3 | 3 of 3 | 27 to 28% fewer | freq_err_pct 0.0004 points, dead time 0.034 ns |
+  | powerup, 3e-4 | 3 | 3 of 3 | 27% fewer | first edge 0.0009 periods, tail edges the same |
+
+  osc, startup and powerup now set reltol=3e-4 in their decks; psens, drift, the model bench's decks
+  and the block benches keep 1e-4 or their own. Every one of these runs is deterministic, so the runs
+  above are the ones that CI makes, but a change to any netlist may move an F6 stop into them, as it
+  did at 5e-4. The startup run at tt, code 254 cost 2,140 CPU-s with 1e-4 beside seven other runs on
+  the 8 cores. A 10-period copy of that deck (tt, code 254, `rusage all`), run with both tolerances
+  side by side beside five other runs: 232.1 CPU-s, 21,172 accepted timepoints and 92,230 iterations
+  with 1e-4; 190.3 CPU-s, 15,397 and 70,832 with 3e-4. Each point takes more iterations, so the CPU
+  falls by 18%, not 27%.
+
+  .ci/run gives the four smaller configurations one job a core, in place of six: they run beside the
+  cs_ci_swap fault's six startup runs, and with about 50 of their runs at once each startup run had
+  about a seventh of a core. The extra CPU of a loaded machine comes from its caches and memory, not
+  from the number of jobs (attempt 5), so this changes the share and not the cost.
 
 ### Settled peak offset (attempts 1 to 3 of 3)
 - Row: settled_peak_offset, |V_OS| at most 2 mV at every corner (model_codes).
