@@ -43,17 +43,17 @@ conditions and curves; `doc/design-notes.md` explains the design and records eac
 ## Results
 
 <!-- results: written by doc/results.py; do not edit by hand -->
-Sign-off run of commit 56aa565, 2026-12-25: `bash .ci/run` on a fresh clone with an empty HOME, from 09:00, six jobs a core. `signoff/simrel.toml`: spec 28 of 28 met (4,908 s), faults 3 of 4 caught (cs_ci_swap is the listed miss, 3,067 s), verdict SIGNOFF OPEN. `signoff/simrel_dac.toml`, `signoff/simrel_top.toml` and `signoff/simrel_latch.toml`: SIGNOFF PASS, each with DRC, LVS, extraction, its locked rows and its layout faults. `signoff/simrel_core.toml`: DRC, LVS, extraction and its rows passed, but its fault ended in an error (SIGNOFF FAIL, .ci/run exit 1): in 56aa565 the fault's patch, tests/faults/layout_ota_gate.patch, no longer applied to the lines of layout/simrel_core.py that it names. Since 56aa565 that patch's context is updated (`signoff run signoff/simrel_core.toml --only faults` then catches the fault), and no circuit has changed. The whole .ci/run took 133m47s on 8 cores and 922.5 core-minutes of CPU, over the 200 that a 2-core machine allows (ci-time in signoff/pending; the machine ran 1.5 times slower that day). Every whole-circuit row of simrel.toml ran on the extracted core, latch and DAC, each extraction merged (parallel units into one device, dummies dropped) and with couplings under 0.5 fF between signal nets lumped to vss at both ends (layout/merge_units.py, make pex), which signoff marks "met"; f254_top ran on the extracted top cell, merged the same way, with its wires between blocks, and step_min_dac and step_max_dac on the DAC's unit-level extraction. model_match compares the real-number model, whose parameters come from block runs at each corner, with those transistors; model_step_min, model_step_max and settled_peak_offset come from the block runs and the model; grad_step_* from the DAC's placement table and the unit's gm/Id. Worst values over tt, ss_cold and ff_hot and the mismatch samples the rows name.
+Sign-off run of commit 8772e6c, 2026-12-25: `bash .ci/run` on a fresh clone with an empty HOME, from 17:01, six jobs a core for simrel.toml and one a core for the smaller configurations. `signoff/simrel.toml`: spec 28 of 28 met (4,376 s), faults 3 of 4 caught (cs_ci_swap is the listed miss, 2,424 s), verdict SIGNOFF OPEN. `signoff/simrel_core.toml`, `signoff/simrel_dac.toml`, `signoff/simrel_latch.toml` and `signoff/simrel_top.toml`: SIGNOFF PASS, each with DRC, LVS, extraction, its locked rows and its layout faults. The whole .ci/run exited 0 after 114m25s on 8 cores and 811.2 core-minutes of CPU, over the 200 that a 2-core machine allows (ci-time in signoff/pending; the machine ran about 1.5 times slower that day than on 2026-12-24). Every whole-circuit row of simrel.toml ran on the extracted core, latch and DAC, each extraction merged (parallel units into one device, dummies dropped) and with couplings under 0.5 fF between signal nets lumped to vss at both ends (layout/merge_units.py, make pex), which signoff marks "met"; the osc, startup and powerup decks at reltol 3e-4, the others at 1e-4 or their own; f254_top ran on the extracted top cell, merged the same way, with its wires between blocks, and step_min_dac and step_max_dac on the DAC's unit-level extraction. model_match compares the real-number model, whose parameters come from block runs at each corner, with those transistors; model_step_min, model_step_max and settled_peak_offset come from the block runs and the model; grad_step_* from the DAC's placement table and the unit's gm/Id. Worst values over tt, ss_cold and ff_hot and the mismatch samples the rows name.
 
 `signoff/simrel.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| frequency at code 254 (132 kHz nominal, within 20%, untrimmed), whole circuit on transistors | at least 105.6, at most 158.4 | 119.62 | kHz | ss_cold code=254 | 119.62 | 144.18 | met |
-| frequency at code 254 under mismatch, untrimmed (integrator OTA offset included) | at least 105.6, at most 158.4 | 129.52 | kHz | tt code=254 sample 6 | 129.52 | 132.35 | met |
-| frequency error against N x 0.52 kHz at codes 110, 182 and 254, typical corner | at least -5, at most 5 | -0.73875 | % | tt code=254 | -0.73875 | -0.67929 | met |
-| dead time between the two phases at the charge-pump switch gates, codes 110 and 254 | at least 5 | 33.615 | ns | ss_cold code=110 | 33.615 | 39.267 | met |
-| supply current at typical, 1.2 V, code 254, averaged over whole periods of a settled transient | at most 12 | 7.5502 | uA | tt code=254 | 7.5502 | 7.5502 | met |
+| frequency at code 254 (132 kHz nominal, within 20%, untrimmed), whole circuit on transistors | at least 105.6, at most 158.4 | 119.62 | kHz | ss_cold code=254 | 119.62 | 144.17 | met |
+| frequency at code 254 under mismatch, untrimmed (integrator OTA offset included) | at least 105.6, at most 158.4 | 129.53 | kHz | tt code=254 sample 6 | 129.53 | 132.35 | met |
+| frequency error against N x 0.52 kHz at codes 110, 182 and 254, typical corner | at least -5, at most 5 | -0.73821 | % | tt code=254 | -0.73821 | -0.67967 | met |
+| dead time between the two phases at the charge-pump switch gates, codes 110 and 254 | at least 5 | 33.588 | ns | ss_cold code=110 | 33.588 | 39.253 | met |
+| supply current at typical, 1.2 V, code 254, averaged over whole periods of a settled transient | at most 12 | 7.5503 | uA | tt code=254 | 7.5503 | 7.5503 | met |
 | smallest code step from 110 to 254, as a share of the nominal step | at least 0.5 | 0.72815 | LSB | tt sample 39 | 0.72815 | 0.99322 | met |
 | largest code step from 110 to 254, as a share of the nominal step | at most 1.5 | 1.2242 | LSB | tt sample 26 | 1.014 | 1.2242 | met |
 | frequency drift at code 182 over 0 to 70 C (box method), typical process, extracted core | at most 150 | 10.261 | ppm/C | tt | 10.261 | 10.261 | met |
@@ -68,7 +68,7 @@ Sign-off run of commit 56aa565, 2026-12-25: `bash .ci/run` on a fresh clone with
 | integrator update against -G x (held peak - vref): +1 is the right sign and size (R1) | at least 0.5, at most 1.5 | 0.85257 | 1 | ff_hot | 0.85257 | 1.0195 | met |
 | the same with the held peak below vref: vth must rise (R1) | at least 0.5, at most 1.5 | 0.93055 | 1 | ss_cold | 0.93055 | 1.0394 | met |
 | comparator output low again after its input steps from the peak to 0 V (R2) | at most 500 | 29.671 | ns | ss_cold | 27.914 | 29.671 | met |
-| shortest phase pulse after enable: one flip per ramp, no chatter (R2) | at least 100 | 3420.9 | ns | ff_hot code=254 | 3420.9 | 9600.3 | met |
+| shortest phase pulse after enable: one flip per ramp, no chatter (R2) | at least 100 | 3420.9 | ns | ff_hot code=254 | 3420.9 | 9600.4 | met |
 | last half-period outside 1% of the final one, in a window of at least 80 periods: an alternating error that whole periods hide | at most 40 | 2.8753 | periods | ff_hot code=254 | 1.7021 | 2.8753 | met |
 | the latch skips the integrator update at the first flip after en and makes it at the second (R6) | at least 1, at most 1 | 1 | 1 | tt | 1 | 1 | met |
 | the psens bench's own resolution: two halves of one window at one supply, in %/V (R9) | at most 0.05 | 0.0007446 | %/V | ss_cold | 2.8693e-05 | 0.0007446 | met |
@@ -77,7 +77,7 @@ Sign-off run of commit 56aa565, 2026-12-25: `bash .ci/run` on a fresh clone with
 | the model's smallest frequency step f(N + 1) - f(N), N from 110 to 253, in nominal steps of 0.52 kHz: the DAC's linearity as the whole oscillator sees it | at least 0.5 | 0.90363 | 1 | ss_cold | 0.90363 | 1.087 | met |
 | the model's largest frequency step f(N + 1) - f(N), N from 110 to 253, in nominal steps of 0.52 kHz | at most 1.5 | 1.0914 | 1 | ff_hot | 0.90446 | 1.0914 | met |
 | the settled peak's offset from vref (V_OS) in the model bench's block run of the core, which has the loop's own steps at each flip (G2) | at least -2, at most 2 | 0.7773 | mV | ff_hot | -0.4376 | 0.7773 | met |
-| en tied to vdd, supply rising from 0 V in 20 us: the supply's 90% point to the first rising edge of phi2 (no lock-up) | at most 3 | 1.3925 | periods | ss_cold code=254 | 0.55117 | 1.3925 | met |
+| en tied to vdd, supply rising from 0 V in 20 us: the supply's 90% point to the first rising edge of phi2 (no lock-up) | at most 3 | 1.3917 | periods | ss_cold code=254 | 0.55112 | 1.3917 | met |
 | en tied to vdd: rising edges of phi2 in the run's last 10 nominal periods (the clock keeps running) | at least 8 | 9 | edges | tt code=254 | 9 | 11 | met |
 
 `signoff/simrel_dac.toml`:
@@ -149,7 +149,7 @@ The simulations run on the extracted core, latch and DAC; the targets that simul
 them first when they are missing. `make sweep` needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs.
 CI (`.ci/run`) installs what it uses, runs `make test`, `make layout`, `make latchup` and `make pex pex-top`, then
 `signoff run` whole on each configuration in `signoff/` (the smaller ones once simrel.toml's spec check
-has ended), and prints the CPU time of everything it ran.
+has ended, one job a core and at nice 10), and prints the CPU time of everything it ran.
 
 ## Known issues
 
@@ -157,7 +157,7 @@ has ended), and prints the CPU time of everything it ran.
   substrate tie). The kit's KLayout deck that it runs tests LU.b for each N+ active polygon as a whole,
   so a polygon passes once any part of it is in reach, and grows the ties as octagons, which reach
   21.6 um off the axes. `make latchup` (`layout/latchup.py`), which CI runs after `make layout`,
-  measures every part in straight lines. In the .ci/run of 56aa565 (2026-12-25) it found no part out of
+  measures every part in straight lines. In the .ci/run of 8772e6c (2026-12-25) it found no part out of
   reach in simrel_core, simrel_latch, simrel_dac or the top cell simrel, so
   simrel_core:drc:simrel_core/LU.b and simrel_top:drc:simrel/LU.b are met. LU.a (P+ active in an n-well) is measured for each part by the kit's full deck, which
   signoff also runs.

@@ -59,20 +59,21 @@ edge. vdd and vss also run as 3 um Metal5 rings around the cell, which a supply 
 ## Results
 
 Every row of the specification at every corner is in the README's results table, from the sign-off run
-of commit 56aa565 (`bash .ci/run` on a fresh clone, 2026-12-25). The whole-circuit figures below come
+of commit 8772e6c (`bash .ci/run` on a fresh clone, 2026-12-25). The whole-circuit figures below come
 from the same run, with the core, the latch and the DAC extracted (each extraction merged, with
-couplings under 0.5 fF lumped to vss, `make pex`); block figures name their bench.
+couplings under 0.5 fF lumped to vss, `make pex`); the osc, startup and powerup decks run at reltol
+3e-4, the others at the configuration's 1e-4 or their own; block figures name their bench.
 
 | Code | Corner | f | Error against N x 0.52 kHz | Dead time | Supply current |
 |---|---|---|---|---|---|
-| 110 | tt | 56.81 kHz | -0.68% | 36.7 ns | 7.21 uA |
-| 182 | tt | 93.97 kHz | -0.70% | 36.7 ns | 7.38 uA |
+| 110 | tt | 56.81 kHz | -0.68% | 36.6 ns | 7.21 uA |
+| 182 | tt | 93.97 kHz | -0.71% | 36.7 ns | 7.38 uA |
 | 254 | tt | 131.10 kHz | -0.74% | 36.9 ns | 7.55 uA |
 | 110 | ss_cold | 51.82 kHz | -9.41% | 33.6 ns | 7.16 uA |
 | 254 | ss_cold | 119.62 kHz | -9.43% | 33.6 ns | 7.37 uA |
 | 110 | ff_hot | 62.43 kHz | +9.15% | 38.9 ns | 7.48 uA |
-| 254 | ff_hot | 144.18 kHz | +9.16% | 39.3 ns | 8.14 uA |
-| 254 | tt, 10 mismatch samples | 129.52 to 132.35 kHz | -1.94 to +0.20% | 33.8 to 42.1 ns | 7.48 to 7.66 uA |
+| 254 | ff_hot | 144.17 kHz | +9.16% | 39.3 ns | 8.14 uA |
+| 254 | tt, 10 mismatch samples | 129.53 to 132.35 kHz | -1.93 to +0.20% | 33.8 to 42.1 ns | 7.48 to 7.66 uA |
 
 The corner spread comes from cap_cmim (0.9x and 1.1x of its typical capacitance at bcs and wcs) and the
 DAC's reference. Under mismatch it is mostly the integrator OTA's offset, which stays in the period.

@@ -2323,6 +2323,30 @@ simrel.toml's sign-off run of a055273 had 119.61 and 144.04 kHz there.
   about a seventh of a core. The extra CPU of a loaded machine comes from its caches and memory, not
   from the number of jobs (attempt 5), so this changes the share and not the cost.
 
+  Measured: the sign-off run of commit 8772e6c (`bash .ci/run` on a fresh clone with an empty HOME,
+  2026-12-25 from 17:01): exit 0 in 114m25s and 811.2 core-minutes, against 131m27s and 929.1 for
+  80c17f2 on the same machine the same day. simrel.toml's spec check took 4,376 s (5,140), its faults
+  2,424 s (2,688); the smaller configurations, started when the spec check ended, took 159 to 957 s
+  beside the faults check, and meanwhile the fault's six startup runs had a quarter to half a core
+  each (10.5 CPU-minutes in their first 18 minutes); they then ran alone for about 22 minutes, each
+  about 31 CPU-minutes in all, with two cores idle. Every
+  row's figure is the scratch runs' above to the digits printed. A profile of 10 periods (tt, code
+  254, reltol 1e-4, every node saved, steps charged to the node whose slope changes most) gives 2,220
+  accepted timepoints a period, half of them steps under 0.1 ns at logic edges: the core's s1b and
+  s2b and the dummies they drive, the latch's s1a, s2a, td, tr, u1 and the write node wq.
+  Both figures stay over their aims (ci-time).
+
+  After that run, .ci/run starts the four smaller configurations at nice 10, so that the fault's six
+  startup runs keep their cores and the four take the two that are left. A replay of that part of the
+  faults check (2026-12-25 from 19:00, the same machine): the six patched startup decks of the scratch
+  runs above, ngspice at nice 0, started together with `nice -n 10 signoff run signoff/NAME.toml -j 8`
+  for each smaller configuration in a clone of 8772e6c with its built netlists. The six runs took
+  1,447 to 1,806 s, with 98% of that in user CPU (`/usr/bin/time`); simrel_core.toml,
+  simrel_latch.toml, simrel_dac.toml and simrel_top.toml each ended SIGNOFF PASS, in 371, 1,205, 1,597
+  and 1,709 s. The longest bench run of theirs against its time-out was latch_seq, about 19 minutes
+  against 30. No whole .ci/run was made with this change; against the run of 8772e6c it should take
+  the faults check from 2,424 s to about 1,900 s (the fault's build and one startup run).
+
 ### Settled peak offset (attempts 1 to 3 of 3)
 - Row: settled_peak_offset, |V_OS| at most 2 mV at every corner (model_codes).
 - Attempt 1 (2026-12-22 and 23): the held path through each cap's own s1 switch and the local
