@@ -9,7 +9,7 @@ Vsup vdd 0 {vdd}
 Ven ens 0 pwl(0 0 {ten} 0 {ten+5n} {vdd})
 .save v(phi1) v(phi2) v(en) v(vdd) v(ncode) i(Vsup)
 * reltol 3e-4 in place of the configuration's 1e-4: this bench's rows hold the frequency to
-* percents and the dead time to 5 ns, and its figures move by about 4 ppm of frequency and 0.03 ns
+* percents and the dead time to 5 ns, and its figures move by at most 8 ppm of frequency and 0.034 ns
 * of dead time, with a quarter fewer timepoints (design notes, "Simulation cost", attempt 6)
 .options reltol=3e-4
 .tran 10n {tstop} 0 40n
